@@ -1,0 +1,13 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace aglitch {
+
+int run_wire(const std::vector<std::string>& arguments);
+int run_characterise(const std::vector<std::string>& arguments);
+int run_predict(const std::vector<std::string>& arguments);
+int run_validate(const std::vector<std::string>& arguments);
+
+}

@@ -1,0 +1,106 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace aglitch {
+
+class ConfigError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct KitSettings {
+    std::string name;
+    std::string corner_library;
+    std::string corner;
+    double vdd = 0;
+    double ambient_c = 0;
+};
+
+struct CellSettings {
+    std::vector<std::string> victims;
+    std::vector<std::string> polarities;
+    std::string aggressor;
+    std::string aggressor_internal_node;
+    std::string receiver;
+    std::vector<std::string> receiver_pins;
+};
+
+struct CharacteriseSettings {
+    double low_share = 0;
+    double high_share = 0;
+    double voltage_step_v = 0;
+    double ac_frequency_hz = 0;
+    double state_settle_ns = 0;
+    double rail_current_limit_a = 0;
+
+    std::vector<double> voltages(double vdd) const;
+};
+
+struct GridSettings {
+    std::vector<double> slew_ps;
+    std::vector<double> length_um;
+    std::vector<double> coupled_length_um;
+};
+
+struct SolverSettings {
+    double step_ps = 0;
+    long steps = 0;
+    double event_ps = 0;
+    int newton_iterations = 0;
+    double voltage_tolerance_v = 0;
+    double current_tolerance_a = 0;
+    int sections = 0;
+};
+
+struct ValidationSettings {
+    unsigned seed = 0;
+    int points_per_polarity = 0;
+    double grid_margin_share = 0;
+    double reference_event_ns = 0;
+    double reference_stop_ns = 0;
+    double reference_step_ps = 0;
+};
+
+struct Metal {
+    double width_um = 0;
+    double spacing_um = 0;
+    double thickness_um = 0;
+    double height_um = 0;
+    double dielectric_constant = 0;
+    double sheet_resistance_ohm = 0;
+    double alpha_per_k = 0;
+    double reference_temperature_k = 0;
+    std::map<std::string, std::string> sources;
+};
+
+struct PaperGeometry {
+    double width_nm = 0;
+    double spacing_nm = 0;
+    double thickness_nm = 0;
+    double height_nm = 0;
+    double dielectric_constant = 0;
+    double resistivity_ohm_nm = 0;
+};
+
+struct Config {
+    std::filesystem::path file;
+    KitSettings kit;
+    CellSettings cells;
+    std::vector<double> temperatures_c;
+    CharacteriseSettings characterise;
+    GridSettings grid;
+    SolverSettings solver;
+    ValidationSettings validation;
+    Metal metal3;
+    PaperGeometry paper_global;
+    PaperGeometry paper_local;
+};
+
+Config load_config(const std::filesystem::path& file);
+
+}

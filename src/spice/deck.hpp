@@ -1,0 +1,16 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+
+namespace aglitch::spice {
+
+// Fills {{name}} fields. A field left unfilled, or a value that no field takes, is an error.
+std::string fill(const std::string& text, const std::map<std::string, std::string>& values);
+
+std::string read_template(const std::filesystem::path& decks_folder, const std::string& name);
+
+std::string number(double value);
+
+}
