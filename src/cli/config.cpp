@@ -117,6 +117,7 @@ Config load_config(const std::filesystem::path& file)
     config.kit.ambient_c = number(kit, "kit", "ambient_c");
 
     const toml::table& cells = section(root, "cells");
+    config.cells.design_victims = texts(cells, "cells", "design_victims");
     config.cells.victims = texts(cells, "cells", "victims");
     config.cells.polarities = texts(cells, "cells", "polarities");
     config.cells.aggressor = text(cells, "cells", "aggressor");

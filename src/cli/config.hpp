@@ -22,6 +22,7 @@ struct KitSettings {
 };
 
 struct CellSettings {
+    std::vector<std::string> design_victims;
     std::vector<std::string> victims;
     std::vector<std::string> polarities;
     std::string aggressor;
