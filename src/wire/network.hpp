@@ -50,4 +50,8 @@ struct NetRequest {
 
 CoupledNet coupled_net(const Metal& metal, const NetRequest& request);
 
+// ngspice element lines. Each resistor takes its reference value, tc1 and dtemp from the ambient, so ngspice
+// applies equation 2 through the model card, whose tnom must be T0.
+std::string spice_elements(const CoupledNet& net, double alpha_per_k, double ambient_c, const std::string& resistor_model);
+
 }
