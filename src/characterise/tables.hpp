@@ -1,10 +1,16 @@
 #pragma once
 
 #include <filesystem>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace aglitch::characterise {
+
+class TableError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
 
 // A one-port table: current into the pin and the charge held at the pin, against the pin voltage
 struct Curve {

@@ -137,7 +137,7 @@ Config load_config(const std::filesystem::path& file)
     config.characterise.voltage_step_v = number(characterise, "characterise", "voltage_step_v");
     config.characterise.ac_frequency_hz = number(characterise, "characterise", "ac_frequency_hz");
     config.characterise.state_settle_ns = number(characterise, "characterise", "state_settle_ns");
-    config.characterise.rail_current_limit_a = number(characterise, "characterise", "rail_current_limit_a");
+    config.characterise.held_rail_share = number(characterise, "characterise", "held_rail_share");
     config.characterise.voltages(config.kit.vdd);
 
     const toml::table& grid = section(root, "grid");
@@ -164,6 +164,24 @@ Config load_config(const std::filesystem::path& file)
     config.validation.reference_event_ns = number(validation, "validation", "reference_event_ns");
     config.validation.reference_stop_ns = number(validation, "validation", "reference_stop_ns");
     config.validation.reference_step_ps = number(validation, "validation", "reference_step_ps");
+    const toml::array* fixed = validation.get_as<toml::array>("fixed_points");
+    if (!fixed || fixed->empty())
+        throw ConfigError("configuration [validation] needs fixed_points as a list of [slew, L, Lc]");
+    for (const toml::node& entry : *fixed) {
+        const toml::array* triple = entry.as_array();
+        if (!triple || triple->size() != 3)
+            throw ConfigError("configuration [validation] fixed_points holds an entry that is not [slew, L, Lc]");
+        std::array<double, 3> point{};
+        for (std::size_t k = 0; k < 3; ++k) {
+            auto value = (*triple)[k].value<double>();
+            if (!value)
+                throw ConfigError("configuration [validation] fixed_points holds a value that is not a number");
+            point[k] = *value;
+        }
+        if (point[2] > point[1])
+            throw ConfigError("configuration [validation] fixed_points has Lc above L");
+        config.validation.fixed_points.push_back(point);
+    }
 
     const toml::table& metal = section(root, "metal3");
     config.metal3.width_um = number(metal, "metal3", "width_um");

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <filesystem>
 #include <map>
 #include <stdexcept>
@@ -37,7 +38,7 @@ struct CharacteriseSettings {
     double voltage_step_v = 0;
     double ac_frequency_hz = 0;
     double state_settle_ns = 0;
-    double rail_current_limit_a = 0;
+    double held_rail_share = 0;
 
     std::vector<double> voltages(double vdd) const;
 };
@@ -65,6 +66,7 @@ struct ValidationSettings {
     double reference_event_ns = 0;
     double reference_stop_ns = 0;
     double reference_step_ps = 0;
+    std::vector<std::array<double, 3>> fixed_points;
 };
 
 struct Metal {

@@ -36,4 +36,18 @@ std::string heated_netlist(const std::string& netlist, const std::vector<std::st
 
 std::vector<std::string> internal_nodes(const std::string& subcircuit_text);
 
+// One instance line of a subcircuit, continuation lines joined
+struct Device {
+    std::string line;
+    std::string name;
+    std::vector<std::string> nodes;
+    std::string model;
+};
+
+std::vector<std::string> ports(const std::string& subcircuit_text);
+std::vector<Device> devices(const std::string& subcircuit_text);
+
+// The text of a file, or an error that names it
+std::string read_text(const std::filesystem::path& file, const std::string& what);
+
 }

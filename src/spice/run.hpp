@@ -9,23 +9,28 @@
 
 namespace aglitch::spice {
 
-// One ngspice run: deck.sp in a folder of its own, with the kit's .spiceinit beside it
+// One ngspice run: deck.sp in a folder of its own, with the kit's .spiceinit beside it.
+// Two passes share a folder by their stems, as state.sp runs before deck.sp for a held output.
 struct Run {
     std::filesystem::path folder;
     std::string deck;
     std::vector<std::string> expected;
+    std::map<std::string, std::size_t> expected_rows;
+    std::string stem = "deck";
 };
 
 struct Outcome {
     std::filesystem::path folder;
     std::string log;
     std::map<std::string, double> values;
+    std::map<std::string, std::vector<std::vector<double>>> rows;
 };
 
 // Writes each folder (deck.sp, .spiceinit) and lists them in manifest.txt under the step's folder
 void write_runs(const Kit& kit, const std::filesystem::path& step_folder, const std::vector<Run>& runs);
 
-// Runs every folder of the manifest with jobs workers, one ngspice each. Any failure names its folder and throws.
+// Writes the runs, then runs every deck of the manifest with jobs workers, one ngspice each.
+// Any failure names its folder and throws.
 std::vector<Outcome> execute(const Kit& kit, const std::filesystem::path& step_folder, const std::vector<Run>& runs, int jobs);
 
 // Lines "name = number" of a log
@@ -35,5 +40,8 @@ std::map<std::string, double> read_values(const std::string& log);
 std::vector<std::vector<double>> read_rows(const std::string& log, const std::string& tag);
 
 int default_jobs();
+
+// ngspice, or the program that AGLITCH_NGSPICE names in its place
+std::filesystem::path ngspice_binary();
 
 }

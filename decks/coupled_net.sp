@@ -1,0 +1,38 @@
+* coupled Metal3 net, {{title}}
+
+* MODELS AND CELLS
+{{header}}
+{{cells}}
+.option num_threads=1
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlow low 0 0
+
+* VICTIM DRIVER, STATE CLOCKED IN
+vdata victim_data 0 {{victim_data}}
+vclock victim_clock 0 pwl({{clock}})
+{{victim}}
+
+* AGGRESSOR DRIVER
+vaggressor aggressor_input 0 pwl({{aggressor_input}})
+{{aggressor}}
+
+* RECEIVERS
+{{receivers}}
+
+* COUPLED METAL3 NET
+.model rwire r tnom={{tnom}}
+{{network}}
+
+* ANALYSIS
+.control
+tran {{step}} {{stop}} 0 {{max_step}}
+meas tran receiver_before find v({{probe}}) at={{before}}
+meas tran receiver_highest max v({{probe}}) from={{from}} to={{stop}}
+meas tran receiver_lowest min v({{probe}}) from={{from}} to={{stop}}
+set wr_singlescale
+set numdgt=10
+wrdata glitch.txt v({{probe}})
+.endc
+.end

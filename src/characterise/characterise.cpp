@@ -1,0 +1,647 @@
+#include "characterise/characterise.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "spice/deck.hpp"
+#include "spice/run.hpp"
+
+namespace aglitch::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// An ac analysis that starts from .nodeset must find the state of the sweep. A flipped state changes the sign.
+constexpr double state_agreement = 0.01;
+constexpr double state_floor_a = 1e-11;
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::string joined(const std::vector<std::string>& words)
+{
+    std::string text;
+    for (const std::string& word : words)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
+std::string node_of(const std::string& port) { return lower(port) == "vss" ? "0" : lower(port); }
+
+bool supply(const std::string& net) { return lower(net) == "vdd" || lower(net) == "vss"; }
+
+std::string number(double value) { return spice::number(value); }
+
+// The voltages as the decks write them, so that a table holds 0.6 where the grid sum gives 0.5999999999999999
+std::vector<double> deck_grid(const Config& config)
+{
+    std::vector<double> grid;
+    for (double voltage : config.characterise.voltages(config.kit.vdd))
+        grid.push_back(std::stod(number(voltage)));
+    return grid;
+}
+
+struct Context {
+    const Config& config;
+    const spice::Kit& kit;
+    fs::path step;
+    std::string netlist;
+    std::string header;
+    std::vector<double> grid;
+    std::string held_template;
+    std::string stage_template;
+    std::string receiver_template;
+
+    std::map<std::string, std::string> sweep_fields() const
+    {
+        std::vector<std::string> voltages;
+        for (double voltage : grid)
+            voltages.push_back(number(voltage));
+        return {{"low", number(grid.front())},
+                {"high", number(grid.back())},
+                {"step", number(config.characterise.voltage_step_v)},
+                {"voltages", joined(voltages)},
+                {"frequency", number(config.characterise.ac_frequency_hz)}};
+    }
+
+    double trise(double temperature_c) const { return temperature_c - config.kit.ambient_c; }
+};
+
+std::string instance(const std::string& cell_text, const std::string& cell, double trise)
+{
+    std::vector<std::string> nodes;
+    for (const std::string& port : spice::ports(cell_text))
+        nodes.push_back(node_of(port));
+    return "xcell " + joined(nodes) + " " + cell + "_heated trise=" + number(trise);
+}
+
+// GRID ROWS
+
+class GridRows {
+public:
+    GridRows(const std::vector<double>& grid, const fs::path& folder) : grid_(grid), folder_(folder)
+    {
+        spacing_ = grid.back() - grid.front();
+        for (std::size_t k = 1; k < grid.size(); ++k)
+            spacing_ = std::min(spacing_, grid[k] - grid[k - 1]);
+    }
+
+    std::size_t index(double voltage) const
+    {
+        const auto above = std::lower_bound(grid_.begin(), grid_.end(), voltage);
+        std::size_t best = static_cast<std::size_t>(above - grid_.begin());
+        if (best == grid_.size() || (best > 0 && voltage - grid_[best - 1] < grid_[best] - voltage))
+            best = best == 0 ? 0 : best - 1;
+        if (std::abs(grid_[best] - voltage) > 1e-3 * spacing_)
+            fail("prints the voltage " + std::to_string(voltage) + " V, which is off the grid");
+        return best;
+    }
+
+    [[noreturn]] void fail(const std::string& what) const { throw CharacteriseError("the run " + folder_.string() + " " + what); }
+
+private:
+    const std::vector<double>& grid_;
+    fs::path folder_;
+    double spacing_ = 0;
+};
+
+// Fills values[index] once from each row, and fails on a point given twice or left out
+class GridFill {
+public:
+    GridFill(std::size_t count, const GridRows& rows, const std::string& what) : seen_(count, false), rows_(rows), what_(what) {}
+
+    void mark(std::size_t index)
+    {
+        if (seen_[index])
+            rows_.fail("prints two " + what_ + " rows for one grid point");
+        seen_[index] = true;
+    }
+
+    void check() const
+    {
+        if (std::find(seen_.begin(), seen_.end(), false) != seen_.end())
+            rows_.fail("leaves a grid point without a " + what_ + " row");
+    }
+
+private:
+    std::vector<bool> seen_;
+    const GridRows& rows_;
+    std::string what_;
+};
+
+// HELD OUTPUT
+
+fs::path held_folder(const Context& context, const HeldOutputCase& item)
+{
+    return context.step / ("held_output_" + item.cell + "_" + item.polarity + "_" + temperature_label(item.temperature_c));
+}
+
+std::string held_cell(const Context& context, const HeldOutputCase& item)
+{
+    if (item.polarity != "held_low" && item.polarity != "held_high")
+        throw CharacteriseError("the held output of " + item.cell + " takes held_low or held_high, not " + item.polarity);
+    const std::string text = spice::subcircuit(context.netlist, item.cell);
+    const std::set<std::string> driven = {"q", "clk", "d", "reset_b", "vdd", "vss"};
+    std::set<std::string> present;
+    for (const std::string& port : spice::ports(text)) {
+        present.insert(lower(port));
+        if (!driven.count(lower(port)) && lower(port) != "q_n")
+            throw CharacteriseError("held_output.sp has no source for the pin " + port + " of " + item.cell);
+    }
+    for (const std::string& pin : driven)
+        if (!present.count(pin))
+            throw CharacteriseError("held_output.sp drives the pin " + pin + ", which " + item.cell + " does not have");
+    return text;
+}
+
+std::vector<std::string> state_nodes(const std::string& cell_text)
+{
+    std::vector<std::string> nodes;
+    for (const std::string& node : spice::internal_nodes(cell_text))
+        nodes.push_back(lower(node));
+    return nodes;
+}
+
+spice::Run held_run(const Context& context, const HeldOutputCase& item, int pass, const std::string& nodeset)
+{
+    const std::string cell_text = held_cell(context, item);
+    const std::string level = item.polarity == "held_low" ? "0" : "{vdd}";
+    std::map<std::string, std::string> fields = context.sweep_fields();
+    fields["cell"] = item.cell;
+    fields["polarity"] = item.polarity;
+    fields["temperature"] = number(item.temperature_c);
+    fields["pass"] = std::to_string(pass);
+    fields["header"] = context.header;
+    fields["cells"] = spice::heated_netlist(context.netlist, {item.cell});
+    fields["data"] = level;
+    fields["held"] = level;
+    fields["instance"] = instance(cell_text, item.cell, context.trise(item.temperature_c));
+    fields["nodeset"] = nodeset;
+    fields["settle"] = number(context.config.characterise.state_settle_ns * 1e-9);
+    fields["nodes"] = joined(state_nodes(cell_text));
+
+    spice::Run run;
+    run.folder = held_folder(context, item);
+    run.deck = spice::fill(context.held_template, fields);
+    if (pass == 1) {
+        run.stem = "state";
+        for (const std::string& node : state_nodes(cell_text))
+            run.expected.push_back("state_" + node);
+    } else {
+        run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
+    }
+    return run;
+}
+
+std::string nodeset_from(const Context& context, const HeldOutputCase& item, const spice::Outcome& state)
+{
+    std::string text;
+    for (const std::string& node : state_nodes(spice::subcircuit(context.netlist, item.cell)))
+        text += (text.empty() ? "" : "\n") + std::string(".nodeset v(xcell.") + node + ")=" + number(state.values.at("state_" + node));
+    return text;
+}
+
+Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome)
+{
+    const std::vector<double>& grid = context.grid;
+    const GridRows rows(grid, outcome.folder);
+    Curve curve;
+    curve.kind = "held_output";
+    curve.cell = item.cell;
+    curve.label = item.polarity;
+    curve.temperature_c = item.temperature_c;
+    curve.vdd = context.config.kit.vdd;
+    curve.run = outcome.folder.generic_string();
+    curve.voltage = grid;
+    curve.current.assign(grid.size(), 0);
+
+    GridFill currents(grid.size(), rows, "current");
+    for (const std::vector<double>& row : outcome.rows.at("current_row")) {
+        if (row.size() != 2)
+            rows.fail("prints current rows of " + std::to_string(row.size()) + " numbers, not 2");
+        const std::size_t k = rows.index(row[0]);
+        currents.mark(k);
+        curve.current[k] = row[1];
+    }
+    currents.check();
+
+    std::vector<double> capacitance(grid.size(), 0);
+    GridFill capacitances(grid.size(), rows, "capacitance");
+    for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
+        if (row.size() != 3)
+            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 3");
+        const std::size_t k = rows.index(row[0]);
+        capacitances.mark(k);
+        capacitance[k] = row[2];
+        const double swept = curve.current[k];
+        const double operating = row[1];
+        if (std::abs(operating - swept) > state_agreement * std::max(std::abs(operating), std::abs(swept)) + state_floor_a) {
+            std::ostringstream text;
+            text << "found another state in its ac analysis at " << grid[k] << " V: the current into Q is " << operating
+                 << " A there, " << swept << " A in the sweep";
+            rows.fail(text.str());
+        }
+    }
+    capacitances.check();
+
+    check_held_state(grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
+                     context.config.characterise.held_rail_share, outcome.folder.string());
+
+    curve.charge = charge_along(grid, capacitance);
+    return curve;
+}
+
+// AGGRESSOR STAGES
+
+struct StageParts {
+    std::string input;
+    std::string output;
+    std::string name;
+    std::string text;
+};
+
+StageParts stage_parts(const Context& context, const StageCase& item)
+{
+    const std::string cell_text = spice::subcircuit(context.netlist, item.cell);
+    const std::string internal = context.config.cells.aggressor_internal_node;
+    const std::vector<spice::Device> devices = spice::devices(cell_text);
+    auto fail = [&](const std::string& what) -> void { throw CharacteriseError("cannot split " + item.cell + " into stages: " + what); };
+
+    std::set<std::string> gates;
+    std::set<std::string> channels;
+    for (const spice::Device& device : devices) {
+        if (device.nodes.size() != 4)
+            fail("the device " + device.name + " is not a MOS device with drain, gate, source and bulk");
+        if (!supply(device.nodes[3]))
+            fail("the bulk of " + device.name + " is not a supply");
+        gates.insert(lower(device.nodes[1]));
+        channels.insert(lower(device.nodes[0]));
+        channels.insert(lower(device.nodes[2]));
+    }
+    std::string input;
+    std::string output;
+    for (const std::string& port : spice::ports(cell_text)) {
+        if (supply(port))
+            continue;
+        if (channels.count(lower(port))) {
+            if (!output.empty())
+                fail("it has more than one output");
+            output = port;
+        } else if (gates.count(lower(port))) {
+            if (!input.empty())
+                fail("it has more than one input");
+            input = port;
+        }
+    }
+    if (input.empty() || output.empty())
+        fail("it has no single input and output pin");
+    if (!gates.count(lower(internal)) || !channels.count(lower(internal)))
+        fail("the internal node " + internal + " does not join two stages");
+
+    StageParts parts;
+    parts.input = item.stage == "first" ? input : item.stage == "last" ? internal : "";
+    parts.output = item.stage == "first" ? internal : output;
+    if (parts.input.empty())
+        fail("there is no stage " + item.stage + "; the stages are first and last");
+    parts.name = item.cell + "_" + item.stage;
+
+    std::string lines;
+    std::size_t found = 0;
+    for (const spice::Device& device : devices) {
+        const std::string gate = lower(device.nodes[1]);
+        if (gate != lower(input) && gate != lower(internal))
+            fail("the device " + device.name + " is driven by neither " + input + " nor " + internal);
+        if (gate != lower(parts.input))
+            continue;
+        for (const std::string& end : {device.nodes[0], device.nodes[2]})
+            if (!supply(end) && lower(end) != lower(parts.output))
+                fail("the device " + device.name + " of the " + item.stage + " stage reaches " + end);
+        lines += device.line + "\n";
+        ++found;
+    }
+    if (found == 0)
+        fail("the " + item.stage + " stage has no devices");
+    parts.text = ".subckt " + parts.name + " " + parts.input + " " + parts.output + " VDD VSS\n" + lines + ".ends\n";
+    return parts;
+}
+
+fs::path stage_folder(const Context& context, const StageCase& item)
+{
+    return context.step / ("aggressor_stage_" + item.cell + "_" + item.stage);
+}
+
+spice::Run stage_run(const Context& context, const StageCase& item)
+{
+    const StageParts parts = stage_parts(context, item);
+    std::map<std::string, std::string> fields = context.sweep_fields();
+    fields["cell"] = item.cell;
+    fields["stage"] = item.stage;
+    fields["input"] = parts.input;
+    fields["output"] = parts.output;
+    fields["header"] = context.header;
+    fields["subcircuit"] = parts.text;
+    fields["name"] = parts.name;
+
+    spice::Run run;
+    run.folder = stage_folder(context, item);
+    run.deck = spice::fill(context.stage_template, fields);
+    const std::size_t points = context.grid.size() * context.grid.size();
+    run.expected_rows = {{"current_row", points}, {"capacitance_row", points}};
+    return run;
+}
+
+Surface stage_surface(const Context& context, const StageCase& item, const spice::Outcome& outcome)
+{
+    const std::vector<double>& grid = context.grid;
+    const GridRows rows(grid, outcome.folder);
+    const std::size_t count = grid.size() * grid.size();
+    Surface surface;
+    surface.cell = item.cell;
+    surface.stage = item.stage;
+    surface.temperature_c = context.config.kit.ambient_c;
+    surface.vdd = context.config.kit.vdd;
+    surface.run = outcome.folder.generic_string();
+    surface.input_voltage = grid;
+    surface.output_voltage = grid;
+    surface.current.assign(count, 0);
+
+    GridFill currents(count, rows, "current");
+    for (const std::vector<double>& row : outcome.rows.at("current_row")) {
+        if (row.size() != 3)
+            rows.fail("prints current rows of " + std::to_string(row.size()) + " numbers, not 3");
+        const std::size_t k = surface.index(rows.index(row[0]), rows.index(row[1]));
+        currents.mark(k);
+        surface.current[k] = row[2];
+    }
+    currents.check();
+
+    std::vector<double> in_in(count, 0), in_out(count, 0), out_in(count, 0), out_out(count, 0);
+    GridFill capacitances(count, rows, "capacitance");
+    for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
+        if (row.size() != 6)
+            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 6");
+        const std::size_t k = surface.index(rows.index(row[0]), rows.index(row[1]));
+        capacitances.mark(k);
+        in_in[k] = row[2];
+        in_out[k] = row[3];
+        out_in[k] = row[4];
+        out_out[k] = row[5];
+    }
+    capacitances.check();
+
+    surface.input_charge = charge_over(grid, grid, in_in, in_out);
+    surface.output_charge = charge_over(grid, grid, out_in, out_out);
+    return surface;
+}
+
+// RECEIVER PINS
+
+fs::path receiver_folder(const Context& context, const ReceiverPinCase& item)
+{
+    return context.step / ("receiver_pin_" + item.cell + "_" + item.pin + "_" + temperature_label(item.temperature_c));
+}
+
+spice::Run receiver_run(const Context& context, const ReceiverPinCase& item)
+{
+    // Inputs other than the swept pin: the clock low, reset released, data low. Q and Q_N stay open.
+    const std::map<std::string, std::string> held_levels = {{"clk", "0"}, {"reset_b", "{vdd}"}, {"d", "0"}};
+    const std::string cell_text = spice::subcircuit(context.netlist, item.cell);
+    std::string held_inputs;
+    bool pin_found = false;
+    for (const std::string& port : spice::ports(cell_text)) {
+        const std::string node = lower(port);
+        if (node == lower(item.pin)) {
+            pin_found = true;
+            continue;
+        }
+        if (supply(port) || node == "q" || node == "q_n")
+            continue;
+        const auto level = held_levels.find(node);
+        if (level == held_levels.end())
+            throw CharacteriseError("receiver_pin.sp has no level for the pin " + port + " of " + item.cell);
+        held_inputs += "v" + node + " " + node + " 0 " + level->second + "\n";
+    }
+    if (!pin_found || !held_levels.count(lower(item.pin)))
+        throw CharacteriseError(item.cell + " has no input pin " + item.pin + " that receiver_pin.sp can sweep");
+
+    std::map<std::string, std::string> fields = context.sweep_fields();
+    fields["cell"] = item.cell;
+    fields["pin"] = item.pin;
+    fields["temperature"] = number(item.temperature_c);
+    fields["header"] = context.header;
+    fields["cells"] = spice::heated_netlist(context.netlist, {item.cell});
+    fields["held_inputs"] = held_inputs.substr(0, held_inputs.size() - (held_inputs.empty() ? 0 : 1));
+    fields["pin_node"] = lower(item.pin);
+    fields["instance"] = instance(cell_text, item.cell, context.trise(item.temperature_c));
+
+    spice::Run run;
+    run.folder = receiver_folder(context, item);
+    run.deck = spice::fill(context.receiver_template, fields);
+    run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
+    return run;
+}
+
+Curve receiver_curve(const Context& context, const ReceiverPinCase& item, const spice::Outcome& outcome)
+{
+    const std::vector<double>& grid = context.grid;
+    const GridRows rows(grid, outcome.folder);
+    Curve curve;
+    curve.kind = "receiver_pin";
+    curve.cell = item.cell;
+    curve.label = item.pin;
+    curve.temperature_c = item.temperature_c;
+    curve.vdd = context.config.kit.vdd;
+    curve.run = outcome.folder.generic_string();
+    curve.voltage = grid;
+    curve.current.assign(grid.size(), 0);
+
+    GridFill currents(grid.size(), rows, "current");
+    for (const std::vector<double>& row : outcome.rows.at("current_row")) {
+        if (row.size() != 2)
+            rows.fail("prints current rows of " + std::to_string(row.size()) + " numbers, not 2");
+        const std::size_t k = rows.index(row[0]);
+        currents.mark(k);
+        curve.current[k] = row[1];
+    }
+    currents.check();
+
+    std::vector<double> capacitance(grid.size(), 0);
+    GridFill capacitances(grid.size(), rows, "capacitance");
+    for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
+        if (row.size() != 2)
+            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 2");
+        const std::size_t k = rows.index(row[0]);
+        capacitances.mark(k);
+        capacitance[k] = row[1];
+    }
+    capacitances.check();
+
+    curve.charge = charge_along(grid, capacitance);
+    return curve;
+}
+
+}
+
+Work configured_work(const Config& config)
+{
+    Work work;
+    for (const std::string& cell : config.cells.victims)
+        for (const std::string& polarity : config.cells.polarities)
+            for (double temperature : config.temperatures_c)
+                work.held_outputs.push_back({cell, polarity, temperature});
+    for (const char* stage : {"first", "last"})
+        work.stages.push_back({config.cells.aggressor, stage});
+    for (const std::string& pin : config.cells.receiver_pins)
+        for (double temperature : config.temperatures_c)
+            work.receiver_pins.push_back({config.cells.receiver, pin, temperature});
+    return work;
+}
+
+Tables characterise(const Config& config, const spice::Kit& kit, const fs::path& decks_folder, const fs::path& step_folder,
+                    const Work& work, int jobs)
+{
+    Context context{config,
+                    kit,
+                    step_folder,
+                    spice::read_text(kit.cell_netlist, "cell netlist"),
+                    spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd),
+                    deck_grid(config),
+                    work.held_outputs.empty() ? "" : spice::read_template(decks_folder, "held_output.sp"),
+                    work.stages.empty() ? "" : spice::read_template(decks_folder, "aggressor_stage.sp"),
+                    work.receiver_pins.empty() ? "" : spice::read_template(decks_folder, "receiver_pin.sp")};
+
+    // PASS 1: held states clocked in, stages and receiver pins
+    std::vector<spice::Run> first;
+    for (const HeldOutputCase& item : work.held_outputs)
+        first.push_back(held_run(context, item, 1, "* none in pass 1"));
+    for (const StageCase& item : work.stages)
+        first.push_back(stage_run(context, item));
+    for (const ReceiverPinCase& item : work.receiver_pins)
+        first.push_back(receiver_run(context, item));
+    const std::vector<spice::Outcome> outcomes = spice::execute(kit, step_folder, first, jobs);
+
+    // PASS 2: held outputs swept from their clocked state
+    std::vector<spice::Run> second;
+    for (std::size_t k = 0; k < work.held_outputs.size(); ++k) {
+        const HeldOutputCase& item = work.held_outputs[k];
+        second.push_back(held_run(context, item, 2, nodeset_from(context, item, outcomes[k])));
+    }
+    const std::vector<spice::Outcome> sweeps =
+        second.empty() ? std::vector<spice::Outcome>{} : spice::execute(kit, step_folder, second, jobs);
+
+    // TABLES
+    // Every held state is judged before the step fails, so that one message names all the runs that lost theirs.
+    Tables tables;
+    std::string failures;
+    for (std::size_t k = 0; k < work.held_outputs.size(); ++k) {
+        try {
+            tables.held_outputs.push_back(held_curve(context, work.held_outputs[k], sweeps[k]));
+        } catch (const CharacteriseError& error) {
+            failures += (failures.empty() ? "" : "\n") + std::string(error.what());
+        }
+    }
+    if (!failures.empty())
+        throw CharacteriseError(failures);
+    std::size_t next = work.held_outputs.size();
+    for (const StageCase& item : work.stages)
+        tables.stages.push_back(stage_surface(context, item, outcomes[next++]));
+    for (const ReceiverPinCase& item : work.receiver_pins)
+        tables.receiver_pins.push_back(receiver_curve(context, item, outcomes[next++]));
+    return tables;
+}
+
+std::vector<fs::path> write_tables(const fs::path& out, const Tables& tables)
+{
+    std::vector<fs::path> files;
+    for (const Curve& curve : tables.held_outputs) {
+        files.push_back(held_output_file(out, curve.cell, curve.label, curve.temperature_c));
+        write_curve(files.back(), curve);
+    }
+    for (const Surface& surface : tables.stages) {
+        files.push_back(stage_file(out, surface.cell, surface.stage));
+        write_surface(files.back(), surface);
+    }
+    for (const Curve& curve : tables.receiver_pins) {
+        files.push_back(receiver_pin_file(out, curve.cell, curve.label, curve.temperature_c));
+        write_curve(files.back(), curve);
+    }
+    return files;
+}
+
+// HELD STATE
+
+// The held rail carries only leakage, and the far rail the current of the on device, so a table of the other state fails here.
+void check_held_state(const std::vector<double>& grid, const std::vector<double>& current, bool held_low, double vdd, double share,
+                      const std::string& run)
+{
+    const auto rail = [&](double voltage) {
+        for (std::size_t k = 0; k < grid.size(); ++k)
+            if (std::abs(grid[k] - voltage) < 1e-9)
+                return k;
+        throw CharacteriseError("the voltage grid holds no point at the rail " + number(voltage) + " V");
+    };
+    if (current.size() != grid.size())
+        throw CharacteriseError("the run " + run + " has " + std::to_string(current.size()) + " currents for " +
+                                std::to_string(grid.size()) + " voltages");
+    const std::size_t held = rail(held_low ? 0.0 : vdd);
+    const std::size_t far = rail(held_low ? vdd : 0.0);
+    const std::string state = held_low ? "low" : "high";
+    std::ostringstream text;
+    text << "the run " << run << " does not hold Q " << state << ": ";
+    if (held_low ? !(current[far] > 0) : !(current[far] < 0)) {
+        text << "the current into Q at " << grid[far] << " V is " << current[far] << " A, which should be "
+             << (held_low ? "positive" : "negative");
+        throw CharacteriseError(text.str());
+    }
+    if (!(std::abs(current[held]) < share * std::abs(current[far]))) {
+        text << "the current into Q at " << grid[held] << " V is " << current[held] << " A, over " << share << " of the far rail's "
+             << current[far] << " A";
+        throw CharacteriseError(text.str());
+    }
+}
+
+// CHARGE
+
+std::vector<double> charge_along(const std::vector<double>& voltage, const std::vector<double>& capacitance)
+{
+    if (voltage.size() != capacitance.size() || voltage.empty())
+        throw CharacteriseError("a charge needs one capacitance for each voltage");
+    std::vector<double> charge(voltage.size(), 0);
+    for (std::size_t k = 1; k < voltage.size(); ++k)
+        charge[k] = charge[k - 1] + 0.5 * (capacitance[k] + capacitance[k - 1]) * (voltage[k] - voltage[k - 1]);
+    return charge;
+}
+
+std::vector<double> charge_over(const std::vector<double>& input_voltage, const std::vector<double>& output_voltage,
+                                const std::vector<double>& along_input, const std::vector<double>& along_output)
+{
+    const std::size_t columns = output_voltage.size();
+    const std::size_t count = input_voltage.size() * columns;
+    if (input_voltage.empty() || columns == 0 || along_input.size() != count || along_output.size() != count)
+        throw CharacteriseError("a charge surface needs two capacitances for each grid point");
+
+    std::vector<double> first_column(input_voltage.size());
+    for (std::size_t i = 0; i < input_voltage.size(); ++i)
+        first_column[i] = along_input[i * columns];
+    const std::vector<double> base = charge_along(input_voltage, first_column);
+
+    std::vector<double> charge(count, 0);
+    for (std::size_t i = 0; i < input_voltage.size(); ++i) {
+        const std::vector<double> row(along_output.begin() + static_cast<long>(i * columns),
+                                      along_output.begin() + static_cast<long>((i + 1) * columns));
+        const std::vector<double> along = charge_along(output_voltage, row);
+        for (std::size_t j = 0; j < columns; ++j)
+            charge[i * columns + j] = base[i] + along[j];
+    }
+    return charge;
+}
+
+}

@@ -1,0 +1,69 @@
+#pragma once
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/tables.hpp"
+#include "cli/config.hpp"
+#include "spice/kit.hpp"
+
+namespace aglitch::characterise {
+
+class CharacteriseError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct HeldOutputCase {
+    std::string cell;
+    std::string polarity;
+    double temperature_c = 0;
+};
+
+struct StageCase {
+    std::string cell;
+    std::string stage;
+};
+
+struct ReceiverPinCase {
+    std::string cell;
+    std::string pin;
+    double temperature_c = 0;
+};
+
+struct Work {
+    std::vector<HeldOutputCase> held_outputs;
+    std::vector<StageCase> stages;
+    std::vector<ReceiverPinCase> receiver_pins;
+};
+
+struct Tables {
+    std::vector<Curve> held_outputs;
+    std::vector<Surface> stages;
+    std::vector<Curve> receiver_pins;
+};
+
+// Victims by polarity by temperature, the aggressor's two stages, and the receiver pins by temperature
+Work configured_work(const Config& config);
+
+// Runs the decks of the work in folders under step_folder and checks every run. It writes no table.
+Tables characterise(const Config& config, const spice::Kit& kit, const std::filesystem::path& decks_folder,
+                    const std::filesystem::path& step_folder, const Work& work, int jobs);
+
+// Writes each table under out/<cell>/ and returns the files
+std::vector<std::filesystem::path> write_tables(const std::filesystem::path& out, const Tables& tables);
+
+// Fails unless the held rail carries under share of the far rail's current, and the far rail's has the held state's sign
+void check_held_state(const std::vector<double>& grid, const std::vector<double>& current, bool held_low, double vdd, double share,
+                      const std::string& run);
+
+// Charge by the trapezoid rule from the first voltage, where it is 0
+std::vector<double> charge_along(const std::vector<double>& voltage, const std::vector<double>& capacitance);
+
+// Q(x_i, y_j): along_input integrated over x at y_0, then along_output over y at x_i. All input-major.
+std::vector<double> charge_over(const std::vector<double>& input_voltage, const std::vector<double>& output_voltage,
+                                const std::vector<double>& along_input, const std::vector<double>& along_output);
+
+}

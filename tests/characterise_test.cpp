@@ -1,0 +1,360 @@
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.hpp"
+#include "cli/config.hpp"
+#include "spice/kit.hpp"
+#include "spice/run.hpp"
+
+namespace aglitch::characterise {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// Scratch folders of this test process, removed when it ends
+const fs::path scratch_root = fs::temp_directory_path() / ("aglitch_characterise_test_" + std::to_string(getpid()));
+
+struct ScratchCleanup {
+    ~ScratchCleanup()
+    {
+        std::error_code ignored;
+        fs::remove_all(scratch_root, ignored);
+    }
+} scratch_cleanup;
+
+fs::path scratch(const std::string& name)
+{
+    const fs::path folder = scratch_root / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+// Sets PDK to the configured kit for the length of a test; PDK_ROOT comes from the environment
+class KitVariable {
+public:
+    explicit KitVariable(const std::string& kit)
+    {
+        if (const char* old = std::getenv("PDK"))
+            old_ = old;
+        setenv("PDK", kit.c_str(), 1);
+    }
+    ~KitVariable()
+    {
+        if (old_.empty())
+            unsetenv("PDK");
+        else
+            setenv("PDK", old_.c_str(), 1);
+    }
+
+private:
+    std::string old_;
+};
+
+std::size_t index_of(const std::vector<double>& grid, double voltage)
+{
+    for (std::size_t k = 0; k < grid.size(); ++k)
+        if (std::abs(grid[k] - voltage) < 1e-9)
+            return k;
+    ADD_FAILURE() << "the grid holds no point at " << voltage << " V";
+    return 0;
+}
+
+std::size_t table_count(const fs::path& folder)
+{
+    std::size_t count = 0;
+    if (fs::exists(folder))
+        for (const fs::directory_entry& entry : fs::recursive_directory_iterator(folder))
+            count += entry.is_regular_file();
+    return count;
+}
+
+struct Command {
+    int status = -1;
+    std::string errors;
+};
+
+// aglitch characterise with the given environment changes, on the project configuration
+Command characterise_command(const std::string& environment, const fs::path& folder)
+{
+    const fs::path errors = folder / "stderr.txt";
+    const std::string command = "env " + environment + " " + AGLITCH_BINARY + " characterise --jobs 2 --out " + (folder / "out").string() +
+                                " --runs " + (folder / "runs").string() + " > /dev/null 2> " + errors.string();
+    const int status = std::system(command.c_str());
+    Command result;
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::ifstream stream(errors);
+    std::stringstream text;
+    text << stream.rdbuf();
+    result.errors = text.str();
+    return result;
+}
+
+}
+
+// TABLES
+
+TEST(Tables, CurveReadsBackExactly)
+{
+    Curve curve{"held_output", "sg13g2_dfrbp_1", "held_low", 125, 1.2, "build/runs/characterise/held", {-0.72, 0.6000000000000001, 1.92},
+                {-6.27e-4, 2.28e-4, 3.97e-4}, {0, 1.1e-15, 4.3e-15}};
+    const fs::path file = held_output_file(scratch("tables"), curve.cell, curve.label, curve.temperature_c);
+    EXPECT_EQ(file.filename(), "held_output_held_low_125C.tsv");
+    write_curve(file, curve);
+    const Curve read = read_curve(file);
+    EXPECT_EQ(read.kind, curve.kind);
+    EXPECT_EQ(read.label, curve.label);
+    EXPECT_EQ(read.run, curve.run);
+    EXPECT_EQ(read.temperature_c, 125);
+    EXPECT_EQ(read.voltage, curve.voltage);
+    EXPECT_EQ(read.current, curve.current);
+    EXPECT_EQ(read.charge, curve.charge);
+}
+
+TEST(Tables, SurfaceReadsBackExactly)
+{
+    Surface surface;
+    surface.cell = "sg13g2_buf_8";
+    surface.stage = "first";
+    surface.temperature_c = 25;
+    surface.vdd = 1.2;
+    surface.run = "build/runs/characterise/stage";
+    surface.input_voltage = {0, 0.6, 1.2};
+    surface.output_voltage = {-0.72, 1.92};
+    for (std::size_t k = 0; k < 6; ++k) {
+        surface.current.push_back(1e-4 * k);
+        surface.input_charge.push_back(1e-15 * k);
+        surface.output_charge.push_back(-2e-15 * k);
+    }
+    const fs::path file = stage_file(scratch("tables"), surface.cell, surface.stage);
+    write_surface(file, surface);
+    const Surface read = read_surface(file);
+    EXPECT_EQ(read.stage, "first");
+    EXPECT_EQ(read.input_voltage, surface.input_voltage);
+    EXPECT_EQ(read.output_voltage, surface.output_voltage);
+    EXPECT_EQ(read.current, surface.current);
+    EXPECT_EQ(read.output_charge, surface.output_charge);
+    EXPECT_THROW(read_curve(file), TableError);
+}
+
+TEST(Tables, MissingOrGarbledTableFails)
+{
+    const fs::path folder = scratch("garbled");
+    EXPECT_THROW(read_curve(folder / "none.tsv"), TableError);
+
+    const std::string header = "# kind = receiver_pin\n# cell = sg13g2_dfrbp_1\n# label = D\n# temperature_c = 25\n# vdd = 1.2\n# run = r\n";
+    const std::map<std::string, std::string> cases = {
+        {"number", header + "voltage_v\tcurrent_a\tcharge_c\n0\t1e-12\t0\n0.06\t1.2e-1x\t1e-16\n"},
+        {"field", header + "voltage_v\tcurrent_a\tcharge_c\n0\t1e-12\t0\n0.06\t1e-12\n"},
+        {"key", header.substr(0, header.find("# vdd")) + "voltage_v\tcurrent_a\tcharge_c\n0\t1e-12\t0\n0.06\t1e-12\t1e-16\n"},
+        {"columns", header + "voltage\tcurrent\tcharge\n0\t1e-12\t0\n0.06\t1e-12\t1e-16\n"},
+        {"order", header + "voltage_v\tcurrent_a\tcharge_c\n0.06\t1e-12\t0\n0\t1e-12\t1e-16\n"},
+        {"rows", header + "voltage_v\tcurrent_a\tcharge_c\n0\t1e-12\t0\n"}};
+    for (const auto& [name, text] : cases) {
+        const fs::path file = folder / (name + ".tsv");
+        std::ofstream(file) << text;
+        EXPECT_THROW(read_curve(file), TableError) << name;
+    }
+}
+
+TEST(Tables, FileNames)
+{
+    EXPECT_EQ(receiver_pin_file("out", "sg13g2_dfrbp_1", "D", 25), fs::path("out/sg13g2_dfrbp_1/receiver_pin_D_25C.tsv"));
+    EXPECT_EQ(stage_file("out", "sg13g2_buf_8", "last"), fs::path("out/sg13g2_buf_8/stage_last.tsv"));
+    EXPECT_EQ(temperature_label(37.5), "37p5C");
+}
+
+// CHARGE
+
+TEST(Charge, TrapezoidIsExactForLinearCapacitance)
+{
+    const std::vector<double> voltage = {-0.72, -0.12, 0.6, 1.92};
+    std::vector<double> capacitance;
+    for (double v : voltage)
+        capacitance.push_back(2e-15 + 1e-15 * v);
+    const std::vector<double> charge = charge_along(voltage, capacitance);
+    EXPECT_EQ(charge.front(), 0);
+    for (std::size_t k = 0; k < voltage.size(); ++k) {
+        const auto q = [](double v) { return 2e-15 * v + 0.5e-15 * v * v; };
+        EXPECT_NEAR(charge[k], q(voltage[k]) - q(voltage.front()), 1e-28);
+    }
+}
+
+TEST(Charge, SurfaceFollowsTheInputThenTheOutput)
+{
+    // Q = a x^2 + b x y + c y^2, so dQ/dx = 2 a x + b y and dQ/dy = b x + 2 c y, each linear and integrated exactly.
+    const double a = 1e-15, b = -3e-15, c = 2e-15;
+    const std::vector<double> x = {-0.72, 0, 0.6, 1.92};
+    const std::vector<double> y = {-0.72, 0.3, 1.2};
+    std::vector<double> along_x, along_y;
+    for (double xi : x)
+        for (double yj : y) {
+            along_x.push_back(2 * a * xi + b * yj);
+            along_y.push_back(b * xi + 2 * c * yj);
+        }
+    const std::vector<double> charge = charge_over(x, y, along_x, along_y);
+    const auto q = [&](double xi, double yj) { return a * xi * xi + b * xi * yj + c * yj * yj; };
+    for (std::size_t i = 0; i < x.size(); ++i)
+        for (std::size_t j = 0; j < y.size(); ++j)
+            EXPECT_NEAR(charge[i * y.size() + j], q(x[i], y[j]) - q(x[0], y[0]), 1e-28);
+}
+
+// HELD OUTPUT, REAL NGSPICE RUNS
+
+TEST(HeldOutput, BothStatesOfTheFlopHoldTheirRails)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const std::string cell = "sg13g2_dfrbp_1";
+    Work work;
+    work.held_outputs = {{cell, "held_low", config.kit.ambient_c}, {cell, "held_high", config.kit.ambient_c}};
+    const Tables tables = characterise(config, kit, "decks", scratch("held") / "runs" / "characterise", work, 2);
+    ASSERT_EQ(tables.held_outputs.size(), 2u);
+
+    const double vdd = config.kit.vdd;
+    const double share = config.characterise.held_rail_share;
+    for (const Curve& curve : tables.held_outputs) {
+        SCOPED_TRACE(curve.label);
+        EXPECT_NEAR(curve.voltage.front(), -0.6 * vdd, 1e-9);
+        EXPECT_NEAR(curve.voltage.back(), 1.6 * vdd, 1e-9);
+        const std::size_t low = index_of(curve.voltage, 0);
+        const std::size_t high = index_of(curve.voltage, vdd);
+        if (curve.label == "held_low") {
+            EXPECT_LT(std::abs(curve.current[low]), share * curve.current[high]);
+            EXPECT_GT(curve.current[high], 1e-5);
+        } else {
+            EXPECT_LT(std::abs(curve.current[high]), -share * curve.current[low]);
+            EXPECT_LT(curve.current[low], -1e-5);
+        }
+        for (std::size_t k = 1; k < curve.charge.size(); ++k)
+            EXPECT_GT(curve.charge[k], curve.charge[k - 1]) << "at " << curve.voltage[k] << " V";
+    }
+}
+
+TEST(HeldOutput, TableOfTheOtherStateFails)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = scratch("other_state");
+
+    // The project's deck with D tied high, so that the run meant to hold Q low clocks in a 1
+    std::string deck = spice::read_text("decks/held_output.sp", "deck template");
+    const std::string data = "vdata d 0 {{data}}";
+    ASSERT_NE(deck.find(data), std::string::npos);
+    deck.replace(deck.find(data), data.size(), "vdata d 0 {vdd}\n* D is tied high here, whatever {{data}} asks");
+    fs::create_directories(folder / "decks");
+    std::ofstream(folder / "decks" / "held_output.sp") << deck;
+
+    Work work;
+    work.held_outputs = {{"sg13g2_dfrbp_1", "held_low", config.kit.ambient_c}};
+    try {
+        characterise(config, kit, folder / "decks", folder / "runs" / "characterise", work, 1);
+        ADD_FAILURE() << "a held-low table of a flop that holds Q high was accepted";
+    } catch (const CharacteriseError& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("held_output_sg13g2_dfrbp_1_held_low_25C does not hold Q low"), std::string::npos) << message;
+    }
+}
+
+TEST(HeldOutput, HeatedTableAgreesWithDeckRunAtTemp125)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = scratch("temp125");
+    Work work;
+    work.held_outputs = {{"sg13g2_dfrbp_1", "held_high", 125}};
+    const Tables tables = characterise(config, kit, "decks", folder / "runs" / "characterise", work, 2);
+    ASSERT_EQ(tables.held_outputs.size(), 1u);
+    const Curve& curve = tables.held_outputs.front();
+
+    spice::Run reference;
+    reference.folder = folder / "runs" / "reference" / "held_output_temp125";
+    reference.deck = spice::read_text("tests/cases/held_output_temp125.sp", "fixed deck");
+    reference.expected = {"source_current"};
+    const std::vector<spice::Outcome> outcomes = spice::execute(kit, folder / "runs" / "reference", {reference}, 1);
+    const double expected = -outcomes.front().values.at("source_current");
+
+    const double actual = curve.current[index_of(curve.voltage, config.kit.vdd / 2)];
+    EXPECT_LT(expected, -1e-5);
+    EXPECT_NEAR(actual, expected, 0.01 * std::abs(expected));
+}
+
+// THE COMMAND
+
+TEST(CharacteriseCommand, UnsetPdkFailsBeforeWriting)
+{
+    const fs::path folder = scratch("unset");
+    const Command command = characterise_command("-u PDK", folder);
+    EXPECT_NE(command.status, 0);
+    EXPECT_NE(command.errors.find("PDK is not set; export PDK=ihp-sg13g2"), std::string::npos) << command.errors;
+    EXPECT_FALSE(fs::exists(folder / "runs"));
+    EXPECT_FALSE(fs::exists(folder / "out"));
+}
+
+TEST(CharacteriseCommand, OtherKitFailsBeforeWriting)
+{
+    const fs::path folder = scratch("nokit");
+    const Command command = characterise_command("PDK=nokit", folder);
+    EXPECT_NE(command.status, 0);
+    EXPECT_NE(command.errors.find("PDK is nokit"), std::string::npos) << command.errors;
+    EXPECT_FALSE(fs::exists(folder / "runs"));
+    EXPECT_FALSE(fs::exists(folder / "out"));
+}
+
+TEST(CharacteriseCommand, FailedRunsWriteNoTable)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const std::map<std::string, std::string> cases = {{"ngspice_exits_with_1.sh", "failed: ngspice exited with status 1"},
+                                                      {"ngspice_prints_nothing.sh", "failed: state.log prints no value state_"},
+                                                      {"ngspice_prints_garbled.sh", "failed: state.log is garbled"}};
+    for (const auto& [script, expected] : cases) {
+        SCOPED_TRACE(script);
+        const fs::path folder = scratch(script);
+        const Command command = characterise_command("PDK=" + config.kit.name + " AGLITCH_NGSPICE=tests/cases/" + script, folder);
+        EXPECT_NE(command.status, 0);
+        EXPECT_NE(command.errors.find("the run " + (folder / "runs/characterise/held_output_sg13g2_dfrbp_1_").string()), std::string::npos)
+            << command.errors;
+        EXPECT_NE(command.errors.find(expected), std::string::npos) << command.errors;
+        EXPECT_EQ(table_count(folder / "out"), 0u);
+    }
+}
+
+}
+
+namespace aglitch::characterise {
+
+TEST(HeldState, HeldRailJustPastItsShareFails)
+{
+    const std::vector<double> grid = {-0.6, 0.0, 0.6, 1.2, 1.8};
+    const double far = 2.6e-4;
+    EXPECT_NO_THROW(check_held_state(grid, {0, 0.99e-4 * far, 1e-4, far, 3e-4}, true, 1.2, 1e-4, "run"));
+    EXPECT_THROW(check_held_state(grid, {0, 1.01e-4 * far, 1e-4, far, 3e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+    EXPECT_THROW(check_held_state(grid, {0, -1.01e-4 * far, 1e-4, far, 3e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+    EXPECT_NO_THROW(check_held_state(grid, {-3e-4, -far, -1e-4, 0.99e-4 * far, 0}, false, 1.2, 1e-4, "run"));
+    EXPECT_THROW(check_held_state(grid, {-3e-4, -far, -1e-4, 1.01e-4 * far, 0}, false, 1.2, 1e-4, "run"), CharacteriseError);
+}
+
+TEST(HeldState, FarRailOfTheWrongSignFails)
+{
+    const std::vector<double> grid = {-0.6, 0.0, 0.6, 1.2, 1.8};
+    EXPECT_THROW(check_held_state(grid, {0, 0, 1e-4, -2.6e-4, 3e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+    EXPECT_THROW(check_held_state(grid, {0, 2.6e-4, 1e-4, 0, 3e-4}, false, 1.2, 1e-4, "run"), CharacteriseError);
+}
+
+TEST(HeldState, GridWithoutARailOrShortCurrentsFail)
+{
+    EXPECT_THROW(check_held_state({-0.5, 0.1, 0.7, 1.3}, {0, 0, 0, 0}, true, 1.2, 1e-4, "run"), CharacteriseError);
+    EXPECT_THROW(check_held_state({-0.6, 0.0, 0.6, 1.2}, {0, 0, 1e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+}
+
+}

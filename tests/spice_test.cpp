@@ -1,0 +1,308 @@
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "spice/deck.hpp"
+#include "spice/kit.hpp"
+#include "spice/run.hpp"
+
+namespace aglitch::spice {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// Sets or clears one environment variable for the length of a test
+class Variable {
+public:
+    Variable(const std::string& name, const char* value) : name_(name)
+    {
+        if (const char* old = std::getenv(name.c_str())) {
+            had_ = true;
+            old_ = old;
+        }
+        if (value)
+            setenv(name.c_str(), value, 1);
+        else
+            unsetenv(name.c_str());
+    }
+    ~Variable()
+    {
+        if (had_)
+            setenv(name_.c_str(), old_.c_str(), 1);
+        else
+            unsetenv(name_.c_str());
+    }
+
+private:
+    std::string name_;
+    bool had_ = false;
+    std::string old_;
+};
+
+std::string failure_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const SpiceError& error) {
+        return error.what();
+    }
+    return "no failure";
+}
+
+// Scratch folders of this test process, removed when it ends
+const fs::path scratch_root = fs::temp_directory_path() / ("aglitch_spice_test_" + std::to_string(getpid()));
+
+struct ScratchCleanup {
+    ~ScratchCleanup()
+    {
+        std::error_code ignored;
+        fs::remove_all(scratch_root, ignored);
+    }
+} scratch_cleanup;
+
+fs::path scratch(const std::string& name)
+{
+    const fs::path folder = scratch_root / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+const std::string two_cells = R"(* two cells
+.subckt inv_a Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+.ends
+.subckt buf_a X A VDD VSS
+XN0 mid A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP0 mid A VDD VDD sg13_lv_pmos w=0.64u
++ l=0.13u
+XN1 X mid VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP1 X mid VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+.ends
+)";
+
+const char* divider = R"(* divider
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 2k
+.control
+set num_threads=1
+op
+let current = -1*i(v1)
+print current
+echo "row_b $&v(b) $&current"
+.endc
+.end
+)";
+
+}
+
+// DECK FIELDS
+
+TEST(Fill, FillsFieldsAndLeavesSpiceBracesAlone)
+{
+    EXPECT_EQ(fill("* {{title}}\nv1 a 0 {vdd}\n", {{"title", "held low"}}), "* held low\nv1 a 0 {vdd}\n");
+}
+
+TEST(Fill, UnfilledFieldFails)
+{
+    const std::string message = failure_of([] { fill("* {{title}} at {{temperature}} C\n", {{"title", "held low"}}); });
+    EXPECT_NE(message.find("{{temperature}} is not filled"), std::string::npos) << message;
+}
+
+TEST(Fill, UnusedValueFails)
+{
+    const std::string message = failure_of([] { fill("* {{title}}\n", {{"title", "held low"}, {"trise", "100"}}); });
+    EXPECT_NE(message.find("trise fills no field"), std::string::npos) << message;
+}
+
+TEST(Number, WritesShortValues)
+{
+    EXPECT_EQ(number(0.6000000000000001), "0.6");
+    EXPECT_EQ(number(-0.72), "-0.72");
+    EXPECT_EQ(number(100.0), "100");
+    EXPECT_THROW(number(std::nan("")), SpiceError);
+}
+
+// NGSPICE OUTPUT
+
+TEST(ReadValues, ReadsMeasAndPrintLines)
+{
+    const std::string log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                            "state_net1          =  1.199998e+00\n"
+                            "receiver_highest    =  1.5e-01 at=  3.2e-09\n"
+                            " Reference value :  1.62000e+00\rcurrent = -2.91267E-09\n";
+    const std::map<std::string, double> values = read_values(log);
+    ASSERT_EQ(values.size(), 3u);
+    EXPECT_DOUBLE_EQ(values.at("state_net1"), 1.199998);
+    EXPECT_DOUBLE_EQ(values.at("receiver_highest"), 0.15);
+    EXPECT_DOUBLE_EQ(values.at("current"), -2.91267e-9);
+}
+
+TEST(ReadValues, GarbledValueFails)
+{
+    EXPECT_THROW(read_values("state_net1 = 1.19x9e+00\n"), SpiceError);
+    EXPECT_THROW(read_values("state_net1 = nan\n"), SpiceError);
+    EXPECT_THROW(read_values("state_net1 = 1.2\nstate_net1 = 1.3\n"), SpiceError);
+}
+
+TEST(ReadRows, ReadsTaggedRows)
+{
+    const std::string log = "No. of Data Rows : 45\n"
+                            "current_row -0.72 -0.000627471\n"
+                            " Reference value :  1.62000e+00\rcurrent_row 1.66533E-16 -2.91267E-09\n"
+                            "capacitance_row 0 -2.91267E-09 1.7473E-15\n";
+    const std::vector<std::vector<double>> rows = read_rows(log, "current_row");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_DOUBLE_EQ(rows[0][0], -0.72);
+    EXPECT_DOUBLE_EQ(rows[1][1], -2.91267e-9);
+    EXPECT_EQ(read_rows(log, "capacitance_row").size(), 1u);
+    EXPECT_TRUE(read_rows(log, "other_row").empty());
+}
+
+TEST(ReadRows, GarbledRowFails)
+{
+    EXPECT_THROW(read_rows("current_row 0.6 2.4e-4x\n", "current_row"), SpiceError);
+    EXPECT_THROW(read_rows("current_row 0.6 inf\n", "current_row"), SpiceError);
+    EXPECT_THROW(read_rows("current_row\n", "current_row"), SpiceError);
+    EXPECT_THROW(read_rows("current_row 0.6 2.4e-4\ncurrent_row 0.66\n", "current_row"), SpiceError);
+}
+
+// NETLISTS
+
+TEST(Netlist, HeatedCopyTakesTriseOnEveryDevice)
+{
+    const std::string text = heated_netlist(two_cells, {"buf_a", "buf_a"});
+    EXPECT_EQ(text.find(subcircuit(two_cells, "buf_a")), 0u);
+    EXPECT_EQ(text.find(".subckt buf_a X A VDD VSS\n", 1), std::string::npos);
+    EXPECT_NE(text.find(".subckt buf_a_heated X A VDD VSS trise=0\n"), std::string::npos);
+    EXPECT_NE(text.find("XP0 mid A VDD VDD sg13_lv_pmos w=0.64u l=0.13u trise={trise}\n"), std::string::npos);
+
+    const std::string heated = text.substr(text.find(".subckt buf_a_heated"));
+    const std::vector<Device> found = devices(heated);
+    ASSERT_EQ(found.size(), 4u);
+    for (const Device& device : found) {
+        const std::string end = " trise={trise}";
+        EXPECT_EQ(device.line.compare(device.line.size() - end.size(), end.size(), end), 0) << device.line;
+    }
+}
+
+TEST(Netlist, InternalNodesAreTheNetsThatAreNoPorts)
+{
+    EXPECT_EQ(internal_nodes(subcircuit(two_cells, "buf_a")), std::vector<std::string>{"mid"});
+    EXPECT_TRUE(internal_nodes(subcircuit(two_cells, "inv_a")).empty());
+    EXPECT_EQ(ports(subcircuit(two_cells, "buf_a")), (std::vector<std::string>{"X", "A", "VDD", "VSS"}));
+}
+
+TEST(Netlist, MissingCellFails)
+{
+    EXPECT_THROW(subcircuit(two_cells, "sg13g2_dfrbp_1"), SpiceError);
+}
+
+TEST(Netlist, DeviceThatIsNoMosFails)
+{
+    const std::string netlist = ".subckt rc A B\nR1 A B 1k\n.ends\n";
+    EXPECT_THROW(heated_netlist(netlist, {"rc"}), SpiceError);
+}
+
+// KIT
+
+TEST(Kit, UnsetPdkFails)
+{
+    const Variable pdk("PDK", nullptr);
+    EXPECT_EQ(failure_of([] { Kit::from_environment("ihp-sg13g2"); }), "PDK is not set; export PDK=ihp-sg13g2");
+}
+
+TEST(Kit, OtherKitFails)
+{
+    const Variable pdk("PDK", "nokit");
+    const std::string message = failure_of([] { Kit::from_environment("ihp-sg13g2"); });
+    EXPECT_NE(message.find("PDK is nokit, but the configuration names the kit ihp-sg13g2"), std::string::npos) << message;
+}
+
+TEST(Kit, MissingKitFolderFails)
+{
+    const Variable pdk("PDK", "nokit");
+    const std::string message = failure_of([] { Kit::from_environment("nokit"); });
+    EXPECT_NE(message.find("there is no kit nokit under PDK_ROOT"), std::string::npos) << message;
+}
+
+TEST(Kit, HeaderNamesTheCornerWithWholePaths)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    EXPECT_TRUE(kit.models.is_absolute());
+    EXPECT_EQ(header(kit, "cornerMOSlv.lib", "mos_tt", 25.0, 1.2),
+              ".lib " + (kit.models / "cornerMOSlv.lib").string() + " mos_tt\n.temp 25\n.param vdd=1.2\n");
+    EXPECT_THROW(header(kit, "cornerNONE.lib", "mos_tt", 25.0, 1.2), SpiceError);
+}
+
+// RUNS
+
+TEST(Execute, RunsNgspiceInFoldersOfTheirOwn)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const fs::path step = scratch("runs");
+    spice::Run run;
+    run.folder = step / "divider";
+    run.deck = divider;
+    run.expected = {"current"};
+    run.expected_rows = {{"row_b", 1}};
+    const std::vector<Outcome> outcomes = execute(kit, step, {run}, 1);
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_NEAR(outcomes[0].values.at("current"), 0.4e-3, 1e-9);
+    EXPECT_NEAR(outcomes[0].rows.at("row_b")[0][0], 0.8, 1e-6);
+    EXPECT_TRUE(fs::is_regular_file(step / "divider/.spiceinit"));
+    EXPECT_TRUE(fs::is_regular_file(step / "divider/deck.log"));
+    std::ifstream manifest(step / "manifest.txt");
+    std::string line;
+    std::getline(manifest, line);
+    EXPECT_EQ(line, "divider/deck.sp");
+}
+
+TEST(Execute, StandInFailuresNameTheFolder)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const fs::path step = scratch("stand_in");
+    spice::Run run;
+    run.folder = step / "held";
+    run.deck = divider;
+    run.expected = {"state_net1"};
+    run.expected_rows = {{"current_row", 1}};
+    const std::map<std::string, std::string> cases = {{"ngspice_exits_with_1.sh", "failed: ngspice exited with status 1"},
+                                                      {"ngspice_prints_nothing.sh", "failed: deck.log prints no value state_net1"},
+                                                      {"ngspice_prints_garbled.sh", "failed: deck.log is garbled"}};
+    for (const auto& [script, expected] : cases) {
+        const Variable ngspice("AGLITCH_NGSPICE", ("tests/cases/" + script).c_str());
+        const std::string message = failure_of([&] { execute(kit, step, {run}, 1); });
+        EXPECT_NE(message.find("the run " + run.folder.string() + " " + expected), std::string::npos) << message;
+    }
+}
+
+TEST(Execute, MissingNgspiceFails)
+{
+    const Variable ngspice("AGLITCH_NGSPICE", "tests/cases/no_such_ngspice");
+    EXPECT_THROW(ngspice_binary(), SpiceError);
+}
+
+TEST(Execute, DeckWithMoreThreadsFails)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const fs::path step = scratch("threads");
+    spice::Run run;
+    run.folder = step / "divider";
+    run.deck = "* divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
+    const std::string message = failure_of([&] { write_runs(kit, step, {run}); });
+    EXPECT_NE(message.find("num_threads=1"), std::string::npos) << message;
+}
+
+}

@@ -1,0 +1,40 @@
+# aglitch
+
+aglitch characterises IHP SG13G2 sequential cells for hot-corner crosstalk. A victim net runs from the output of a flop or latch to the data, clock or reset pin of another one, beside an aggressor net driven by sg13g2_buf_8 on Metal3. A few ngspice runs per cell give current and charge tables for the victim driver, both stages of the aggressor and the receiver pin. Our own MNA transient solver then plays the coupled RC network against those tables and predicts the glitch at the receiver at 25 °C and 125 °C, with the victim side heated. The figures are the glitch peak, its width and V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). ngspice judges each prediction at transistor level on points that no table saw.
+
+The design is described in doc/design.md and its review in doc/design_review.rst.
+
+## Running it
+
+Two commands do all the set-up on a fresh Debian machine, installing the packages that are missing and building the project. The first runs the main job on the default configuration (config/aglitch.toml), and the second passes the unit tests.
+
+```
+bash tools/main.sh
+bash tools/test.sh
+```
+
+The main job runs `aglitch wire`, `characterise`, `predict` and `validate` in turn. Tables and run folders go under build/, and the short reports under reports/.
+
+| command | what it does |
+|---|---|
+| `aglitch wire` | Metal3 per-unit-length values, the recomputed Table 2 of the reference paper and the kit's cell check, in reports/wire.md |
+| `aglitch characterise` | held-output, aggressor-stage and receiver-pin tables from ngspice, under build/characterise |
+| `aglitch predict` | glitch tables over slew, L, Lc and temperature under build/glitch, with one slice of each in reports/glitch_slice.md |
+| `aglitch validate` | unseen points against ngspice at transistor level, with the worst errors and histograms in reports/accuracy.md |
+
+Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
+
+## Tools it needs
+
+The machine provides these, and tools/setup.sh checks each for presence and version before it builds.
+
+- ngspice 45, the reference simulator.
+- The IHP SG13G2 kit under $PDK_ROOT, with PDK=ihp-sg13g2. The kit's .spiceinit is copied beside every deck.
+- OpenSTA (`sta`) and Yosys, which read the Liberty slice and SPEF once they exist.
+- `signoff`, the project's sign-off. We write, wrap or test none of the checks it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+The build uses CMake, Eigen 3.4, Boost (program_options, Math, Histogram), toml++, GoogleTest and Google Benchmark from Debian's packages. It never uses -march=native.
+
+## Sign-off
+
+`signoff run signoff/aglitch.toml` runs the project's benches through signoff's checks. signoff/aglitch.limits.toml holds the specification's part, which is the kind, kit, corner and the bound of every [[spec]] row. Whatever is not built or not met yet stands in signoff/pending, one row each with its reason. CI (.ci/run) fails when signoff fails or when that list holds a row of an accuracy gate.
