@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -78,23 +79,53 @@ std::size_t table_count(const fs::path& folder)
 
 struct Command {
     int status = -1;
+    std::string output;
     std::string errors;
 };
 
-// aglitch characterise with the given environment changes, on the project configuration
-Command characterise_command(const std::string& environment, const fs::path& folder)
+std::string text_of(const fs::path& file)
 {
+    std::ifstream stream(file);
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+// aglitch characterise with the given environment changes and arguments, on the project configuration
+Command characterise_command(const std::string& environment, const fs::path& folder, const std::string& arguments = "")
+{
+    const fs::path output = folder / "stdout.txt";
     const fs::path errors = folder / "stderr.txt";
-    const std::string command = "env " + environment + " " + AGLITCH_BINARY + " characterise --jobs 2 --out " + (folder / "out").string() +
-                                " --runs " + (folder / "runs").string() + " > /dev/null 2> " + errors.string();
+    const bool heating = arguments.find("--heating-check") != std::string::npos;
+    const std::string command = "env " + environment + " " + AGLITCH_BINARY + " characterise --jobs 2 " + arguments +
+                                (heating ? "" : " --out " + (folder / "out").string()) + " --runs " + (folder / "runs").string() + " > " +
+                                output.string() + " 2> " + errors.string();
     const int status = std::system(command.c_str());
     Command result;
     result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::ifstream stream(errors);
-    std::stringstream text;
-    text << stream.rdbuf();
-    result.errors = text.str();
+    result.output = text_of(output);
+    result.errors = text_of(errors);
     return result;
+}
+
+std::string trimmed(const std::string& text)
+{
+    const std::size_t first = text.find_first_not_of(" \t");
+    return first == std::string::npos ? std::string() : text.substr(first, text.find_last_not_of(" \t") - first + 1);
+}
+
+// The lines "name = value" of a command's output
+std::map<std::string, std::string> figures_of(const std::string& output)
+{
+    std::map<std::string, std::string> figures;
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const std::size_t equals = line.find('=');
+        if (equals != std::string::npos)
+            figures[trimmed(line.substr(0, equals))] = trimmed(line.substr(equals + 1));
+    }
+    return figures;
 }
 
 }
@@ -216,7 +247,7 @@ TEST(HeldOutput, BothStatesOfTheFlopHoldTheirRails)
     const std::string cell = "sg13g2_dfrbp_1";
     Work work;
     work.held_outputs = {{cell, "held_low", config.kit.ambient_c}, {cell, "held_high", config.kit.ambient_c}};
-    const Tables tables = characterise(config, kit, "decks", scratch("held") / "runs" / "characterise", work, 2);
+    const Tables tables = characterise(config, kit, kit_sources(config, kit), "decks", scratch("held") / "runs" / "characterise", work, 2);
     ASSERT_EQ(tables.held_outputs.size(), 2u);
 
     const double vdd = config.kit.vdd;
@@ -257,7 +288,7 @@ TEST(HeldOutput, TableOfTheOtherStateFails)
     Work work;
     work.held_outputs = {{"sg13g2_dfrbp_1", "held_low", config.kit.ambient_c}};
     try {
-        characterise(config, kit, folder / "decks", folder / "runs" / "characterise", work, 1);
+        characterise(config, kit, kit_sources(config, kit), folder / "decks", folder / "runs" / "characterise", work, 1);
         ADD_FAILURE() << "a held-low table of a flop that holds Q high was accepted";
     } catch (const CharacteriseError& error) {
         const std::string message = error.what();
@@ -273,7 +304,7 @@ TEST(HeldOutput, HeatedTableAgreesWithDeckRunAtTemp125)
     const fs::path folder = scratch("temp125");
     Work work;
     work.held_outputs = {{"sg13g2_dfrbp_1", "held_high", 125}};
-    const Tables tables = characterise(config, kit, "decks", folder / "runs" / "characterise", work, 2);
+    const Tables tables = characterise(config, kit, kit_sources(config, kit), "decks", folder / "runs" / "characterise", work, 2);
     ASSERT_EQ(tables.held_outputs.size(), 1u);
     const Curve& curve = tables.held_outputs.front();
 
@@ -287,6 +318,60 @@ TEST(HeldOutput, HeatedTableAgreesWithDeckRunAtTemp125)
     const double actual = curve.current[index_of(curve.voltage, config.kit.vdd / 2)];
     EXPECT_LT(expected, -1e-5);
     EXPECT_NEAR(actual, expected, 0.01 * std::abs(expected));
+}
+
+// HEATING CHECK, REAL NGSPICE RUNS
+
+// The header and netlist in the form that signoff gives them, written from the kit
+TEST(HeatingCheck, CleanTreeAgreesWithTheDeckAtTemp125)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = scratch("heating");
+    const std::string cell = config.cells.victims.front();
+    std::ofstream(folder / "header.sp") << ".lib " << (kit.models / config.kit.corner_library).string() << " " << config.kit.corner
+                                        << "\n.option seed=1\n.temp 25\n.param vdd=1.2\n";
+    std::ofstream(folder / "netlist.sp") << spice::subcircuit(spice::read_text(kit.cell_netlist, "cell netlist"), cell);
+
+    const Command command = characterise_command("PDK=" + config.kit.name, folder,
+                                                 "--heating-check --header " + (folder / "header.sp").string() + " --netlist " +
+                                                     (folder / "netlist.sp").string());
+    ASSERT_EQ(command.status, 0) << command.errors;
+    const std::map<std::string, std::string> figures = figures_of(command.output);
+    ASSERT_EQ(figures.size(), 1u) << command.output;
+    ASSERT_EQ(figures.count("held_current_error_pct"), 1u) << command.output;
+    const double error = std::stod(figures.at("held_current_error_pct"));
+    EXPECT_GE(error, 0);
+    EXPECT_LT(error, 1);
+
+    // both states, three bias points each, and no tables
+    EXPECT_TRUE(fs::exists(folder / "runs/heating/trise" / ("held_output_" + cell + "_held_low_125C") / "deck.log"));
+    EXPECT_TRUE(fs::exists(folder / "runs/heating/trise" / ("held_output_" + cell + "_held_high_125C") / "deck.log"));
+    const std::string reference = text_of(folder / "runs/heating/temp125" / ("held_output_" + cell) / "deck.log");
+    for (const char* tag : {"held_low_row ", "held_high_row "}) {
+        std::size_t rows = 0;
+        for (std::size_t at = reference.find(tag); at != std::string::npos; at = reference.find(tag, at + 1))
+            ++rows;
+        EXPECT_EQ(rows, 3u) << tag;
+    }
+    EXPECT_FALSE(fs::exists(folder / "out"));
+}
+
+TEST(HeatingCheck, HottestTemperatureOtherThanTheDecksFailsBeforeRunning)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = scratch("heating_100");
+    config.temperatures_c = {25, 100};
+    try {
+        heating_check(config, kit, kit_sources(config, kit), "decks", folder / "runs", 1);
+        ADD_FAILURE() << "a heating check at 100 C was compared with the deck at 125 C";
+    } catch (const CharacteriseError& error) {
+        EXPECT_NE(std::string(error.what()).find("the hottest configured temperature is 100 C"), std::string::npos) << error.what();
+    }
+    EXPECT_FALSE(fs::exists(folder / "runs"));
 }
 
 // THE COMMAND
@@ -309,6 +394,30 @@ TEST(CharacteriseCommand, OtherKitFailsBeforeWriting)
     EXPECT_NE(command.errors.find("PDK is nokit"), std::string::npos) << command.errors;
     EXPECT_FALSE(fs::exists(folder / "runs"));
     EXPECT_FALSE(fs::exists(folder / "out"));
+}
+
+TEST(CharacteriseCommand, MissingOrEmptyHeaderOrNetlistFailsBeforeWriting)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const fs::path folder = scratch("sources");
+    std::ofstream(folder / "empty.sp") << "\n  \n";
+    const std::map<std::string, std::string> cases = {
+        {"--header " + (folder / "none.sp").string(), "there is no models header " + (folder / "none.sp").string()},
+        {"--header " + (folder / "empty.sp").string(), "the models header " + (folder / "empty.sp").string() + " is empty"},
+        {"--netlist " + (folder / "none.sp").string(), "there is no cell netlist " + (folder / "none.sp").string()},
+        {"--netlist " + (folder / "empty.sp").string(), "the cell netlist " + (folder / "empty.sp").string() + " is empty"}};
+    for (const char* mode : {"", "--heating-check "}) {
+        for (const auto& [arguments, expected] : cases) {
+            SCOPED_TRACE(mode + arguments);
+            const fs::path run = scratch("sources_run");
+            const Command command = characterise_command("PDK=" + config.kit.name, run, mode + arguments);
+            EXPECT_NE(command.status, 0);
+            EXPECT_NE(command.errors.find(expected), std::string::npos) << command.errors;
+            EXPECT_TRUE(figures_of(command.output).empty()) << command.output;
+            EXPECT_FALSE(fs::exists(run / "runs"));
+            EXPECT_FALSE(fs::exists(run / "out"));
+        }
+    }
 }
 
 TEST(CharacteriseCommand, FailedRunsWriteNoTable)
@@ -355,6 +464,27 @@ TEST(HeldState, GridWithoutARailOrShortCurrentsFail)
 {
     EXPECT_THROW(check_held_state({-0.5, 0.1, 0.7, 1.3}, {0, 0, 0, 0}, true, 1.2, 1e-4, "run"), CharacteriseError);
     EXPECT_THROW(check_held_state({-0.6, 0.0, 0.6, 1.2}, {0, 0, 1e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+}
+
+TEST(HeatingError, WorstPointIsPickedWhicheverComesFirst)
+{
+    const HeatingPoint small{"held_low", 0.3, 1.01e-4, 1.0e-4};
+    const HeatingPoint large{"held_high", 0.9, -1.03e-4, -1.0e-4};
+    EXPECT_NEAR(worst_error_pct({small, large}), 3.0, 1e-9);
+    EXPECT_NEAR(worst_error_pct({large, small}), 3.0, 1e-9);
+
+    // the error is taken against the reference, so a heated current that is half the reference is 50 % off, not 100 %
+    EXPECT_NEAR(worst_error_pct({{"held_low", 0.6, 0.5e-4, 1.0e-4}}), 50.0, 1e-9);
+    EXPECT_NEAR(worst_error_pct({{"held_low", 0.6, 1.0e-4, 0.5e-4}}), 100.0, 1e-9);
+}
+
+TEST(HeatingError, ZeroReferenceOrNoPointFails)
+{
+    const HeatingPoint good{"held_low", 0.3, 1.0e-4, 1.0e-4};
+    EXPECT_THROW(worst_error_pct({good, {"held_high", 0.6, -1.0e-4, 0.0}}), CharacteriseError);
+    EXPECT_THROW(worst_error_pct({{"held_high", 0.6, -1.0e-4, 0.0}, good}), CharacteriseError);
+    EXPECT_THROW(worst_error_pct({good, {"held_high", 0.6, std::nan(""), -1.0e-4}}), CharacteriseError);
+    EXPECT_THROW(worst_error_pct({}), CharacteriseError);
 }
 
 }

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <iterator>
 #include <map>
 #include <set>
 #include <sstream>
@@ -19,6 +20,10 @@ namespace {
 // An ac analysis that starts from .nodeset must find the state of the sweep. A flipped state changes the sign.
 constexpr double state_agreement = 0.01;
 constexpr double state_floor_a = 1e-11;
+
+// held_output_temp125.sp writes this temperature, its cell and its bias points in the deck
+constexpr double reference_temperature_c = 125.0;
+constexpr const char* reference_deck = "held_output_temp125.sp";
 
 std::string lower(std::string text)
 {
@@ -209,7 +214,7 @@ std::string nodeset_from(const Context& context, const HeldOutputCase& item, con
     return text;
 }
 
-Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome)
+Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome, bool rail_currents_judged)
 {
     const std::vector<double>& grid = context.grid;
     const GridRows rows(grid, outcome.folder);
@@ -252,8 +257,9 @@ Curve held_curve(const Context& context, const HeldOutputCase& item, const spice
     }
     capacitances.check();
 
-    check_held_state(grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
-                     context.config.characterise.held_rail_share, outcome.folder.string());
+    if (rail_currents_judged)
+        check_held_state(grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
+                         context.config.characterise.held_rail_share, outcome.folder.string());
 
     curve.charge = charge_along(grid, capacitance);
     return curve;
@@ -505,14 +511,30 @@ Work configured_work(const Config& config)
     return work;
 }
 
-Tables characterise(const Config& config, const spice::Kit& kit, const fs::path& decks_folder, const fs::path& step_folder,
-                    const Work& work, int jobs)
+Sources kit_sources(const Config& config, const spice::Kit& kit)
+{
+    return {spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd),
+            spice::read_text(kit.cell_netlist, "cell netlist")};
+}
+
+std::string source_text(const fs::path& file, const std::string& what)
+{
+    if (!fs::is_regular_file(file))
+        throw CharacteriseError("there is no " + what + " " + file.string());
+    const std::string text = spice::read_text(file, what);
+    if (text.find_first_not_of(" \t\r\n") == std::string::npos)
+        throw CharacteriseError("the " + what + " " + file.string() + " is empty");
+    return text;
+}
+
+Tables characterise(const Config& config, const spice::Kit& kit, const Sources& sources, const fs::path& decks_folder,
+                    const fs::path& step_folder, const Work& work, int jobs)
 {
     Context context{config,
                     kit,
                     step_folder,
-                    spice::read_text(kit.cell_netlist, "cell netlist"),
-                    spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd),
+                    sources.netlist,
+                    sources.header,
                     deck_grid(config),
                     work.held_outputs.empty() ? "" : spice::read_template(decks_folder, "held_output.sp"),
                     work.stages.empty() ? "" : spice::read_template(decks_folder, "aggressor_stage.sp"),
@@ -543,7 +565,7 @@ Tables characterise(const Config& config, const spice::Kit& kit, const fs::path&
     std::string failures;
     for (std::size_t k = 0; k < work.held_outputs.size(); ++k) {
         try {
-            tables.held_outputs.push_back(held_curve(context, work.held_outputs[k], sweeps[k]));
+            tables.held_outputs.push_back(held_curve(context, work.held_outputs[k], sweeps[k], work.rail_currents_judged));
         } catch (const CharacteriseError& error) {
             failures += (failures.empty() ? "" : "\n") + std::string(error.what());
         }
@@ -574,6 +596,98 @@ std::vector<fs::path> write_tables(const fs::path& out, const Tables& tables)
         write_curve(files.back(), curve);
     }
     return files;
+}
+
+// HEATING CHECK
+
+double worst_error_pct(const std::vector<HeatingPoint>& points)
+{
+    if (points.empty())
+        throw CharacteriseError("the heating check has no bias point to compare");
+    double worst = 0;
+    for (const HeatingPoint& point : points) {
+        std::ostringstream where;
+        where << point.polarity << " at " << point.voltage << " V";
+        if (!std::isfinite(point.heated_a) || !std::isfinite(point.reference_a))
+            throw CharacteriseError("the heating check has no finite current " + where.str());
+        if (point.reference_a == 0)
+            throw CharacteriseError("the deck at .temp 125 gives no current into Q " + where.str() + ", so no error can be taken against it");
+        worst = std::max(worst, 100.0 * std::abs(point.heated_a - point.reference_a) / std::abs(point.reference_a));
+    }
+    return worst;
+}
+
+HeatingCheck heating_check(const Config& config, const spice::Kit& kit, const Sources& sources, const fs::path& decks_folder,
+                           const fs::path& runs_folder, int jobs)
+{
+    if (config.cells.victims.empty())
+        throw CharacteriseError("the heating check needs a victim cell, and the configuration names none");
+    if (config.temperatures_c.empty())
+        throw CharacteriseError("the heating check needs a characterised temperature, and the configuration names none");
+    HeatingCheck check;
+    check.cell = config.cells.victims.front();
+    check.temperature_c = *std::max_element(config.temperatures_c.begin(), config.temperatures_c.end());
+    if (check.temperature_c != reference_temperature_c)
+        throw CharacteriseError("the heating check compares with " + std::string(reference_deck) + " at " + number(reference_temperature_c) +
+                                " C, but the hottest configured temperature is " + number(check.temperature_c) + " C");
+
+    // FIXED DECK, BEFORE ANY RUN
+    const std::string deck = spice::read_template(decks_folder, reference_deck);
+    std::istringstream lines(deck);
+    std::string line;
+    std::size_t instances = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> tokens{std::istream_iterator<std::string>(words), std::istream_iterator<std::string>()};
+        if (tokens.empty() || std::tolower(static_cast<unsigned char>(tokens.front().front())) != 'x')
+            continue;
+        if (lower(tokens.back()) != lower(check.cell))
+            throw CharacteriseError(std::string(reference_deck) + " heats " + tokens.back() + ", but the first configured victim is " +
+                                    check.cell);
+        ++instances;
+    }
+    if (instances == 0)
+        throw CharacteriseError(std::string(reference_deck) + " instantiates no cell");
+    const fs::path reference_step = runs_folder / "heating" / "temp125";
+    spice::Run reference;
+    reference.folder = reference_step / ("held_output_" + check.cell);
+    reference.deck = spice::fill(deck, {{"header", sources.header}, {"cells", spice::subcircuit(sources.netlist, check.cell)}});
+    reference.expected_rows = {{"held_low_row", 3}, {"held_high_row", 3}};
+
+    // HEATED BY TRISE
+    // A table of the wrong temperature or state misses the fixed deck by far, so the comparison judges it here.
+    Work work;
+    work.rail_currents_judged = false;
+    for (const char* polarity : {"held_low", "held_high"})
+        work.held_outputs.push_back({check.cell, polarity, check.temperature_c});
+    const Tables tables = characterise(config, kit, sources, decks_folder, runs_folder / "heating" / "trise", work, jobs);
+
+    // HEATED BY .temp 125
+    const spice::Outcome outcome = spice::execute(kit, reference_step, {reference}, 1).front();
+
+    // BIAS POINTS
+    const double vdd = config.kit.vdd;
+    for (const Curve& curve : tables.held_outputs) {
+        const GridRows rows(curve.voltage, outcome.folder);
+        std::set<std::size_t> seen;
+        bool middle = false;
+        for (const std::vector<double>& row : outcome.rows.at(curve.label + "_row")) {
+            if (row.size() != 2)
+                rows.fail("prints " + curve.label + " rows of " + std::to_string(row.size()) + " numbers, not 2");
+            const double voltage = row[0];
+            if (!(voltage > 0 && voltage < vdd))
+                rows.fail("prints the bias point " + number(voltage) + " V, which is not inside the rails");
+            const std::size_t k = rows.index(voltage);
+            if (!seen.insert(k).second)
+                rows.fail("prints the bias point " + number(voltage) + " V twice for " + curve.label);
+            middle = middle || std::abs(voltage - vdd / 2) < 1e-6;
+            check.points.push_back({curve.label, curve.voltage[k], curve.current[k], row[1]});
+        }
+        if (!middle)
+            rows.fail("prints no bias point at VDD/2 for " + curve.label);
+    }
+    check.worst_error_pct = worst_error_pct(check.points);
+    return check;
 }
 
 // HELD STATE

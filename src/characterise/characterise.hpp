@@ -37,6 +37,8 @@ struct Work {
     std::vector<HeldOutputCase> held_outputs;
     std::vector<StageCase> stages;
     std::vector<ReceiverPinCase> receiver_pins;
+    // The rail currents judge each held state unless a comparison with a reference deck judges the table instead
+    bool rail_currents_judged = true;
 };
 
 struct Tables {
@@ -45,15 +47,52 @@ struct Tables {
     std::vector<Curve> receiver_pins;
 };
 
+// What every deck is built from: the corner's models header and the cells' netlist
+struct Sources {
+    std::string header;
+    std::string netlist;
+};
+
+// The kit's header of the configured corner at ambient, and its netlist of the cells
+Sources kit_sources(const Config& config, const spice::Kit& kit);
+
+// The text of a header or netlist given on the command line, which must not be empty
+std::string source_text(const std::filesystem::path& file, const std::string& what);
+
 // Victims by polarity by temperature, the aggressor's two stages, and the receiver pins by temperature
 Work configured_work(const Config& config);
 
 // Runs the decks of the work in folders under step_folder and checks every run. It writes no table.
-Tables characterise(const Config& config, const spice::Kit& kit, const std::filesystem::path& decks_folder,
+Tables characterise(const Config& config, const spice::Kit& kit, const Sources& sources, const std::filesystem::path& decks_folder,
                     const std::filesystem::path& step_folder, const Work& work, int jobs);
 
 // Writes each table under out/<cell>/ and returns the files
 std::vector<std::filesystem::path> write_tables(const std::filesystem::path& out, const Tables& tables);
+
+// HEATING CHECK
+
+// The current into Q at one bias point, heated by trise and by .temp alone
+struct HeatingPoint {
+    std::string polarity;
+    double voltage = 0;
+    double heated_a = 0;
+    double reference_a = 0;
+};
+
+struct HeatingCheck {
+    std::string cell;
+    double temperature_c = 0;
+    std::vector<HeatingPoint> points;
+    double worst_error_pct = 0;
+};
+
+// The worst difference of a heated current from its reference, in percent of the reference
+double worst_error_pct(const std::vector<HeatingPoint>& points);
+
+// The held output of the first victim at the hottest temperature, characterised as in the normal step, against
+// held_output_temp125.sp. Its runs go under runs_folder/heating.
+HeatingCheck heating_check(const Config& config, const spice::Kit& kit, const Sources& sources, const std::filesystem::path& decks_folder,
+                           const std::filesystem::path& runs_folder, int jobs);
 
 // Fails unless the held rail carries under share of the far rail's current, and the far rail's has the held state's sign
 void check_held_state(const std::vector<double>& grid, const std::vector<double>& current, bool held_low, double vdd, double share,

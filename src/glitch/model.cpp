@@ -110,7 +110,7 @@ solver::PiecewiseLinear aggressor_ramp(Polarity polarity, double slew_s, double 
     return {{0.0, event_s, event_s + edge}, {from, from, to}};
 }
 
-Model build_model(const Config& config, const CellLibrary& library, const Point& point)
+Model build_model(const Config& config, const CellLibrary& library, const Point& point, const solver::PiecewiseLinear* aggressor_input)
 {
     const double vdd = config.kit.vdd;
     const double victim_temperature = point.temperature_c;
@@ -125,7 +125,8 @@ Model build_model(const Config& config, const CellLibrary& library, const Point&
     model.net = wire::coupled_net(config.metal3, request);
 
     solver::Circuit& circuit = model.circuit;
-    const solver::PiecewiseLinear ramp = aggressor_ramp(point.polarity, point.slew_ps * 1e-12, config.solver.event_ps * 1e-12, vdd);
+    const solver::PiecewiseLinear ramp =
+        aggressor_input ? *aggressor_input : aggressor_ramp(point.polarity, point.slew_ps * 1e-12, config.solver.event_ps * 1e-12, vdd);
     circuit.drive("aggressor_input", ramp);
 
     // victim side, heated

@@ -64,7 +64,9 @@ struct Model {
     std::vector<double> guess;
 };
 
-Model build_model(const Config& config, const CellLibrary& library, const Point& point);
+// The aggressor input is the polarity's own ramp unless another edge is given
+Model build_model(const Config& config, const CellLibrary& library, const Point& point,
+                  const solver::PiecewiseLinear* aggressor_input = nullptr);
 
 struct Prediction {
     Glitch glitch;

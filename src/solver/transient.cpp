@@ -16,11 +16,64 @@ constexpr double minimum_conductance = 1e-12;
 constexpr int dense_limit = 64;
 constexpr double largest_newton_change = 0.3;
 
+// Dense up to dense_limit unknowns, a list of entries for the sparse solver above it
+class Jacobian {
+public:
+    explicit Jacobian(int size = 0) : size_(size), dense_(size <= dense_limit)
+    {
+        if (dense_)
+            matrix_ = Eigen::MatrixXd::Zero(size, size);
+    }
+
+    void add(int row, int column, double value)
+    {
+        if (dense_)
+            matrix_(row, column) += value;
+        else
+            entries_.emplace_back(row, column, value);
+    }
+
+    // share of this plus share of other
+    Jacobian combined(double share, const Jacobian& other, double other_share) const
+    {
+        Jacobian sum(size_);
+        if (dense_) {
+            sum.matrix_ = share * matrix_ + other_share * other.matrix_;
+            return sum;
+        }
+        sum.entries_.reserve(entries_.size() + other.entries_.size());
+        for (const auto& entry : entries_)
+            sum.entries_.emplace_back(entry.row(), entry.col(), share * entry.value());
+        for (const auto& entry : other.entries_)
+            sum.entries_.emplace_back(entry.row(), entry.col(), other_share * entry.value());
+        return sum;
+    }
+
+    Eigen::VectorXd solve(const Eigen::VectorXd& right) const
+    {
+        if (dense_)
+            return matrix_.partialPivLu().solve(right);
+        Eigen::SparseMatrix<double> matrix(size_, size_);
+        matrix.setFromTriplets(entries_.begin(), entries_.end());
+        Eigen::SparseLU<Eigen::SparseMatrix<double>> factor;
+        factor.compute(matrix);
+        if (factor.info() != Eigen::Success)
+            throw ConvergenceError("the sparse matrix could not be factored");
+        return factor.solve(right);
+    }
+
+private:
+    int size_;
+    bool dense_;
+    Eigen::MatrixXd matrix_;
+    std::vector<Eigen::Triplet<double>> entries_;
+};
+
 struct Evaluation {
     Eigen::VectorXd current;
     Eigen::VectorXd charge;
-    std::vector<Eigen::Triplet<double>> current_jacobian;
-    std::vector<Eigen::Triplet<double>> charge_jacobian;
+    Jacobian current_jacobian;
+    Jacobian charge_jacobian;
 };
 
 class Evaluator {
@@ -32,10 +85,12 @@ public:
         Evaluation result;
         result.current = Eigen::VectorXd::Zero(size_);
         result.charge = Eigen::VectorXd::Zero(size_);
+        result.current_jacobian = Jacobian(size_);
+        result.charge_jacobian = Jacobian(size_);
 
         for (int node = 0; node < size_; ++node) {
             result.current[node] += minimum_conductance * x[node];
-            result.current_jacobian.emplace_back(node, node, minimum_conductance);
+            result.current_jacobian.add(node, node, minimum_conductance);
         }
 
         for (const Linear& element : circuit_.conductances())
@@ -50,23 +105,23 @@ public:
             const double v = voltage(port.pin, x, time);
             const Sample current = sample(*port.current, v, port.pin, time);
             result.current[port.pin.index] += current.value;
-            result.current_jacobian.emplace_back(port.pin.index, port.pin.index, current.slope);
+            result.current_jacobian.add(port.pin.index, port.pin.index, current.slope);
             if (with_charge) {
                 const Sample charge = sample(*port.charge, v, port.pin, time);
                 result.charge[port.pin.index] += charge.value;
-                result.charge_jacobian.emplace_back(port.pin.index, port.pin.index, charge.slope);
+                result.charge_jacobian.add(port.pin.index, port.pin.index, charge.slope);
             }
         }
 
         for (const TwoPort& stage : circuit_.two_ports()) {
             const double input = voltage(stage.input, x, time);
             const double output = voltage(stage.output, x, time);
-            add(stage.output, stage.input, stage.output, sample(*stage.current, input, output, stage.output, time), result.current,
+            stamp(stage.output, stage.input, stage.output, sample(*stage.current, input, output, stage.output, time), result.current,
                 result.current_jacobian);
             if (with_charge) {
-                add(stage.output, stage.input, stage.output, sample(*stage.output_charge, input, output, stage.output, time),
+                stamp(stage.output, stage.input, stage.output, sample(*stage.output_charge, input, output, stage.output, time),
                     result.charge, result.charge_jacobian);
-                add(stage.input, stage.input, stage.output, sample(*stage.input_charge, input, output, stage.input, time),
+                stamp(stage.input, stage.input, stage.output, sample(*stage.input_charge, input, output, stage.input, time),
                     result.charge, result.charge_jacobian);
             }
         }
@@ -88,33 +143,33 @@ public:
 
 private:
     void linear(const Linear& element, const Eigen::VectorXd& x, double time, Eigen::VectorXd& sum,
-                std::vector<Eigen::Triplet<double>>& jacobian) const
+                Jacobian& jacobian) const
     {
         const double flow = element.value * (voltage(element.a, x, time) - voltage(element.b, x, time));
         if (element.a.kind == NodeRef::Kind::unknown) {
             sum[element.a.index] += flow;
-            jacobian.emplace_back(element.a.index, element.a.index, element.value);
+            jacobian.add(element.a.index, element.a.index, element.value);
             if (element.b.kind == NodeRef::Kind::unknown)
-                jacobian.emplace_back(element.a.index, element.b.index, -element.value);
+                jacobian.add(element.a.index, element.b.index, -element.value);
         }
         if (element.b.kind == NodeRef::Kind::unknown) {
             sum[element.b.index] -= flow;
-            jacobian.emplace_back(element.b.index, element.b.index, element.value);
+            jacobian.add(element.b.index, element.b.index, element.value);
             if (element.a.kind == NodeRef::Kind::unknown)
-                jacobian.emplace_back(element.b.index, element.a.index, -element.value);
+                jacobian.add(element.b.index, element.a.index, -element.value);
         }
     }
 
-    static void add(const NodeRef& row, const NodeRef& input, const NodeRef& output, const SurfaceSample& sample, Eigen::VectorXd& sum,
-                    std::vector<Eigen::Triplet<double>>& jacobian)
+    static void stamp(const NodeRef& row, const NodeRef& input, const NodeRef& output, const SurfaceSample& sample, Eigen::VectorXd& sum,
+                    Jacobian& jacobian)
     {
         if (row.kind != NodeRef::Kind::unknown)
             return;
         sum[row.index] += sample.value;
         if (input.kind == NodeRef::Kind::unknown)
-            jacobian.emplace_back(row.index, input.index, sample.along_x);
+            jacobian.add(row.index, input.index, sample.along_x);
         if (output.kind == NodeRef::Kind::unknown)
-            jacobian.emplace_back(row.index, output.index, sample.along_y);
+            jacobian.add(row.index, output.index, sample.along_y);
     }
 
     Sample sample(const MonotoneCurve& table, double v, const NodeRef& node, double time) const
@@ -146,23 +201,6 @@ private:
     const Circuit& circuit_;
     int size_;
 };
-
-Eigen::VectorXd solve(int size, const std::vector<Eigen::Triplet<double>>& entries, const Eigen::VectorXd& right)
-{
-    if (size <= dense_limit) {
-        Eigen::MatrixXd matrix = Eigen::MatrixXd::Zero(size, size);
-        for (const auto& entry : entries)
-            matrix(entry.row(), entry.col()) += entry.value();
-        return matrix.partialPivLu().solve(right);
-    }
-    Eigen::SparseMatrix<double> matrix(size, size);
-    matrix.setFromTriplets(entries.begin(), entries.end());
-    Eigen::SparseLU<Eigen::SparseMatrix<double>> factor;
-    factor.compute(matrix);
-    if (factor.info() != Eigen::Success)
-        throw ConvergenceError("the sparse matrix could not be factored");
-    return factor.solve(right);
-}
 
 int largest(const Eigen::VectorXd& values)
 {
@@ -209,7 +247,7 @@ std::vector<double> operating_point(const Circuit& circuit, double time, std::ve
         if (iteration > 0 && change.cwiseAbs().maxCoeff() < settings.voltage_tolerance &&
             state.current.cwiseAbs().maxCoeff() < settings.current_tolerance)
             return std::vector<double>(x.data(), x.data() + size);
-        change = solve(size, state.current_jacobian, -state.current);
+        change = state.current_jacobian.solve(-state.current);
         limit(change);
         x += change;
     }
@@ -277,19 +315,14 @@ Trace transient(const Circuit& circuit, const Settings& settings, const std::vec
         Evaluation state;
         for (; iteration <= settings.newton_iterations; ++iteration) {
             state = evaluate(x, time, true);
-            std::vector<Eigen::Triplet<double>> jacobian;
-            jacobian.reserve(state.current_jacobian.size() + state.charge_jacobian.size());
+            Jacobian jacobian;
             if (euler) {
                 residual = (state.charge - previous.charge) / width + state.current;
-                for (const auto& entry : state.current_jacobian)
-                    jacobian.push_back(entry);
+                jacobian = state.current_jacobian.combined(1.0, state.charge_jacobian, 1.0 / width);
             } else {
                 residual = (state.charge - previous.charge) / width + 0.5 * (state.current + previous.current);
-                for (const auto& entry : state.current_jacobian)
-                    jacobian.emplace_back(entry.row(), entry.col(), 0.5 * entry.value());
+                jacobian = state.current_jacobian.combined(0.5, state.charge_jacobian, 1.0 / width);
             }
-            for (const auto& entry : state.charge_jacobian)
-                jacobian.emplace_back(entry.row(), entry.col(), entry.value() / width);
 
             if (iteration > 0 && change.cwiseAbs().maxCoeff() < settings.voltage_tolerance &&
                 residual.cwiseAbs().maxCoeff() < settings.current_tolerance) {
@@ -298,7 +331,7 @@ Trace transient(const Circuit& circuit, const Settings& settings, const std::vec
             }
             if (iteration == settings.newton_iterations)
                 break;
-            change = solve(size, jacobian, -residual);
+            change = jacobian.solve(-residual);
             limit(change);
             x += change;
         }
