@@ -14,6 +14,7 @@
 #include <set>
 #include <sstream>
 #include <sys/wait.h>
+#include <sched.h>
 #include <thread>
 #include <unistd.h>
 
@@ -370,8 +371,12 @@ std::vector<std::vector<double>> read_rows(const std::string& log, const std::st
     return rows;
 }
 
+// The cores this process may run on, which a CPU mask can make fewer than the machine's
 int default_jobs()
 {
+    cpu_set_t mask;
+    if (sched_getaffinity(0, sizeof(mask), &mask) == 0 && CPU_COUNT(&mask) > 0)
+        return CPU_COUNT(&mask);
     const unsigned cores = std::thread::hardware_concurrency();
     return cores ? static_cast<int>(cores) : 1;
 }
