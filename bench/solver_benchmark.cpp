@@ -62,6 +62,8 @@ BENCHMARK(ngspice_point)->Unit(benchmark::kMillisecond)->Iterations(3);
 // Keeps the mean real time of each benchmark, so that main can print their ratio
 class RatioReporter : public benchmark::ConsoleReporter {
 public:
+    RatioReporter() : ConsoleReporter(OO_Tabular) {}
+
     void ReportRuns(const std::vector<Run>& runs) override
     {
         for (const Run& run : runs)

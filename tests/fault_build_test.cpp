@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <string>
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -31,7 +32,7 @@ std::string output_of(const std::string& command)
 // the original sources, so each fault configures a fresh tree under a relative path.
 TEST(FaultBuild, PatchedSourceChangesTheCopiedBinary)
 {
-    const fs::path place = fs::temp_directory_path() / "aglitch_fault_build";
+    const fs::path place = fs::temp_directory_path() / ("aglitch_fault_build_" + std::to_string(getpid()));
     fs::remove_all(place);
     const fs::path copy = place / "aglitch";
     fs::create_directories(copy);

@@ -32,16 +32,23 @@ protected:
         if (!pdk || std::string(pdk) != config_->kit.name)
             return;
         const spice::Kit kit = spice::Kit::from_environment(config_->kit.name);
-        const characterise::Tables tables =
-            characterise::characterise(*config_, kit, characterise::kit_sources(*config_, kit), "decks", *folder_ / "runs",
-                                       characterise::configured_work(*config_), 2);
-        characterise::write_tables(*folder_ / "tables", tables);
-        library_ = new CellLibrary(*config_, *folder_ / "tables");
+
+        // ctest characterises once for all these tests; a run of the test binary alone characterises here
+        const char* shared = std::getenv("AGLITCH_TEST_TABLES");
+        tables_ = new fs::path(shared ? fs::path(shared) : *folder_ / "tables");
+        if (!shared) {
+            const characterise::Tables tables =
+                characterise::characterise(*config_, kit, characterise::kit_sources(*config_, kit), "decks", *folder_ / "runs",
+                                           characterise::configured_work(*config_), 2);
+            characterise::write_tables(*tables_, tables);
+        }
+        library_ = new CellLibrary(*config_, *tables_);
     }
 
     static void TearDownTestSuite()
     {
         delete library_;
+        delete tables_;
         delete config_;
         fs::remove_all(*folder_);
         delete folder_;
@@ -50,11 +57,13 @@ protected:
     void SetUp() override { ASSERT_NE(library_, nullptr) << "these tests need PDK=ihp-sg13g2 and the kit under PDK_ROOT"; }
 
     static fs::path* folder_;
+    static fs::path* tables_;
     static Config* config_;
     static CellLibrary* library_;
 };
 
 fs::path* CharacterisedCells::folder_ = nullptr;
+fs::path* CharacterisedCells::tables_ = nullptr;
 Config* CharacterisedCells::config_ = nullptr;
 CellLibrary* CharacterisedCells::library_ = nullptr;
 
@@ -201,7 +210,7 @@ TEST_F(CharacterisedCells, MissingTablesOfAConfiguredCellFail)
 {
     Config config = *config_;
     config.cells.victims.push_back("sg13g2_dfrbp_2");
-    EXPECT_ANY_THROW(CellLibrary(config, *folder_ / "tables"));
+    EXPECT_ANY_THROW(CellLibrary(config, *tables_));
 }
 
 // REFERENCE WAVEFORMS
