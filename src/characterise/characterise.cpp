@@ -25,11 +25,7 @@ constexpr double state_floor_a = 1e-11;
 constexpr double reference_temperature_c = 125.0;
 constexpr const char* reference_deck = "held_output_temp125.sp";
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
+using spice::lower;
 
 std::string joined(const std::vector<std::string>& words)
 {
@@ -214,15 +210,24 @@ std::string nodeset_from(const Context& context, const HeldOutputCase& item, con
     return text;
 }
 
-Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome, bool rail_currents_judged)
+// The current and capacitance rows of a one-port run; capacitance rows hold the voltage, then extra columns, then C
+struct PinRows {
+    Curve curve;
+    std::vector<double> capacitance;
+    std::vector<double> operating_current;
+};
+
+PinRows pin_rows(const Context& context, const std::string& kind, const std::string& cell, const std::string& label, double temperature_c,
+                 const spice::Outcome& outcome, std::size_t capacitance_columns)
 {
     const std::vector<double>& grid = context.grid;
     const GridRows rows(grid, outcome.folder);
-    Curve curve;
-    curve.kind = "held_output";
-    curve.cell = item.cell;
-    curve.label = item.polarity;
-    curve.temperature_c = item.temperature_c;
+    PinRows read;
+    Curve& curve = read.curve;
+    curve.kind = kind;
+    curve.cell = cell;
+    curve.label = label;
+    curve.temperature_c = temperature_c;
     curve.vdd = context.config.kit.vdd;
     curve.run = outcome.folder.generic_string();
     curve.voltage = grid;
@@ -238,16 +243,31 @@ Curve held_curve(const Context& context, const HeldOutputCase& item, const spice
     }
     currents.check();
 
-    std::vector<double> capacitance(grid.size(), 0);
+    read.capacitance.assign(grid.size(), 0);
+    read.operating_current.assign(grid.size(), 0);
     GridFill capacitances(grid.size(), rows, "capacitance");
     for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
-        if (row.size() != 3)
-            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 3");
+        if (row.size() != capacitance_columns)
+            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not " + std::to_string(capacitance_columns));
         const std::size_t k = rows.index(row[0]);
         capacitances.mark(k);
-        capacitance[k] = row[2];
+        read.capacitance[k] = row.back();
+        if (capacitance_columns == 3)
+            read.operating_current[k] = row[1];
+    }
+    capacitances.check();
+    return read;
+}
+
+Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome, bool rail_currents_judged)
+{
+    PinRows read = pin_rows(context, "held_output", item.cell, item.polarity, item.temperature_c, outcome, 3);
+    Curve& curve = read.curve;
+    const std::vector<double>& grid = context.grid;
+    const GridRows rows(grid, outcome.folder);
+    for (std::size_t k = 0; k < grid.size(); ++k) {
         const double swept = curve.current[k];
-        const double operating = row[1];
+        const double operating = read.operating_current[k];
         if (std::abs(operating - swept) > state_agreement * std::max(std::abs(operating), std::abs(swept)) + state_floor_a) {
             std::ostringstream text;
             text << "found another state in its ac analysis at " << grid[k] << " V: the current into Q is " << operating
@@ -255,13 +275,12 @@ Curve held_curve(const Context& context, const HeldOutputCase& item, const spice
             rows.fail(text.str());
         }
     }
-    capacitances.check();
 
     if (rail_currents_judged)
         check_held_state(grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
                          context.config.characterise.held_rail_share, outcome.folder.string());
 
-    curve.charge = charge_along(grid, capacitance);
+    curve.charge = charge_along(grid, read.capacitance);
     return curve;
 }
 
@@ -457,41 +476,9 @@ spice::Run receiver_run(const Context& context, const ReceiverPinCase& item)
 
 Curve receiver_curve(const Context& context, const ReceiverPinCase& item, const spice::Outcome& outcome)
 {
-    const std::vector<double>& grid = context.grid;
-    const GridRows rows(grid, outcome.folder);
-    Curve curve;
-    curve.kind = "receiver_pin";
-    curve.cell = item.cell;
-    curve.label = item.pin;
-    curve.temperature_c = item.temperature_c;
-    curve.vdd = context.config.kit.vdd;
-    curve.run = outcome.folder.generic_string();
-    curve.voltage = grid;
-    curve.current.assign(grid.size(), 0);
-
-    GridFill currents(grid.size(), rows, "current");
-    for (const std::vector<double>& row : outcome.rows.at("current_row")) {
-        if (row.size() != 2)
-            rows.fail("prints current rows of " + std::to_string(row.size()) + " numbers, not 2");
-        const std::size_t k = rows.index(row[0]);
-        currents.mark(k);
-        curve.current[k] = row[1];
-    }
-    currents.check();
-
-    std::vector<double> capacitance(grid.size(), 0);
-    GridFill capacitances(grid.size(), rows, "capacitance");
-    for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
-        if (row.size() != 2)
-            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 2");
-        const std::size_t k = rows.index(row[0]);
-        capacitances.mark(k);
-        capacitance[k] = row[1];
-    }
-    capacitances.check();
-
-    curve.charge = charge_along(grid, capacitance);
-    return curve;
+    PinRows read = pin_rows(context, "receiver_pin", item.cell, item.pin, item.temperature_c, outcome, 2);
+    read.curve.charge = charge_along(context.grid, read.capacitance);
+    return read.curve;
 }
 
 }

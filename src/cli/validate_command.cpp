@@ -10,6 +10,7 @@
 #include <boost/program_options.hpp>
 
 #include "cli/commands.hpp"
+#include "characterise/characterise.hpp"
 #include "cli/config.hpp"
 #include "glitch/validation.hpp"
 #include "spice/kit.hpp"
@@ -25,18 +26,6 @@ using glitch::Comparison;
 
 constexpr double peak_bound_mv = 20.0;
 constexpr double vticn_bound_mv = 15.0;
-
-std::string read_text(const fs::path& file, const std::string& what)
-{
-    std::ifstream stream(file);
-    if (!stream)
-        throw std::runtime_error("cannot read the " + what + " " + file.string());
-    std::stringstream text;
-    text << stream.rdbuf();
-    if (text.str().empty())
-        throw std::runtime_error("the " + what + " " + file.string() + " is empty");
-    return text.str();
-}
 
 std::string figure_name(const std::string& text)
 {
@@ -259,7 +248,7 @@ int run_validate(const std::vector<std::string>& arguments)
 
     std::string sources;
     if (values.count("header")) {
-        request.sources.header = read_text(values["header"].as<std::string>(), "models header");
+        request.sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
         sources = "the models header given by --header";
     } else {
         request.sources.header = spice::header(kit, request.config.kit.corner_library, request.config.kit.corner, request.config.kit.ambient_c,
@@ -267,10 +256,10 @@ int run_validate(const std::vector<std::string>& arguments)
         sources = "the kit's " + request.config.kit.corner + " section of " + request.config.kit.corner_library;
     }
     if (values.count("netlist")) {
-        request.sources.netlist = read_text(values["netlist"].as<std::string>(), "cell netlist");
+        request.sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");
         sources += " and the cell netlist given by --netlist";
     } else {
-        request.sources.netlist = read_text(kit.cell_netlist, "cell netlist");
+        request.sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
         sources += " and the kit's SPICE netlist of the cells";
     }
     request.sources.described = sources;

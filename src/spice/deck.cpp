@@ -1,9 +1,11 @@
 #include "spice/deck.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <set>
+#include <sstream>
 
 #include "spice/kit.hpp"
 
@@ -69,6 +71,22 @@ std::string number(double value)
         return "0";
     char text[32];
     std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+std::vector<std::string> words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> result;
+    std::string word;
+    while (stream >> word)
+        result.push_back(word);
+    return result;
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
     return text;
 }
 

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace aglitch::spice {
 
@@ -12,5 +13,8 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
 std::string read_template(const std::filesystem::path& decks_folder, const std::string& name);
 
 std::string number(double value);
+
+std::vector<std::string> words(const std::string& line);
+std::string lower(std::string text);
 
 }

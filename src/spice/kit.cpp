@@ -17,22 +17,6 @@ namespace {
 
 const std::set<std::string> mos_subcircuits = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"};
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    std::string word;
-    while (stream >> word)
-        result.push_back(word);
-    return result;
-}
-
 std::vector<std::string> lines(const std::string& text)
 {
     std::vector<std::string> result;

@@ -1,3 +1,4 @@
+#include "spice/deck.hpp"
 #include "spice/run.hpp"
 
 #include <algorithm>
@@ -41,16 +42,6 @@ std::vector<std::string> log_lines(const std::string& log)
     }
     if (!line.empty())
         result.push_back(line);
-    return result;
-}
-
-std::vector<std::string> words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    std::string word;
-    while (stream >> word)
-        result.push_back(word);
     return result;
 }
 

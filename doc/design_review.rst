@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+We keep here the findings of the design reviews of aglitch, each with the case that fails, its severity, the fix and the test or run that covers it in this project. A finding whose part is not built yet names the row of signoff/pending that holds it until then.
+
+First review
+------------
+
+The first review was held on the plan, before any design work. Its ten findings are R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it here
+   * - R1
+     - The 15 mV V_TICN bound passes a model that ignores heating. Our validation draw gives V_TICN from 11 to 32 mV on SG13G2, so a solver that leaves the victim unheated reports 0, misses by only 11 mV on the held-high points, and a swapped sense at 7 mV would be only 14 mV off.
+     - high
+     - At the largest ngspice \|V_TICN\| the prediction must lie within 40 % of it, which also fixes its sign. A planted fault leaves the victim unheated.
+     - Spec rows vticn_largest_dfrbp_1_d_held_low and _held_high of the glitch bench. The fault unheated_victim, caught at 2.5 against 1. Validation.VticnRatioJustPastFortyPercentAndWrongSign.
+   * - R2
+     - Replaying the aggressor's first stage from waveforms recorded at the grid slews leaves an unseen slew without a waveform and with the wrong Miller loading.
+     - high
+     - Both stages of sg13g2_buf_8 are DC tables with their terminal charges, and the solver integrates net1 as a node.
+     - CharacterisedCells.AggressorAtAnOffGridSlewAgreesWithNgspice (137 ps, delay and slew within 5 % or 2 ps of ngspice), and every point of the glitch bench.
+   * - R3
+     - A reversed aggressor edge drives a held-low victim to about −0.4 to −0.6 V, past a table that ends at −0.24 V, so the bench stops with a range error and signoff counts the crash as no catch.
+     - high
+     - Tables span −0.6·VDD to 1.6·VDD. The peak is signed towards the other rail. The edge fault is caught at fixed points.
+     - CharacterisedCells.ReversedEdgeGivesANegativePeakInsideTheTables, Metrics.ReversedGlitchGivesNegativePeak, and the fault reverse_aggressor_edge caught by fixed_peak_error at 1220 mV.
+   * - R4
+     - A DC sweep of a flop or latch output has no history, so the held-low table can silently belong to the held-high state.
+     - high
+     - The deck clocks the state in, sweeps from .nodeset at its end, and accepts the run only if the rail currents show the held state.
+     - HeldOutput.BothStatesOfTheFlopHoldTheirRails, HeldOutput.TableOfTheOtherStateFails and the HeldState tests for sg13g2_dfrbp_1. The latch sg13g2_dlhq_1 waits in plan:cells:sg13g2_dlhq_1.
+   * - R5
+     - signoff builds a planted fault in a copy of the project and its build folder. A copied CMake tree holds absolute paths and compiles the original sources, so every fault leaves its row passing.
+     - high
+     - Each fault's build configures a fresh tree under a relative path, with ccache based at the copy's root (tests/faults/build.sh).
+     - FaultBuild.PatchedSourceChangesTheCopiedBinary, and the faults check of every signoff run, 5 of 5 caught.
+   * - R6
+     - The whole Liberty slice costs about 6,600 runs of a second, close to an hour on two cores.
+     - high
+     - CI rebuilds a fixed sample held by [[rebuilt]], and signoff judges the committed slice whole.
+     - Not built yet, in plan:liberty:slow_hot. .ci/run prints the time of each stage.
+   * - R7
+     - A flop's CLK held high has no immunity curve, yet a falling glitch opens the master and its rising end captures D.
+     - medium
+     - Every pin and polarity with a glitch table gets a curve from the same held level, or is written immune with its reason.
+     - Not built yet, in plan:immunity:flop_clock_high.
+   * - R8
+     - At Lc = L the lead was six π sections of zero length, so the solver stamped 1/0 and ngspice silently replaced 0 Ω by 1e-12 Ω.
+     - medium
+     - The lead is left out where Lc = L.
+     - Wire.FullyCoupledNetHasNoLead, Wire.ShortLeadHasSixSections and Wire.SpiceLinesOfFullyCoupledNet for the network and the written deck, and CharacterisedCells.FullyCoupledNetRunsInTheSolver at 700/700 and 700/699 µm.
+   * - R9
+     - The immunity curve is steepest next to the narrowest upsetting width w0, so the interpolated height between w0 and 1.5·w0 is 10 % high and a glitch 5 % below it upsets the cell.
+     - medium
+     - Widths at 1.1 and 1.25·w0, and an interval whose mid-width playback misses is split.
+     - Not built yet, in plan:immunity:playback.
+   * - R10
+     - The timed path instantiates sg13g2_buf_8, but the slice held only the victim cells, so OpenSTA could not link the netlist from the slice alone.
+     - medium
+     - sg13g2_buf_8 is characterised into the slice.
+     - Not built yet, in plan:liberty:slow_hot.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. We ran the shortest simulation that would show each case, at the tt corner with VDD = 1.2 V and 25 °C ambient. The probe decks and their driver are in tests/cases/review, where README.md gives every number. All five cases held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Case and what our run showed
+     - Severity
+     - Fix
+     - Status here
+   * - S1
+     - The plan writes an active reset as immune by function. On sg13g2_dllrq_1 with GATE_N low (open), D high and RESET_B held low, a full-rail release of RESET_B 40 ps wide lets Q follow D, and at 100 ps Q reaches about 1.29 V. The flop sg13g2_dfrbp_1 in the same state moves Q by 1 mV at any width up to 2 ns.
+     - high
+     - Characterise and play back the rising RESET_B glitch on the open latch. Only flop resets are written immune by function.
+     - Not built yet, in plan:immunity:open_latch_reset.
+   * - S2
+     - CI characterises only sg13g2_dfrbp_1, so a fault in another victim cell's model leaves every bench passing on that one cell's data.
+     - high
+     - CI characterises all five victim cells for the glitch bench, and the bench fails when a configured cell has no tables.
+     - The bench already fails on a configured cell without tables (CharacterisedCells.MissingTablesOfAConfiguredCellFail). The other four cells are in plan:ci:all_victim_cells.
+   * - S3
+     - The sign and size of V_TICN were judged only at the one drawn point with the largest value, so a whole table with the wrong sign could pass, and the 2 mV floor let 4 mV be predicted as 2 mV.
+     - high
+     - Judge the largest point of each victim cell, receiver pin and polarity, with no floor.
+     - Built. The glitch bench prints one ratio for each cell, pin and polarity, and each has its spec row. Validation.VticnRatioJustPastFortyPercentAndWrongSign checks 4 mV predicted as 2 mV.
+   * - S4
+     - With CLK held low, both Q = 0 with D = 1 and Q = 1 with D = 0 fit the plan's state. On sg13g2_dfrbp_1 at 150 ps the lowest upsetting rising glitch is 0.904 V in the first state and 0.808 V in the second, and at 200 ps 0.806 V and 0.749 V. A curve taken in the first state alone is 58 to 95 mV too high.
+     - high
+     - Take the lowest curve over both stored values and both clock or gate levels the row allows. Play back 5 % below in every state and 5 % above in the worst.
+     - Not built yet, in plan:immunity:stored_states.
+   * - S5
+     - The immunity curves had no defined temperature. In the weaker state of S4, heating the cell by trise = 100 lowers the upset height by 19 mV at 150 ps and 21 mV at 200 ps, so a 25 °C curve is too high for a 125 °C glitch.
+     - medium
+     - Immunity characterisation and playback run with trise = 100 on the cell under test, and the Liberty curves are written at 125 °C.
+     - Not built yet, in plan:immunity:temperature.

@@ -2,7 +2,7 @@
 
 aglitch characterises IHP SG13G2 sequential cells for hot-corner crosstalk. A victim net runs from the output of a flop or latch to the data, clock or reset pin of another one, beside an aggressor net driven by sg13g2_buf_8 on Metal3. A few ngspice runs per cell give current and charge tables for the victim driver, both stages of the aggressor and the receiver pin. Our own MNA transient solver then plays the coupled RC network against those tables and predicts the glitch at the receiver at 25 °C and 125 °C, with the victim side heated. The figures are the glitch peak, its width and V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). ngspice judges each prediction at transistor level on points that no table saw.
 
-The design is described in doc/design.md and its review in doc/design_review.rst.
+The method is described in doc/method.md, and the findings of its design reviews in doc/design_review.rst.
 
 ## Running it
 
