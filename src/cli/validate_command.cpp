@@ -73,7 +73,7 @@ struct Worst {
     double vticn_mv = 0;
     double width_ratio = 0;
     std::map<std::string, double> vticn_ratios;
-    std::map<std::string, const Comparison*> largest;
+    std::map<std::string, Comparison> largest;
 };
 
 std::string group_of(const glitch::Point& point)
@@ -92,11 +92,8 @@ Worst judge(const std::vector<Comparison>& comparisons)
         groups[group_of(comparison.point)].push_back(comparison);
     }
     for (const auto& [group, members] : groups) {
-        const Comparison& largest = glitch::largest_vticn(members);
-        for (const Comparison& comparison : comparisons)
-            if (group_of(comparison.point) == group && comparison.reference_vticn() == largest.reference_vticn())
-                worst.largest[group] = &comparison;
-        worst.vticn_ratios[group] = glitch::vticn_ratio(largest);
+        worst.largest[group] = glitch::largest_vticn(members);
+        worst.vticn_ratios[group] = glitch::vticn_ratio(worst.largest[group]);
     }
     return worst;
 }
@@ -161,7 +158,7 @@ void write_accuracy(const fs::path& file, const Config& config, const std::vecto
          << "| V_TICN error | 15 mV | " << fixed(worst.vticn_mv, 2) << " mV |\n"
          << "| width error over max(5 % of the ngspice width, 2 ps) | 1 | " << fixed(worst.width_ratio, 3) << " |\n";
     for (const auto& [group, ratio] : worst.vticn_ratios) {
-        const Comparison& largest = *worst.largest.at(group);
+        const Comparison& largest = worst.largest.at(group);
         text << "| " << group << ": V_TICN error over 40 % of the largest ngspice V_TICN (" << fixed(largest.reference_vticn() * 1e3, 2)
              << " mV, model " << fixed(largest.predicted_vticn() * 1e3, 2) << " mV) | 1 | " << fixed(ratio, 3) << " |\n";
     }

@@ -110,3 +110,12 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 63 to 81 mV apart (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The numbers in this section come from a whole `signoff run signoff/aglitch.toml`, which ended SIGNOFF PASS.
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises the first cells afresh and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
+
+## Rules for the parts not built yet
+
+Noise immunity is not built yet. Its rows in signoff/pending carry these rules from the second design review, and the part follows them when it is built.
+
+- Only a flop's active reset is written immune by function. An active reset of sg13g2_dllrq_1 with its gate open gets a curve and playback, since a 40 ps release already upsets Q.
+- A curve is the lowest over both stored values and both clock or gate levels that its row allows. Playback runs 5 % below the curve in every state and 5 % above it in the worst one.
+- Immunity characterisation and playback run with trise = 100 on the cell under test, and the Liberty curves are written at 125 °C.
+- Once all five victim cells are built, CI characterises each of them for the glitch bench. The bench already fails when a configured cell has no tables.
