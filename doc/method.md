@@ -111,6 +111,16 @@ The edge fault is caught at fixed points, where ngspice gives held-low and held-
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises the first cells afresh and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
+A run of .ci/run on a fresh clone with an empty HOME, held to two cores with `taskset -c 0,1`, passed in 11 minutes.
+
+| stage | time |
+|---|---|
+| packages, tool checks and build | 107 s |
+| unit tests | 88 s |
+| glitch characterisation | 10 s |
+| glitch tables | 38 s |
+| `signoff run signoff/aglitch.toml`, with the five faults | 409 s |
+
 ## Rules for the parts not built yet
 
 Noise immunity is not built yet. Its rows in signoff/pending carry these rules from the second design review, and the part follows them when it is built.
