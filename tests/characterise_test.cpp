@@ -8,6 +8,8 @@
 
 #include <gtest/gtest.h>
 
+#include "scratch.hpp"
+
 #include "characterise/characterise.hpp"
 #include "cli/config.hpp"
 #include "spice/kit.hpp"
@@ -19,24 +21,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// Scratch folders of this test process, removed when it ends
-const fs::path scratch_root = fs::temp_directory_path() / ("aglitch_characterise_test_" + std::to_string(getpid()));
-
-struct ScratchCleanup {
-    ~ScratchCleanup()
-    {
-        std::error_code ignored;
-        fs::remove_all(scratch_root, ignored);
-    }
-} scratch_cleanup;
-
-fs::path scratch(const std::string& name)
-{
-    const fs::path folder = scratch_root / name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+const ScratchFolders scratch("characterise_test");
 
 // Sets PDK to the configured kit for the length of a test; PDK_ROOT comes from the environment
 class KitVariable {

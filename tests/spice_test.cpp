@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include "scratch.hpp"
+
 #include "spice/deck.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
@@ -54,24 +56,7 @@ std::string failure_of(const std::function<void()>& action)
     return "no failure";
 }
 
-// Scratch folders of this test process, removed when it ends
-const fs::path scratch_root = fs::temp_directory_path() / ("aglitch_spice_test_" + std::to_string(getpid()));
-
-struct ScratchCleanup {
-    ~ScratchCleanup()
-    {
-        std::error_code ignored;
-        fs::remove_all(scratch_root, ignored);
-    }
-} scratch_cleanup;
-
-fs::path scratch(const std::string& name)
-{
-    const fs::path folder = scratch_root / name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+const ScratchFolders scratch("spice_test");
 
 const std::string two_cells = R"(* two cells
 .subckt inv_a Y A VDD VSS

@@ -5,6 +5,7 @@
 
 #include "characterise/characterise.hpp"
 #include "cli/commands.hpp"
+#include "cli/options.hpp"
 #include "cli/config.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
@@ -28,12 +29,8 @@ int run_characterise(const std::vector<std::string>& arguments)
                           "held_current_error_pct; writes no tables")
         ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
     options::variables_map values;
-    options::store(options::command_line_parser(arguments).options(described).run(), values);
-    options::notify(values);
-    if (values.count("help")) {
-        std::cout << described;
+    if (!parse_options(arguments, described, values))
         return 0;
-    }
 
     // KIT AND TOOLS, BEFORE ANYTHING IS WRITTEN
     const Config config = load_config(values["config"].as<std::string>());

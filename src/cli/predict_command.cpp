@@ -7,6 +7,7 @@
 #include <boost/program_options.hpp>
 
 #include "cli/commands.hpp"
+#include "cli/options.hpp"
 #include "cli/config.hpp"
 #include "glitch/glitch_tables.hpp"
 #include "spice/run.hpp"
@@ -69,12 +70,8 @@ int run_predict(const std::vector<std::string>& arguments)
         ("report", options::value<std::string>()->default_value("reports/glitch_slice.md"), "short report with one slice of each table")
         ("jobs", options::value<int>()->default_value(spice::default_jobs()), "solver threads");
     options::variables_map values;
-    options::store(options::command_line_parser(arguments).options(described).run(), values);
-    options::notify(values);
-    if (values.count("help")) {
-        std::cout << described;
+    if (!parse_options(arguments, described, values))
         return 0;
-    }
 
     const Config config = load_config(values["config"].as<std::string>());
     const glitch::CellLibrary library(config, values["tables"].as<std::string>());

@@ -10,6 +10,7 @@
 #include <boost/program_options.hpp>
 
 #include "cli/commands.hpp"
+#include "cli/options.hpp"
 #include "characterise/characterise.hpp"
 #include "cli/config.hpp"
 #include "glitch/validation.hpp"
@@ -222,12 +223,8 @@ int run_validate(const std::vector<std::string>& arguments)
         ("report", options::value<std::string>(), "report to write (default reports/accuracy.md or reports/fixed_points.md)")
         ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
     options::variables_map values;
-    options::store(options::command_line_parser(arguments).options(described).run(), values);
-    options::notify(values);
-    if (values.count("help")) {
-        std::cout << described;
+    if (!parse_options(arguments, described, values))
         return 0;
-    }
 
     const std::string points = values["points"].as<std::string>();
     if (points != "drawn" && points != "fixed")

@@ -1,4 +1,5 @@
 #include "cli/commands.hpp"
+#include "cli/options.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -326,12 +327,8 @@ int run_wire(const std::vector<std::string>& arguments)
         ("report", po::value(&report_file)->default_value("reports/wire.md"), "report to write")
         ("help", "show this help");
     po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).run(), values);
-    if (values.count("help")) {
-        std::cout << options;
+    if (!parse_options(arguments, options, values))
         return 0;
-    }
-    po::notify(values);
 
     // CHECKS BEFORE ANY OUTPUT
     const Config config = load_config(config_file);
