@@ -16,6 +16,7 @@
 #include <boost/program_options.hpp>
 
 #include "cli/config.hpp"
+#include "spice/kit.hpp"
 #include "wire/geometry.hpp"
 
 namespace aglitch {
@@ -77,35 +78,7 @@ std::string liberty_file(const std::string& corner)
     return cell_library + "/lib/sg13g2_stdcell_" + corner + ".lib";
 }
 
-// KIT FROM THE ENVIRONMENT
-fs::path kit_folder(const std::string& configured_name)
-{
-    const char* pdk = std::getenv("PDK");
-    if (!pdk || !*pdk)
-        throw std::runtime_error("PDK is not set, and the configuration needs kit " + configured_name);
-    if (configured_name != pdk)
-        throw std::runtime_error("PDK is " + std::string(pdk) + ", but the configuration needs kit " + configured_name);
-
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        throw std::runtime_error("PDK_ROOT is not set, so kit " + configured_name + " cannot be found");
-    const fs::path folder = fs::path(root) / configured_name;
-    if (!fs::is_directory(folder))
-        throw std::runtime_error("kit folder " + folder.string() + " is missing");
-    return folder;
-}
-
 // CELL NAMES IN THE KIT FILES
-std::string read_text(const fs::path& file)
-{
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw std::runtime_error("cannot read kit file " + file.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
 std::set<std::string> cell_list_names(const std::string& text)
 {
     std::set<std::string> names;
@@ -177,7 +150,7 @@ void check_cells(const fs::path& kit, const std::vector<NamedCell>& cells)
 
     std::string missing_cells;
     for (const std::string& file : files) {
-        const std::string text = read_text(kit / file);
+        const std::string text = spice::read_text(kit / file, "kit file");
         std::set<std::string> names;
         if (file == cell_list_file)
             names = cell_list_names(text);
@@ -336,7 +309,7 @@ int run_wire(const std::vector<std::string>& arguments)
     for (const std::string& victim : config.cells.design_victims)
         cells.push_back({victim, "victim"});
     cells.push_back({config.cells.aggressor, "aggressor"});
-    check_cells(kit_folder(config.kit.name), cells);
+    check_cells(spice::Kit::from_environment(config.kit.name).root, cells);
     const Figures figures = compute(config);
 
     // REPORT
