@@ -33,7 +33,7 @@ void solver_point(benchmark::State& state)
     const Config& config = configuration();
     const glitch::CellLibrary library(config, "build/characterise");
     for (auto _ : state) {
-        const glitch::Prediction prediction = glitch::predict(config, library, benchmark_point());
+        glitch::Prediction prediction = glitch::predict(config, library, benchmark_point());
         benchmark::DoNotOptimize(prediction.glitch.peak);
         state.counters["peak_mV"] = prediction.glitch.peak * 1e3;
         state.counters["newton"] = static_cast<double>(prediction.newton_iterations);

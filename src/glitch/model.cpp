@@ -101,6 +101,17 @@ PinModel CellLibrary::blend(const std::string& key, double temperature_c) const
 
 // MODEL
 
+wire::CoupledNet point_net(const Config& config, const Point& point, double victim_temperature_c)
+{
+    wire::NetRequest request;
+    request.length_um = point.length_um;
+    request.coupled_length_um = point.coupled_length_um;
+    request.victim_temperature_c = victim_temperature_c;
+    request.aggressor_temperature_c = config.kit.ambient_c;
+    request.sections = config.solver.sections;
+    return wire::coupled_net(config.metal3, request);
+}
+
 solver::PiecewiseLinear aggressor_ramp(Polarity polarity, double slew_s, double event_s, double vdd)
 {
     // slew is taken from 20 to 80 %, so the full linear edge lasts slew / 0.6
@@ -116,13 +127,7 @@ Model build_model(const Config& config, const CellLibrary& library, const Point&
     const double victim_temperature = point.temperature_c;
     Model model;
 
-    wire::NetRequest request;
-    request.length_um = point.length_um;
-    request.coupled_length_um = point.coupled_length_um;
-    request.victim_temperature_c = victim_temperature;
-    request.aggressor_temperature_c = config.kit.ambient_c;
-    request.sections = config.solver.sections;
-    model.net = wire::coupled_net(config.metal3, request);
+    model.net = point_net(config, point, victim_temperature);
 
     solver::Circuit& circuit = model.circuit;
     const solver::PiecewiseLinear ramp =

@@ -55,6 +55,9 @@ private:
     StageModel last_;
 };
 
+// The coupled net of a point, its victim side at the given temperature and its aggressor side at ambient
+wire::CoupledNet point_net(const Config& config, const Point& point, double victim_temperature_c);
+
 // The aggressor's input edge: rising where the victim is held low
 solver::PiecewiseLinear aggressor_ramp(Polarity polarity, double slew_s, double event_s, double vdd);
 

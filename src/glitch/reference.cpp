@@ -70,13 +70,7 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     const double event = config.validation.reference_event_ns * 1e-9;
     const double stop = config.validation.reference_stop_ns * 1e-9;
 
-    wire::NetRequest request;
-    request.length_um = point.length_um;
-    request.coupled_length_um = point.coupled_length_um;
-    request.victim_temperature_c = point.temperature_c;
-    request.aggressor_temperature_c = config.kit.ambient_c;
-    request.sections = config.solver.sections;
-    const wire::CoupledNet net = wire::coupled_net(config.metal3, request);
+    const wire::CoupledNet net = point_net(config, point, point.temperature_c);
 
     const std::string victim_text = spice::subcircuit(sources.netlist, point.cell);
     const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
