@@ -6,7 +6,7 @@
 
 #include <benchmark/benchmark.h>
 
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/model.hpp"
 #include "glitch/reference.hpp"
 #include "spice/kit.hpp"

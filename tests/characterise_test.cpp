@@ -11,7 +11,7 @@
 #include "scratch.hpp"
 
 #include "characterise/characterise.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
 

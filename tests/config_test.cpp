@@ -1,20 +1,76 @@
 #include <fstream>
+#include <sstream>
 
 #include <gtest/gtest.h>
 
-#include "cli/config.hpp"
+#include "scratch.hpp"
+
+#include "config/config.hpp"
 
 namespace aglitch {
+
+namespace {
+
+const ScratchFolders scratch("config_test");
+
+std::string project_text()
+{
+    std::ifstream stream("config/aglitch.toml");
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+// The project configuration with one line replaced, or with text added after it
+std::filesystem::path changed(const std::string& name, const std::string& line, const std::string& replacement)
+{
+    std::string text = project_text();
+    const std::size_t at = text.find(line + "\n");
+    EXPECT_NE(at, std::string::npos) << "the project configuration has no line " << line;
+    if (at != std::string::npos)
+        text.replace(at, line.size(), replacement);
+    const std::filesystem::path file = scratch(name) / "aglitch.toml";
+    std::ofstream(file) << text;
+    return file;
+}
+
+std::string failure(const std::filesystem::path& file)
+{
+    try {
+        load_config(file);
+    } catch (const ConfigError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
 
 TEST(Config, ReadsTheProjectConfiguration)
 {
     const Config config = load_config("config/aglitch.toml");
     EXPECT_EQ(config.kit.name, "ihp-sg13g2");
     EXPECT_EQ(config.cells.aggressor, "sg13g2_buf_8");
+    EXPECT_EQ(config.cells.victims.size(), 5u);
+    EXPECT_EQ(config.cells.receiver_pins, (std::vector<std::string>{"D", "CLK", "RESET_B"}));
+    EXPECT_EQ(config.temperatures_c, (std::vector<double>{25, 50, 75, 100, 125}));
     EXPECT_DOUBLE_EQ(config.metal3.alpha_per_k, 3.5e-3);
     const std::vector<double> voltages = config.characterise.voltages(config.kit.vdd);
     EXPECT_NEAR(voltages.front(), -0.72, 1e-12);
     EXPECT_NEAR(voltages.back(), 1.92, 1e-12);
+}
+
+TEST(Config, HeldStatesOfTheLatches)
+{
+    const Config config = load_config("config/aglitch.toml");
+    EXPECT_EQ(config.victim_state("sg13g2_dlhq_1").clock, "GATE");
+    EXPECT_EQ(config.victim_state("sg13g2_dlhq_1").clock_idle, Level::low);
+    EXPECT_EQ(config.victim_state("sg13g2_dllrq_1").clock, "GATE_N");
+    EXPECT_EQ(config.victim_state("sg13g2_dllrq_1").clock_idle, Level::high);
+    EXPECT_EQ(config.victim_state("sg13g2_dllrq_1").inputs.at("RESET_B"), Level::high);
+    EXPECT_EQ(config.victim_state("sg13g2_sdfbbp_1").inputs.at("SCE"), Level::low);
+    EXPECT_EQ(config.receiver_state.level("CLK"), Level::low);
+    EXPECT_THROW(config.victim_state("sg13g2_inv_1"), ConfigError);
 }
 
 TEST(Config, MissingFileFails)
@@ -24,10 +80,107 @@ TEST(Config, MissingFileFails)
 
 TEST(Config, GarbledFileFails)
 {
-    const std::filesystem::path file = std::filesystem::temp_directory_path() / "aglitch_garbled.toml";
+    const std::filesystem::path file = scratch("garbled") / "aglitch.toml";
     std::ofstream(file) << "[kit\nname = ihp-sg13g2\n";
     EXPECT_THROW(load_config(file), ConfigError);
-    std::filesystem::remove(file);
+}
+
+// UNKNOWN KEYS
+
+TEST(Config, UnknownKeyIsNamed)
+{
+    const std::string message = failure(changed("unknown", "step_ps = 0.5", "step_ps = 0.5\nstep_size_ps = 0.25"));
+    EXPECT_NE(message.find("[solver]"), std::string::npos) << message;
+    EXPECT_NE(message.find("unknown key step_size_ps"), std::string::npos) << message;
+}
+
+TEST(Config, UnknownSectionIsNamed)
+{
+    const std::string message = failure(changed("section", "[grid]", "[grids]\nslew_ps = [20.0]\n\n[grid]"));
+    EXPECT_NE(message.find("unknown key grids"), std::string::npos) << message;
+}
+
+TEST(Config, UnknownKeyOfANestedTableIsNamed)
+{
+    const std::string message = failure(changed("nested", "clock_idle = \"high\"", "clock_idle = \"high\"\nclock_edge = \"rise\""));
+    EXPECT_NE(message.find("[victim_state.sg13g2_dllrq_1]"), std::string::npos) << message;
+    EXPECT_NE(message.find("unknown key clock_edge"), std::string::npos) << message;
+}
+
+// STEPS AND COUNTS
+
+TEST(Config, ZeroStepFails)
+{
+    const std::string message = failure(changed("zero_step", "step_ps = 0.5", "step_ps = 0.0"));
+    EXPECT_NE(message.find("step_ps must be above 0"), std::string::npos) << message;
+}
+
+TEST(Config, NegativeStepFails)
+{
+    EXPECT_NE(failure(changed("negative_step", "step_ps = 0.5", "step_ps = -0.5")).find("step_ps must be above 0"), std::string::npos);
+}
+
+TEST(Config, SmallestPositiveStepIsRead)
+{
+    EXPECT_EQ(failure(changed("small_step", "reference_step_ps = 2.0", "reference_step_ps = 1.0e-3")), "");
+}
+
+TEST(Config, ZeroStepCountFails)
+{
+    const std::string message = failure(changed("zero_steps", "steps = 4000", "steps = 0"));
+    EXPECT_NE(message.find("steps must be 1 or more"), std::string::npos) << message;
+}
+
+TEST(Config, OneStepCountPassesTheCountCheck)
+{
+    // One step of 0.5 ps ends before the event at 100 ps, which is a failure of its own
+    const std::string message = failure(changed("one_step", "steps = 4000", "steps = 1"));
+    EXPECT_EQ(message.find("steps must be 1 or more"), std::string::npos) << message;
+    EXPECT_NE(message.find("event_ps must come before the last step"), std::string::npos) << message;
+}
+
+TEST(Config, FractionalCountFails)
+{
+    EXPECT_NE(failure(changed("fraction", "newton_iterations = 50", "newton_iterations = 50.5")).find("must be a whole number"),
+              std::string::npos);
+}
+
+TEST(Config, ZeroPointsPerGroupFails)
+{
+    EXPECT_NE(failure(changed("no_points", "points_per_group = 4", "points_per_group = 0")).find("points_per_group must be 1 or more"),
+              std::string::npos);
+}
+
+TEST(Config, NegativeVoltageStepFails)
+{
+    EXPECT_NE(failure(changed("voltage_step", "voltage_step_v = 0.06", "voltage_step_v = -0.06")).find("voltage_step_v must be above 0"),
+              std::string::npos);
+}
+
+TEST(Config, ReferenceStopBeforeEventFails)
+{
+    EXPECT_NE(failure(changed("stop", "reference_stop_ns = 4.5", "reference_stop_ns = 2.0")).find("must come after"), std::string::npos);
+}
+
+// ROLES OF THE PINS
+
+TEST(Config, VictimWithoutHeldStateFails)
+{
+    const std::string message = failure(changed("no_state", "[victim_state.sg13g2_dlhq_1]", "[victim_state.sg13g2_dlhq_2]"));
+    EXPECT_NE(message.find("no [victim_state.sg13g2_dlhq_1]"), std::string::npos) << message;
+}
+
+TEST(Config, LevelOtherThanLowOrHighFails)
+{
+    EXPECT_NE(failure(changed("level", "clock_idle = \"high\"", "clock_idle = \"open\"")).find("takes \"low\" or \"high\""), std::string::npos);
+}
+
+TEST(Config, TemperaturesThatDoNotRiseFail)
+{
+    EXPECT_NE(failure(changed("temperatures", "characterised_c = [25.0, 50.0, 75.0, 100.0, 125.0]",
+                              "characterised_c = [25.0, 75.0, 50.0, 100.0, 125.0]"))
+                  .find("must rise strictly"),
+              std::string::npos);
 }
 
 }

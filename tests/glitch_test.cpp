@@ -154,7 +154,7 @@ TEST_F(CharacterisedCells, DrawnPointsAreUnseenAndReachTheLastIntervals)
     for (Polarity polarity : {Polarity::held_low, Polarity::held_high}) {
         const std::vector<Point> points = draw_points(config, "sg13g2_dfrbp_1", "D", polarity);
         const std::vector<Point> again = draw_points(config, "sg13g2_dfrbp_1", "D", polarity);
-        ASSERT_EQ(static_cast<int>(points.size()), config.validation.points_per_polarity);
+        ASSERT_EQ(static_cast<int>(points.size()), config.validation.points_per_group);
         ASSERT_GE(points.size(), 12u);
         bool last_slew = false, last_length = false, last_coupled = false;
         for (std::size_t k = 0; k < points.size(); ++k) {

@@ -170,6 +170,7 @@ TEST(Netlist, HeatedCopyTakesTriseOnEveryDevice)
     EXPECT_NE(text.find("XP0 mid A VDD VDD sg13_lv_pmos w=0.64u l=0.13u trise={trise}\n"), std::string::npos);
 
     const std::string heated = text.substr(text.find(".subckt buf_a_heated"));
+    EXPECT_EQ(heated.substr(heated.size() - std::string(".ends buf_a_heated\n").size()), ".ends buf_a_heated\n");
     const std::vector<Device> found = devices(heated);
     ASSERT_EQ(found.size(), 4u);
     for (const Device& device : found) {
@@ -270,6 +271,35 @@ TEST(Execute, StandInFailuresNameTheFolder)
         const std::string message = failure_of([&] { execute(kit, step, {run}, 1); });
         EXPECT_NE(message.find("the run " + run.folder.string() + " " + expected), std::string::npos) << message;
     }
+}
+
+TEST(Execute, NoteOnStandardErrorLeavesTheRowsWhole)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const fs::path step = scratch("note_inside_a_row");
+    spice::Run run;
+    run.folder = step / "held";
+    run.deck = divider;
+    run.expected = {"state_net1"};
+    run.expected_rows = {{"current_row", 1}};
+    const Variable ngspice("AGLITCH_NGSPICE", "tests/cases/ngspice_note_inside_a_row.sh");
+    const std::vector<Outcome> outcomes = execute(kit, step, {run}, 1);
+    ASSERT_EQ(outcomes.size(), 1u);
+    EXPECT_EQ(outcomes[0].rows.at("current_row"), (std::vector<std::vector<double>>{{0.6, 2.4e-4}}));
+    EXPECT_TRUE(fs::is_regular_file(run.folder / "deck.err"));
+}
+
+TEST(Execute, ErrorOnStandardErrorFails)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const fs::path step = scratch("error_on_stderr");
+    spice::Run run;
+    run.folder = step / "divider";
+    run.deck = "* divider\n.option num_threads=1\nv1 a 0 1\nr1 a b 1k\nx1 b 0 nosuch\n.control\nop\n.endc\n.end\n";
+    const std::string message = failure_of([&] { execute(kit, step, {run}, 1); });
+    EXPECT_NE(message.find("deck.err says 'Error"), std::string::npos) << message;
 }
 
 TEST(Execute, MissingNgspiceFails)

@@ -11,7 +11,7 @@
 #include <gtest/gtest.h>
 
 #include "cli/commands.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "wire/geometry.hpp"
 #include "wire/network.hpp"
 

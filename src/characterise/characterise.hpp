@@ -6,7 +6,7 @@
 #include <vector>
 
 #include "characterise/tables.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "spice/kit.hpp"
 
 namespace aglitch::characterise {

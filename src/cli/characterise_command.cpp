@@ -6,7 +6,7 @@
 #include "characterise/characterise.hpp"
 #include "cli/commands.hpp"
 #include "cli/options.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
 

@@ -8,7 +8,7 @@
 
 #include "cli/commands.hpp"
 #include "cli/options.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/glitch_tables.hpp"
 #include "spice/run.hpp"
 

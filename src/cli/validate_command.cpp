@@ -12,7 +12,7 @@
 #include "cli/commands.hpp"
 #include "cli/options.hpp"
 #include "characterise/characterise.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/validation.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
@@ -149,7 +149,7 @@ void write_accuracy(const fs::path& file, const Config& config, const std::vecto
          << fixed(config.temperatures_c.back(), 0) << " C and at " << fixed(config.kit.ambient_c, 0)
          << " C. The victim side is heated by trise on every device and by the resistors' own tc1 and dtemp, while the aggressor "
             "stays at ambient.\n\n"
-         << "The points are drawn with seed " << config.validation.seed << ", " << config.validation.points_per_polarity
+         << "The points are drawn with seed " << config.validation.seed << ", " << config.validation.points_per_group
          << " for each cell, pin and polarity. The first three lie in the last interval of slew, L and Lc in turn, and no "
             "coordinate lies within "
          << fixed(config.validation.grid_margin_share * 100, 0) << " % of a grid value.\n\n";

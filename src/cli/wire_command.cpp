@@ -15,7 +15,7 @@
 
 #include <boost/program_options.hpp>
 
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "spice/kit.hpp"
 #include "wire/geometry.hpp"
 
@@ -306,7 +306,7 @@ int run_wire(const std::vector<std::string>& arguments)
     // CHECKS BEFORE ANY OUTPUT
     const Config config = load_config(config_file);
     std::vector<NamedCell> cells;
-    for (const std::string& victim : config.cells.design_victims)
+    for (const std::string& victim : config.cells.victims)
         cells.push_back({victim, "victim"});
     cells.push_back({config.cells.aggressor, "aggressor"});
     check_cells(spice::Kit::from_environment(config.kit.name).root, cells);

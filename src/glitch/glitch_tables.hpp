@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/model.hpp"
 
 namespace aglitch::glitch {

@@ -146,7 +146,7 @@ Model build_model(const Config& config, const CellLibrary& library, const Point&
                      library.first_stage().output_charge);
     circuit.two_port(internal, model.net.aggressor.driver(), library.last_stage().current, library.last_stage().input_charge,
                      library.last_stage().output_charge);
-    const PinModel aggressor_receiver = library.receiver(config.cells.receiver, config.cells.receiver_pins.front(), config.kit.ambient_c);
+    const PinModel aggressor_receiver = library.receiver(config.cells.receiver, config.cells.aggressor_receiver_pin, config.kit.ambient_c);
     circuit.one_port(model.net.aggressor.receiver(), aggressor_receiver.current, aggressor_receiver.charge);
 
     // coupled net

@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "characterise/tables.hpp"
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/metrics.hpp"
 #include "solver/transient.hpp"
 #include "wire/network.hpp"

@@ -92,7 +92,7 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
                                                                {point.pin, net.victim.receiver()}, {"RESET_B", "vdd"}, {"VDD", "vdd"},
                                                                {"VSS", "0"}};
     std::map<std::string, std::string> aggressor_receiver_nets = {{"Q", "aggressor_receiver_q"}, {"Q_N", "aggressor_receiver_q_n"},
-                                                                  {"CLK", "low"}, {config.cells.receiver_pins.front(), net.aggressor.receiver()},
+                                                                  {"CLK", "low"}, {config.cells.aggressor_receiver_pin, net.aggressor.receiver()},
                                                                   {"RESET_B", "vdd"}, {"VDD", "vdd"}, {"VSS", "0"}};
     std::map<std::string, std::string> aggressor_nets = {{"X", net.aggressor.driver()}, {"A", "aggressor_input"}, {"VDD", "vdd"}, {"VSS", "0"}};
 

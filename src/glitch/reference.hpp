@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include "cli/config.hpp"
+#include "config/config.hpp"
 #include "glitch/model.hpp"
 #include "spice/run.hpp"
 

@@ -66,7 +66,7 @@ std::vector<Point> draw_points(const Config& config, const std::string& cell, co
     const double coupled_last = grid.coupled_length_um[grid.coupled_length_um.size() - 2];
 
     std::vector<Point> points;
-    for (int k = 0; k < config.validation.points_per_polarity; ++k) {
+    for (int k = 0; k < config.validation.points_per_group; ++k) {
         Point point;
         point.cell = cell;
         point.pin = pin;

@@ -95,8 +95,12 @@ std::string heated_copy(const std::string& subcircuit_text, const std::string& c
 {
     std::string text;
     for (const std::string& statement : statements(subcircuit_text)) {
-        if (blank_or_comment(statement) || ends(statement)) {
+        if (blank_or_comment(statement)) {
             text += statement + "\n";
+            continue;
+        }
+        if (ends(statement)) {
+            text += ".ends " + cell + "_heated\n";
             continue;
         }
         const std::string name = subckt_name(statement);

@@ -96,6 +96,7 @@ bool sets_one_thread(const std::string& deck)
 
 std::string deck_name(const Run& run) { return run.stem + ".sp"; }
 std::string log_name(const Run& run) { return run.stem + ".log"; }
+std::string error_name(const Run& run) { return run.stem + ".err"; }
 std::string manifest_line(const Run& run) { return run.folder.filename().string() + "/" + deck_name(run); }
 
 void write_file(const fs::path& file, const std::string& text)
@@ -134,13 +135,15 @@ private:
     std::vector<char*> pointers_;
 };
 
-// Starts ngspice -b in the run's folder with its output in the log, and waits for it
+// Starts ngspice -b in the run's folder and waits for it. Its standard output goes to the log and its standard error
+// to a file of its own, since a note on standard error can land inside a buffered line of the output.
 int spawn(const fs::path& binary, const Run& run, const Environment& environment)
 {
     const std::string program = binary.string();
     const std::string folder = run.folder.string();
     const std::string deck = deck_name(run);
     const std::string log = log_name(run);
+    const std::string errors = error_name(run);
     std::string batch = "-b";
     std::vector<char*> arguments = {const_cast<char*>(program.c_str()), batch.data(), const_cast<char*>(deck.c_str()), nullptr};
 
@@ -152,11 +155,12 @@ int spawn(const fs::path& binary, const Run& run, const Environment& environment
             _exit(126);
         const int input = open("/dev/null", O_RDONLY);
         const int output = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (input < 0 || output < 0)
+        const int error_output = open(errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (input < 0 || output < 0 || error_output < 0)
             _exit(126);
         dup2(input, 0);
         dup2(output, 1);
-        dup2(output, 2);
+        dup2(error_output, 2);
         execve(program.c_str(), arguments.data(), environment.pointers());
         _exit(127);
     }
@@ -178,20 +182,26 @@ Outcome accept(const Run& run, int status, const fs::path& binary)
     if (!fs::is_regular_file(log_file))
         throw SpiceError("it wrote no " + log_name(run));
     outcome.log = read_text(log_file, "ngspice log");
+    const fs::path error_file = run.folder / error_name(run);
+    if (!fs::is_regular_file(error_file))
+        throw SpiceError("it wrote no " + error_name(run));
+    const std::string errors = read_text(error_file, "ngspice error output");
 
     std::vector<std::string> problems;
-    if (WIFEXITED(status) && WEXITSTATUS(status) == 127 && outcome.log.empty())
+    if (WIFEXITED(status) && WEXITSTATUS(status) == 127 && outcome.log.empty() && errors.empty())
         problems.push_back("could not start " + binary.string());
     else if (WIFEXITED(status) && WEXITSTATUS(status) != 0)
         problems.push_back("ngspice exited with status " + std::to_string(WEXITSTATUS(status)));
     else if (WIFSIGNALED(status))
         problems.push_back("ngspice was stopped by signal " + std::to_string(WTERMSIG(status)));
-    for (const std::string& line : log_lines(outcome.log)) {
-        const std::size_t first = line.find_first_not_of(" \t");
-        const bool error = first != std::string::npos && line.compare(first, 5, "Error") == 0;
-        if (error || line.find("simulation(s) aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos) {
-            problems.push_back(log_name(run) + " says '" + line.substr(first) + "'");
-            break;
+    for (const auto& [name, text] : {std::pair<std::string, const std::string&>{log_name(run), outcome.log}, {error_name(run), errors}}) {
+        for (const std::string& line : log_lines(text)) {
+            const std::size_t first = line.find_first_not_of(" \t");
+            const bool error = first != std::string::npos && line.compare(first, 5, "Error") == 0;
+            if (error || line.find("simulation(s) aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos) {
+                problems.push_back(name + " says '" + line.substr(first) + "'");
+                break;
+            }
         }
     }
     if (!problems.empty()) {
@@ -242,6 +252,7 @@ void write_runs(const Kit& kit, const fs::path& step_folder, const std::vector<R
         write_file(run.folder / deck_name(run), run.deck);
         fs::copy_file(kit.spiceinit, run.folder / ".spiceinit", fs::copy_options::overwrite_existing);
         fs::remove(run.folder / log_name(run));
+        fs::remove(run.folder / error_name(run));
         manifest += manifest_line(run) + "\n";
     }
     const fs::path partial = step / "manifest.txt.partial";

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "cli/config.hpp"
+#include "config/config.hpp"
 
 namespace aglitch::wire {
 

@@ -14,6 +14,11 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+enum class Level { low, high };
+
+std::string name_of(Level level);
+Level other(Level level);
+
 struct KitSettings {
     std::string name;
     std::string corner_library;
@@ -23,13 +28,35 @@ struct KitSettings {
 };
 
 struct CellSettings {
-    std::vector<std::string> design_victims;
     std::vector<std::string> victims;
     std::vector<std::string> polarities;
     std::string aggressor;
     std::string aggressor_internal_node;
     std::string receiver;
     std::vector<std::string> receiver_pins;
+    std::string aggressor_receiver_pin;
+};
+
+// How a victim's state is set: the clock or gate pulses once from its idle level to the other and back while the
+// data pin holds the wanted value, and every other input holds its level here
+struct VictimState {
+    std::string output;
+    std::string data;
+    std::string clock;
+    Level clock_idle = Level::low;
+    std::map<std::string, Level> inputs;
+    std::vector<std::string> open;
+};
+
+// The receiver stores Q equal to its D. Inputs other than the receiving pin hold their levels here.
+struct ReceiverState {
+    std::string data;
+    std::string clock;
+    std::string reset;
+    std::map<std::string, Level> levels;
+    std::vector<std::string> open;
+
+    Level level(const std::string& pin) const;
 };
 
 struct CharacteriseSettings {
@@ -61,7 +88,7 @@ struct SolverSettings {
 
 struct ValidationSettings {
     unsigned seed = 0;
-    int points_per_polarity = 0;
+    int points_per_group = 0;
     double grid_margin_share = 0;
     double reference_event_ns = 0;
     double reference_stop_ns = 0;
@@ -94,6 +121,8 @@ struct Config {
     std::filesystem::path file;
     KitSettings kit;
     CellSettings cells;
+    std::map<std::string, VictimState> victim_states;
+    ReceiverState receiver_state;
     std::vector<double> temperatures_c;
     CharacteriseSettings characterise;
     GridSettings grid;
@@ -102,6 +131,8 @@ struct Config {
     Metal metal3;
     PaperGeometry paper_global;
     PaperGeometry paper_local;
+
+    const VictimState& victim_state(const std::string& cell) const;
 };
 
 Config load_config(const std::filesystem::path& file);

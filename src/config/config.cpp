@@ -1,0 +1,415 @@
+#include "config/config.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <toml++/toml.hpp>
+
+namespace aglitch {
+
+namespace {
+
+// One table of the file. Every key it holds must be read, so a misspelt or stray key is an error that names it.
+class Section {
+public:
+    Section(const toml::table& table, std::string path) : table_(table), path_(std::move(path)) {}
+
+    const std::string& path() const { return path_; }
+
+    const toml::node& node(const std::string& key)
+    {
+        read_.insert(key);
+        const toml::node* found = table_.get(key);
+        if (!found)
+            fail("has no " + key);
+        return *found;
+    }
+
+    bool has(const std::string& key) const { return table_.contains(key); }
+
+    double number(const std::string& key)
+    {
+        if (auto value = node(key).value<double>())
+            return *value;
+        fail(key + " is not a number");
+    }
+
+    double positive(const std::string& key)
+    {
+        const double value = number(key);
+        if (!(value > 0) || !std::isfinite(value))
+            fail(key + " must be above 0, not " + std::to_string(value));
+        return value;
+    }
+
+    long count(const std::string& key)
+    {
+        const toml::node& found = node(key);
+        if (!found.is_integer())
+            fail(key + " must be a whole number");
+        const long value = static_cast<long>(*found.value<std::int64_t>());
+        if (value < 1)
+            fail(key + " must be 1 or more, not " + std::to_string(value));
+        return value;
+    }
+
+    std::string text(const std::string& key)
+    {
+        const toml::node& found = node(key);
+        if (!found.is_string() || found.value<std::string>()->empty())
+            fail("needs " + key + " as a string");
+        return *found.value<std::string>();
+    }
+
+    Level level(const std::string& key) { return level_of(text(key), key); }
+
+    std::vector<double> numbers(const std::string& key)
+    {
+        const toml::array* array = node(key).as_array();
+        if (!array || array->empty())
+            fail("needs " + key + " as a list of numbers");
+        std::vector<double> values;
+        for (const toml::node& element : *array) {
+            auto value = element.value<double>();
+            if (!value)
+                fail(key + " holds a value that is not a number");
+            values.push_back(*value);
+        }
+        return values;
+    }
+
+    std::vector<std::string> texts(const std::string& key)
+    {
+        const toml::array* array = node(key).as_array();
+        if (!array || array->empty())
+            fail("needs " + key + " as a list of strings");
+        std::vector<std::string> values;
+        for (const toml::node& element : *array) {
+            if (!element.is_string())
+                fail(key + " holds a value that is not a string");
+            values.push_back(*element.value<std::string>());
+        }
+        return values;
+    }
+
+    // A table of pin = "low" or "high"
+    std::map<std::string, Level> levels(const std::string& key)
+    {
+        const toml::table* table = node(key).as_table();
+        if (!table)
+            fail("needs " + key + " as a table of pin = \"low\" or \"high\"");
+        std::map<std::string, Level> values;
+        for (const auto& [pin, value] : *table) {
+            if (!value.is_string())
+                fail(key + "." + std::string(pin.str()) + " must be \"low\" or \"high\"");
+            values[std::string(pin.str())] = level_of(*value.value<std::string>(), key + "." + std::string(pin.str()));
+        }
+        return values;
+    }
+
+    Section section(const std::string& key)
+    {
+        const toml::table* table = node(key).as_table();
+        if (!table)
+            fail(key + " is not a table");
+        return Section(*table, path_.empty() ? key : path_ + "." + key);
+    }
+
+    std::vector<std::string> keys() const
+    {
+        std::vector<std::string> names;
+        for (const auto& [key, value] : table_)
+            names.push_back(std::string(key.str()));
+        return names;
+    }
+
+    // Every key left unread is unknown
+    void finish() const
+    {
+        for (const auto& [key, value] : table_)
+            if (!read_.count(std::string(key.str())))
+                throw ConfigError("configuration [" + path_ + "] has the unknown key " + std::string(key.str()));
+    }
+
+    [[noreturn]] void fail(const std::string& what) const { throw ConfigError("configuration [" + path_ + "] " + what); }
+
+private:
+    Level level_of(const std::string& word, const std::string& key) const
+    {
+        if (word == "low")
+            return Level::low;
+        if (word == "high")
+            return Level::high;
+        fail(key + " takes \"low\" or \"high\", not \"" + word + "\"");
+    }
+
+    const toml::table& table_;
+    std::string path_;
+    std::set<std::string> read_;
+};
+
+void ascending(const Section& section, const std::vector<double>& values, const std::string& key)
+{
+    for (std::size_t index = 1; index < values.size(); ++index)
+        if (!(values[index] > values[index - 1]))
+            section.fail(key + " must rise strictly");
+}
+
+void distinct(const Section& section, const std::vector<std::string>& values, const std::string& key)
+{
+    std::set<std::string> seen;
+    for (const std::string& value : values)
+        if (!seen.insert(value).second)
+            section.fail(key + " names " + value + " twice");
+}
+
+PaperGeometry paper(Section table)
+{
+    PaperGeometry geometry;
+    geometry.width_nm = table.positive("width_nm");
+    geometry.spacing_nm = table.positive("spacing_nm");
+    geometry.thickness_nm = table.positive("thickness_nm");
+    geometry.height_nm = table.positive("height_nm");
+    geometry.dielectric_constant = table.positive("dielectric_constant");
+    geometry.resistivity_ohm_nm = table.positive("resistivity_ohm_nm");
+    table.finish();
+    return geometry;
+}
+
+VictimState victim_state(Section table)
+{
+    VictimState state;
+    state.output = table.text("output");
+    state.data = table.text("data");
+    state.clock = table.text("clock");
+    state.clock_idle = table.level("clock_idle");
+    state.inputs = table.has("inputs") ? table.levels("inputs") : std::map<std::string, Level>{};
+    state.open = table.has("open") ? table.texts("open") : std::vector<std::string>{};
+    std::set<std::string> pins = {state.output, state.data, state.clock};
+    for (const auto& [pin, level] : state.inputs)
+        if (!pins.insert(pin).second)
+            table.fail("inputs names " + pin + ", which has a role already");
+    for (const std::string& pin : state.open)
+        if (!pins.insert(pin).second)
+            table.fail("open names " + pin + ", which has a role already");
+    table.finish();
+    return state;
+}
+
+ReceiverState receiver_state(Section table)
+{
+    ReceiverState state;
+    state.data = table.text("data");
+    state.clock = table.text("clock");
+    state.reset = table.text("reset");
+    state.levels = table.levels("levels");
+    state.open = table.texts("open");
+    for (const std::string& pin : {state.data, state.clock, state.reset})
+        if (!state.levels.count(pin))
+            table.fail("levels gives no level for " + pin);
+    table.finish();
+    return state;
+}
+
+}
+
+std::string name_of(Level level) { return level == Level::low ? "low" : "high"; }
+
+Level other(Level level) { return level == Level::low ? Level::high : Level::low; }
+
+Level ReceiverState::level(const std::string& pin) const
+{
+    auto found = levels.find(pin);
+    if (found == levels.end())
+        throw ConfigError("configuration [receiver_state] gives no level for the pin " + pin);
+    return found->second;
+}
+
+const VictimState& Config::victim_state(const std::string& cell) const
+{
+    auto found = victim_states.find(cell);
+    if (found == victim_states.end())
+        throw ConfigError("configuration has no [victim_state." + cell + "]");
+    return found->second;
+}
+
+std::vector<double> CharacteriseSettings::voltages(double vdd) const
+{
+    const double low = low_share * vdd;
+    const double high = high_share * vdd;
+    const long count = std::lround((high - low) / voltage_step_v);
+    if (count < 2 || std::abs(low + count * voltage_step_v - high) > 1e-9)
+        throw ConfigError("configuration [characterise] voltage_step_v must divide the span -0.6 VDD to 1.6 VDD");
+    std::vector<double> values;
+    for (long index = 0; index <= count; ++index)
+        values.push_back(low + index * voltage_step_v);
+    return values;
+}
+
+Config load_config(const std::filesystem::path& file)
+{
+    toml::table root_table;
+    try {
+        root_table = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw ConfigError("cannot read configuration " + file.string() + ": " + std::string(error.description()));
+    }
+    Section root(root_table, "");
+    const auto top = [&](const std::string& key) {
+        if (!root.has(key))
+            throw ConfigError("configuration has no section [" + key + "]");
+        return root.section(key);
+    };
+
+    Config config;
+    config.file = file;
+
+    // KIT
+    Section kit = top("kit");
+    config.kit.name = kit.text("name");
+    config.kit.corner_library = kit.text("corner_library");
+    config.kit.corner = kit.text("corner");
+    config.kit.vdd = kit.positive("vdd");
+    config.kit.ambient_c = kit.number("ambient_c");
+    kit.finish();
+
+    // CELLS
+    Section cells = top("cells");
+    config.cells.victims = cells.texts("victims");
+    config.cells.polarities = cells.texts("polarities");
+    config.cells.aggressor = cells.text("aggressor");
+    config.cells.aggressor_internal_node = cells.text("aggressor_internal_node");
+    config.cells.receiver = cells.text("receiver");
+    config.cells.receiver_pins = cells.texts("receiver_pins");
+    config.cells.aggressor_receiver_pin = cells.text("aggressor_receiver_pin");
+    distinct(cells, config.cells.victims, "victims");
+    distinct(cells, config.cells.polarities, "polarities");
+    distinct(cells, config.cells.receiver_pins, "receiver_pins");
+    for (const std::string& polarity : config.cells.polarities)
+        if (polarity != "held_low" && polarity != "held_high")
+            cells.fail("polarities takes held_low and held_high, not " + polarity);
+    cells.finish();
+
+    // HELD STATES
+    Section victims = top("victim_state");
+    for (const std::string& cell : victims.keys())
+        config.victim_states[cell] = victim_state(victims.section(cell));
+    victims.finish();
+    for (const std::string& cell : config.cells.victims)
+        if (!config.victim_states.count(cell))
+            throw ConfigError("configuration has no [victim_state." + cell + "] for the victim " + cell);
+    for (const auto& [cell, state] : config.victim_states)
+        if (std::find(config.cells.victims.begin(), config.cells.victims.end(), cell) == config.cells.victims.end())
+            throw ConfigError("configuration [victim_state." + cell + "] belongs to no configured victim");
+
+    config.receiver_state = receiver_state(top("receiver_state"));
+    for (const std::string& pin : config.cells.receiver_pins)
+        config.receiver_state.level(pin);
+    config.receiver_state.level(config.cells.aggressor_receiver_pin);
+
+    // TEMPERATURES
+    Section temperatures = top("temperatures");
+    config.temperatures_c = temperatures.numbers("characterised_c");
+    ascending(temperatures, config.temperatures_c, "characterised_c");
+    temperatures.finish();
+    if (config.temperatures_c.front() != config.kit.ambient_c)
+        throw ConfigError("configuration [temperatures] characterised_c must start at the ambient of [kit]");
+
+    // CHARACTERISATION
+    Section characterise = top("characterise");
+    config.characterise.low_share = characterise.number("low_share");
+    config.characterise.high_share = characterise.number("high_share");
+    config.characterise.voltage_step_v = characterise.positive("voltage_step_v");
+    config.characterise.ac_frequency_hz = characterise.positive("ac_frequency_hz");
+    config.characterise.state_settle_ns = characterise.positive("state_settle_ns");
+    config.characterise.held_rail_share = characterise.positive("held_rail_share");
+    characterise.finish();
+    config.characterise.voltages(config.kit.vdd);
+
+    // GRID
+    Section grid = top("grid");
+    config.grid.slew_ps = grid.numbers("slew_ps");
+    config.grid.length_um = grid.numbers("length_um");
+    config.grid.coupled_length_um = grid.numbers("coupled_length_um");
+    ascending(grid, config.grid.slew_ps, "slew_ps");
+    ascending(grid, config.grid.length_um, "length_um");
+    ascending(grid, config.grid.coupled_length_um, "coupled_length_um");
+    for (const auto* axis : {&config.grid.slew_ps, &config.grid.length_um, &config.grid.coupled_length_um})
+        if (axis->size() < 2 || !(axis->front() > 0))
+            grid.fail("needs at least two values above 0 on each axis");
+    grid.finish();
+
+    // SOLVER
+    Section solver = top("solver");
+    config.solver.step_ps = solver.positive("step_ps");
+    config.solver.steps = solver.count("steps");
+    config.solver.event_ps = solver.positive("event_ps");
+    config.solver.newton_iterations = static_cast<int>(solver.count("newton_iterations"));
+    config.solver.voltage_tolerance_v = solver.positive("voltage_tolerance_v");
+    config.solver.current_tolerance_a = solver.positive("current_tolerance_a");
+    config.solver.sections = static_cast<int>(solver.count("sections"));
+    if (!(config.solver.event_ps < config.solver.step_ps * static_cast<double>(config.solver.steps)))
+        solver.fail("event_ps must come before the last step");
+    solver.finish();
+
+    // VALIDATION
+    Section validation = top("validation");
+    config.validation.seed = static_cast<unsigned>(validation.count("seed"));
+    config.validation.points_per_group = static_cast<int>(validation.count("points_per_group"));
+    config.validation.grid_margin_share = validation.positive("grid_margin_share");
+    config.validation.reference_event_ns = validation.positive("reference_event_ns");
+    config.validation.reference_stop_ns = validation.positive("reference_stop_ns");
+    config.validation.reference_step_ps = validation.positive("reference_step_ps");
+    if (!(config.validation.reference_stop_ns > config.validation.reference_event_ns))
+        validation.fail("reference_stop_ns must come after reference_event_ns");
+    const toml::array* fixed = validation.node("fixed_points").as_array();
+    if (!fixed || fixed->empty())
+        validation.fail("needs fixed_points as a list of [slew, L, Lc]");
+    for (const toml::node& entry : *fixed) {
+        const toml::array* triple = entry.as_array();
+        if (!triple || triple->size() != 3)
+            validation.fail("fixed_points holds an entry that is not [slew, L, Lc]");
+        std::array<double, 3> point{};
+        for (std::size_t k = 0; k < 3; ++k) {
+            auto value = (*triple)[k].value<double>();
+            if (!value || !(*value > 0))
+                validation.fail("fixed_points holds a value that is not a number above 0");
+            point[k] = *value;
+        }
+        if (point[2] > point[1])
+            validation.fail("fixed_points has Lc above L");
+        config.validation.fixed_points.push_back(point);
+    }
+    validation.finish();
+
+    // METAL3
+    Section metal = top("metal3");
+    config.metal3.width_um = metal.positive("width_um");
+    config.metal3.spacing_um = metal.positive("spacing_um");
+    config.metal3.thickness_um = metal.positive("thickness_um");
+    config.metal3.height_um = metal.positive("height_um");
+    config.metal3.dielectric_constant = metal.positive("dielectric_constant");
+    config.metal3.sheet_resistance_ohm = metal.positive("sheet_resistance_ohm");
+    config.metal3.alpha_per_k = metal.number("alpha_per_k");
+    config.metal3.reference_temperature_k = metal.positive("reference_temperature_k");
+    Section sources = metal.section("sources");
+    for (const char* key : {"width_um", "spacing_um", "thickness_um", "height_um", "dielectric_constant", "sheet_resistance_ohm",
+                            "alpha_per_k", "reference_temperature_k"}) {
+        if (!sources.has(key))
+            sources.fail(std::string("names no source for ") + key);
+        config.metal3.sources[key] = sources.text(key);
+    }
+    sources.finish();
+    metal.finish();
+
+    // REFERENCE PAPER
+    Section paper_tables = top("paper");
+    config.paper_global = paper(paper_tables.section("global"));
+    config.paper_local = paper(paper_tables.section("local"));
+    paper_tables.finish();
+
+    root.finish();
+    return config;
+}
+
+}
