@@ -1,17 +1,18 @@
-* held output Q of {{cell}}, {{polarity}}, {{temperature}} C, pass {{pass}}
+* held output {{output}} of {{cell}}, {{polarity}}, {{temperature}} C, pass {{pass}}
 
 * MODELS
 {{header}}
 * CELLS
 {{cells}}
 * SOURCES
-* The state is clocked in through D, never set by a reset. Q is buffered and does not feed the loop,
-* so the source that holds it at its rail cannot upset the state.
+* The state is clocked in through the data pin, never set by a reset or set pin. The clock or gate pulses once from
+* its idle level to the other and back, so a flop captures on its edge and a latch opens and then closes. The output
+* is buffered and does not feed the loop, so the source that holds it at its rail cannot upset the state.
 vsupply vdd 0 {vdd}
-vreset reset_b 0 {vdd}
-vdata d 0 {{data}}
-vclock clk 0 pulse(0 {vdd} 0.2n 20p 20p 0.5n 100n)
-vq q 0 dc {{held}} ac 1
+vdata {{data}} 0 {{data_level}}
+vclock {{clock}} 0 {{clock_pulse}}
+{{inputs}}
+vheld {{output}} 0 dc {{held}} ac 1
 
 * DEVICE
 {{instance}}
@@ -30,12 +31,12 @@ if pass = 1
     meas tran state_$node find v(xcell.$node) at={{settle}}
   end
 else
-  * sweep Q from the clocked state, then one ac analysis at each voltage
-  dc vq {{low}} {{high}} {{step}}
+  * sweep the output from the clocked state, then one ac analysis at each voltage
+  dc vheld {{low}} {{high}} {{step}}
   let k = 0
-  while k < length(v(q))
-    let voltage = v(q)[k]
-    let current = -1*i(vq)[k]
+  while k < length(v({{output}}))
+    let voltage = v({{output}})[k]
+    let current = -1*i(vheld)[k]
     echo "current_row $&voltage $&current"
     let k = k + 1
   end
@@ -44,12 +45,12 @@ else
   * Each ac analysis starts from .nodeset, and its operating point current is echoed to show the state held.
   * destroy all keeps the loop fast, since every plot left in memory slows the next analysis.
   foreach voltage {{voltages}}
-    alter vq dc = $voltage
+    alter vheld dc = $voltage
     op
-    let current = -1*i(vq)
+    let current = -1*i(vheld)
     set op_current = "$&current"
     ac lin 1 {{frequency}} {{frequency}}
-    let capacitance = -1*imag(i(vq))/(2*pi*{{frequency}})
+    let capacitance = -1*imag(i(vheld))/(2*pi*{{frequency}})
     echo "capacitance_row $voltage $op_current $&capacitance"
     destroy all
   end

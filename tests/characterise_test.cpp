@@ -224,21 +224,23 @@ TEST(Charge, SurfaceFollowsTheInputThenTheOutput)
 
 // HELD OUTPUT, REAL NGSPICE RUNS
 
-TEST(HeldOutput, BothStatesOfTheFlopHoldTheirRails)
+namespace {
+
+// Both held states of one cell at ambient, each accepted by the rail-current check
+void expect_both_states_hold(const std::string& cell, const std::string& name)
 {
     const Config config = load_config("config/aglitch.toml");
     const KitVariable pdk(config.kit.name);
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    const std::string cell = "sg13g2_dfrbp_1";
     Work work;
     work.held_outputs = {{cell, "held_low", config.kit.ambient_c}, {cell, "held_high", config.kit.ambient_c}};
-    const Tables tables = characterise(config, kit, kit_sources(config, kit), "decks", scratch("held") / "runs" / "characterise", work, 2);
+    const Tables tables = characterise(config, kit, kit_sources(config, kit), "decks", scratch(name) / "runs" / "characterise", work, 2);
     ASSERT_EQ(tables.held_outputs.size(), 2u);
 
     const double vdd = config.kit.vdd;
     const double share = config.characterise.held_rail_share;
     for (const Curve& curve : tables.held_outputs) {
-        SCOPED_TRACE(curve.label);
+        SCOPED_TRACE(cell + " " + curve.label);
         EXPECT_NEAR(curve.voltage.front(), -0.6 * vdd, 1e-9);
         EXPECT_NEAR(curve.voltage.back(), 1.6 * vdd, 1e-9);
         const std::size_t low = index_of(curve.voltage, 0);
@@ -255,29 +257,256 @@ TEST(HeldOutput, BothStatesOfTheFlopHoldTheirRails)
     }
 }
 
-TEST(HeldOutput, TableOfTheOtherStateFails)
+// The project's deck with the data pin tied to the other level, so that the run meant to hold one state stores the
+// other, which the rail-current check must refuse
+void expect_other_state_fails(const std::string& cell, const std::string& polarity, const std::string& name)
 {
     const Config config = load_config("config/aglitch.toml");
     const KitVariable pdk(config.kit.name);
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    const fs::path folder = scratch("other_state");
+    const fs::path folder = scratch(name);
 
-    // The project's deck with D tied high, so that the run meant to hold Q low clocks in a 1
     std::string deck = spice::read_text("decks/held_output.sp", "deck template");
-    const std::string data = "vdata d 0 {{data}}";
+    const std::string data = "vdata {{data}} 0 {{data_level}}";
     ASSERT_NE(deck.find(data), std::string::npos);
-    deck.replace(deck.find(data), data.size(), "vdata d 0 {vdd}\n* D is tied high here, whatever {{data}} asks");
+    const std::string tied = polarity == "held_low" ? "{vdd}" : "0";
+    deck.replace(deck.find(data), data.size(), "vdata {{data}} 0 " + tied + "\n* the data pin is tied here, whatever {{data_level}} asks");
     fs::create_directories(folder / "decks");
     std::ofstream(folder / "decks" / "held_output.sp") << deck;
 
     Work work;
-    work.held_outputs = {{"sg13g2_dfrbp_1", "held_low", config.kit.ambient_c}};
+    work.held_outputs = {{cell, polarity, config.kit.ambient_c}};
+    const std::string state = polarity == "held_low" ? "low" : "high";
     try {
         characterise(config, kit, kit_sources(config, kit), folder / "decks", folder / "runs" / "characterise", work, 1);
-        ADD_FAILURE() << "a held-low table of a flop that holds Q high was accepted";
+        ADD_FAILURE() << "a " << polarity << " table of " << cell << " that stores the other state was accepted";
     } catch (const CharacteriseError& error) {
         const std::string message = error.what();
-        EXPECT_NE(message.find("held_output_sg13g2_dfrbp_1_held_low_25C does not hold Q low"), std::string::npos) << message;
+        EXPECT_NE(message.find("held_output_" + cell + "_" + polarity + "_25C does not hold Q " + state), std::string::npos) << message;
+    }
+}
+
+// The error of a step that must fail before any run, and whether it wrote a run folder
+std::string failure_before_running(const Config& config, const Sources& sources, const Work& work, const fs::path& folder)
+{
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    try {
+        characterise(config, kit, sources, "decks", folder / "runs" / "characterise", work, 1);
+    } catch (const CharacteriseError& error) {
+        EXPECT_FALSE(fs::exists(folder / "runs")) << "the step wrote run folders before it failed";
+        return error.what();
+    }
+    return "no failure";
+}
+
+}
+
+TEST(HeldOutput, BothStatesOfTheFlopHoldTheirRails)
+{
+    expect_both_states_hold("sg13g2_dfrbp_1", "held_flop");
+}
+
+// Design review R4
+TEST(HeldOutput, BothStatesOfTheLatchHoldTheirRails)
+{
+    expect_both_states_hold("sg13g2_dlhq_1", "held_latch");
+}
+
+// Design review R4
+TEST(HeldOutput, BothStatesOfTheScanFlopHoldTheirRails)
+{
+    expect_both_states_hold("sg13g2_sdfbbp_1", "held_scan_flop");
+}
+
+TEST(HeldOutput, TableOfTheOtherStateFails)
+{
+    expect_other_state_fails("sg13g2_dfrbp_1", "held_low", "other_state");
+}
+
+// Design review R4
+TEST(HeldOutput, TableOfTheOtherStateOfTheLatchFails)
+{
+    expect_other_state_fails("sg13g2_dlhq_1", "held_low", "other_state_latch_low");
+    expect_other_state_fails("sg13g2_dlhq_1", "held_high", "other_state_latch_high");
+}
+
+// Design review R4
+TEST(HeldOutput, TableOfTheOtherStateOfTheScanFlopFails)
+{
+    expect_other_state_fails("sg13g2_sdfbbp_1", "held_low", "other_state_scan_low");
+    expect_other_state_fails("sg13g2_sdfbbp_1", "held_high", "other_state_scan_high");
+}
+
+// PORT ROLES, BEFORE ANY RUN
+
+TEST(HeldOutput, PortWithoutARoleFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    ASSERT_EQ(config.victim_states.at("sg13g2_sdfbbp_1").inputs.erase("SCD"), 1u);
+    Work work;
+    work.held_outputs = {{"sg13g2_dfrbp_1", "held_low", 25}, {"sg13g2_sdfbbp_1", "held_high", 25}};
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("no_role"));
+    EXPECT_NE(message.find("the port SCD of sg13g2_sdfbbp_1 has no role in [victim_state.sg13g2_sdfbbp_1]"), std::string::npos) << message;
+}
+
+TEST(HeldOutput, OpenOutputLeftOutFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    config.victim_states.at("sg13g2_dfrbp_2").open.clear();
+    Work work;
+    work.held_outputs = {{"sg13g2_dfrbp_2", "held_low", 25}};
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("no_open"));
+    EXPECT_NE(message.find("the port Q_N of sg13g2_dfrbp_2 has no role"), std::string::npos) << message;
+}
+
+TEST(HeldOutput, RoleOfAPinTheCellLacksFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    config.victim_states.at("sg13g2_dlhq_1").inputs["RESET_B"] = Level::high;
+    Work work;
+    work.held_outputs = {{"sg13g2_dlhq_1", "held_high", 25}};
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("lacks_pin"));
+    EXPECT_NE(message.find("[victim_state.sg13g2_dlhq_1] names RESET_B as input high, but sg13g2_dlhq_1 has no port RESET_B"),
+              std::string::npos)
+        << message;
+}
+
+// A held output that fed the cell's own loop would let the swept source upset the state
+TEST(HeldOutput, OutputThatDrivesAGateFailsBeforeAnyRun)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    Sources sources = kit_sources(config, kit);
+    std::string cell = spice::subcircuit(sources.netlist, "sg13g2_dlhq_1");
+    const std::string keeper = "XN6 net9 qint_b VSS VSS";
+    ASSERT_NE(cell.find(keeper), std::string::npos);
+    cell.replace(cell.find(keeper), keeper.size(), "XN6 net9 Q VSS VSS");
+    sources.netlist = cell;
+    Work work;
+    work.held_outputs = {{"sg13g2_dlhq_1", "held_low", 25}};
+    const std::string message = failure_before_running(config, sources, work, scratch("output_gate"));
+    EXPECT_NE(message.find("the output Q of sg13g2_dlhq_1 drives the gate of XN6"), std::string::npos) << message;
+}
+
+// The receiver's swept pin reaches the first voltage of its sweep at 1.5 ns, so the state is read after that
+TEST(ReceiverPin, SettleTimeBeforeThePinHasMovedFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    Work work;
+    work.receiver_pins = {{"sg13g2_dfrbp_1", "D", 25}};
+    config.characterise.state_settle_ns = 1.5;
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("settle_short"));
+    EXPECT_NE(message.find("state_settle_ns must end after the state is stored and a receiver's swept pin has moved, at 1.5 ns"),
+              std::string::npos)
+        << message;
+
+    // just past the move the step gets as far as ngspice, here a stand-in that prints nothing
+    config.characterise.state_settle_ns = 1.51;
+    setenv("AGLITCH_NGSPICE", "tests/cases/ngspice_prints_nothing.sh", 1);
+    const fs::path folder = scratch("settle_long");
+    try {
+        characterise(config, kit, kit_sources(config, kit), "decks", folder / "runs" / "characterise", work, 1);
+        ADD_FAILURE() << "a stand-in that prints nothing was accepted";
+    } catch (const spice::SpiceError& error) {
+        EXPECT_NE(std::string(error.what()).find("state.log prints no value state_"), std::string::npos) << error.what();
+    }
+    unsetenv("AGLITCH_NGSPICE");
+}
+
+TEST(ReceiverPin, PortWithoutARoleFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    config.receiver_state.open = {"Q"};
+    Work work;
+    work.receiver_pins = {{"sg13g2_dfrbp_1", "CLK", 25}};
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("receiver_no_role"));
+    EXPECT_NE(message.find("the port Q_N of sg13g2_dfrbp_1 has no role in [receiver_state]"), std::string::npos) << message;
+}
+
+TEST(ReceiverPin, PinWithTwoRolesFailsBeforeAnyRun)
+{
+    Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    config.receiver_state.open.push_back("RESET_B");
+    Work work;
+    work.receiver_pins = {{"sg13g2_dfrbp_1", "D", 25}};
+    const std::string message = failure_before_running(config, kit_sources(config, kit), work, scratch("receiver_two_roles"));
+    EXPECT_NE(message.find("[receiver_state] gives the pin RESET_B of sg13g2_dfrbp_1 two roles, input high and open"), std::string::npos)
+        << message;
+}
+
+// RECEIVER PINS, REAL NGSPICE RUNS
+
+// The receiver stores Q equal to its D (low) in pass 1, and keeps it over the sweep of its data and clock pins
+TEST(ReceiverPin, StoredStateHoldsOverTheSweepWithQEqualToD)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    ASSERT_EQ(config.receiver_state.level("D"), Level::low);
+    const fs::path step = scratch("receiver") / "runs" / "characterise";
+    Work work;
+    work.receiver_pins = {{"sg13g2_dfrbp_1", "D", 25}, {"sg13g2_dfrbp_1", "CLK", 25}};
+    const Tables tables = characterise(config, kit, kit_sources(config, kit), "decks", step, work, 2);
+    ASSERT_EQ(tables.receiver_pins.size(), 2u);
+
+    for (const Curve& curve : tables.receiver_pins) {
+        SCOPED_TRACE(curve.label);
+        EXPECT_EQ(curve.kind, "receiver_pin");
+        EXPECT_EQ(curve.voltage.size(), curve.current.size());
+        for (std::size_t k = 1; k < curve.charge.size(); ++k)
+            EXPECT_GT(curve.charge[k], curve.charge[k - 1]) << "at " << curve.voltage[k] << " V";
+
+        const fs::path folder = step / ("receiver_pin_sg13g2_dfrbp_1_" + curve.label + "_25C");
+        const std::map<std::string, double> stored = spice::read_values(text_of(folder / "state.log"));
+        EXPECT_LT(std::abs(stored.at("output_q")), 1e-3);
+        EXPECT_LT(std::abs(stored.at("output_q_n") - config.kit.vdd), 1e-3);
+        for (const std::vector<double>& row : spice::read_rows(text_of(folder / "sweep.log"), "output_row_q"))
+            EXPECT_LT(std::abs(row[1]), 1e-3) << "at " << row[0] << " V";
+    }
+}
+
+// At the grid's own step the DC sweep of D jumps to the other stored state where the input stage switches, and the
+// check of the open outputs refuses the table
+TEST(ReceiverPin, SweepAtTheGridStepLosesTheStateAndFails)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const KitVariable pdk(config.kit.name);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = scratch("receiver_coarse");
+
+    std::string deck = spice::read_text("decks/receiver_pin.sp", "deck template");
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {"{{low}} {{high}} {{fine_step}}", "{{low}} {{high}} 0.06\n* the grid step here, not {{fine_step}}"},
+             {"let k = k + {{substeps}}", "let k = k + 1"}}) {
+        ASSERT_NE(deck.find(from), std::string::npos) << from;
+        deck.replace(deck.find(from), from.size(), to);
+    }
+    ASSERT_NE(deck.find("{{substeps}}"), std::string::npos);
+    fs::create_directories(folder / "decks");
+    std::ofstream(folder / "decks" / "receiver_pin.sp") << deck;
+
+    Work work;
+    work.receiver_pins = {{"sg13g2_dfrbp_1", "D", 25}};
+    try {
+        characterise(config, kit, kit_sources(config, kit), folder / "decks", folder / "runs" / "characterise", work, 1);
+        ADD_FAILURE() << "a receiver table whose sweep lost the stored state was accepted";
+    } catch (const CharacteriseError& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("receiver_pin_sg13g2_dfrbp_1_D_25C loses the stored state: the open output q is"), std::string::npos)
+            << message;
     }
 }
 
@@ -449,6 +678,52 @@ TEST(HeldState, GridWithoutARailOrShortCurrentsFail)
 {
     EXPECT_THROW(check_held_state({-0.5, 0.1, 0.7, 1.3}, {0, 0, 0, 0}, true, 1.2, 1e-4, "run"), CharacteriseError);
     EXPECT_THROW(check_held_state({-0.6, 0.0, 0.6, 1.2}, {0, 0, 1e-4}, true, 1.2, 1e-4, "run"), CharacteriseError);
+}
+
+TEST(StoredOutput, OutputJustPastItsShareFails)
+{
+    const std::vector<double> grid = {-0.6, 0.0, 0.6, 1.2, 1.8};
+    const double allowed = 0.1 * 1.2;
+    const std::vector<double> inside = {0.01, 0.01 + 0.99 * allowed, 0.01 - 0.99 * allowed, 0.01, 0.01};
+    EXPECT_NO_THROW(check_stored_output("q", 0.01, grid, inside, 1.2, 0.1, "run", "the sweep"));
+    EXPECT_THROW(check_stored_output("q", 0.01, grid, {0.01, 0.01 + 1.01 * allowed, 0.01, 0.01, 0.01}, 1.2, 0.1, "run", "the sweep"),
+                 CharacteriseError);
+    EXPECT_THROW(check_stored_output("q", 0.01, grid, {0.01, 0.01, 0.01, 0.01, 0.01 - 1.01 * allowed}, 1.2, 0.1, "run", "the sweep"),
+                 CharacteriseError);
+    EXPECT_NO_THROW(check_stored_output("q_n", 1.19, grid, {1.19, 1.19, 1.19 - 0.99 * allowed, 1.19, 1.19}, 1.2, 0.1, "run", "the sweep"));
+    EXPECT_THROW(check_stored_output("q_n", 1.19, grid, {1.19, 1.19, 1.19 - 1.01 * allowed, 1.19, 1.19}, 1.2, 0.1, "run", "the sweep"),
+                 CharacteriseError);
+}
+
+TEST(StoredOutput, StateOffBothRailsAfterPassOneFails)
+{
+    const std::vector<double> grid = {-0.6, 0.0, 0.6};
+    const double allowed = 0.1 * 1.2;
+    for (double stored : {0.99 * allowed, -0.99 * allowed, 1.2 - 0.99 * allowed, 1.2 + 0.99 * allowed})
+        EXPECT_NO_THROW(check_stored_output("q", stored, grid, {stored, stored, stored}, 1.2, 0.1, "run", "the sweep")) << stored;
+    for (double stored : {1.01 * allowed, -1.01 * allowed, 1.2 - 1.01 * allowed, 1.2 + 1.01 * allowed, 0.6})
+        EXPECT_THROW(check_stored_output("q", stored, grid, {stored, stored, stored}, 1.2, 0.1, "run", "the sweep"), CharacteriseError)
+            << stored;
+}
+
+TEST(StoredOutput, MessageNamesTheOutputThePointAndThePass)
+{
+    try {
+        check_stored_output("q", 0.0, {-0.6, 0.0, 0.6}, {0.0, 0.0, 1.2}, 1.2, 0.1, "folder", "an ac analysis");
+        ADD_FAILURE() << "a flipped output was accepted";
+    } catch (const CharacteriseError& error) {
+        EXPECT_EQ(std::string(error.what()), "the run folder loses the stored state: the open output q is 1.2 V at 0.6 V on the pin in "
+                                             "an ac analysis, 0 V after pass 1");
+    }
+}
+
+TEST(StoredOutput, ShortOrMissingLevelsFail)
+{
+    EXPECT_THROW(check_stored_output("q", 0.0, {-0.6, 0.0, 0.6}, {0.0, 0.0}, 1.2, 0.1, "run", "the sweep"), CharacteriseError);
+    EXPECT_THROW(check_stored_output("q", 0.0, {-0.6, 0.0, 0.6}, {}, 1.2, 0.1, "run", "the sweep"), CharacteriseError);
+    const double missing = std::nan("");
+    EXPECT_THROW(check_stored_output("q", missing, {-0.6, 0.0, 0.6}, {0.0, 0.0, 0.0}, 1.2, 0.1, "run", "the sweep"), CharacteriseError);
+    EXPECT_THROW(check_stored_output("q", 0.0, {-0.6, 0.0, 0.6}, {0.0, missing, 0.0}, 1.2, 0.1, "run", "the sweep"), CharacteriseError);
 }
 
 TEST(HeatingError, WorstPointIsPickedWhicheverComesFirst)

@@ -7,6 +7,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
@@ -20,6 +21,22 @@ namespace {
 // An ac analysis that starts from .nodeset must find the state of the sweep. A flipped state changes the sign.
 constexpr double state_agreement = 0.01;
 constexpr double state_floor_a = 1e-11;
+
+// An open output of the receiver that leaves the voltage of pass 1 by this share of VDD has lost the stored state, as
+// an upset is counted in the immunity runs
+constexpr double stored_state_share = 0.1;
+
+// A receiver's DC sweep takes this many steps to each step of the grid. At the grid's own step the solver can jump
+// to the other stored state where the input stage switches, and ten steps to each were enough for every pin.
+constexpr int receiver_substeps = 10;
+
+// The clock or gate pulse that stores a state, and the move of a receiver's swept pin to the first voltage of its
+// sweep after the pulse
+constexpr double pulse_delay_ns = 0.2;
+constexpr double pulse_edge_ns = 0.02;
+constexpr double pulse_width_ns = 0.5;
+constexpr double move_start_ns = 1.0;
+constexpr double move_end_ns = 1.5;
 
 // held_output_temp125.sp writes this temperature, its cell and its bias points in the deck
 constexpr double reference_temperature_c = 125.0;
@@ -138,29 +155,51 @@ private:
     std::string what_;
 };
 
-// HELD OUTPUT
+// PORT ROLES
 
-fs::path held_folder(const Context& context, const HeldOutputCase& item)
+std::string level_text(Level level) { return level == Level::low ? "0" : "{vdd}"; }
+
+// Every port of the cell takes one role in a deck (a pin of the state, an input level or open) or is a supply, and
+// every pin given a role is a port. A port left without a role would float in the deck, so it stops the step.
+void check_roles(const std::string& cell_text, const std::string& cell, const std::string& table,
+                 const std::vector<std::pair<std::string, std::string>>& roles)
 {
-    return context.step / ("held_output_" + item.cell + "_" + item.polarity + "_" + temperature_label(item.temperature_c));
+    std::map<std::string, std::string> role_of;
+    for (const auto& [pin, role] : roles) {
+        const auto [found, added] = role_of.emplace(lower(pin), role);
+        if (!added && found->second != role)
+            throw CharacteriseError(table + " gives the pin " + pin + " of " + cell + " two roles, " + found->second + " and " + role);
+    }
+    std::set<std::string> ports;
+    for (const std::string& port : spice::ports(cell_text)) {
+        ports.insert(lower(port));
+        if (!supply(port) && !role_of.count(lower(port)))
+            throw CharacteriseError("the port " + port + " of " + cell + " has no role in " + table +
+                                    ": it needs an input level, or to be named open");
+    }
+    for (const auto& [pin, role] : roles)
+        if (!ports.count(lower(pin)))
+            throw CharacteriseError(table + " names " + pin + " as " + role + ", but " + cell + " has no port " + pin);
 }
 
-std::string held_cell(const Context& context, const HeldOutputCase& item)
+// Sources of the inputs that hold a level throughout, one line each
+std::string level_sources(const std::map<std::string, Level>& levels, const std::set<std::string>& left_out)
 {
-    if (item.polarity != "held_low" && item.polarity != "held_high")
-        throw CharacteriseError("the held output of " + item.cell + " takes held_low or held_high, not " + item.polarity);
-    const std::string text = spice::subcircuit(context.netlist, item.cell);
-    const std::set<std::string> driven = {"q", "clk", "d", "reset_b", "vdd", "vss"};
-    std::set<std::string> present;
-    for (const std::string& port : spice::ports(text)) {
-        present.insert(lower(port));
-        if (!driven.count(lower(port)) && lower(port) != "q_n")
-            throw CharacteriseError("held_output.sp has no source for the pin " + port + " of " + item.cell);
+    std::string lines;
+    for (const auto& [pin, level] : levels) {
+        if (left_out.count(lower(pin)))
+            continue;
+        lines += (lines.empty() ? "" : "\n") + std::string("v") + lower(pin) + " " + lower(pin) + " 0 " + level_text(level);
     }
-    for (const std::string& pin : driven)
-        if (!present.count(pin))
-            throw CharacteriseError("held_output.sp drives the pin " + pin + ", which " + item.cell + " does not have");
-    return text;
+    return lines.empty() ? "* no other inputs" : lines;
+}
+
+std::string nanoseconds(double value) { return number(value) + "n"; }
+
+std::string clock_pulse(Level idle)
+{
+    return "pulse(" + level_text(idle) + " " + level_text(other(idle)) + " " + nanoseconds(pulse_delay_ns) + " " +
+           nanoseconds(pulse_edge_ns) + " " + nanoseconds(pulse_edge_ns) + " " + nanoseconds(pulse_width_ns) + " 100n)";
 }
 
 std::vector<std::string> state_nodes(const std::string& cell_text)
@@ -171,59 +210,42 @@ std::vector<std::string> state_nodes(const std::string& cell_text)
     return nodes;
 }
 
-spice::Run held_run(const Context& context, const HeldOutputCase& item, int pass, const std::string& nodeset)
-{
-    const std::string cell_text = held_cell(context, item);
-    const std::string level = item.polarity == "held_low" ? "0" : "{vdd}";
-    std::map<std::string, std::string> fields = context.sweep_fields();
-    fields["cell"] = item.cell;
-    fields["polarity"] = item.polarity;
-    fields["temperature"] = number(item.temperature_c);
-    fields["pass"] = std::to_string(pass);
-    fields["header"] = context.header;
-    fields["cells"] = spice::heated_netlist(context.netlist, {item.cell});
-    fields["data"] = level;
-    fields["held"] = level;
-    fields["instance"] = instance(cell_text, item.cell, context.trise(item.temperature_c));
-    fields["nodeset"] = nodeset;
-    fields["settle"] = number(context.config.characterise.state_settle_ns * 1e-9);
-    fields["nodes"] = joined(state_nodes(cell_text));
-
-    spice::Run run;
-    run.folder = held_folder(context, item);
-    run.deck = spice::fill(context.held_template, fields);
-    if (pass == 1) {
-        run.stem = "state";
-        for (const std::string& node : state_nodes(cell_text))
-            run.expected.push_back("state_" + node);
-    } else {
-        run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
-    }
-    return run;
-}
-
-std::string nodeset_from(const Context& context, const HeldOutputCase& item, const spice::Outcome& state)
+std::string nodeset_from(const std::string& cell_text, const spice::Outcome& state)
 {
     std::string text;
-    for (const std::string& node : state_nodes(spice::subcircuit(context.netlist, item.cell)))
+    for (const std::string& node : state_nodes(cell_text))
         text += (text.empty() ? "" : "\n") + std::string(".nodeset v(xcell.") + node + ")=" + number(state.values.at("state_" + node));
     return text;
 }
 
-// The current and capacitance rows of a one-port run; capacitance rows hold the voltage, then extra columns, then C
-struct PinRows {
-    Curve curve;
-    std::vector<double> capacitance;
-    std::vector<double> operating_current;
-};
+// Fields that every pass of a stored state takes
+std::map<std::string, std::string> state_fields(const Context& context, const std::string& cell, const std::string& cell_text,
+                                                double temperature_c, int pass, const std::string& nodeset)
+{
+    const double settle_ns = context.config.characterise.state_settle_ns;
+    if (!(settle_ns > move_end_ns))
+        throw CharacteriseError("configuration [characterise] state_settle_ns must end after the state is stored and a receiver's "
+                                "swept pin has moved, at " + number(move_end_ns) + " ns");
+    std::map<std::string, std::string> fields = context.sweep_fields();
+    fields["cell"] = cell;
+    fields["temperature"] = number(temperature_c);
+    fields["pass"] = std::to_string(pass);
+    fields["header"] = context.header;
+    fields["cells"] = spice::heated_netlist(context.netlist, {cell});
+    fields["instance"] = instance(cell_text, cell, context.trise(temperature_c));
+    fields["nodeset"] = pass == 1 ? "* none in pass 1" : nodeset;
+    fields["settle"] = nanoseconds(settle_ns);
+    fields["nodes"] = joined(state_nodes(cell_text));
+    return fields;
+}
 
-PinRows pin_rows(const Context& context, const std::string& kind, const std::string& cell, const std::string& label, double temperature_c,
-                 const spice::Outcome& outcome, std::size_t capacitance_columns)
+// The current rows of a one-port sweep
+Curve swept_curve(const Context& context, const std::string& kind, const std::string& cell, const std::string& label, double temperature_c,
+                  const spice::Outcome& outcome)
 {
     const std::vector<double>& grid = context.grid;
     const GridRows rows(grid, outcome.folder);
-    PinRows read;
-    Curve& curve = read.curve;
+    Curve curve;
     curve.kind = kind;
     curve.cell = cell;
     curve.label = label;
@@ -242,45 +264,111 @@ PinRows pin_rows(const Context& context, const std::string& kind, const std::str
         curve.current[k] = row[1];
     }
     currents.check();
+    return curve;
+}
 
+// Capacitance rows hold the voltage, the current at the operating point of the ac analysis, and C. An operating point
+// that finds another state than the sweep's gives another current.
+struct AcRows {
+    std::vector<double> capacitance;
+    std::vector<double> operating_current;
+};
+
+AcRows ac_rows(const Context& context, const Curve& curve, const spice::Outcome& outcome)
+{
+    const std::vector<double>& grid = context.grid;
+    const GridRows rows(grid, outcome.folder);
+    AcRows read;
     read.capacitance.assign(grid.size(), 0);
     read.operating_current.assign(grid.size(), 0);
     GridFill capacitances(grid.size(), rows, "capacitance");
     for (const std::vector<double>& row : outcome.rows.at("capacitance_row")) {
-        if (row.size() != capacitance_columns)
-            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not " + std::to_string(capacitance_columns));
+        if (row.size() != 3)
+            rows.fail("prints capacitance rows of " + std::to_string(row.size()) + " numbers, not 3");
         const std::size_t k = rows.index(row[0]);
         capacitances.mark(k);
-        read.capacitance[k] = row.back();
-        if (capacitance_columns == 3)
-            read.operating_current[k] = row[1];
+        read.operating_current[k] = row[1];
+        read.capacitance[k] = row[2];
     }
     capacitances.check();
-    return read;
-}
 
-Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome, bool rail_currents_judged)
-{
-    PinRows read = pin_rows(context, "held_output", item.cell, item.polarity, item.temperature_c, outcome, 3);
-    Curve& curve = read.curve;
-    const std::vector<double>& grid = context.grid;
-    const GridRows rows(grid, outcome.folder);
     for (std::size_t k = 0; k < grid.size(); ++k) {
         const double swept = curve.current[k];
         const double operating = read.operating_current[k];
         if (std::abs(operating - swept) > state_agreement * std::max(std::abs(operating), std::abs(swept)) + state_floor_a) {
             std::ostringstream text;
-            text << "found another state in its ac analysis at " << grid[k] << " V: the current into Q is " << operating
+            text << "found another state in its ac analysis at " << grid[k] << " V: the current into " << curve.label << " is " << operating
                  << " A there, " << swept << " A in the sweep";
             rows.fail(text.str());
         }
     }
+    return read;
+}
 
+// HELD OUTPUT
+
+fs::path held_folder(const Context& context, const HeldOutputCase& item)
+{
+    return context.step / ("held_output_" + item.cell + "_" + item.polarity + "_" + temperature_label(item.temperature_c));
+}
+
+std::string held_cell(const Context& context, const HeldOutputCase& item)
+{
+    if (item.polarity != "held_low" && item.polarity != "held_high")
+        throw CharacteriseError("the held output of " + item.cell + " takes held_low or held_high, not " + item.polarity);
+    const VictimState& state = context.config.victim_state(item.cell);
+    const std::string text = spice::subcircuit(context.netlist, item.cell);
+
+    std::vector<std::pair<std::string, std::string>> roles = {{state.output, "output"}, {state.data, "data"}, {state.clock, "clock"}};
+    for (const auto& [pin, level] : state.inputs)
+        roles.push_back({pin, "input " + name_of(level)});
+    for (const std::string& pin : state.open)
+        roles.push_back({pin, "open"});
+    check_roles(text, item.cell, "[victim_state." + item.cell + "]", roles);
+
+    for (const spice::Device& device : spice::devices(text))
+        if (device.nodes.size() > 1 && lower(device.nodes[1]) == lower(state.output))
+            throw CharacteriseError("the output " + state.output + " of " + item.cell + " drives the gate of " + device.name +
+                                    ", so the source that holds it could upset the state");
+    return text;
+}
+
+spice::Run held_run(const Context& context, const HeldOutputCase& item, int pass, const std::string& nodeset)
+{
+    const std::string cell_text = held_cell(context, item);
+    const VictimState& state = context.config.victim_state(item.cell);
+    const std::string level = level_text(item.polarity == "held_low" ? Level::low : Level::high);
+    std::map<std::string, std::string> fields = state_fields(context, item.cell, cell_text, item.temperature_c, pass, nodeset);
+    fields["polarity"] = item.polarity;
+    fields["output"] = lower(state.output);
+    fields["data"] = lower(state.data);
+    fields["data_level"] = level;
+    fields["clock"] = lower(state.clock);
+    fields["clock_pulse"] = clock_pulse(state.clock_idle);
+    fields["inputs"] = level_sources(state.inputs, {});
+    fields["held"] = level;
+
+    spice::Run run;
+    run.folder = held_folder(context, item);
+    run.deck = spice::fill(context.held_template, fields);
+    if (pass == 1) {
+        run.stem = "state";
+        for (const std::string& node : state_nodes(cell_text))
+            run.expected.push_back("state_" + node);
+    } else {
+        run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
+    }
+    return run;
+}
+
+Curve held_curve(const Context& context, const HeldOutputCase& item, const spice::Outcome& outcome, bool rail_currents_judged)
+{
+    Curve curve = swept_curve(context, "held_output", item.cell, item.polarity, item.temperature_c, outcome);
+    const AcRows read = ac_rows(context, curve, outcome);
     if (rail_currents_judged)
-        check_held_state(grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
+        check_held_state(context.grid, curve.current, item.polarity == "held_low", context.config.kit.vdd,
                          context.config.characterise.held_rail_share, outcome.folder.string());
-
-    curve.charge = charge_along(grid, read.capacitance);
+    curve.charge = charge_along(context.grid, read.capacitance);
     return curve;
 }
 
@@ -434,51 +522,172 @@ fs::path receiver_folder(const Context& context, const ReceiverPinCase& item)
     return context.step / ("receiver_pin_" + item.cell + "_" + item.pin + "_" + temperature_label(item.temperature_c));
 }
 
-spice::Run receiver_run(const Context& context, const ReceiverPinCase& item)
+std::string receiver_cell(const Context& context, const ReceiverPinCase& item)
 {
-    // Inputs other than the swept pin: the clock low, reset released, data low. Q and Q_N stay open.
-    const std::map<std::string, std::string> held_levels = {{"clk", "0"}, {"reset_b", "{vdd}"}, {"d", "0"}};
-    const std::string cell_text = spice::subcircuit(context.netlist, item.cell);
-    std::string held_inputs;
-    bool pin_found = false;
-    for (const std::string& port : spice::ports(cell_text)) {
-        const std::string node = lower(port);
-        if (node == lower(item.pin)) {
-            pin_found = true;
-            continue;
-        }
-        if (supply(port) || node == "q" || node == "q_n")
-            continue;
-        const auto level = held_levels.find(node);
-        if (level == held_levels.end())
-            throw CharacteriseError("receiver_pin.sp has no level for the pin " + port + " of " + item.cell);
-        held_inputs += "v" + node + " " + node + " 0 " + level->second + "\n";
-    }
-    if (!pin_found || !held_levels.count(lower(item.pin)))
-        throw CharacteriseError(item.cell + " has no input pin " + item.pin + " that receiver_pin.sp can sweep");
+    const ReceiverState& state = context.config.receiver_state;
+    const std::string text = spice::subcircuit(context.netlist, item.cell);
+    std::vector<std::pair<std::string, std::string>> roles;
+    for (const auto& [pin, level] : state.levels)
+        roles.push_back({pin, "input " + name_of(level)});
+    for (const std::string& pin : state.open)
+        roles.push_back({pin, "open"});
+    check_roles(text, item.cell, "[receiver_state]", roles);
+    if (lower(item.pin) != lower(state.data) && lower(item.pin) != lower(state.clock) && lower(item.pin) != lower(state.reset))
+        throw CharacteriseError("receiver_pin.sp sweeps the data, clock or reset pin of [receiver_state], and " + item.pin +
+                                " is none of them");
+    return text;
+}
 
-    std::map<std::string, std::string> fields = context.sweep_fields();
-    fields["cell"] = item.cell;
-    fields["pin"] = item.pin;
-    fields["temperature"] = number(item.temperature_c);
-    fields["header"] = context.header;
-    fields["cells"] = spice::heated_netlist(context.netlist, {item.cell});
-    fields["held_inputs"] = held_inputs.substr(0, held_inputs.size() - (held_inputs.empty() ? 0 : 1));
-    fields["pin_node"] = lower(item.pin);
-    fields["instance"] = instance(cell_text, item.cell, context.trise(item.temperature_c));
+std::vector<std::string> open_outputs(const ReceiverState& state)
+{
+    std::vector<std::string> nodes;
+    for (const std::string& pin : state.open)
+        nodes.push_back(lower(pin));
+    return nodes;
+}
+
+// The source of one input of the receiver. The clock pulses once, and the swept pin then moves to the first voltage
+// of the sweep, so that the sweep starts at the state that pass 1 leaves.
+std::string receiver_source(const Context& context, const ReceiverPinCase& item, const std::string& pin)
+{
+    const ReceiverState& state = context.config.receiver_state;
+    const Level level = state.level(pin);
+    const bool clock = lower(pin) == lower(state.clock);
+    if (lower(pin) != lower(item.pin))
+        return "dc " + level_text(level) + (clock ? " " + clock_pulse(level) : "");
+
+    std::vector<std::pair<double, std::string>> corners = {{0, level_text(level)}};
+    if (clock) {
+        corners.push_back({pulse_delay_ns, level_text(level)});
+        corners.push_back({pulse_delay_ns + pulse_edge_ns, level_text(other(level))});
+        corners.push_back({pulse_delay_ns + pulse_edge_ns + pulse_width_ns, level_text(other(level))});
+        corners.push_back({pulse_delay_ns + 2 * pulse_edge_ns + pulse_width_ns, level_text(level)});
+    }
+    corners.push_back({move_start_ns, level_text(level)});
+    corners.push_back({move_end_ns, number(context.grid.front())});
+    std::string text = "dc " + level_text(level) + " ac 1 pwl(";
+    for (std::size_t k = 0; k < corners.size(); ++k)
+        text += (k ? " " : "") + nanoseconds(corners[k].first) + " " + corners[k].second;
+    return text + ")";
+}
+
+// The values of one node at each grid voltage, from rows "tag voltage value"
+std::vector<double> grid_values(const Context& context, const spice::Outcome& outcome, const std::string& tag)
+{
+    const GridRows rows(context.grid, outcome.folder);
+    std::vector<double> values(context.grid.size(), 0);
+    GridFill seen(context.grid.size(), rows, tag);
+    for (const std::vector<double>& row : outcome.rows.at(tag)) {
+        if (row.size() != 2)
+            rows.fail("prints " + tag + " rows of " + std::to_string(row.size()) + " numbers, not 2");
+        const std::size_t k = rows.index(row[0]);
+        seen.mark(k);
+        values[k] = row[1];
+    }
+    seen.check();
+    return values;
+}
+
+// .nodeset lines of the nodes that stay within stored_state_share of VDD of their pass 1 voltage over the whole
+// sweep. The nodes of the input stage move with the pin and are left free.
+std::string held_still(const Context& context, const std::string& cell_text, const spice::Outcome& state, const spice::Outcome& sweep)
+{
+    struct Watched {
+        std::string node;
+        std::string value;
+        std::string rows;
+    };
+    std::vector<Watched> watched;
+    for (const std::string& node : state_nodes(cell_text))
+        watched.push_back({"xcell." + node, "state_" + node, "state_row_" + node});
+    for (const std::string& node : open_outputs(context.config.receiver_state))
+        watched.push_back({node, "output_" + node, "output_row_" + node});
+
+    const double allowed = stored_state_share * context.config.kit.vdd;
+    std::string text;
+    for (const Watched& item : watched) {
+        const double stored = state.values.at(item.value);
+        const std::vector<double> levels = grid_values(context, sweep, item.rows);
+        if (std::all_of(levels.begin(), levels.end(), [&](double level) { return std::abs(level - stored) < allowed; }))
+            text += (text.empty() ? "" : "\n") + std::string(".nodeset v(") + item.node + ")=" + number(stored);
+    }
+    return text.empty() ? "* no node stays in place over the sweep" : text;
+}
+
+// Pass 1 stores the state, pass 2 sweeps the pin from it, and pass 3 finds each grid voltage's state again for an ac
+// analysis
+spice::Run receiver_run(const Context& context, const ReceiverPinCase& item, int pass, const spice::Outcome* state,
+                        const spice::Outcome* sweep)
+{
+    const std::string cell_text = receiver_cell(context, item);
+    const ReceiverState& receiver = context.config.receiver_state;
+    const std::string pin = lower(item.pin);
+    const std::vector<std::string> outputs = open_outputs(receiver);
+    const std::vector<std::string> nodes = state_nodes(cell_text);
+    const std::string nodeset =
+        pass == 2 ? nodeset_from(cell_text, *state) : pass == 3 ? held_still(context, cell_text, *state, *sweep) : std::string();
+
+    std::map<std::string, std::string> fields = state_fields(context, item.cell, cell_text, item.temperature_c, pass, nodeset);
+    fields.erase("step");
+    fields["pin"] = pin;
+    fields["data"] = lower(receiver.data);
+    fields["data_source"] = receiver_source(context, item, receiver.data);
+    fields["clock"] = lower(receiver.clock);
+    fields["clock_source"] = receiver_source(context, item, receiver.clock);
+    fields["reset"] = lower(receiver.reset);
+    fields["reset_source"] = receiver_source(context, item, receiver.reset);
+    fields["inputs"] = level_sources(receiver.levels, {lower(receiver.data), lower(receiver.clock), lower(receiver.reset)});
+    fields["source"] = pin == lower(receiver.data) ? "vdata" : pin == lower(receiver.clock) ? "vclock" : "vreset";
+    fields["outputs"] = joined(outputs);
+    fields["substeps"] = std::to_string(receiver_substeps);
+    fields["fine_step"] = number(context.config.characterise.voltage_step_v / receiver_substeps);
 
     spice::Run run;
     run.folder = receiver_folder(context, item);
     run.deck = spice::fill(context.receiver_template, fields);
-    run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
+    const std::size_t count = context.grid.size();
+    if (pass == 1) {
+        run.stem = "state";
+        for (const std::string& node : nodes)
+            run.expected.push_back("state_" + node);
+        for (const std::string& node : outputs)
+            run.expected.push_back("output_" + node);
+    } else if (pass == 2) {
+        run.stem = "sweep";
+        run.expected_rows = {{"current_row", count}};
+        for (const std::string& node : outputs)
+            run.expected_rows["output_row_" + node] = count;
+        for (const std::string& node : nodes)
+            run.expected_rows["state_row_" + node] = count;
+    } else {
+        run.expected_rows = {{"capacitance_row", count}};
+        for (const std::string& node : outputs)
+            run.expected_rows["output_op_row_" + node] = count;
+    }
     return run;
 }
 
-Curve receiver_curve(const Context& context, const ReceiverPinCase& item, const spice::Outcome& outcome)
+// Each open output ends pass 1 at a rail and keeps that voltage over the sweep and at every operating point of pass 3
+void check_stored_state(const Context& context, const spice::Outcome& state, const spice::Outcome& sweep, const spice::Outcome& analyses)
 {
-    PinRows read = pin_rows(context, "receiver_pin", item.cell, item.pin, item.temperature_c, outcome, 2);
-    read.curve.charge = charge_along(context.grid, read.capacitance);
-    return read.curve;
+    using Pass = std::tuple<const spice::Outcome&, std::string, std::string>;
+    for (const std::string& node : open_outputs(context.config.receiver_state)) {
+        const double stored = state.values.at("output_" + node);
+        for (const auto& [outcome, tag, where] :
+             {Pass{sweep, "output_row_", "the sweep"}, Pass{analyses, "output_op_row_", "an ac analysis"}})
+            check_stored_output(node, stored, context.grid, grid_values(context, outcome, tag + node), context.config.kit.vdd,
+                                stored_state_share, outcome.folder.string(), where);
+    }
+}
+
+Curve receiver_curve(const Context& context, const ReceiverPinCase& item, const spice::Outcome& state, const spice::Outcome& sweep,
+                     const spice::Outcome& capacitances)
+{
+    Curve curve = swept_curve(context, "receiver_pin", item.cell, item.pin, item.temperature_c, sweep);
+    check_stored_state(context, state, sweep, capacitances);
+    const AcRows read = ac_rows(context, curve, capacitances);
+    curve.charge = charge_along(context.grid, read.capacitance);
+    return curve;
 }
 
 }
@@ -527,43 +736,61 @@ Tables characterise(const Config& config, const spice::Kit& kit, const Sources& 
                     work.stages.empty() ? "" : spice::read_template(decks_folder, "aggressor_stage.sp"),
                     work.receiver_pins.empty() ? "" : spice::read_template(decks_folder, "receiver_pin.sp")};
 
-    // PASS 1: held states clocked in, stages and receiver pins
+    // PASS 1: held and receiver states stored, and the aggressor stages
     std::vector<spice::Run> first;
     for (const HeldOutputCase& item : work.held_outputs)
-        first.push_back(held_run(context, item, 1, "* none in pass 1"));
+        first.push_back(held_run(context, item, 1, ""));
+    for (const ReceiverPinCase& item : work.receiver_pins)
+        first.push_back(receiver_run(context, item, 1, nullptr, nullptr));
     for (const StageCase& item : work.stages)
         first.push_back(stage_run(context, item));
-    for (const ReceiverPinCase& item : work.receiver_pins)
-        first.push_back(receiver_run(context, item));
-    const std::vector<spice::Outcome> outcomes = spice::execute(kit, step_folder, first, jobs);
+    const std::vector<spice::Outcome> states = spice::execute(kit, step_folder, first, jobs);
 
-    // PASS 2: held outputs swept from their clocked state
+    // the outcomes of pass 1 and 2 list the held outputs, then the receiver pins, then the stages
+    const std::size_t receivers = work.held_outputs.size();
+    const std::size_t stages = receivers + work.receiver_pins.size();
+
+    // PASS 2: held outputs and receiver pins swept from their stored state
     std::vector<spice::Run> second;
     for (std::size_t k = 0; k < work.held_outputs.size(); ++k) {
         const HeldOutputCase& item = work.held_outputs[k];
-        second.push_back(held_run(context, item, 2, nodeset_from(context, item, outcomes[k])));
+        second.push_back(held_run(context, item, 2, nodeset_from(spice::subcircuit(context.netlist, item.cell), states[k])));
     }
+    for (std::size_t k = 0; k < work.receiver_pins.size(); ++k)
+        second.push_back(receiver_run(context, work.receiver_pins[k], 2, &states[receivers + k], nullptr));
     const std::vector<spice::Outcome> sweeps =
         second.empty() ? std::vector<spice::Outcome>{} : spice::execute(kit, step_folder, second, jobs);
 
+    // PASS 3: receiver pins' ac analyses, each started from the state of the sweep
+    std::vector<spice::Run> third;
+    for (std::size_t k = 0; k < work.receiver_pins.size(); ++k)
+        third.push_back(receiver_run(context, work.receiver_pins[k], 3, &states[receivers + k], &sweeps[receivers + k]));
+    const std::vector<spice::Outcome> analyses =
+        third.empty() ? std::vector<spice::Outcome>{} : spice::execute(kit, step_folder, third, jobs);
+
     // TABLES
-    // Every held state is judged before the step fails, so that one message names all the runs that lost theirs.
+    // Every stored state is judged before the step fails, so that one message names all the runs that lost theirs.
     Tables tables;
+    tables.runs = first.size() + second.size() + third.size();
     std::string failures;
-    for (std::size_t k = 0; k < work.held_outputs.size(); ++k) {
+    const auto judged = [&](const auto& make) {
         try {
-            tables.held_outputs.push_back(held_curve(context, work.held_outputs[k], sweeps[k], work.rail_currents_judged));
+            make();
         } catch (const CharacteriseError& error) {
             failures += (failures.empty() ? "" : "\n") + std::string(error.what());
         }
-    }
+    };
+    for (std::size_t k = 0; k < work.held_outputs.size(); ++k)
+        judged([&] { tables.held_outputs.push_back(held_curve(context, work.held_outputs[k], sweeps[k], work.rail_currents_judged)); });
+    for (std::size_t k = 0; k < work.receiver_pins.size(); ++k)
+        judged([&] {
+            tables.receiver_pins.push_back(
+                receiver_curve(context, work.receiver_pins[k], states[receivers + k], sweeps[receivers + k], analyses[k]));
+        });
     if (!failures.empty())
         throw CharacteriseError(failures);
-    std::size_t next = work.held_outputs.size();
-    for (const StageCase& item : work.stages)
-        tables.stages.push_back(stage_surface(context, item, outcomes[next++]));
-    for (const ReceiverPinCase& item : work.receiver_pins)
-        tables.receiver_pins.push_back(receiver_curve(context, item, outcomes[next++]));
+    for (std::size_t k = 0; k < work.stages.size(); ++k)
+        tables.stages.push_back(stage_surface(context, work.stages[k], states[stages + k]));
     return tables;
 }
 
@@ -705,6 +932,30 @@ void check_held_state(const std::vector<double>& grid, const std::vector<double>
     if (!(std::abs(current[held]) < share * std::abs(current[far]))) {
         text << "the current into Q at " << grid[held] << " V is " << current[held] << " A, over " << share << " of the far rail's "
              << current[far] << " A";
+        throw CharacteriseError(text.str());
+    }
+}
+
+// STORED STATE OF A RECEIVER
+
+void check_stored_output(const std::string& output, double stored, const std::vector<double>& grid, const std::vector<double>& levels,
+                         double vdd, double share, const std::string& run, const std::string& where)
+{
+    const double allowed = share * vdd;
+    std::ostringstream text;
+    text << "the run " << run;
+    if (!(std::abs(stored) < allowed || std::abs(stored - vdd) < allowed)) {
+        text << " stores no state: the open output " << output << " ends pass 1 at " << stored << " V, off both rails";
+        throw CharacteriseError(text.str());
+    }
+    if (levels.size() != grid.size())
+        throw CharacteriseError(text.str() + " has " + std::to_string(levels.size()) + " voltages of the open output " + output + " for " +
+                                std::to_string(grid.size()) + " grid voltages");
+    for (std::size_t k = 0; k < grid.size(); ++k) {
+        if (std::abs(levels[k] - stored) < allowed)
+            continue;
+        text << " loses the stored state: the open output " << output << " is " << levels[k] << " V at " << grid[k] << " V on the pin in "
+             << where << ", " << stored << " V after pass 1";
         throw CharacteriseError(text.str());
     }
 }

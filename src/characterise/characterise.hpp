@@ -45,6 +45,7 @@ struct Tables {
     std::vector<Curve> held_outputs;
     std::vector<Surface> stages;
     std::vector<Curve> receiver_pins;
+    std::size_t runs = 0;
 };
 
 // What every deck is built from: the corner's models header and the cells' netlist
@@ -97,6 +98,11 @@ HeatingCheck heating_check(const Config& config, const spice::Kit& kit, const So
 // Fails unless the held rail carries under share of the far rail's current, and the far rail's has the held state's sign
 void check_held_state(const std::vector<double>& grid, const std::vector<double>& current, bool held_low, double vdd, double share,
                       const std::string& run);
+
+// Fails unless an open output of the receiver ends pass 1 within share of VDD of a rail, at stored, and stays within
+// share of VDD of that voltage at every grid voltage of one of the later passes, named by where
+void check_stored_output(const std::string& output, double stored, const std::vector<double>& grid, const std::vector<double>& levels,
+                         double vdd, double share, const std::string& run, const std::string& where);
 
 // Charge by the trapezoid rule from the first voltage, where it is 0
 std::vector<double> charge_along(const std::vector<double>& voltage, const std::vector<double>& capacitance);

@@ -73,7 +73,8 @@ int run_characterise(const std::vector<std::string>& arguments)
 
     for (const fs::path& file : files)
         std::cout << file.generic_string() << "\n";
-    std::cerr << "characterise: " << files.size() << " tables in " << static_cast<long>(took.count() + 0.5) << " s\n";
+    std::cerr << "characterise: " << files.size() << " tables from " << tables.runs << " ngspice runs in "
+              << static_cast<long>(took.count() + 0.5) << " s\n";
     return 0;
 }
 
