@@ -61,13 +61,29 @@ PinModel CellLibrary::receiver(const std::string& cell, const std::string& pin, 
     return blend(receiver_key(cell, pin), temperature_c);
 }
 
-// Tables between two characterised temperatures are linear in T
 PinModel CellLibrary::blend(const std::string& key, double temperature_c) const
 {
     auto found = curves_.find(key);
     if (found == curves_.end())
         throw std::invalid_argument("no characterised tables for " + key);
-    const std::map<double, characterise::Curve>& by_temperature = found->second;
+    const characterise::Curve blended = blend_curve(found->second, temperature_c, key);
+    std::ostringstream name;
+    name << key << " at " << temperature_c << " C";
+    return {std::make_shared<solver::MonotoneCurve>(blended.voltage, blended.current, name.str() + " current"),
+            std::make_shared<solver::MonotoneCurve>(blended.voltage, blended.charge, name.str() + " charge")};
+}
+
+// TEMPERATURE BLEND
+
+characterise::Curve blend_curve(const std::map<double, characterise::Curve>& by_temperature, double temperature_c, const std::string& key)
+{
+    if (by_temperature.empty())
+        throw std::invalid_argument("no characterised tables for " + key);
+    for (const auto& [temperature, curve] : by_temperature)
+        if (curve.current.size() != curve.voltage.size() || curve.charge.size() != curve.voltage.size())
+            throw std::invalid_argument(key + ": the table at " + std::to_string(temperature) + " C has " +
+                                        std::to_string(curve.current.size()) + " currents and " + std::to_string(curve.charge.size()) +
+                                        " charges for " + std::to_string(curve.voltage.size()) + " voltages");
     const double coldest = by_temperature.begin()->first;
     const double hottest = by_temperature.rbegin()->first;
     if (!(temperature_c >= coldest - 1e-9 && temperature_c <= hottest + 1e-9)) {
@@ -87,16 +103,13 @@ PinModel CellLibrary::blend(const std::string& key, double temperature_c) const
         throw std::invalid_argument(key + ": the tables at " + std::to_string(lower->first) + " and " +
                                     std::to_string(upper->first) + " C have different voltage grids");
 
-    std::vector<double> current(a.voltage.size());
-    std::vector<double> charge(a.voltage.size());
+    characterise::Curve blended = a;
+    blended.temperature_c = temperature_c;
     for (std::size_t k = 0; k < a.voltage.size(); ++k) {
-        current[k] = (1 - weight) * a.current[k] + weight * b.current[k];
-        charge[k] = (1 - weight) * a.charge[k] + weight * b.charge[k];
+        blended.current[k] = (1 - weight) * a.current[k] + weight * b.current[k];
+        blended.charge[k] = (1 - weight) * a.charge[k] + weight * b.charge[k];
     }
-    std::ostringstream name;
-    name << key << " at " << temperature_c << " C";
-    return {std::make_shared<solver::MonotoneCurve>(a.voltage, current, name.str() + " current"),
-            std::make_shared<solver::MonotoneCurve>(a.voltage, charge, name.str() + " charge")};
+    return blended;
 }
 
 // MODEL
@@ -134,6 +147,18 @@ Model build_model(const Config& config, const CellLibrary& library, const Point&
         aggressor_input ? *aggressor_input : aggressor_ramp(point.polarity, point.slew_ps * 1e-12, config.solver.event_ps * 1e-12, vdd);
     circuit.drive("aggressor_input", ramp);
 
+    // unknowns along the lines, so that the solver's matrix is a narrow band
+    const std::string internal = "aggressor_" + config.cells.aggressor_internal_node;
+    circuit.node(internal);
+    const std::vector<std::string>& aggressor_nodes = model.net.aggressor.nodes;
+    const std::vector<std::string>& victim_nodes = model.net.victim.nodes;
+    for (std::size_t k = 0; k < std::max(aggressor_nodes.size(), victim_nodes.size()); ++k) {
+        if (k < aggressor_nodes.size())
+            circuit.node(aggressor_nodes[k]);
+        if (k < victim_nodes.size())
+            circuit.node(victim_nodes[k]);
+    }
+
     // victim side, heated
     const PinModel held = library.held_output(point.cell, point.polarity, victim_temperature);
     circuit.one_port(model.net.victim.driver(), held.current, held.charge);
@@ -141,7 +166,6 @@ Model build_model(const Config& config, const CellLibrary& library, const Point&
     circuit.one_port(model.net.victim.receiver(), victim_receiver.current, victim_receiver.charge);
 
     // aggressor side, at ambient
-    const std::string internal = "aggressor_" + config.cells.aggressor_internal_node;
     circuit.two_port("aggressor_input", internal, library.first_stage().current, library.first_stage().input_charge,
                      library.first_stage().output_charge);
     circuit.two_port(internal, model.net.aggressor.driver(), library.last_stage().current, library.last_stage().input_charge,

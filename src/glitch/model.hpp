@@ -37,6 +37,11 @@ struct StageModel {
     std::shared_ptr<const solver::BicubicSurface> output_charge;
 };
 
+// Tables between two characterised temperatures are linear in T. A temperature outside them is a RangeError,
+// and an empty set or tables on different voltage grids are an invalid_argument. key names the tables in errors.
+characterise::Curve blend_curve(const std::map<double, characterise::Curve>& by_temperature, double temperature_c,
+                                const std::string& key);
+
 // The characterised tables of every configured cell, read once
 class CellLibrary {
 public:

@@ -61,6 +61,7 @@ public:
                   std::shared_ptr<const BicubicSurface> input_charge, std::shared_ptr<const BicubicSurface> output_charge);
 
     int unknowns() const { return static_cast<int>(unknown_names_.size()); }
+    int sources() const { return static_cast<int>(sources_.size()); }
     const std::string& unknown_name(int index) const { return unknown_names_.at(index); }
     std::vector<double> breakpoints() const;
     double driven_voltage(int index, double time) const { return sources_.at(index).at(time); }

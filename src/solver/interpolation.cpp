@@ -19,7 +19,7 @@ void check_axis(const std::vector<double>& axis, const std::string& name, const 
             throw std::invalid_argument("table " + name + " has an axis " + what + " that does not rise strictly");
 }
 
-std::string outside(const std::string& name, const char* axis, double where, double low, double high)
+std::string outside_text(const std::string& name, const char* axis, double where, double low, double high)
 {
     std::ostringstream text;
     text << "table " << (name.empty() ? "(unnamed)" : name) << ": " << axis << " = " << where << " is outside [" << low << ", "
@@ -39,88 +39,93 @@ std::vector<double> monotone_slopes(const std::vector<double>& x, const std::vec
     return slopes;
 }
 
-struct Hermite {
-    double h00, h10, h01, h11;
-    double d00, d10, d01, d11;
-};
+// Hermite basis of an interval in powers of its local coordinate: the value at the start, the slope at the start
+// (times the width), the value at the end and the slope at the end (times the width)
+constexpr double hermite_powers[4][4] = {{1, 0, -3, 2}, {0, 1, -2, 1}, {0, 0, 3, -2}, {0, 0, -1, 1}};
 
-Hermite hermite(double t, double width)
-{
-    const double t2 = t * t;
-    const double t3 = t2 * t;
-    Hermite basis;
-    basis.h00 = 2 * t3 - 3 * t2 + 1;
-    basis.h10 = (t3 - 2 * t2 + t) * width;
-    basis.h01 = -2 * t3 + 3 * t2;
-    basis.h11 = (t3 - t2) * width;
-    basis.d00 = (6 * t2 - 6 * t) / width;
-    basis.d10 = 3 * t2 - 4 * t + 1;
-    basis.d01 = (-6 * t2 + 6 * t) / width;
-    basis.d11 = 3 * t2 - 2 * t;
-    return basis;
 }
 
+// AXIS
+
+Axis::Axis(std::vector<double> points) : points_(std::move(points))
+{
+    if (points_.size() < 2)
+        return;
+    const double step = (points_.back() - points_.front()) / static_cast<double>(points_.size() - 1);
+    even_ = step > 0;
+    for (std::size_t k = 0; k < points_.size() && even_; ++k)
+        even_ = std::abs(points_[k] - points_.front() - static_cast<double>(k) * step) <= 1e-6 * step;
+    inverse_step_ = even_ ? 1.0 / step : 0.0;
+}
+
+std::size_t Axis::uneven_interval(double where) const
+{
+    const std::size_t above = std::upper_bound(points_.begin(), points_.end(), where) - points_.begin();
+    return std::min(std::max<std::size_t>(above, 1), points_.size() - 1) - 1;
 }
 
 // MONOTONE CURVE
 
-MonotoneCurve::MonotoneCurve(std::vector<double> x, std::vector<double> y, std::string name)
-    : x_(std::move(x)), y_(std::move(y)), name_(std::move(name))
+MonotoneCurve::MonotoneCurve(std::vector<double> x, std::vector<double> y, std::string name) : name_(std::move(name))
 {
-    check_axis(x_, name_, "x");
-    if (y_.size() != x_.size())
-        throw std::invalid_argument("table " + name_ + " has " + std::to_string(y_.size()) + " values for " +
-                                    std::to_string(x_.size()) + " points");
-    slope_ = monotone_slopes(x_, y_);
+    check_axis(x, name_, "x");
+    if (y.size() != x.size())
+        throw std::invalid_argument("table " + name_ + " has " + std::to_string(y.size()) + " values for " +
+                                    std::to_string(x.size()) + " points");
+    const std::vector<double> slope = monotone_slopes(x, y);
+
+    for (std::size_t i = 0; i + 1 < x.size(); ++i) {
+        const double width = x[i + 1] - x[i];
+        const double data[4] = {y[i], slope[i] * width, y[i + 1], slope[i + 1] * width};
+        for (int power = 0; power < 4; ++power) {
+            double sum = 0;
+            for (int basis = 0; basis < 4; ++basis)
+                sum += hermite_powers[basis][power] * data[basis];
+            cubic_.push_back(sum);
+        }
+        inverse_width_.push_back(1.0 / width);
+    }
+    x_ = Axis(std::move(x));
 }
 
-Sample MonotoneCurve::at(double x) const
+void MonotoneCurve::outside(double x) const
 {
-    if (x_.empty())
+    if (x_.size() == 0)
         throw RangeError("table " + name_ + " is empty");
-    if (!(x >= x_.front() && x <= x_.back()))
-        throw RangeError(outside(name_, "x", x, x_.front(), x_.back()));
-    std::size_t i = std::upper_bound(x_.begin(), x_.end(), x) - x_.begin();
-    i = std::min(std::max<std::size_t>(i, 1), x_.size() - 1) - 1;
-    const double width = x_[i + 1] - x_[i];
-    const Hermite basis = hermite((x - x_[i]) / width, width);
-    Sample sample;
-    sample.value = basis.h00 * y_[i] + basis.h10 * slope_[i] + basis.h01 * y_[i + 1] + basis.h11 * slope_[i + 1];
-    sample.slope = basis.d00 * y_[i] + basis.d10 * slope_[i] + basis.d01 * y_[i + 1] + basis.d11 * slope_[i + 1];
-    return sample;
+    throw RangeError(outside_text(name_, "x", x, x_.front(), x_.back()));
 }
 
 // BICUBIC SURFACE
 
 BicubicSurface::BicubicSurface(std::vector<double> x, std::vector<double> y, std::vector<double> values, std::string name)
-    : x_(std::move(x)), y_(std::move(y)), values_(std::move(values)), name_(std::move(name))
+    : name_(std::move(name))
 {
-    check_axis(x_, name_, "x");
-    check_axis(y_, name_, "y");
-    const std::size_t rows = x_.size();
-    const std::size_t columns = y_.size();
-    if (values_.size() != rows * columns)
-        throw std::invalid_argument("table " + name_ + " has " + std::to_string(values_.size()) + " values for a grid of " +
+    check_axis(x, name_, "x");
+    check_axis(y, name_, "y");
+    const std::size_t rows = x.size();
+    const std::size_t columns = y.size();
+    if (values.size() != rows * columns)
+        throw std::invalid_argument("table " + name_ + " has " + std::to_string(values.size()) + " values for a grid of " +
                                     std::to_string(rows) + " by " + std::to_string(columns));
 
-    along_x_.assign(values_.size(), 0);
-    along_y_.assign(values_.size(), 0);
-    cross_.assign(values_.size(), 0);
+    std::vector<double> along_x(values.size(), 0);
+    std::vector<double> along_y(values.size(), 0);
+    std::vector<double> cross(values.size(), 0);
 
     // slopes along each axis
     for (std::size_t j = 0; j < columns; ++j) {
         std::vector<double> line(rows);
         for (std::size_t i = 0; i < rows; ++i)
-            line[i] = value(i, j);
-        const std::vector<double> slopes = monotone_slopes(x_, line);
+            line[i] = values[i * columns + j];
+        const std::vector<double> slopes = monotone_slopes(x, line);
         for (std::size_t i = 0; i < rows; ++i)
-            along_x_[i * columns + j] = slopes[i];
+            along_x[i * columns + j] = slopes[i];
     }
     for (std::size_t i = 0; i < rows; ++i) {
-        const std::vector<double> line(values_.begin() + i * columns, values_.begin() + (i + 1) * columns);
-        const std::vector<double> slopes = monotone_slopes(y_, line);
+        const std::vector<double> line(values.begin() + i * columns, values.begin() + (i + 1) * columns);
+        const std::vector<double> slopes = monotone_slopes(y, line);
         for (std::size_t j = 0; j < columns; ++j)
-            along_y_[i * columns + j] = slopes[j];
+            along_y[i * columns + j] = slopes[j];
     }
 
     // cross derivative by differences of the y slopes along x
@@ -128,53 +133,50 @@ BicubicSurface::BicubicSurface(std::vector<double> x, std::vector<double> y, std
         const std::size_t before = i == 0 ? 0 : i - 1;
         const std::size_t after = i + 1 == rows ? i : i + 1;
         for (std::size_t j = 0; j < columns; ++j)
-            cross_[i * columns + j] =
-                (along_y_[after * columns + j] - along_y_[before * columns + j]) / (x_[after] - x_[before]);
+            cross[i * columns + j] = (along_y[after * columns + j] - along_y[before * columns + j]) / (x[after] - x[before]);
     }
-}
 
-std::size_t BicubicSurface::interval(const std::vector<double>& axis, double where, const char* axis_name) const
-{
-    if (axis.empty())
-        throw RangeError("table " + name_ + " is empty");
-    if (!(where >= axis.front() && where <= axis.back()))
-        throw RangeError(outside(name_, axis_name, where, axis.front(), axis.back()));
-    std::size_t i = std::upper_bound(axis.begin(), axis.end(), where) - axis.begin();
-    return std::min(std::max<std::size_t>(i, 1), axis.size() - 1) - 1;
-}
-
-SurfaceSample BicubicSurface::at(double x, double y) const
-{
-    const std::size_t i = interval(x_, x, "x");
-    const std::size_t j = interval(y_, y, "y");
-    const std::size_t columns = y_.size();
-    const double width_x = x_[i + 1] - x_[i];
-    const double width_y = y_[j + 1] - y_[j];
-    const Hermite bx = hermite((x - x_[i]) / width_x, width_x);
-    const Hermite by = hermite((y - y_[j]) / width_y, width_y);
-
-    // corner data: value, d/dx, d/dy, d2/dxdy
-    const std::size_t corner[2][2] = {{i * columns + j, i * columns + j + 1}, {(i + 1) * columns + j, (i + 1) * columns + j + 1}};
-    const double weight_x[2][2] = {{bx.h00, bx.h10}, {bx.h01, bx.h11}};
-    const double slope_x[2][2] = {{bx.d00, bx.d10}, {bx.d01, bx.d11}};
-    const double weight_y[2][2] = {{by.h00, by.h10}, {by.h01, by.h11}};
-    const double slope_y[2][2] = {{by.d00, by.d10}, {by.d01, by.d11}};
-
-    SurfaceSample sample;
-    for (int a = 0; a < 2; ++a) {
-        for (int b = 0; b < 2; ++b) {
-            const std::size_t k = corner[a][b];
-            const double data[2][2] = {{values_[k], along_y_[k]}, {along_x_[k], cross_[k]}};
-            for (int p = 0; p < 2; ++p) {
-                for (int q = 0; q < 2; ++q) {
-                    sample.value += weight_x[a][p] * weight_y[b][q] * data[p][q];
-                    sample.along_x += slope_x[a][p] * weight_y[b][q] * data[p][q];
-                    sample.along_y += weight_x[a][p] * slope_y[b][q] * data[p][q];
+    // patches in powers of t and u: the corner data of basis p along x and q along y, then both Hermite bases
+    for (std::size_t i = 0; i + 1 < rows; ++i)
+        inverse_width_x_.push_back(1.0 / (x[i + 1] - x[i]));
+    for (std::size_t j = 0; j + 1 < columns; ++j)
+        inverse_width_y_.push_back(1.0 / (y[j + 1] - y[j]));
+    patches_.reserve((rows - 1) * (columns - 1) * 16);
+    for (std::size_t i = 0; i + 1 < rows; ++i) {
+        for (std::size_t j = 0; j + 1 < columns; ++j) {
+            const double width_x = x[i + 1] - x[i];
+            const double width_y = y[j + 1] - y[j];
+            double data[4][4];
+            for (int a = 0; a < 2; ++a) {
+                for (int b = 0; b < 2; ++b) {
+                    const std::size_t k = (i + a) * columns + j + b;
+                    data[2 * a][2 * b] = values[k];
+                    data[2 * a][2 * b + 1] = along_y[k] * width_y;
+                    data[2 * a + 1][2 * b] = along_x[k] * width_x;
+                    data[2 * a + 1][2 * b + 1] = cross[k] * width_x * width_y;
+                }
+            }
+            for (int power_x = 0; power_x < 4; ++power_x) {
+                for (int power_y = 0; power_y < 4; ++power_y) {
+                    double sum = 0;
+                    for (int p = 0; p < 4; ++p)
+                        for (int q = 0; q < 4; ++q)
+                            sum += hermite_powers[p][power_x] * data[p][q] * hermite_powers[q][power_y];
+                    patches_.push_back(sum);
                 }
             }
         }
     }
-    return sample;
+    x_ = Axis(std::move(x));
+    y_ = Axis(std::move(y));
+}
+
+void BicubicSurface::outside(const char* axis, double where) const
+{
+    if (x_.size() == 0)
+        throw RangeError("table " + name_ + " is empty");
+    const Axis& held = axis[0] == 'x' ? x_ : y_;
+    throw RangeError(outside_text(name_, axis, where, held.front(), held.back()));
 }
 
 }

@@ -35,7 +35,8 @@ struct Trace {
 // DC operating point at time t with capacitors open, from a guess of every unknown
 std::vector<double> operating_point(const Circuit& circuit, double time, std::vector<double> guess, const Settings& settings);
 
-// Fixed step from t = 0, backward Euler on the first step and on the first step after each breakpoint
+// Fixed step from t = 0, backward Euler on the first step and on the first step after each breakpoint. Newton starts
+// each step from the quadratic through the last three solutions since the last breakpoint.
 Trace transient(const Circuit& circuit, const Settings& settings, const std::vector<std::string>& probes, std::vector<double> guess);
 
 }
