@@ -7,18 +7,17 @@
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
-vlow low 0 0
 
 * VICTIM DRIVER, STATE CLOCKED IN
-vdata victim_data 0 {{victim_data}}
-vclock victim_clock 0 pwl({{clock}})
+{{victim_sources}}
 {{victim}}
 
 * AGGRESSOR DRIVER
 vaggressor aggressor_input 0 pwl({{aggressor_input}})
 {{aggressor}}
 
-* RECEIVERS
+* RECEIVERS, EACH STORING Q EQUAL TO ITS D
+{{receiver_sources}}
 {{receivers}}
 
 * COUPLED METAL3 NET
@@ -31,6 +30,9 @@ tran {{step}} {{stop}} 0 {{max_step}}
 meas tran receiver_before find v({{probe}}) at={{before}}
 meas tran receiver_highest max v({{probe}}) from={{from}} to={{stop}}
 meas tran receiver_lowest min v({{probe}}) from={{from}} to={{stop}}
+meas tran stored_before find v({{stored}}) at={{before}}
+meas tran stored_highest max v({{stored}}) from={{from}} to={{stop}}
+meas tran stored_lowest min v({{stored}}) from={{from}} to={{stop}}
 set wr_singlescale
 set numdgt=10
 wrdata glitch.txt v({{probe}})

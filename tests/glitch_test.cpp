@@ -2,6 +2,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
+#include <set>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -27,6 +29,7 @@ protected:
     {
         folder_ = new fs::path(fs::temp_directory_path() / ("aglitch_glitch_test_" + std::to_string(getpid())));
         fs::remove_all(*folder_);
+        fs::create_directories(*folder_);
         config_ = new Config(load_config("config/aglitch.toml"));
         const char* pdk = std::getenv("PDK");
         if (!pdk || std::string(pdk) != config_->kit.name)
@@ -66,6 +69,16 @@ fs::path* CharacterisedCells::folder_ = nullptr;
 fs::path* CharacterisedCells::tables_ = nullptr;
 Config* CharacterisedCells::config_ = nullptr;
 CellLibrary* CharacterisedCells::library_ = nullptr;
+
+std::string failure_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "no failure";
+}
 
 struct Edge {
     double middle = 0;
@@ -147,46 +160,29 @@ TEST_F(CharacterisedCells, AggressorAtAnOffGridSlewAgreesWithNgspice)
     EXPECT_NEAR(model.slew, reference.slew, std::max(0.05 * reference.slew, 2e-12));
 }
 
-// The validation draw: fixed by its seed, clear of the grid, Lc within L, and the last interval of every axis reached
-TEST_F(CharacterisedCells, DrawnPointsAreUnseenAndReachTheLastIntervals)
-{
-    const Config& config = *config_;
-    for (Polarity polarity : {Polarity::held_low, Polarity::held_high}) {
-        const std::vector<Point> points = draw_points(config, "sg13g2_dfrbp_1", "D", polarity);
-        const std::vector<Point> again = draw_points(config, "sg13g2_dfrbp_1", "D", polarity);
-        ASSERT_EQ(static_cast<int>(points.size()), config.validation.points_per_group);
-        ASSERT_GE(points.size(), 12u);
-        bool last_slew = false, last_length = false, last_coupled = false;
-        for (std::size_t k = 0; k < points.size(); ++k) {
-            const Point& point = points[k];
-            EXPECT_EQ(point.slew_ps, again[k].slew_ps);
-            EXPECT_LE(point.coupled_length_um, point.length_um);
-            for (const auto& [value, grid] : {std::pair{point.slew_ps, config.grid.slew_ps}, std::pair{point.length_um, config.grid.length_um},
-                                              std::pair{point.coupled_length_um, config.grid.coupled_length_um}}) {
-                EXPECT_GE(value, grid.front());
-                EXPECT_LE(value, grid.back());
-                for (double node : grid)
-                    EXPECT_GE(std::abs(value - node), 0.02 * node) << value << " lies near the grid value " << node;
-            }
-            last_slew |= point.slew_ps > config.grid.slew_ps[config.grid.slew_ps.size() - 2];
-            last_length |= point.length_um > config.grid.length_um[config.grid.length_um.size() - 2];
-            last_coupled |= point.coupled_length_um > config.grid.coupled_length_um[config.grid.coupled_length_um.size() - 2];
-        }
-        EXPECT_TRUE(last_slew && last_length && last_coupled);
-    }
-}
-
-// Temperature is linear between the characterised tables
+// Temperature is linear between neighbouring characterised tables, in the first and in the last interval
 TEST_F(CharacterisedCells, HeldOutputBetweenTemperaturesIsLinear)
 {
     const double middle_voltage = 0.6;
-    const double cold = library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, 25).current->at(middle_voltage).value;
-    const double hot = library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, 125).current->at(middle_voltage).value;
-    const double between = library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, 100).current->at(middle_voltage).value;
-    EXPECT_NE(cold, hot);
-    EXPECT_NEAR(between, cold + 0.75 * (hot - cold), 1e-9 * std::abs(hot));
-    EXPECT_THROW(library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, 126), solver::RangeError);
-    EXPECT_THROW(library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, 24), solver::RangeError);
+    auto current = [&](double temperature) {
+        return library_->held_output("sg13g2_dfrbp_1", Polarity::held_low, temperature).current->at(middle_voltage).value;
+    };
+    const std::vector<double>& grid = config_->temperatures_c;
+    ASSERT_GE(grid.size(), 3u);
+    for (std::size_t k : {std::size_t{0}, grid.size() - 2}) {
+        const double cold = current(grid[k]);
+        const double hot = current(grid[k + 1]);
+        EXPECT_NE(cold, hot);
+        const double between = current(grid[k] + 0.3 * (grid[k + 1] - grid[k]));
+        EXPECT_NEAR(between, cold + 0.3 * (hot - cold), 1e-9 * std::abs(hot)) << grid[k] << " to " << grid[k + 1] << " C";
+    }
+    // the interpolant is not linear across a grid temperature where the tables bend
+    const double first = current(grid[0]);
+    const double last = current(grid.back());
+    const double inner = current(grid[1]);
+    EXPECT_GT(std::abs(inner - (first + (grid[1] - grid[0]) / (grid.back() - grid[0]) * (last - first))), 1e-9 * std::abs(last));
+    EXPECT_THROW(current(grid.back() + 1), solver::RangeError);
+    EXPECT_THROW(current(grid.front() - 1), solver::RangeError);
 }
 
 // Design review R8: at Lc = L the lead is left out, and the solver runs there and 1 um short of it
@@ -209,8 +205,30 @@ TEST_F(CharacterisedCells, FullyCoupledNetRunsInTheSolver)
 TEST_F(CharacterisedCells, MissingTablesOfAConfiguredCellFail)
 {
     Config config = *config_;
-    config.cells.victims.push_back("sg13g2_dfrbp_2");
+    config.cells.victims.push_back("sg13g2_dfrbp_4");
+    config.victim_states["sg13g2_dfrbp_4"] = config.victim_state("sg13g2_dfrbp_1");
     EXPECT_ANY_THROW(CellLibrary(config, *tables_));
+    EXPECT_NE(failure_of([&] { require_tables(config, *tables_); }).find("cell sg13g2_dfrbp_4"), std::string::npos);
+
+    // a pin or a polarity whose table is gone fails too, in the library and in the bench's own check
+    config = *config_;
+    EXPECT_NO_THROW(require_tables(config, *tables_));
+    const fs::path copy = *folder_ / "tables_copy";
+    fs::remove_all(copy);
+    fs::copy(*tables_, copy, fs::copy_options::recursive);
+
+    const fs::path pin = characterise::receiver_pin_file(copy, config.cells.receiver, config.cells.receiver_pins.back(), 75.0);
+    const fs::path kept = copy / "kept.tsv";
+    fs::rename(pin, kept);
+    EXPECT_ANY_THROW(CellLibrary(config, copy));
+    EXPECT_NE(failure_of([&] { require_tables(config, copy); }).find("pin " + config.cells.receiver_pins.back()), std::string::npos);
+    fs::rename(kept, pin);
+
+    const fs::path polarity = characterise::held_output_file(copy, config.cells.victims.back(), "held_high", 125.0);
+    fs::remove(polarity);
+    EXPECT_ANY_THROW(CellLibrary(config, copy));
+    const std::string failure = failure_of([&] { require_tables(config, copy); });
+    EXPECT_NE(failure.find("cell " + config.cells.victims.back() + ", polarity held_high"), std::string::npos) << failure;
 }
 
 // REFERENCE WAVEFORMS
@@ -298,6 +316,441 @@ TEST(Validation, PeakErrorTakesTheLargerOfBothTemperaturesInEitherOrder)
     cold_worse.predicted_hot.peak += 0.003;
     cold_worse.predicted_cold.peak -= 0.008;
     EXPECT_NEAR(cold_worse.peak_error(), -0.008, 1e-12);
+}
+
+
+// THE DRAW
+
+namespace {
+
+bool in_last_interval(double value, const std::vector<double>& grid) { return value > grid[grid.size() - 2] && value < grid.back(); }
+
+void expect_clear_of(double value, const std::vector<double>& grid, const std::string& axis)
+{
+    EXPECT_GE(value, grid.front()) << axis;
+    EXPECT_LE(value, grid.back()) << axis;
+    for (double node : grid)
+        EXPECT_GE(std::abs(value - node), 0.02 * std::abs(node)) << axis << " " << value << " lies near the grid value " << node;
+}
+
+}
+
+// Fixed by its seed, clear of every grid with T included, Lc within L, and each cell in the last interval of every axis
+TEST(Draw, PointsAreUnseenAndEachCellReachesTheLastIntervals)
+{
+    const Config config = load_config("config/aglitch.toml");
+    ASSERT_EQ(config.validation.points_per_group, 4);
+    std::set<double> slews;
+    for (const std::string& cell : config.cells.victims) {
+        bool last[4] = {false, false, false, false};
+        for (const std::string& pin : config.cells.receiver_pins)
+            for (const std::string& name : config.cells.polarities) {
+                const Polarity polarity = polarity_from(name);
+                const std::vector<Point> points = draw_points(config, cell, pin, polarity);
+                const std::vector<Point> again = draw_points(config, cell, pin, polarity);
+                ASSERT_EQ(points.size(), 4u);
+                for (std::size_t k = 0; k < points.size(); ++k) {
+                    const Point& point = points[k];
+                    EXPECT_EQ(point.cell, cell);
+                    EXPECT_EQ(point.pin, pin);
+                    EXPECT_EQ(point.polarity, polarity);
+                    EXPECT_EQ(point.slew_ps, again[k].slew_ps);
+                    EXPECT_EQ(point.temperature_c, again[k].temperature_c);
+                    EXPECT_LE(point.coupled_length_um, point.length_um);
+                    expect_clear_of(point.slew_ps, config.grid.slew_ps, "slew");
+                    expect_clear_of(point.length_um, config.grid.length_um, "L");
+                    expect_clear_of(point.coupled_length_um, config.grid.coupled_length_um, "Lc");
+                    expect_clear_of(point.temperature_c, config.temperatures_c, "T");
+                    last[0] |= in_last_interval(point.slew_ps, config.grid.slew_ps);
+                    last[1] |= in_last_interval(point.length_um, config.grid.length_um);
+                    last[2] |= in_last_interval(point.coupled_length_um, config.grid.coupled_length_um);
+                    last[3] |= in_last_interval(point.temperature_c, config.temperatures_c);
+                    slews.insert(point.slew_ps);
+                }
+            }
+        EXPECT_TRUE(last[0] && last[1] && last[2] && last[3]) << cell;
+    }
+    // every group draws from a stream of its own
+    EXPECT_EQ(slews.size(), 4u * config.cells.victims.size() * config.cells.receiver_pins.size() * config.cells.polarities.size());
+}
+
+// With one point a group the axes are taken in turn through the cell's groups, and a cell with fewer than four points fails
+TEST(Draw, FewPointsStillReachEveryLastIntervalOfACell)
+{
+    Config config = load_config("config/aglitch.toml");
+    config.validation.points_per_group = 1;
+    std::vector<Point> points;
+    for (const std::string& pin : config.cells.receiver_pins)
+        for (const std::string& name : config.cells.polarities)
+            for (const Point& point : draw_points(config, "sg13g2_dlhq_1", pin, polarity_from(name)))
+                points.push_back(point);
+    ASSERT_EQ(points.size(), 6u);
+    EXPECT_TRUE(in_last_interval(points[0].slew_ps, config.grid.slew_ps));
+    EXPECT_TRUE(in_last_interval(points[1].length_um, config.grid.length_um));
+    EXPECT_TRUE(in_last_interval(points[2].coupled_length_um, config.grid.coupled_length_um));
+    EXPECT_TRUE(in_last_interval(points[3].temperature_c, config.temperatures_c));
+
+    config.cells.receiver_pins = {"D"};
+    config.cells.polarities = {"held_low"};
+    config.validation.points_per_group = 3;
+    EXPECT_THROW(draw_points(config, "sg13g2_dlhq_1", "D", Polarity::held_low), std::invalid_argument);
+    config.validation.points_per_group = 4;
+    EXPECT_NO_THROW(draw_points(config, "sg13g2_dlhq_1", "D", Polarity::held_low));
+    EXPECT_THROW(draw_points(config, "sg13g2_dlhq_1", "CLK", Polarity::held_low), std::invalid_argument);
+    EXPECT_THROW(draw_points(config, "sg13g2_dlhq_1", "D", Polarity::held_high), std::invalid_argument);
+}
+
+// Every cell runs the fixed points on the data pin, both polarities, at the hottest temperature
+TEST(Draw, FixedPointsCoverEveryCellOnTheDataPin)
+{
+    ValidationRequest request;
+    request.config = load_config("config/aglitch.toml");
+    request.fixed = true;
+    const std::vector<Point> points = requested_points(request);
+    const Config& config = request.config;
+    ASSERT_EQ(points.size(), config.cells.victims.size() * 2 * config.validation.fixed_points.size());
+    for (const Point& point : points) {
+        EXPECT_EQ(point.pin, config.receiver_state.data);
+        EXPECT_EQ(point.temperature_c, config.temperatures_c.back());
+    }
+    request.fixed = false;
+    EXPECT_EQ(requested_points(request).size(), 4u * 5 * 3 * 2);
+}
+
+// TABLES OF THE CONFIGURATION
+
+TEST(Validation, EveryConfiguredTableIsRequired)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const fs::path folder = fs::temp_directory_path() / ("aglitch_required_tables_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    std::vector<fs::path> files;
+    for (const std::string& cell : config.cells.victims)
+        for (const std::string& polarity : config.cells.polarities)
+            for (double temperature : config.temperatures_c)
+                files.push_back(characterise::held_output_file(folder, cell, polarity, temperature));
+    for (const std::string& pin : config.cells.receiver_pins)
+        for (double temperature : config.temperatures_c)
+            files.push_back(characterise::receiver_pin_file(folder, config.cells.receiver, pin, temperature));
+    for (const char* stage : {"first", "last"})
+        files.push_back(characterise::stage_file(folder, config.cells.aggressor, stage));
+    for (const fs::path& file : files) {
+        fs::create_directories(file.parent_path());
+        std::ofstream(file) << "placeholder\n";
+    }
+    EXPECT_NO_THROW(require_tables(config, folder));
+
+    const std::vector<std::pair<fs::path, std::string>> cases = {
+        {characterise::held_output_file(folder, "sg13g2_sdfbbp_1", "held_low", 50.0), "cell sg13g2_sdfbbp_1, polarity held_low, at 50"},
+        {characterise::held_output_file(folder, "sg13g2_dllrq_1", "held_high", 125.0), "cell sg13g2_dllrq_1, polarity held_high, at 125"},
+        {characterise::receiver_pin_file(folder, config.cells.receiver, "RESET_B", 100.0), "pin RESET_B of sg13g2_dfrbp_1, at 100"},
+        {characterise::stage_file(folder, config.cells.aggressor, "last"), "last stage table"},
+    };
+    for (const auto& [file, named] : cases) {
+        fs::rename(file, folder / "kept");
+        const std::string failure = failure_of([&] { require_tables(config, folder); });
+        EXPECT_NE(failure.find(named), std::string::npos) << failure;
+        fs::rename(folder / "kept", file);
+    }
+    fs::remove_all(folder);
+}
+
+// WORST FIGURES
+
+namespace {
+
+Comparison compared(const std::string& cell, const std::string& pin, Polarity polarity, double peak_error_mv, double vticn_error_mv,
+                    double width_error_ps)
+{
+    Comparison comparison;
+    comparison.point = {cell, pin, polarity, 100.0, 900.0, 600.0, 110.0};
+    comparison.reference_cold.peak = 0.5;
+    comparison.reference_hot.peak = 0.52;
+    comparison.reference_cold.width = comparison.reference_hot.width = 200e-12;
+    comparison.predicted_cold = comparison.reference_cold;
+    comparison.predicted_hot = comparison.reference_hot;
+    comparison.predicted_hot.peak += peak_error_mv * 1e-3;
+    comparison.predicted_cold.peak += (peak_error_mv - vticn_error_mv) * 1e-3;
+    comparison.predicted_hot.width += width_error_ps * 1e-12;
+    return comparison;
+}
+
+}
+
+TEST(Validation, EachWorstFigureIsPickedInEitherOrder)
+{
+    // peak: -9 mV at the first point against 6 mV; V_TICN: 3 mV at the second; width: 4 ps at the first
+    const Comparison first = compared("sg13g2_dfrbp_1", "D", Polarity::held_low, -9, -0.5, 4);
+    const Comparison second = compared("sg13g2_dfrbp_2", "CLK", Polarity::held_high, 6, 3, -1);
+    for (const std::vector<Comparison>& comparisons : {std::vector<Comparison>{first, second}, std::vector<Comparison>{second, first}}) {
+        const Worst worst = worst_of(comparisons);
+        EXPECT_NEAR(worst.peak_error, -9e-3, 1e-9);
+        EXPECT_EQ(worst.peak_point.cell, "sg13g2_dfrbp_1");
+        EXPECT_NEAR(worst.vticn_error, 3e-3, 1e-9);
+        EXPECT_EQ(worst.vticn_point.cell, "sg13g2_dfrbp_2");
+        EXPECT_NEAR(worst.width_ratio, 0.4, 1e-6);
+        EXPECT_EQ(worst.width_point.cell, "sg13g2_dfrbp_1");
+    }
+    EXPECT_THROW(worst_of({}), std::runtime_error);
+    Comparison broken = first;
+    broken.predicted_hot.peak = std::nan("");
+    EXPECT_THROW(worst_of({first, broken}), std::runtime_error);
+}
+
+TEST(Validation, GroupsKeepTheirOwnWorstAndLargest)
+{
+    std::vector<Comparison> comparisons = {
+        compared("sg13g2_dlhq_1", "RESET_B", Polarity::held_high, 2, 1, 1),
+        compared("sg13g2_dlhq_1", "D", Polarity::held_high, -4, -0.5, 2),
+        compared("sg13g2_dlhq_1", "RESET_B", Polarity::held_high, -3, -2, 0),
+    };
+    // a larger ngspice V_TICN at the third point, which the model misses by 2 mV of 25 mV
+    comparisons[2].reference_hot.peak = 0.5 + 25e-3;
+    comparisons[2].predicted_hot.peak = comparisons[2].predicted_cold.peak + 23e-3;
+
+    const Figures figures = judge(comparisons);
+    ASSERT_EQ(figures.groups.size(), 2u);
+    const GroupFigures& reset = figures.groups[0];
+    EXPECT_EQ(reset.pin, "RESET_B");
+    EXPECT_EQ(reset.points, 2);
+    EXPECT_NEAR(reset.worst.peak_error, -3e-3, 1e-9);
+    EXPECT_NEAR(reset.largest.reference_vticn(), 25e-3, 1e-9);
+    EXPECT_NEAR(reset.vticn_ratio, 2.0 / (0.4 * 25.0), 1e-6);
+    EXPECT_EQ(figures.groups[1].pin, "D");
+    EXPECT_NEAR(figures.worst.peak_error, -4e-3, 1e-9);
+    EXPECT_EQ(vticn_ratio_name("sg13g2_dllrq_1", "RESET_B", Polarity::held_high), "vticn_ratio_sg13g2_dllrq_1_reset_b_held_high");
+    EXPECT_EQ(vticn_ratio_name("sg13g2_dfrbp_1", "D", Polarity::held_low), "vticn_ratio_sg13g2_dfrbp_1_d_held_low");
+}
+
+TEST(Validation, SignedWidthRatioKeepsItsSense)
+{
+    Glitch reference;
+    reference.width = 200e-12;
+    Glitch predicted = reference;
+    predicted.width = 195e-12;
+    EXPECT_NEAR(signed_width_ratio(predicted, reference), -0.5, 1e-9);
+    EXPECT_NEAR(width_ratio(predicted, reference), 0.5, 1e-9);
+}
+
+// HISTOGRAMS
+
+TEST(Histogram, BinsAreATenthOfTheBoundEachSide)
+{
+    const ErrorHistogram histogram = error_histogram({-20.0, -20.01, -0.01, 0.0, 1.99, 2.0, 19.99, 20.0, 35.0}, 20.0);
+    ASSERT_EQ(histogram.counts.size(), 20u);
+    EXPECT_EQ(histogram.below, 1);
+    EXPECT_EQ(histogram.above, 2);
+    EXPECT_EQ(histogram.counts[0], 1);
+    EXPECT_EQ(histogram.counts[9], 1);
+    EXPECT_EQ(histogram.counts[10], 2);
+    EXPECT_EQ(histogram.counts[11], 1);
+    EXPECT_EQ(histogram.counts[19], 1);
+    EXPECT_DOUBLE_EQ(histogram.lower(0), -20.0);
+    EXPECT_DOUBLE_EQ(histogram.upper(0), -18.0);
+    EXPECT_DOUBLE_EQ(histogram.lower(10), 0.0);
+    EXPECT_DOUBLE_EQ(histogram.upper(19), 20.0);
+
+    const ErrorHistogram ratio = error_histogram({-0.55, 0.05}, 1.0);
+    EXPECT_DOUBLE_EQ(ratio.upper(0) - ratio.lower(0), 0.1);
+    EXPECT_EQ(ratio.counts[4], 1);
+    EXPECT_EQ(ratio.counts[10], 1);
+
+    EXPECT_THROW(error_histogram({std::nan("")}, 20.0), std::runtime_error);
+    EXPECT_THROW(error_histogram({1.0}, 0.0), std::invalid_argument);
+}
+
+// REFERENCE RUNS WITHOUT NGSPICE
+
+namespace {
+
+// A finished run as ngspice would leave it: a clean glitch of 0.3 V from the held rail after the event
+spice::Outcome finished_run(const Config& config, const fs::path& folder, Polarity polarity)
+{
+    const double vdd = config.kit.vdd;
+    const double event = config.validation.reference_event_ns * 1e-9;
+    const double rail = polarity == Polarity::held_low ? 0.0 : vdd;
+    const double sense = polarity == Polarity::held_low ? 1.0 : -1.0;
+    fs::create_directories(folder);
+    std::ofstream wave(folder / "glitch.txt");
+    double highest = -1, lowest = 2;
+    for (double t = 0; t <= config.validation.reference_stop_ns * 1e-9; t += 2e-12) {
+        const double v = rail + sense * 0.3 * std::exp(-std::pow((t - event - 300e-12) / 80e-12, 2));
+        wave << t << " " << v << "\n";
+        if (t >= event) {
+            highest = std::max(highest, v);
+            lowest = std::min(lowest, v);
+        }
+    }
+    spice::Outcome outcome;
+    outcome.folder = folder;
+    outcome.values = {{"receiver_before", rail}, {"receiver_highest", highest}, {"receiver_lowest", lowest},
+                      {"stored_before", 0.0},   {"stored_highest", 0.002},   {"stored_lowest", -0.002}};
+    return outcome;
+}
+
+}
+
+TEST(Reference, FinishedRunIsCheckedBeforeItsGlitchCounts)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const fs::path folder = fs::temp_directory_path() / ("aglitch_reference_test_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    const Point clock{"sg13g2_dfrbp_1", "CLK", Polarity::held_high, 100.0, 900.0, 600.0, 125.0};
+    const spice::Outcome good = finished_run(config, folder / "good", Polarity::held_high);
+    EXPECT_NEAR(reference_glitch(config, clock, good).peak, 0.3, 1e-4);
+
+    // the victim not settled
+    spice::Outcome outcome = good;
+    outcome.values["receiver_before"] = config.kit.vdd - 0.0011;
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, outcome); }).find("before the event"), std::string::npos);
+
+    // the receiver's Q not at its stored level before the event, or upset during the glitch
+    outcome = good;
+    outcome.values["stored_before"] = 0.0011;
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, outcome); }).find("receiver's Q sits"), std::string::npos);
+    outcome = good;
+    outcome.values["stored_highest"] = 0.121;
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, outcome); }).find("leaves its stored low level"), std::string::npos);
+    outcome = good;
+    outcome.values["stored_highest"] = 0.119;
+    EXPECT_NO_THROW(reference_glitch(config, clock, outcome));
+
+    // on the data pin a held-high victim is stored high
+    const Point data{"sg13g2_dfrbp_1", "D", Polarity::held_high, 100.0, 900.0, 600.0, 125.0};
+    EXPECT_THROW(reference_glitch(config, data, good), std::runtime_error);
+    outcome = good;
+    outcome.values["stored_before"] = config.kit.vdd;
+    outcome.values["stored_highest"] = config.kit.vdd;
+    outcome.values["stored_lowest"] = config.kit.vdd;
+    EXPECT_NO_THROW(reference_glitch(config, data, outcome));
+
+    // ngspice's own extremes against the written waveform, a measure not printed, and the waveform missing or garbled
+    outcome = good;
+    outcome.values["receiver_lowest"] += 0.0002;
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, outcome); }).find("ngspice measures a peak"), std::string::npos);
+    outcome = good;
+    outcome.values.erase("stored_lowest");
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, outcome); }).find("printed no stored_lowest"), std::string::npos);
+    fs::remove(folder / "good" / "glitch.txt");
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, good); }).find("no waveform"), std::string::npos);
+    std::ofstream(folder / "good" / "glitch.txt") << "0 1.2\n1e-12 garbled\n";
+    EXPECT_NE(failure_of([&] { reference_glitch(config, clock, good); }).find("is not a time and a voltage"), std::string::npos);
+    fs::remove_all(folder);
+}
+
+// REFERENCE DECKS
+
+namespace {
+
+ReferenceSources kit_sources(const Config& config)
+{
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    ReferenceSources sources;
+    sources.header = spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd);
+    sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
+    return sources;
+}
+
+std::string line_of(const std::string& deck, const std::string& start)
+{
+    const std::size_t at = deck.find("\n" + start);
+    if (at == std::string::npos)
+        return "";
+    return deck.substr(at + 1, deck.find('\n', at + 1) - at - 1);
+}
+
+}
+
+// Every port of every instance gets a net, and the receiver's pulses follow the receiving pin
+TEST(Reference, DeckOfEveryCellPinAndPolarity)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    for (const std::string& cell : config.cells.victims)
+        for (const std::string& pin : config.cells.receiver_pins)
+            for (const std::string& polarity : config.cells.polarities) {
+                const Point point{cell, pin, polarity_from(polarity), 100.0, 900.0, 600.0, 125.0};
+                const spice::Run run = reference_run(config, sources, "decks", point, "unused");
+                EXPECT_EQ(run.deck.find("{{"), std::string::npos);
+                EXPECT_NE(line_of(run.deck, "xvictim ").find(cell + "_heated trise=100"), std::string::npos);
+                const std::string receiver = line_of(run.deck, "xreceiver_victim ");
+                EXPECT_NE(receiver.find("sg13g2_dfrbp_1_heated trise=100"), std::string::npos);
+                const std::string clock = line_of(run.deck, "vreceiver_clock ");
+                const std::string reset = line_of(run.deck, "vreceiver_reset ");
+                if (pin == "CLK") {
+                    EXPECT_EQ(clock, "");
+                    EXPECT_EQ(reset, "vreceiver_reset receiver_reset 0 pwl(0 0 1e-10 0 1.3e-10 1.2)");
+                } else {
+                    EXPECT_EQ(reset, "");
+                    EXPECT_EQ(clock, "vreceiver_clock receiver_clock 0 pwl(0 0 1.6e-09 0 1.63e-09 1.2 1.9e-09 1.2 1.93e-09 0)");
+                }
+            }
+
+    const Point latch{"sg13g2_dllrq_1", "RESET_B", Polarity::held_high, 100.0, 900.0, 600.0, 50.0};
+    const std::string deck = reference_run(config, sources, "decks", latch, "unused").deck;
+    EXPECT_EQ(line_of(deck, "vvictim_clock "), "vvictim_clock victim_clock 0 pwl(0 1.2 1e-10 1.2 1.3e-10 0 6e-10 0 6.3e-10 1.2)");
+    EXPECT_EQ(line_of(deck, "vvictim_data "), "vvictim_data victim_data 0 {vdd}");
+    EXPECT_EQ(line_of(deck, "xvictim "), "xvictim v0 victim_data victim_clock vdd vdd 0 sg13g2_dllrq_1_heated trise=25");
+    EXPECT_EQ(line_of(deck, "xreceiver_victim "),
+              "xreceiver_victim victim_receiver_q victim_receiver_q_n receiver_clock 0 v12 vdd 0 sg13g2_dfrbp_1_heated trise=25");
+    EXPECT_EQ(line_of(deck, "xreceiver_aggressor "),
+              "xreceiver_aggressor aggressor_receiver_q aggressor_receiver_q_n 0 a12 vdd vdd 0 sg13g2_dfrbp_1");
+}
+
+TEST(Reference, PortWithoutARoleOrARoleWithoutAPortFails)
+{
+    const Config base = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(base);
+    const Point point{"sg13g2_sdfbbp_1", "D", Polarity::held_low, 100.0, 900.0, 600.0, 125.0};
+
+    Config config = base;
+    config.victim_states["sg13g2_sdfbbp_1"].inputs.erase("SCE");
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("no net for its port SCE"),
+              std::string::npos);
+
+    config = base;
+    config.victim_states["sg13g2_sdfbbp_1"].open.push_back("QX");
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("QX, which is no port"),
+              std::string::npos);
+
+    config = base;
+    config.victim_states["sg13g2_sdfbbp_1"].open.push_back("SCD");
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("SCD of xvictim"), std::string::npos);
+
+    config = base;
+    config.receiver_state.open = {"Q_N"};
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("port Q"), std::string::npos);
+
+    config = base;
+    config.validation.reference_event_ns = 1.4;
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("no time after the victim's pulse"),
+              std::string::npos);
+}
+
+// REFERENCE RUNS IN NGSPICE
+
+// One short net each: the receiver stores Q equal to its D on every receiving pin and the victim settles before the event
+TEST(Reference, ReceiverHoldsItsStoredStateOnEveryPin)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const fs::path folder = fs::temp_directory_path() / ("aglitch_receiver_state_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    std::vector<Point> points;
+    std::vector<spice::Run> runs;
+    for (const std::string& pin : config.cells.receiver_pins) {
+        points.push_back({"sg13g2_dlhq_1", pin, Polarity::held_high, 300.0, 1000.0, 300.0, 125.0});
+        runs.push_back(reference_run(config, sources, "decks", points.back(), folder / pin));
+    }
+    const std::vector<spice::Outcome> outcomes = spice::execute(kit, folder, runs, 2);
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const double stored = points[k].pin == config.receiver_state.data ? config.kit.vdd : 0.0;
+        EXPECT_NEAR(outcomes[k].values.at("stored_before"), stored, 1e-3) << points[k].pin;
+        const Glitch glitch = reference_glitch(config, points[k], outcomes[k]);
+        EXPECT_GT(glitch.peak, 0.1) << points[k].pin;
+    }
+    fs::remove_all(folder);
 }
 
 }

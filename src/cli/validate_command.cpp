@@ -6,7 +6,6 @@
 #include <map>
 #include <sstream>
 
-#include <boost/histogram.hpp>
 #include <boost/program_options.hpp>
 
 #include "cli/commands.hpp"
@@ -27,14 +26,8 @@ using glitch::Comparison;
 
 constexpr double peak_bound_mv = 20.0;
 constexpr double vticn_bound_mv = 15.0;
-
-std::string figure_name(const std::string& text)
-{
-    std::string name;
-    for (char c : text)
-        name += std::isalnum(static_cast<unsigned char>(c)) ? static_cast<char>(std::tolower(static_cast<unsigned char>(c))) : '_';
-    return name;
-}
+constexpr double width_bound = 1.0;
+constexpr double vticn_ratio_bound = 1.0;
 
 std::string fixed(double value, int digits)
 {
@@ -43,78 +36,38 @@ std::string fixed(double value, int digits)
     return text.str();
 }
 
+std::string short_point(const glitch::Point& point)
+{
+    return point.cell + " " + point.pin + " " + glitch::name_of(point.polarity) + ", slew " + fixed(point.slew_ps, 1) + " ps, L " +
+           fixed(point.length_um, 1) + " um, Lc " + fixed(point.coupled_length_um, 1) + " um, " + fixed(point.temperature_c, 1) + " C";
+}
+
+void write_atomically(const fs::path& file, const std::string& text)
+{
+    const fs::path partial = file.string() + ".partial";
+    std::ofstream stream(partial);
+    stream << text;
+    stream.close();
+    if (!stream)
+        throw std::runtime_error("cannot write " + partial.string());
+    fs::rename(partial, file);
+}
+
 // HISTOGRAMS
 
-std::string histogram(const std::string& title, const std::vector<double>& values, double bound, const std::string& unit)
+std::string histogram_text(const std::string& title, const std::vector<double>& values, double bound, const std::string& unit, int digits)
 {
-    using namespace boost::histogram;
-    auto counts = make_histogram(axis::regular<>(8, -bound, bound));
-    for (double value : values)
-        counts(value);
+    const glitch::ErrorHistogram histogram = glitch::error_histogram(values, bound);
     std::ostringstream text;
-    text << title << " (" << unit << "), " << values.size() << " values\n";
-    for (auto&& bin : indexed(counts, coverage::all)) {
-        const double low = bin.bin().lower();
-        const double high = bin.bin().upper();
-        std::ostringstream range;
-        if (std::isinf(low))
-            range << "below " << fixed(high, 2);
-        else if (std::isinf(high))
-            range << "above " << fixed(low, 2);
-        else
-            range << fixed(low, 2) << " to " << fixed(high, 2);
-        text << "  " << std::setw(18) << std::left << range.str() << std::setw(4) << std::right << static_cast<int>(*bin) << "  "
-             << std::string(static_cast<int>(*bin), '#') << "\n";
-    }
-    return text.str();
-}
-
-struct Worst {
-    double peak_mv = 0;
-    double vticn_mv = 0;
-    double width_ratio = 0;
-    std::map<std::string, double> vticn_ratios;
-    std::map<std::string, Comparison> largest;
-};
-
-std::string group_of(const glitch::Point& point)
-{
-    return point.cell + " " + point.pin + " " + glitch::name_of(point.polarity);
-}
-
-Worst judge(const std::vector<Comparison>& comparisons)
-{
-    Worst worst;
-    std::map<std::string, std::vector<Comparison>> groups;
-    for (const Comparison& comparison : comparisons) {
-        worst.peak_mv = std::max(worst.peak_mv, std::abs(comparison.peak_error()) * 1e3);
-        worst.vticn_mv = std::max(worst.vticn_mv, std::abs(comparison.vticn_error()) * 1e3);
-        worst.width_ratio = std::max(worst.width_ratio, comparison.width_ratio());
-        groups[group_of(comparison.point)].push_back(comparison);
-    }
-    for (const auto& [group, members] : groups) {
-        worst.largest[group] = glitch::largest_vticn(members);
-        worst.vticn_ratios[group] = glitch::vticn_ratio(worst.largest[group]);
-    }
-    return worst;
-}
-
-// REPORTS
-
-std::string point_rows(const std::vector<Comparison>& comparisons)
-{
-    std::ostringstream text;
-    text << "| polarity | slew (ps) | L (um) | Lc (um) | peak 125 C ngspice / model (mV) | peak 25 C ngspice / model (mV) | "
-            "V_TICN ngspice / model (mV) | width 125 C ngspice / model (ps) | width ratio |\n";
-    text << "|---|---|---|---|---|---|---|---|---|\n";
-    for (const Comparison& c : comparisons) {
-        text << "| " << glitch::name_of(c.point.polarity) << " | " << fixed(c.point.slew_ps, 1) << " | " << fixed(c.point.length_um, 1)
-             << " | " << fixed(c.point.coupled_length_um, 1) << " | " << fixed(c.reference_hot.peak * 1e3, 1) << " / "
-             << fixed(c.predicted_hot.peak * 1e3, 1) << " | " << fixed(c.reference_cold.peak * 1e3, 1) << " / "
-             << fixed(c.predicted_cold.peak * 1e3, 1) << " | " << fixed(c.reference_vticn() * 1e3, 2) << " / "
-             << fixed(c.predicted_vticn() * 1e3, 2) << " | " << fixed(c.reference_hot.width * 1e12, 1) << " / "
-             << fixed(c.predicted_hot.width * 1e12, 1) << " | " << fixed(c.width_ratio(), 2) << " |\n";
-    }
+    text << title << " (" << unit << "), " << values.size() << " values, bins of " << fixed(bound / histogram.bins_each_side, digits)
+         << "\n";
+    auto row = [&](const std::string& range, int count) {
+        text << "  " << std::setw(18) << std::left << range << std::setw(4) << std::right << count << "  " << std::string(count, '#') << "\n";
+    };
+    row("below " + fixed(-bound, digits), histogram.below);
+    for (int bin = 0; bin < static_cast<int>(histogram.counts.size()); ++bin)
+        row(fixed(histogram.lower(bin), digits) + " to " + fixed(histogram.upper(bin), digits), histogram.counts[bin]);
+    row("above " + fixed(bound, digits), histogram.above);
     return text.str();
 }
 
@@ -129,47 +82,115 @@ std::string histograms(const Config& config, const std::vector<Comparison>& comp
             peak.push_back((c.predicted_hot.peak - c.reference_hot.peak) * 1e3);
             peak.push_back((c.predicted_cold.peak - c.reference_cold.peak) * 1e3);
             vticn.push_back(c.vticn_error() * 1e3);
-            width.push_back((c.predicted_hot.width - c.reference_hot.width) * 1e12);
-            width.push_back((c.predicted_cold.width - c.reference_cold.width) * 1e12);
+            width.push_back(glitch::signed_width_ratio(c.predicted_hot, c.reference_hot));
+            width.push_back(glitch::signed_width_ratio(c.predicted_cold, c.reference_cold));
         }
-        text << histogram(cell + " peak error, model less ngspice", peak, peak_bound_mv, "mV") << "\n";
-        text << histogram(cell + " V_TICN error, model less ngspice", vticn, vticn_bound_mv, "mV") << "\n";
-        text << histogram(cell + " width error, model less ngspice", width, 20.0, "ps") << "\n";
+        text << histogram_text(cell + " peak error, model less ngspice", peak, peak_bound_mv, "mV", 1) << "\n";
+        text << histogram_text(cell + " V_TICN error, model less ngspice", vticn, vticn_bound_mv, "mV", 2) << "\n";
+        text << histogram_text(cell + " width error over max(5 % of the ngspice width, 2 ps), model less ngspice", width, width_bound,
+                               "ratio", 1)
+             << "\n";
     }
     return text.str();
 }
 
-void write_accuracy(const fs::path& file, const Config& config, const std::vector<Comparison>& comparisons, const Worst& worst,
-                    const std::string& command, const std::string& sources, const std::string& histogram_text)
+// REPORTS
+
+std::string point_rows(const std::vector<Comparison>& comparisons)
 {
     std::ostringstream text;
-    text << "# Glitch accuracy against ngspice\n\n"
-         << "We compare the glitch that our solver predicts from the characterised tables with a transistor-level ngspice run of "
-            "the same coupled net, at points that no table saw. Each point is run at "
-         << fixed(config.temperatures_c.back(), 0) << " C and at " << fixed(config.kit.ambient_c, 0)
-         << " C. The victim side is heated by trise on every device and by the resistors' own tc1 and dtemp, while the aggressor "
-            "stays at ambient.\n\n"
-         << "The points are drawn with seed " << config.validation.seed << ", " << config.validation.points_per_group
-         << " for each cell, pin and polarity. The first three lie in the last interval of slew, L and Lc in turn, and no "
-            "coordinate lies within "
-         << fixed(config.validation.grid_margin_share * 100, 0) << " % of a grid value.\n\n";
+    text << "| cell | pin | polarity | slew (ps) | L (um) | Lc (um) | T (C) | peak at T, ngspice / model (mV) | "
+            "peak at 25 C, ngspice / model (mV) | V_TICN, ngspice / model (mV) | width at T, ngspice / model (ps) | width ratio |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const Comparison& c : comparisons) {
+        text << "| " << c.point.cell << " | " << c.point.pin << " | " << glitch::name_of(c.point.polarity) << " | " << fixed(c.point.slew_ps, 1)
+             << " | " << fixed(c.point.length_um, 1) << " | " << fixed(c.point.coupled_length_um, 1) << " | " << fixed(c.point.temperature_c, 1)
+             << " | " << fixed(c.reference_hot.peak * 1e3, 1) << " / " << fixed(c.predicted_hot.peak * 1e3, 1) << " | "
+             << fixed(c.reference_cold.peak * 1e3, 1) << " / " << fixed(c.predicted_cold.peak * 1e3, 1) << " | "
+             << fixed(c.reference_vticn() * 1e3, 2) << " / " << fixed(c.predicted_vticn() * 1e3, 2) << " | "
+             << fixed(c.reference_hot.width * 1e12, 1) << " / " << fixed(c.predicted_hot.width * 1e12, 1) << " | " << fixed(c.width_ratio(), 2)
+             << " |\n";
+    }
+    return text.str();
+}
 
-    text << "## Worst points\n\n| figure | bound | worst |\n|---|---|---|\n"
-         << "| glitch peak error | 20 mV | " << fixed(worst.peak_mv, 2) << " mV |\n"
-         << "| V_TICN error | 15 mV | " << fixed(worst.vticn_mv, 2) << " mV |\n"
-         << "| width error over max(5 % of the ngspice width, 2 ps) | 1 | " << fixed(worst.width_ratio, 3) << " |\n";
-    for (const auto& [group, ratio] : worst.vticn_ratios) {
-        const Comparison& largest = worst.largest.at(group);
-        text << "| " << group << ": V_TICN error over 40 % of the largest ngspice V_TICN (" << fixed(largest.reference_vticn() * 1e3, 2)
-             << " mV, model " << fixed(largest.predicted_vticn() * 1e3, 2) << " mV) | 1 | " << fixed(ratio, 3) << " |\n";
+bool misses(const glitch::GroupFigures& group)
+{
+    return std::abs(group.worst.peak_error) * 1e3 > peak_bound_mv || std::abs(group.worst.vticn_error) * 1e3 > vticn_bound_mv ||
+           group.worst.width_ratio > width_bound || group.vticn_ratio > vticn_ratio_bound;
+}
+
+std::string receiver_states(const Config& config)
+{
+    std::ostringstream text;
+    text << "| receiving pin | state of " << config.cells.receiver << " before the event |\n|---|---|\n";
+    for (const std::string& pin : config.cells.receiver_pins)
+        text << "| " << pin << " | " << glitch::describe_receiver(config, pin) << " |\n";
+    return text.str();
+}
+
+void write_accuracy(const fs::path& file, const Config& config, const std::vector<Comparison>& comparisons, const glitch::Figures& figures,
+                    const std::string& command, const std::string& sources, const std::string& histogram_text)
+{
+    const glitch::Worst& worst = figures.worst;
+    std::ostringstream text;
+    text << "# Glitch accuracy against ngspice\n\n"
+         << "We compare the glitch that our solver predicts from the characterised tables with a transistor-level ngspice run of the same "
+            "coupled net, at points that no table saw. Each point runs at its temperature T and at "
+         << fixed(config.kit.ambient_c, 0)
+         << " C, and V_TICN is the difference of the two peaks. The victim driver and its receiver are heated by trise on every device "
+            "and the victim wire by the resistors' own tc1 and dtemp, while the aggressor side stays at ambient.\n\n"
+         << "The points are drawn with seed " << config.validation.seed << ", " << config.validation.points_per_group
+         << " for each victim cell, receiver pin and polarity, with T from " << fixed(config.temperatures_c.front(), 0) << " to "
+         << fixed(config.temperatures_c.back(), 0) << " C. No coordinate lies within " << fixed(config.validation.grid_margin_share * 100, 0)
+         << " % of a grid value, and Lc never exceeds L. The first four points of each group lie each in the last interval of one axis, "
+            "slew, L, Lc and T in turn.\n\n";
+
+    text << "## Receiver state\n\n"
+         << "The victim's receiver is " << config.cells.receiver
+         << ", heated with the victim, and it stores Q equal to its D before the aggressor moves. A reference run counts only when the "
+            "victim sits within 1 mV of its held rail and the receiver's Q within 1 mV of its stored level before the event, and Q stays "
+            "within 10 % of VDD of that level through the glitch.\n\n"
+         << receiver_states(config) << "\n";
+
+    text << "## Worst points\n\n| figure | bound | worst | point |\n|---|---|---|---|\n"
+         << "| glitch peak error | " << fixed(peak_bound_mv, 0) << " mV | " << fixed(worst.peak_error * 1e3, 2) << " mV | "
+         << short_point(worst.peak_point) << " |\n"
+         << "| V_TICN error | " << fixed(vticn_bound_mv, 0) << " mV | " << fixed(worst.vticn_error * 1e3, 2) << " mV | "
+         << short_point(worst.vticn_point) << " |\n"
+         << "| width error over max(5 % of the ngspice width, 2 ps) | 1 | " << fixed(worst.width_ratio, 3) << " | "
+         << short_point(worst.width_point) << " |\n\n";
+
+    text << "## Each cell, receiver pin and polarity\n\n"
+         << "The V_TICN ratio is the V_TICN error over 40 % of the ngspice V_TICN, at the group's point with the largest ngspice |V_TICN|. "
+            "Its bound is 1, with no floor.\n\n"
+         << "| cell | pin | polarity | points | worst peak error (mV) | worst V_TICN error (mV) | worst width ratio | "
+            "largest ngspice V_TICN (mV) | model there (mV) | V_TICN ratio |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|\n";
+    std::vector<std::string> missed;
+    for (const glitch::GroupFigures& group : figures.groups) {
+        text << "| " << group.cell << " | " << group.pin << " | " << glitch::name_of(group.polarity) << " | " << group.points << " | "
+             << fixed(group.worst.peak_error * 1e3, 2) << " | " << fixed(group.worst.vticn_error * 1e3, 2) << " | "
+             << fixed(group.worst.width_ratio, 3) << " | " << fixed(group.largest.reference_vticn() * 1e3, 2) << " | "
+             << fixed(group.largest.predicted_vticn() * 1e3, 2) << " | " << fixed(group.vticn_ratio, 3) << " |\n";
+        if (misses(group))
+            missed.push_back(group.cell + " " + group.pin + " " + glitch::name_of(group.polarity));
+    }
+    if (missed.empty()) {
+        text << "\nEvery group lies within every bound.\n\n";
+    } else {
+        text << "\nThese groups miss a bound:\n\n";
+        for (const std::string& group : missed)
+            text << "- " << group << "\n";
+        text << "\n";
     }
 
-    text << "\n## Points\n\n" << point_rows(comparisons) << "\n## Error histograms\n\n```\n" << histogram_text << "```\n\n"
+    text << "## Points\n\n" << point_rows(comparisons) << "\n## Error histograms\n\n"
+         << "Each bin is a tenth of the figure's bound. The width error is signed and taken over its own bound, max(5 % of the ngspice "
+            "width, 2 ps). Peak and width count both temperatures of each point.\n\n```\n"
+         << histogram_text << "```\n\n"
          << "## Run\n\nGenerated by `aglitch validate` in the run `" << command << "`, with " << sources << ".\n";
-
-    const fs::path partial = file.string() + ".partial";
-    std::ofstream(partial) << text.str();
-    fs::rename(partial, file);
+    write_atomically(file, text.str());
 }
 
 void write_fixed(const fs::path& file, const Config& config, const std::vector<Comparison>& comparisons, const std::string& command,
@@ -177,19 +198,23 @@ void write_fixed(const fs::path& file, const Config& config, const std::vector<C
 {
     std::ostringstream text;
     text << "# Fixed points of the edge check\n\n"
-         << "A reversed aggressor edge drives a held-low victim below ground and a held-high victim above VDD. The signed peak then "
-            "has the wrong sign, so we compare signed peaks with ngspice at fixed points inside the tables. We also list how far "
-            "the two polarities of each cell lie apart in ngspice at these points, since a fault that swapped the polarities "
-            "would be caught only where they differ by more than the 20 mV peak bound.\n\n";
+         << "A reversed aggressor edge drives a held-low victim below ground and a held-high victim above VDD. The signed peak then has "
+            "the wrong sign, so we compare signed peaks with ngspice at fixed points inside the tables, on every victim cell driving the "
+            "D pin of "
+         << config.cells.receiver << ", at " << fixed(config.temperatures_c.back(), 0) << " C and at " << fixed(config.kit.ambient_c, 0)
+         << " C. We also list how far the two polarities of each cell lie apart in ngspice at these points, since a fault that swapped "
+            "the polarities would be caught only where they differ by more than the 20 mV peak bound.\n\n";
     text << "| cell | slew (ps) | L (um) | Lc (um) | temperature (C) | held low peak (mV) | held high peak (mV) | difference (mV) |\n"
          << "|---|---|---|---|---|---|---|---|\n";
+
+    std::map<std::string, double> smallest;
     for (const Comparison& low : comparisons) {
         if (low.point.polarity != glitch::Polarity::held_low)
             continue;
         for (const Comparison& high : comparisons) {
             if (high.point.polarity != glitch::Polarity::held_high || high.point.cell != low.point.cell ||
-                high.point.slew_ps != low.point.slew_ps || high.point.length_um != low.point.length_um ||
-                high.point.coupled_length_um != low.point.coupled_length_um)
+                high.point.pin != low.point.pin || high.point.slew_ps != low.point.slew_ps ||
+                high.point.length_um != low.point.length_um || high.point.coupled_length_um != low.point.coupled_length_um)
                 continue;
             for (bool hot : {true, false}) {
                 const double a = (hot ? low.reference_hot : low.reference_cold).peak * 1e3;
@@ -197,14 +222,38 @@ void write_fixed(const fs::path& file, const Config& config, const std::vector<C
                 text << "| " << low.point.cell << " | " << fixed(low.point.slew_ps, 0) << " | " << fixed(low.point.length_um, 0) << " | "
                      << fixed(low.point.coupled_length_um, 0) << " | " << fixed(hot ? low.point.temperature_c : config.kit.ambient_c, 0)
                      << " | " << fixed(a, 1) << " | " << fixed(b, 1) << " | " << fixed(b - a, 1) << " |\n";
+                auto found = smallest.find(low.point.cell);
+                if (found == smallest.end() || std::abs(b - a) < found->second)
+                    smallest[low.point.cell] = std::abs(b - a);
             }
         }
     }
-    text << "\n## Model against ngspice\n\n" << point_rows(comparisons) << "\n## Run\n\nGenerated by `aglitch validate` in the run `"
+
+    std::vector<std::string> apart, close;
+    for (const std::string& cell : config.cells.victims) {
+        auto found = smallest.find(cell);
+        if (found == smallest.end())
+            continue;
+        if (found->second > peak_bound_mv)
+            apart.push_back(cell);
+        else
+            close.push_back(cell + " (" + fixed(found->second, 1) + " mV)");
+    }
+    auto listed = [](const std::vector<std::string>& names) {
+        std::string text;
+        for (std::size_t k = 0; k < names.size(); ++k)
+            text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+        return text;
+    };
+    text << "\n";
+    if (!apart.empty())
+        text << "The two polarities differ by more than 20 mV at every fixed point and temperature on " << listed(apart) << ".";
+    if (!close.empty())
+        text << (apart.empty() ? "" : " ") << "On " << listed(close)
+             << " they come within 20 mV of each other at some fixed point, with the smallest difference given.";
+    text << "\n\n## Model against ngspice\n\n" << point_rows(comparisons) << "\n## Run\n\nGenerated by `aglitch validate` in the run `"
          << command << "`, with " << sources << ".\n";
-    const fs::path partial = file.string() + ".partial";
-    std::ofstream(partial) << text.str();
-    fs::rename(partial, file);
+    write_atomically(file, text.str());
 }
 
 }
@@ -221,7 +270,7 @@ int run_validate(const std::vector<std::string>& arguments)
         ("netlist", options::value<std::string>(), "SPICE netlist of the cells (default: the kit's)")
         ("points", options::value<std::string>()->default_value("drawn"), "drawn (unseen points) or fixed (edge check)")
         ("report", options::value<std::string>(), "report to write (default reports/accuracy.md or reports/fixed_points.md)")
-        ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
+        ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs and solver threads at once");
     options::variables_map values;
     if (!parse_options(arguments, described, values))
         return 0;
@@ -268,23 +317,21 @@ int run_validate(const std::vector<std::string>& arguments)
 
     // FIGURES
     if (fixed_mode) {
-        double worst = 0;
-        for (const Comparison& comparison : comparisons)
-            worst = std::max(worst, std::abs(comparison.peak_error()) * 1e3);
+        const glitch::Worst worst = glitch::worst_of(comparisons);
         write_fixed(report, request.config, comparisons, command, sources);
-        std::cout << "fixed_peak_error_mv = " << worst << "\n";
+        std::cout << "fixed_peak_error_mv = " << std::abs(worst.peak_error) * 1e3 << "\n";
         return 0;
     }
 
-    const Worst worst = judge(comparisons);
+    const glitch::Figures figures = glitch::judge(comparisons);
     const std::string histogram_text = histograms(request.config, comparisons);
-    write_accuracy(report, request.config, comparisons, worst, command, sources, histogram_text);
+    write_accuracy(report, request.config, comparisons, figures, command, sources, histogram_text);
     std::cout << histogram_text;
-    std::cout << "peak_error_mv = " << worst.peak_mv << "\n";
-    std::cout << "vticn_error_mv = " << worst.vticn_mv << "\n";
-    std::cout << "width_error_ratio = " << worst.width_ratio << "\n";
-    for (const auto& [group, ratio] : worst.vticn_ratios)
-        std::cout << "vticn_ratio_" << figure_name(group) << " = " << ratio << "\n";
+    std::cout << "peak_error_mv = " << std::abs(figures.worst.peak_error) * 1e3 << "\n";
+    std::cout << "vticn_error_mv = " << std::abs(figures.worst.vticn_error) * 1e3 << "\n";
+    std::cout << "width_error_ratio = " << figures.worst.width_ratio << "\n";
+    for (const glitch::GroupFigures& group : figures.groups)
+        std::cout << glitch::vticn_ratio_name(group.cell, group.pin, group.polarity) << " = " << group.vticn_ratio << "\n";
     return 0;
 }
 

@@ -1,8 +1,8 @@
 #include "glitch/reference.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <regex>
 #include <sstream>
 
 #include "spice/deck.hpp"
@@ -15,25 +15,53 @@ namespace {
 
 // ngspice's own extremes and the ones read from the written waveform must agree this closely
 constexpr double waveform_agreement_v = 1e-4;
-// the victim must sit this close to its held rail before the aggressor moves
+// the victim must sit this close to its held rail before the aggressor moves, and the receiver's Q at its stored level
 constexpr double settled_v = 1e-3;
+// A held-high victim charges a long line slowly, to within 10 mV of VDD only about 1.5 ns after its clock edge on
+// 1000 um at 125 C. The receiver's clock therefore pulses late, 0.9 ns before the event, and the kick of its edges on
+// the line has decayed below 1 mV by the event.
+constexpr double receiver_clock_lead_s = 900e-12;
+constexpr double receiver_clock_width_s = 300e-12;
+// the receiver's Q must not leave its stored rail by more than this share of VDD during the glitch
+constexpr double upset_share = 0.1;
 
-std::vector<std::string> ports_of(const std::string& subcircuit_text)
-{
-    std::istringstream lines(subcircuit_text);
-    std::string first;
-    std::getline(lines, first);
-    std::istringstream words(first);
-    std::string word;
-    std::vector<std::string> ports;
-    words >> word >> word;
-    while (words >> word) {
-        if (word.find('=') != std::string::npos)
-            break;
-        ports.push_back(word);
+std::string level_net(Level level) { return level == Level::high ? "vdd" : "0"; }
+
+double level_volts(Level level, double vdd) { return level == Level::high ? vdd : 0.0; }
+
+// The nets of one instance by port, each port given one role only
+class Wiring {
+public:
+    Wiring(std::string name, std::string cell) : name_(std::move(name)), cell_(std::move(cell)) {}
+
+    void connect(const std::string& port, const std::string& net, const std::string& role)
+    {
+        auto [found, added] = roles_.emplace(port, role);
+        if (!added)
+            throw std::invalid_argument("the port " + port + " of " + name_ + " (" + cell_ + ") has two roles, " + found->second +
+                                        " and " + role);
+        nets_[port] = net;
     }
-    return ports;
-}
+
+    bool has(const std::string& port) const { return nets_.count(port) > 0; }
+
+    void supplies()
+    {
+        connect("VDD", "vdd", "supply");
+        connect("VSS", "0", "ground");
+    }
+
+    std::string line(const std::string& subcircuit_text, const std::string& cell, const std::string& parameters) const
+    {
+        return instance(name_, subcircuit_text, nets_, cell, parameters);
+    }
+
+private:
+    std::string name_;
+    std::string cell_;
+    std::map<std::string, std::string> nets_;
+    std::map<std::string, std::string> roles_;
+};
 
 std::string pwl(const std::vector<double>& time, const std::vector<double>& volts)
 {
@@ -43,23 +71,99 @@ std::string pwl(const std::vector<double>& time, const std::vector<double>& volt
     return text.str();
 }
 
+// A pulse that starts at 0 begins at its other level
+std::string pulse_pwl(Level idle, const Pulse& pulse, double vdd)
+{
+    const double rest = level_volts(idle, vdd);
+    const double away = level_volts(other(idle), vdd);
+    if (pulse.start <= 0)
+        return pwl({0, pulse.stop, pulse.stop + pulse.edge}, {away, away, rest});
+    return pwl({0, pulse.start, pulse.start + pulse.edge, pulse.stop, pulse.stop + pulse.edge}, {rest, rest, away, away, rest});
+}
+
+std::string source(const std::string& net, const std::string& value) { return "v" + net + " " + net + " 0 " + value; }
+
+// The receiver's output that holds its stored state, as the configuration names it for the same cell as a victim
+std::string receiver_output(const Config& config)
+{
+    auto found = config.victim_states.find(config.cells.receiver);
+    if (found == config.victim_states.end())
+        throw std::invalid_argument("the receiver " + config.cells.receiver +
+                                    " has no [victim_state] that names its output, so its stored Q cannot be checked");
+    return found->second.output;
+}
+
 }
 
 std::string instance(const std::string& name, const std::string& subcircuit_text, const std::map<std::string, std::string>& nets,
                      const std::string& cell, const std::string& parameters)
 {
+    const std::vector<std::string> ports = spice::ports(subcircuit_text);
     std::ostringstream line;
     line << name;
-    for (const std::string& port : ports_of(subcircuit_text)) {
+    for (const std::string& port : ports) {
         auto found = nets.find(port);
         if (found == nets.end())
             throw std::invalid_argument("instance " + name + " of " + cell + " has no net for its port " + port);
         line << " " << found->second;
     }
+    for (const auto& [port, net] : nets)
+        if (std::find(ports.begin(), ports.end(), port) == ports.end())
+            throw std::invalid_argument("instance " + name + " of " + cell + " is given a net for " + port + ", which is no port of it");
     line << " " << cell;
     if (!parameters.empty())
         line << " " << parameters;
     return line.str();
+}
+
+// PULSES BEFORE THE EVENT
+
+Pulse victim_clock_pulse() { return {100e-12, 600e-12, 30e-12}; }
+
+Pulse receiver_clock_pulse(const Config& config)
+{
+    const double event = config.validation.reference_event_ns * 1e-9;
+    return {event - receiver_clock_lead_s, event - receiver_clock_lead_s + receiver_clock_width_s, 30e-12};
+}
+
+Pulse receiver_reset_pulse() { return {0, 100e-12, 30e-12}; }
+
+Level receiver_stored(const Config& config, const std::string& pin, Polarity polarity)
+{
+    const ReceiverState& state = config.receiver_state;
+    if (pin == state.data)
+        return polarity == Polarity::held_low ? Level::low : Level::high;
+    return state.level(state.data);
+}
+
+std::string describe_receiver(const Config& config, const std::string& pin)
+{
+    const ReceiverState& state = config.receiver_state;
+    const bool clock_receives = pin == state.clock;
+    const std::string pulsed = clock_receives ? state.reset : state.clock;
+    const Level data = state.level(state.data);
+
+    std::ostringstream text;
+    text << pin << " carries the victim's held level. ";
+    if (pin == state.data) {
+        const Pulse clock = receiver_clock_pulse(config);
+        text << state.clock << " pulses " << name_of(other(state.level(state.clock))) << " from " << clock.start * 1e12 << " to "
+             << (clock.stop + clock.edge) * 1e12 << " ps, after the victim has settled, so Q stores the held level.";
+    } else if (clock_receives) {
+        const Pulse reset = receiver_reset_pulse();
+        text << state.data << " is " << name_of(data) << ", and " << state.reset << " is " << name_of(other(state.level(state.reset)))
+             << " from the start until " << (reset.stop + reset.edge) * 1e12 << " ps, so Q = " << state.data << " = " << name_of(data)
+             << " and a glitch across the threshold of " << pin << " captures the value already stored.";
+    } else {
+        const Pulse clock = receiver_clock_pulse(config);
+        text << state.data << " is " << name_of(data) << ", and " << state.clock << " pulses " << name_of(other(state.level(state.clock)))
+             << " from " << clock.start * 1e12 << " to " << (clock.stop + clock.edge) * 1e12 << " ps, after the victim has settled, so Q = "
+             << state.data << " = " << name_of(data) << ".";
+    }
+    for (const auto& [port, level] : state.levels)
+        if (port != pin && port != state.data && port != pulsed)
+            text << " " << port << " is " << name_of(level) << ".";
+    return text.str();
 }
 
 spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
@@ -69,6 +173,21 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     const double trise = point.temperature_c - config.kit.ambient_c;
     const double event = config.validation.reference_event_ns * 1e-9;
     const double stop = config.validation.reference_stop_ns * 1e-9;
+    const bool held_low = point.polarity == Polarity::held_low;
+    const VictimState& victim_state = config.victim_state(point.cell);
+    const ReceiverState& receiver_state = config.receiver_state;
+
+    // the victim's pulse and the reset must be over before the receiver's clock pulses
+    const Pulse victim_pulse = victim_clock_pulse();
+    const Pulse clock_pulse = receiver_clock_pulse(config);
+    const Pulse reset_pulse = receiver_reset_pulse();
+    const double settling = std::max(victim_pulse.stop + victim_pulse.edge, reset_pulse.stop + reset_pulse.edge);
+    if (!(clock_pulse.start > settling)) {
+        std::ostringstream text;
+        text << "the reference event at " << event * 1e9 << " ns leaves the receiver's clock no time after the victim's pulse, which ends at "
+             << settling * 1e9 << " ns";
+        throw std::invalid_argument(text.str());
+    }
 
     const wire::CoupledNet net = point_net(config, point, point.temperature_c);
 
@@ -77,49 +196,96 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     const std::string aggressor_text = spice::subcircuit(sources.netlist, config.cells.aggressor);
     const std::string trise_text = "trise=" + spice::number(trise);
 
+    // victim, its state clocked in through its data pin
+    std::vector<std::string> victim_sources;
+    Wiring victim("xvictim", point.cell);
+    victim.connect(victim_state.output, net.victim.driver(), "output");
+    victim.connect(victim_state.data, "victim_data", "data");
+    victim_sources.push_back(source("victim_data", held_low ? "0" : "{vdd}"));
+    victim.connect(victim_state.clock, "victim_clock", "clock");
+    victim_sources.push_back(source("victim_clock", "pwl(" + pulse_pwl(victim_state.clock_idle, victim_pulse, vdd) + ")"));
+    for (const auto& [port, level] : victim_state.inputs)
+        victim.connect(port, level_net(level), "input held " + name_of(level));
+    for (const std::string& port : victim_state.open)
+        victim.connect(port, "victim_" + spice::lower(port), "open output");
+    victim.supplies();
+
+    // victim's receiver, heated with the victim, storing Q equal to its D
+    std::vector<std::string> receiver_sources;
+    Wiring receiver("xreceiver_victim", config.cells.receiver);
+    receiver.connect(point.pin, net.victim.receiver(), "receiving pin");
+    if (point.pin == receiver_state.clock) {
+        receiver.connect(receiver_state.reset, "receiver_reset", "reset pulsed at the start");
+        receiver_sources.push_back(
+            source("receiver_reset", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.reset), reset_pulse, vdd) + ")"));
+    } else {
+        receiver.connect(receiver_state.clock, "receiver_clock", "clock pulsed after the victim settles");
+        receiver_sources.push_back(
+            source("receiver_clock", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.clock), clock_pulse, vdd) + ")"));
+    }
+    for (const auto& [port, level] : receiver_state.levels)
+        if (!receiver.has(port))
+            receiver.connect(port, level_net(level), "input held " + name_of(level));
+    for (const std::string& port : receiver_state.open)
+        receiver.connect(port, "victim_receiver_" + spice::lower(port), "open output");
+    receiver.supplies();
+
+    // aggressor's receiver, at ambient
+    Wiring aggressor_receiver("xreceiver_aggressor", config.cells.receiver);
+    aggressor_receiver.connect(config.cells.aggressor_receiver_pin, net.aggressor.receiver(), "receiving pin");
+    for (const auto& [port, level] : receiver_state.levels)
+        if (!aggressor_receiver.has(port))
+            aggressor_receiver.connect(port, level_net(level), "input held " + name_of(level));
+    for (const std::string& port : receiver_state.open)
+        aggressor_receiver.connect(port, "aggressor_receiver_" + spice::lower(port), "open output");
+    aggressor_receiver.supplies();
+
+    Wiring aggressor("xaggressor", config.cells.aggressor);
+    aggressor.connect("X", net.aggressor.driver(), "output");
+    aggressor.connect("A", "aggressor_input", "input");
+    aggressor.supplies();
+
     // The aggressor edge is written here for each polarity, apart from the solver's own ramp.
-    const bool held_low = point.polarity == Polarity::held_low;
     const double edge = point.slew_ps * 1e-12 / 0.6;
     const std::vector<double> aggressor_time = {0, event, event + edge};
     const std::vector<double> aggressor_volts = held_low ? std::vector<double>{0, 0, vdd} : std::vector<double>{vdd, vdd, 0};
-    const std::vector<double> clock_time = {0, 100e-12, 130e-12, 600e-12, 630e-12};
-    const std::vector<double> clock_volts = {0, 0, vdd, vdd, 0};
 
-    std::map<std::string, std::string> victim_nets = {{"Q", net.victim.driver()}, {"Q_N", "victim_q_n"}, {"CLK", "victim_clock"},
-                                                      {"D", "victim_data"},      {"RESET_B", "vdd"},     {"VDD", "vdd"},
-                                                      {"VSS", "0"}};
-    std::map<std::string, std::string> victim_receiver_nets = {{"Q", "victim_receiver_q"}, {"Q_N", "victim_receiver_q_n"}, {"CLK", "low"},
-                                                               {point.pin, net.victim.receiver()}, {"RESET_B", "vdd"}, {"VDD", "vdd"},
-                                                               {"VSS", "0"}};
-    std::map<std::string, std::string> aggressor_receiver_nets = {{"Q", "aggressor_receiver_q"}, {"Q_N", "aggressor_receiver_q_n"},
-                                                                  {"CLK", "low"}, {config.cells.aggressor_receiver_pin, net.aggressor.receiver()},
-                                                                  {"RESET_B", "vdd"}, {"VDD", "vdd"}, {"VSS", "0"}};
-    std::map<std::string, std::string> aggressor_nets = {{"X", net.aggressor.driver()}, {"A", "aggressor_input"}, {"VDD", "vdd"}, {"VSS", "0"}};
+    auto joined = [](const std::vector<std::string>& lines) {
+        std::string text;
+        for (const std::string& line : lines)
+            text += (text.empty() ? "" : "\n") + line;
+        return text;
+    };
 
     std::map<std::string, std::string> fields;
     fields["title"] = describe(point);
     fields["header"] = sources.header;
     fields["cells"] = spice::heated_netlist(sources.netlist, {point.cell, config.cells.receiver, config.cells.aggressor});
-    fields["victim_data"] = held_low ? "0" : "{vdd}";
-    fields["clock"] = pwl(clock_time, clock_volts);
-    fields["victim"] = instance("xvictim", victim_text, victim_nets, point.cell + "_heated", trise_text);
+    fields["victim_sources"] = joined(victim_sources);
+    fields["victim"] = victim.line(victim_text, point.cell + "_heated", trise_text);
     fields["aggressor_input"] = pwl(aggressor_time, aggressor_volts);
-    fields["aggressor"] = instance("xaggressor", aggressor_text, aggressor_nets, config.cells.aggressor, "");
-    fields["receivers"] = instance("xreceiver_victim", receiver_text, victim_receiver_nets, config.cells.receiver + "_heated", trise_text) +
-                          "\n" + instance("xreceiver_aggressor", receiver_text, aggressor_receiver_nets, config.cells.receiver, "");
+    fields["aggressor"] = aggressor.line(aggressor_text, config.cells.aggressor, "");
+    fields["receiver_sources"] = joined(receiver_sources);
+    fields["receivers"] = receiver.line(receiver_text, config.cells.receiver + "_heated", trise_text) + "\n" +
+                          aggressor_receiver.line(receiver_text, config.cells.receiver, "");
+
+    const std::string stored_port = receiver_output(config);
+    if (std::find(receiver_state.open.begin(), receiver_state.open.end(), stored_port) == receiver_state.open.end())
+        throw std::invalid_argument("the receiver's output " + stored_port + " is not among the open outputs of [receiver_state]");
     fields["tnom"] = spice::number(config.metal3.reference_temperature_k - 273.15);
     fields["network"] = wire::spice_elements(net, config.metal3.alpha_per_k, config.kit.ambient_c, "rwire");
     fields["step"] = spice::number(config.validation.reference_step_ps * 1e-12 / 2);
     fields["max_step"] = spice::number(config.validation.reference_step_ps * 1e-12);
     fields["stop"] = spice::number(stop);
     fields["probe"] = net.victim.receiver();
+    fields["stored"] = "victim_receiver_" + spice::lower(stored_port);
     fields["before"] = spice::number(event - 10e-12);
     fields["from"] = spice::number(event);
 
     spice::Run run;
     run.folder = folder;
     run.deck = spice::fill(spice::read_template(decks_folder, "coupled_net.sp"), fields);
-    run.expected = {"receiver_before", "receiver_highest", "receiver_lowest"};
+    run.expected = {"receiver_before", "receiver_highest", "receiver_lowest", "stored_before", "stored_highest", "stored_lowest"};
     return run;
 }
 
@@ -154,12 +320,35 @@ Glitch reference_glitch(const Config& config, const Point& point, const spice::O
     const double vdd = config.kit.vdd;
     const bool held_low = point.polarity == Polarity::held_low;
     const std::string where = " (" + describe(point) + ", run " + outcome.folder.string() + ")";
+    auto value = [&](const std::string& name) {
+        auto found = outcome.values.find(name);
+        if (found == outcome.values.end())
+            throw std::runtime_error("ngspice printed no " + name + where);
+        return found->second;
+    };
 
-    const double before = outcome.values.at("receiver_before");
+    const double before = value("receiver_before");
     const double rail = held_low ? 0.0 : vdd;
     if (std::abs(before - rail) > settled_v) {
         std::ostringstream text;
         text << "the victim sits at " << before << " V before the event, not at its held rail " << rail << " V" << where;
+        throw std::runtime_error(text.str());
+    }
+
+    const Level stored = receiver_stored(config, point.pin, point.polarity);
+    const double stored_rail = level_volts(stored, vdd);
+    const double stored_before = value("stored_before");
+    if (std::abs(stored_before - stored_rail) > settled_v) {
+        std::ostringstream text;
+        text << "the receiver's Q sits at " << stored_before << " V before the event, not at its stored " << name_of(stored) << " level "
+             << stored_rail << " V" << where;
+        throw std::runtime_error(text.str());
+    }
+    const double stored_departure = std::max(std::abs(value("stored_highest") - stored_rail), std::abs(value("stored_lowest") - stored_rail));
+    if (stored_departure > upset_share * vdd) {
+        std::ostringstream text;
+        text << "the receiver's Q leaves its stored " << name_of(stored) << " level by " << stored_departure << " V during the glitch"
+             << where;
         throw std::runtime_error(text.str());
     }
 
@@ -171,8 +360,8 @@ Glitch reference_glitch(const Config& config, const Point& point, const spice::O
         throw MetricError(error.what() + where);
     }
 
-    const double highest = held_low ? outcome.values.at("receiver_highest") : vdd - outcome.values.at("receiver_lowest");
-    const double lowest = held_low ? outcome.values.at("receiver_lowest") : vdd - outcome.values.at("receiver_highest");
+    const double highest = held_low ? value("receiver_highest") : vdd - value("receiver_lowest");
+    const double lowest = held_low ? value("receiver_lowest") : vdd - value("receiver_highest");
     const double measured = std::abs(highest) >= std::abs(lowest) ? highest : lowest;
     if (std::abs(measured - glitch.peak) > waveform_agreement_v) {
         std::ostringstream text;

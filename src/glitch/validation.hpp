@@ -10,11 +10,16 @@
 
 namespace aglitch::glitch {
 
-// Unseen points of one cell, pin and polarity, from the configured seed
+// Unseen points of one cell, receiver pin and polarity, from the configured seed and a stream of the group's own.
+// T is drawn from the first to the last characterised temperature. The first four points of each group lie each in the
+// last interval of one axis (slew, L, Lc, T), the axes taken in turn through the points of the cell.
 std::vector<Point> draw_points(const Config& config, const std::string& cell, const std::string& pin, Polarity polarity);
 
-// Fixed points inside the tables, where a reversed aggressor edge stays in range
+// Fixed points inside the tables at the hottest temperature, where a reversed aggressor edge stays in range
 std::vector<Point> fixed_points(const Config& config, const std::string& cell, const std::string& pin, Polarity polarity);
+
+// Fails, naming the cell, pin or polarity, unless every table of the configuration is in the folder
+void require_tables(const Config& config, const std::filesystem::path& folder);
 
 struct Comparison {
     Point point;
@@ -30,12 +35,66 @@ struct Comparison {
     double width_ratio() const;
 };
 
-// Width error over max(5 % of the ngspice width, 2 ps)
+// Width error over max(5 % of the ngspice width, 2 ps), and the same signed
 double width_ratio(const Glitch& predicted, const Glitch& reference);
+double signed_width_ratio(const Glitch& predicted, const Glitch& reference);
 
 // V_TICN error over 40 % of the ngspice value, at the point with the largest ngspice |V_TICN|
 double vticn_ratio(const Comparison& comparison);
 const Comparison& largest_vticn(const std::vector<Comparison>& comparisons);
+
+// FIGURES
+
+// The worst point of each figure, by magnitude, with its signed value
+struct Worst {
+    double peak_error = 0;
+    double vticn_error = 0;
+    double width_ratio = 0;
+    Point peak_point;
+    Point vticn_point;
+    Point width_point;
+};
+
+struct GroupFigures {
+    std::string cell;
+    std::string pin;
+    Polarity polarity = Polarity::held_low;
+    int points = 0;
+    Worst worst;
+    Comparison largest;
+    double vticn_ratio = 0;
+};
+
+struct Figures {
+    Worst worst;
+    std::vector<GroupFigures> groups;
+};
+
+Worst worst_of(const std::vector<Comparison>& comparisons);
+
+// Groups in the order they first appear
+Figures judge(const std::vector<Comparison>& comparisons);
+
+// vticn_ratio_<cell>_<pin>_<polarity> in lower case
+std::string vticn_ratio_name(const std::string& cell, const std::string& pin, Polarity polarity);
+
+// HISTOGRAMS
+
+// Counts below -bound, in bins_each_side bins of bound / bins_each_side on each side of 0, and above bound
+struct ErrorHistogram {
+    double bound = 0;
+    int bins_each_side = 0;
+    int below = 0;
+    std::vector<int> counts;
+    int above = 0;
+
+    double lower(int bin) const;
+    double upper(int bin) const;
+};
+
+ErrorHistogram error_histogram(const std::vector<double>& values, double bound, int bins_each_side = 10);
+
+// COMPARISON RUNS
 
 struct ValidationRequest {
     Config config;
@@ -47,6 +106,10 @@ struct ValidationRequest {
     bool fixed = false;
 };
 
+// The points of the request: every cell, receiver pin and polarity drawn, or the fixed points of every cell on the data pin
+std::vector<Point> requested_points(const ValidationRequest& request);
+
+// The model predicts every point first, at T and at ambient, and ngspice then runs both
 std::vector<Comparison> compare(const ValidationRequest& request);
 
 }
