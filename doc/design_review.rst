@@ -21,7 +21,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The 15 mV V_TICN bound passes a model that ignores heating. Our validation draw gives V_TICN from 11 to 32 mV on SG13G2, so a solver that leaves the victim unheated reports 0, misses by only 11 mV on the held-high points, and a swapped sense at 7 mV would be only 14 mV off.
      - high
      - At the largest ngspice \|V_TICN\| the prediction must lie within 40 % of it, which also fixes its sign. A planted fault leaves the victim unheated.
-     - Spec rows vticn_largest_dfrbp_1_d_held_low and _held_high of the glitch bench. The fault unheated_victim, caught at 2.5 against 1. Validation.VticnRatioJustPastFortyPercentAndWrongSign.
+     - The 30 spec rows vticn_largest_CELL_PIN_POLARITY of the glitch bench, one for each victim cell, receiver pin and polarity. The fault unheated_victim. Validation.VticnRatioJustPastFortyPercentAndWrongSign.
    * - R2
      - Replaying the aggressor's first stage from waveforms recorded at the grid slews leaves an unseen slew without a waveform and with the wrong Miller loading.
      - high
@@ -36,7 +36,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - A DC sweep of a flop or latch output has no history, so the held-low table can silently belong to the held-high state.
      - high
      - The deck clocks the state in, sweeps from .nodeset at its end, and accepts the run only if the rail currents show the held state.
-     - HeldOutput.BothStatesOfTheFlopHoldTheirRails, HeldOutput.TableOfTheOtherStateFails and the HeldState tests for sg13g2_dfrbp_1. The latch sg13g2_dlhq_1 waits in plan:cells:sg13g2_dlhq_1.
+     - Built on the flop, the latch and the scan flop. HeldOutput.BothStatesOfTheFlopHoldTheirRails, BothStatesOfTheLatchHoldTheirRails and BothStatesOfTheScanFlopHoldTheirRails run both states of sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_sdfbbp_1. HeldOutput.TableOfTheOtherStateFails, TableOfTheOtherStateOfTheLatchFails and TableOfTheOtherStateOfTheScanFlopFails show that a table of the other state fails. Every table of the five victims passes the rail-current check in each characterisation.
    * - R5
      - signoff builds a planted fault in a copy of the project and its build folder. A copied CMake tree holds absolute paths and compiles the original sources, so every fault leaves its row passing.
      - high
@@ -91,12 +91,12 @@ The second review read the plan and the specification and simulated nothing. We 
      - CI characterises only sg13g2_dfrbp_1, so a fault in another victim cell's model leaves every bench passing on that one cell's data.
      - high
      - CI characterises all five victim cells for the glitch bench, and the bench fails when a configured cell has no tables.
-     - The bench already fails on a configured cell without tables (CharacterisedCells.MissingTablesOfAConfiguredCellFail). The other four cells are in plan:ci:all_victim_cells.
+     - Built. CI characterises all five victim cells afresh, and the glitch bench draws 4 points for each cell, receiver pin and polarity. The bench stops before any run when a configured cell, pin or polarity has no tables (CharacterisedCells.MissingTablesOfAConfiguredCellFail). The playback of immunity curves is not built yet, in plan:immunity:playback.
    * - S3
      - The sign and size of V_TICN were judged only at the one drawn point with the largest value, so a whole table with the wrong sign could pass, and the 2 mV floor let 4 mV be predicted as 2 mV.
      - high
      - Judge the largest point of each victim cell, receiver pin and polarity, with no floor.
-     - Built. The glitch bench prints one ratio for each cell, pin and polarity, and each has its spec row. Validation.VticnRatioJustPastFortyPercentAndWrongSign checks 4 mV predicted as 2 mV.
+     - Built. The glitch bench prints one ratio for each of the 30 groups of cell, receiver pin and polarity, and each has its spec row. Validation.VticnRatioJustPastFortyPercentAndWrongSign checks 4 mV predicted as 2 mV.
    * - S4
      - With CLK held low, both Q = 0 with D = 1 and Q = 1 with D = 0 fit the plan's state. On sg13g2_dfrbp_1 at 150 ps the lowest upsetting rising glitch is 0.904 V in the first state and 0.808 V in the second, and at 200 ps 0.806 V and 0.749 V. A curve taken in the first state alone is 58 to 95 mV too high.
      - high

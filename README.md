@@ -1,6 +1,6 @@
 # aglitch
 
-aglitch characterises IHP SG13G2 sequential cells for hot-corner crosstalk. A victim net runs from the output of a flop or latch to the data, clock or reset pin of another one, beside an aggressor net driven by sg13g2_buf_8 on Metal3. A few ngspice runs per cell give current and charge tables for the victim driver, both stages of the aggressor and the receiver pin. Our own MNA transient solver then plays the coupled RC network against those tables and predicts the glitch at the receiver at 25 °C and 125 °C, with the victim side heated. The figures are the glitch peak, its width and V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). ngspice judges each prediction at transistor level on points that no table saw.
+aglitch characterises IHP SG13G2 sequential cells for hot-corner crosstalk. A victim net runs from the output of a flop or latch (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 or sg13g2_dllrq_1) to the D, CLK or RESET_B pin of sg13g2_dfrbp_1, beside an aggressor net driven by sg13g2_buf_8 on Metal3. A few ngspice runs per cell give current and charge tables for the victim driver, both stages of the aggressor and the receiver pin. Our own MNA transient solver then plays the coupled RC network against those tables and predicts the glitch at the receiver from 25 °C to 125 °C, with the victim side heated. The figures are the glitch peak, its width and V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). ngspice judges each prediction at transistor level on points that no table saw.
 
 The method is described in doc/method.md, and the findings of its design reviews in doc/design_review.rst.
 
@@ -19,7 +19,7 @@ The main job runs `aglitch wire`, `characterise`, `predict` and `validate` in tu
 |---|---|
 | `aglitch wire` | Metal3 per-unit-length values, the recomputed Table 2 of the reference paper and the kit's cell check, in reports/wire.md |
 | `aglitch characterise` | held-output, aggressor-stage and receiver-pin tables from ngspice, under build/characterise |
-| `aglitch predict` | glitch tables over slew, L, Lc and temperature under build/glitch, with one slice of each in reports/glitch_slice.md |
+| `aglitch predict` | 30 glitch tables (cell, receiver pin, polarity) over slew, L, Lc and temperature under build/glitch, with one slice of each in reports/glitch_slice.md |
 | `aglitch validate` | unseen points against ngspice at transistor level, with the worst errors and histograms in reports/accuracy.md |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.

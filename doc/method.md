@@ -2,7 +2,7 @@
 
 aglitch predicts the crosstalk glitch on a Metal3 net that runs from the output of an SG13G2 sequential cell to a pin of another one, beside an aggressor net driven by sg13g2_buf_8. The victim side is heated and the aggressor side stays at 25 °C ambient, which is the reference paper's definition of the thermally induced crosstalk noise, V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). The reference paper is "Reducing thermally induced interconnect coupling noise in nanometer CMOS technologies" (Islam and Sayil, 2026).
 
-This stage builds the method on its first cells. sg13g2_dfrbp_1 is the victim driver, held low or held high, and its D pin is the receiver. sg13g2_buf_8 is the aggressor, and the D pin of sg13g2_dfrbp_1 at ambient is the aggressor's receiver. The temperatures are 25 °C and 125 °C. What is not built yet stands in signoff/pending.
+The glitch tables cover five victim cells, three receiver pins and five temperatures. The victims are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, each held low and held high. The receiver is sg13g2_dfrbp_1, whose D, CLK or RESET_B pin ends the victim net. sg13g2_buf_8 is the aggressor, and the D pin of sg13g2_dfrbp_1 at ambient is the aggressor's receiver. The temperatures are 25, 50, 75, 100 and 125 °C. What is not built yet stands in signoff/pending.
 
 ## Coupled net
 
@@ -10,8 +10,24 @@ Both lines have length L and run side by side over the coupled length Lc, which 
 
 - With the victim held low, the aggressor input rises and the glitch is positive.
 - With the victim held high, the aggressor input falls and the glitch is negative.
-- The victim's state is clocked in through D, never set by a reset.
 - Every device of the victim driver and of its receiver takes trise = T − 25 through a heated copy of the kit's cell, NAME_heated, so the ambient stays at 25 °C.
+
+The victim's state is clocked in through its data pin and never set by a reset or set pin. Its clock or gate pulses once from its idle level to the other and back, while every other input holds its inactive level. config/aglitch.toml gives the role of every pin in [victim_state], and a port without a role stops the step before any run.
+
+| victim | storage | state set by | inputs held |
+|---|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | rising-edge flop | CLK pulses high | RESET_B high |
+| sg13g2_sdfbbp_1 | rising-edge scan flop | CLK pulses high | RESET_B and SET_B high, SCE and SCD low |
+| sg13g2_dlhq_1 | latch | GATE rises to open and falls to close | none |
+| sg13g2_dllrq_1 | latch | GATE_N falls to open and rises to close | RESET_B high |
+
+The receiver stores Q equal to its D, so that a glitch across the clock threshold captures the value already stored and the receiver's pin charge belongs to one state throughout.
+
+| receiving pin | other inputs | stored Q |
+|---|---|---|
+| D | CLK low, RESET_B high | the victim's held level |
+| CLK | D low, RESET_B high | low |
+| RESET_B | D low, CLK low | low |
 
 ## Wire model
 
@@ -32,16 +48,24 @@ The paper prints nF/m and kΩ/m for its Table 2 where the recomputed values are 
 
 | run | deck | table | runs |
 |---|---|---|---|
-| held output | held_output.sp | current into Q and its charge, against V(Q) | 2 states × 2 temperatures, two passes each |
+| held output | held_output.sp | current into Q and its charge, against V(Q) | 5 cells × 2 states × 5 temperatures, two passes each |
 | aggressor first stage | aggressor_stage.sp | current into net1, charges at A and net1, against V(A) and V(net1) | 1 |
 | aggressor last stage | aggressor_stage.sp | current into X, charges at net1 and X, against V(net1) and V(X) | 1 |
-| receiver pin | receiver_pin.sp | current into D and its charge, CLK low and RESET_B high | 1 pin × 2 temperatures |
+| receiver pin | receiver_pin.sp | current into the pin and its charge, other inputs at the receiver's state | 3 pins × 5 temperatures, three passes each |
 
 The currents come from a DC sweep. The charges come from an AC analysis at each bias point at 1 MHz, whose capacitances are integrated over the grid by the trapezoid rule. For a stage the charge at a terminal is integrated along the input at the lowest output voltage and then along the output, which is exact up to the trapezoid error because the MOS charges are state functions. The two stages are built from the kit's own device lines of sg13g2_buf_8, split at net1 by their gate net.
 
-A DC sweep of a flop output has no history, and its bistable loop can settle in the other state. The held-output run therefore has two passes in one folder. The first clocks the state in with a transient and prints every internal node, and the second sweeps Q from .nodeset at those voltages. Each AC point repeats its operating point and must find the swept current again. A run is accepted only when the current into Q at the far rail has the sign of the held state and the current at the held rail is under 1e-4 of it. The share is relative because the output driver leaks about 3 nA at 125 °C.
+A DC sweep of a flop or latch output has no history, and its bistable loop can settle in the other state. The held-output run therefore has two passes in one folder. The first clocks the state in with a transient and prints every internal node, and the second sweeps Q from .nodeset at those voltages. Each AC point repeats its operating point and must find the swept current again. A run is accepted only when the current into Q at the far rail has the sign of the held state and the current at the held rail is under 1e-4 of it. The share is relative because the output driver leaks about 3 nA at 125 °C. Every victim holds both states at all five temperatures, with the held rail at 1.1e-5 of the far rail at worst.
 
-The whole characterisation of the first cells is 8 runs and takes 7 s on six workers.
+The receiver-pin run needs three passes, because its state was lost at first for numerical reasons.
+
+- Pass 1 stores Q = D = low by one pulse of the clock, also where the clock is the swept pin, and then moves the swept pin to the first voltage of the sweep.
+- Pass 2 sweeps the pin in steps of 6 mV, a tenth of the grid step, and prints a row at each grid voltage. At the grid step of 60 mV the solver jumped to Q = 1 at D = 0.6 V.
+- Pass 3 runs the AC analysis at each grid voltage from .nodeset on the nodes that the sweep left in place.
+
+A receiver table is accepted only when Q and Q_N end pass 1 at a rail, stay within 10 % of VDD of it through passes 2 and 3, and each operating point finds the swept current again. In a separate probe the D-pin tables with Q = 1 and with Q = 0 were the same to the last digit, and the CLK-pin tables with D = Q = 1 and D = Q = 0 differed by less than 3e-6 of their largest values, so one table for each pin and temperature serves both polarities.
+
+The whole characterisation is 147 runs for 67 tables, and it took 38 s on two cores (`taskset -c 5,6 aglitch characterise --jobs 2`).
 
 ## Solver
 
@@ -53,47 +77,54 @@ The solver is our own modified nodal analysis of the coupled net with the tables
 - The start is the DC operating point with capacitors open. Each node carries SPICE's gmin of 1e-12 S to ground.
 - The integration is trapezoidal with a fixed step of 0.5 ps for 4000 steps. The first step and the first step after each corner of the ramp are backward Euler, and each corner is a time point of its own.
 - Newton stops at |Δv| < 1 µV and a residual under 1 nA, after at most 50 iterations. A step that does not converge ends the point with its node and time named, and nothing is written for it.
-- Eigen's dense LU with partial pivoting solves up to 64 unknowns and its sparse LU above. The coupled net has 27.
+- The unknowns are numbered along the lines, net1 first and then the aggressor and victim node of each position side by side, so the matrix is a band two nodes wide.
+- G and C of the RC network are stamped once for each point, and their sum for a pair of integration weights is formed again only when the weights change at a breakpoint.
+- Only five unknowns carry tables (net1, both drivers and both receivers). The linear interior is eliminated once for each pair of weights, and each Newton iteration factors the 5 by 5 Schur complement with partial pivoting. The DC operating point factors the whole band by LU with partial pivoting. A zero or non-finite pivot stops the point with its node and time named.
+- Newton starts each step from the quadratic through the last three solutions since the last breakpoint, and from the last solution where that guess leaves a table.
+- The step loop allocates nothing.
 
-reports/performance.md times one point at 156 ms on one core, 47 times faster than the same net in ngspice.
+reports/performance.md times one point at 4.38 ms on one core, against 62.4 ms before this design and 2.54 s for one ngspice run of the same net, so the solver is 580 times faster than ngspice. The goal of 1000 times is not met. The whole table set of 17,250 points took 20 s on four cores (`aglitch predict --jobs 4`). The peaks and widths at the fixed points are the same as before to 0.1 µV and 0.1 fs.
 
 ## Glitch metrics and tables
 
 The glitch is measured at the victim's receiver pin from the aggressor's edge on. Its peak is the signed departure from the held rail towards the other rail, where its magnitude is largest, so a glitch that runs the wrong way has a negative peak. Its width is the time the departure stays beyond half the peak, with both crossings interpolated between samples. V_TICN is the peak at T less the peak at 25 °C at the same slew, L and Lc.
 
-`aglitch predict` runs every grid point with Lc ≤ L at each characterised temperature, on the grid below. It writes one table for each victim cell, receiver pin and polarity under build/glitch, and one slice of each to reports/glitch_slice.md.
+`aglitch predict` runs every grid point with Lc ≤ L at each characterised temperature, on the grid below. It writes 30 tables, one for each victim cell, receiver pin and polarity, under build/glitch, and one slice of each to reports/glitch_slice.md. Tables between two characterised temperatures are linear in T.
 
 | axis | grid |
 |---|---|
 | aggressor input slew, 20 to 80 % | 20, 50, 100, 200, 400 ps |
 | L | 700, 800, 900, 1000 µm |
 | Lc | 300, 400, 500, 600, 700, 800 µm, Lc ≤ L |
-| temperature | 25 and 125 °C |
+| temperature | 25, 50, 75, 100, 125 °C |
 
 ## Validation against ngspice
 
-`aglitch validate` draws 12 points for each cell, pin and polarity with seed 1481 from the continuous ranges of slew, L and Lc. A coordinate within 2 % of a grid value is drawn again, and the first three points lie in the last interval of slew, L and Lc in turn. Each point runs in ngspice at 125 °C and at 25 °C from coupled_net.sp, on the transistor netlists of all three cells and the same RC network. The deck writes the aggressor edge for each polarity itself, and the victim resistors take their temperature through ngspice's own tc1 and dtemp with tnom = 26.85 °C.
+`aglitch validate` draws 4 points for each victim cell, receiver pin and polarity with seed 1481, 240 points in all, from the continuous ranges of slew, L, Lc and T. A coordinate within 2 % of a grid value is drawn again, and Lc never exceeds L. The first four points of each group lie in the last interval of slew, L, Lc and T in turn, so every cell reaches the last interval of each axis. Each point runs in ngspice at its T and at 25 °C from coupled_net.sp, on the transistor netlists of all four cells and the same RC network. The deck writes the aggressor edge for each polarity itself, and the victim resistors take their temperature through ngspice's own tc1 and dtemp with tnom = 26.85 °C.
 
-A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves and ngspice's own extremes agree with the written waveform within 0.1 mV. The worst point of each figure is held to the bounds of the design.
+The reference deck sets the victim's state as the held-output deck does, and the receiver's state as the table above gives it. For D and RESET_B the receiver's clock pulses from 1600 to 1930 ps, after the victim has settled, and for CLK its reset is low until 130 ps. A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves, the receiver's Q sits within 1 mV of its stored level and stays within 10 % of VDD of it through the glitch, and ngspice's own extremes agree with the written waveform within 0.1 mV. A held-high victim on 1000 µm reaches 1 mV of its rail only at about 2.0 ns, so the event stays at 2.5 ns.
 
-| figure | bound | worst, run `aglitch validate --jobs 6` |
-|---|---|---|
-| glitch peak | 20 mV | 7.11 mV |
-| V_TICN | 15 mV | 1.73 mV |
-| width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.258 |
-| V_TICN error over 40 % of it, at the largest ngspice V_TICN, held low (32.0 mV) | 1 | 0.007 |
-| the same, held high (15.5 mV) | 1 | 0.0003 |
+The worst point of each figure is held to the bounds of the design. The bench stops before any run when a configured cell, receiver pin or polarity has no tables.
 
-The sign and size of V_TICN are judged at the largest ngspice |V_TICN| of each cell, receiver pin and polarity, with no floor, so a table whose V_TICN has the wrong sign fails even where another table holds the largest value. The largest peak errors are about −7 mV on held-high points with Lc above 700 µm, where the model's glitch is slightly low. reports/accuracy.md lists every point with its error histograms.
+| figure | bound | worst, run `aglitch validate --jobs 6` | where |
+|---|---|---|---|
+| glitch peak | 20 mV | −15.21 mV | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
+| V_TICN | 15 mV | −3.19 mV | sg13g2_dllrq_1, CLK, held low, 114 °C |
+| width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.514 | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
+| V_TICN error over 40 % of the largest ngspice V_TICN of a group | 1 | 0.330 | sg13g2_sdfbbp_1, CLK, held high |
+
+The sign and size of V_TICN are judged at the largest ngspice |V_TICN| of each of the 30 groups, with no floor, so a table whose V_TICN has the wrong sign fails even where another table holds the largest value. reports/accuracy.md gives the worst errors of every group, every point and the per-cell histograms, whose bins are a tenth of each figure's bound.
+
+The model reads low where the glitch at a CLK receiver crosses VDD/2 and the receiver's input stage switches. On CLK held high these errors reach −9 to −15 mV at T, against at most −6 mV elsewhere in those groups. They lie inside the bound, and they are where a better receiver model would help first.
 
 ## Sign-off and CI
 
-signoff is the project's sign-off. signoff/aglitch.limits.toml holds the kind (models), the kit, the typ corner and the bound of every [[spec]] row, and signoff/aglitch.toml holds the benches and the planted faults. Until the Liberty slice exists, models.no_liberty says that the spec rows judge the model.
+signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every locked [[spec]] row, with the two V_TICN rows of sg13g2_dfrbp_1 driving D. signoff/aglitch.toml holds the other 28 V_TICN rows, [library] with the five victims and sg13g2_buf_8, the benches and the planted faults. Until the Liberty slice exists, models.no_liberty in signoff/aglitch.toml says that the spec rows judge the model.
 
 | bench | command | rows |
 |---|---|---|
-| glitch | `aglitch validate` on signoff's header and netlist | peak, V_TICN and width at the worst unseen point, V_TICN sign and size for each polarity |
-| edge | `aglitch validate --points fixed` | signed peak at two fixed points inside the tables |
+| glitch | `aglitch validate` on signoff's header and netlist | peak, V_TICN and width at the worst unseen point, V_TICN sign and size for each of the 30 groups of cell, receiver pin and polarity |
+| edge | `aglitch validate --points fixed` | signed peak at two fixed points inside the tables, on every victim cell |
 | heating | `aglitch characterise --heating-check` | held-output current at 125 °C by trise against a fixed deck at .temp 125, within 1 % |
 | wire | `aglitch wire` | recomputed Table 2 and 1000 µm of Metal3 at 25 and 125 °C, within half a unit of the hand value's last digit |
 
@@ -107,19 +138,21 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | aggressor edge reversed | fixed_peak_error | 1220 mV against 20 mV |
 | victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
 
-The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 63 to 81 mV apart (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The numbers in this section come from a whole `signoff run signoff/aglitch.toml`, which ended SIGNOFF PASS.
+The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 40 of 40 spec items and 5 of 5 faults.
 
-.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises the first cells afresh and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
+.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone with an empty HOME, held to two cores with `taskset -c 0,1`, passed in 11 minutes.
+A run of .ci/run on a fresh clone with an empty HOME, held to two cores with `taskset -c 0,1`, passed in 20 minutes.
 
 | stage | time |
 |---|---|
-| packages, tool checks and build | 107 s |
+| packages, tool checks and build | 54 s |
 | unit tests | 88 s |
-| glitch characterisation | 10 s |
-| glitch tables | 38 s |
-| `signoff run signoff/aglitch.toml`, with the five faults | 409 s |
+| glitch characterisation, 147 runs | 30 s |
+| glitch tables, 17,250 points | 42 s |
+| `signoff run signoff/aglitch.toml`, of which the spec rows took 492 s and the five faults 483 s | 976 s |
+
+The glitch bench runs twice in a signoff run, once for its rows and once for the fault unheated_victim, at about 240 ngspice runs of 2.2 to 2.9 s each time. The reference runs keep their event at 2.5 ns and their stop at 4.5 ns, since CI ends well inside 45 minutes.
 
 ## Rules for the parts not built yet
 
@@ -128,4 +161,3 @@ Noise immunity is not built yet. Its rows in signoff/pending carry these rules f
 - Only a flop's active reset is written immune by function. An active reset of sg13g2_dllrq_1 with its gate open gets a curve and playback, since a 40 ps release already upsets Q.
 - A curve is the lowest over both stored values and both clock or gate levels that its row allows. Playback runs 5 % below the curve in every state and 5 % above it in the worst one.
 - Immunity characterisation and playback run with trise = 100 on the cell under test, and the Liberty curves are written at 125 °C.
-- Once all five victim cells are built, CI characterises each of them for the glitch bench. The bench already fails when a configured cell has no tables.
