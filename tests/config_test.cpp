@@ -170,6 +170,12 @@ TEST(Config, VictimWithoutHeldStateFails)
     EXPECT_NE(message.find("no [victim_state.sg13g2_dlhq_1]"), std::string::npos) << message;
 }
 
+TEST(Config, ReceiverOutputThatIsNotOpenFails)
+{
+    EXPECT_NE(failure(changed("receiver_output", "open = [\"Q\", \"Q_N\"]", "open = [\"Q_N\"]")).find("open must hold the output Q"),
+              std::string::npos);
+}
+
 TEST(Config, LevelOtherThanLowOrHighFails)
 {
     EXPECT_NE(failure(changed("level", "clock_idle = \"high\"", "clock_idle = \"open\"")).find("takes \"low\" or \"high\""), std::string::npos);

@@ -199,6 +199,7 @@ VictimState victim_state(Section table)
 ReceiverState receiver_state(Section table)
 {
     ReceiverState state;
+    state.output = table.text("output");
     state.data = table.text("data");
     state.clock = table.text("clock");
     state.reset = table.text("reset");
@@ -207,6 +208,8 @@ ReceiverState receiver_state(Section table)
     for (const std::string& pin : {state.data, state.clock, state.reset})
         if (!state.levels.count(pin))
             table.fail("levels gives no level for " + pin);
+    if (std::find(state.open.begin(), state.open.end(), state.output) == state.open.end())
+        table.fail("open must hold the output " + state.output + ", which no source drives");
     table.finish();
     return state;
 }

@@ -50,6 +50,7 @@ struct VictimState {
 
 // The receiver stores Q equal to its D. Inputs other than the receiving pin hold their levels here.
 struct ReceiverState {
+    std::string output;
     std::string data;
     std::string clock;
     std::string reset;

@@ -83,16 +83,6 @@ std::string pulse_pwl(Level idle, const Pulse& pulse, double vdd)
 
 std::string source(const std::string& net, const std::string& value) { return "v" + net + " " + net + " 0 " + value; }
 
-// The receiver's output that holds its stored state, as the configuration names it for the same cell as a victim
-std::string receiver_output(const Config& config)
-{
-    auto found = config.victim_states.find(config.cells.receiver);
-    if (found == config.victim_states.end())
-        throw std::invalid_argument("the receiver " + config.cells.receiver +
-                                    " has no [victim_state] that names its output, so its stored Q cannot be checked");
-    return found->second.output;
-}
-
 }
 
 std::string instance(const std::string& name, const std::string& subcircuit_text, const std::map<std::string, std::string>& nets,
@@ -269,7 +259,7 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     fields["receivers"] = receiver.line(receiver_text, config.cells.receiver + "_heated", trise_text) + "\n" +
                           aggressor_receiver.line(receiver_text, config.cells.receiver, "");
 
-    const std::string stored_port = receiver_output(config);
+    const std::string stored_port = config.receiver_state.output;
     if (std::find(receiver_state.open.begin(), receiver_state.open.end(), stored_port) == receiver_state.open.end())
         throw std::invalid_argument("the receiver's output " + stored_port + " is not among the open outputs of [receiver_state]");
     fields["tnom"] = spice::number(config.metal3.reference_temperature_k - 273.15);
