@@ -83,7 +83,7 @@ The solver is our own modified nodal analysis of the coupled net with the tables
 - Newton starts each step from the quadratic through the last three solutions since the last breakpoint, and from the last solution where that guess leaves a table.
 - The step loop allocates nothing.
 
-reports/performance.md times one point at 4.38 ms on one core, against 62.4 ms before this design and 2.54 s for one ngspice run of the same net, so the solver is 580 times faster than ngspice. The goal of 1000 times is not met. The whole table set of 17,250 points took 20 s on four cores (`aglitch predict --jobs 4`). The peaks and widths at the fixed points are the same as before to 0.1 µV and 0.1 fs.
+reports/performance.md times one point at 4.38 ms on one core, against 62.4 ms before this design and 2.54 s for one ngspice run of the same net, so the solver is 580 times faster than ngspice. The goal of 1000 times is not met, and it stands in signoff/pending as plan:solver:speed_ratio. The whole table set of 17,250 points took 20 s on four cores (`aglitch predict --jobs 4`). The peaks and widths at the fixed points are the same as before to 0.1 µV and 0.1 fs.
 
 ## Glitch metrics and tables
 
