@@ -1,4 +1,5 @@
 #include "glitch/glitch_tables.hpp"
+#include "glitch/parallel.hpp"
 
 #include <atomic>
 #include <cmath>
@@ -6,8 +7,6 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
-#include <mutex>
-#include <thread>
 
 namespace aglitch::glitch {
 
@@ -36,32 +35,18 @@ std::vector<GlitchTable> glitch_tables(const Config& config, const CellLibrary& 
 
     // solver points on threads
     std::vector<TableEntry> results(work.size());
-    std::atomic<std::size_t> next{0};
     std::atomic<std::size_t> done{0};
-    std::mutex failure_lock;
-    std::string failure;
-    auto worker = [&]() {
-        for (std::size_t k = next++; k < work.size(); k = next++) {
-            try {
-                results[k].point = work[k].second;
-                results[k].glitch = predict(config, library, work[k].second).glitch;
-            } catch (const std::exception& error) {
-                std::lock_guard<std::mutex> lock(failure_lock);
-                if (failure.empty())
-                    failure = error.what();
-            }
+    try {
+        in_parallel(work.size(), jobs, [&](std::size_t k) {
+            results[k].point = work[k].second;
+            results[k].glitch = predict(config, library, work[k].second).glitch;
             const std::size_t finished = ++done;
             if (finished % 100 == 0 || finished == work.size())
-                std::cerr << "predict: " << finished << " points done, " << work.size() - finished << " left\n";
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int k = 0; k < std::max(1, jobs); ++k)
-        threads.emplace_back(worker);
-    for (std::thread& thread : threads)
-        thread.join();
-    if (!failure.empty())
-        throw std::runtime_error("no glitch table is written: " + failure);
+                std::cerr << "predict: " + std::to_string(finished) + " points done, " + std::to_string(work.size() - finished) + " left\n";
+        });
+    } catch (const std::exception& error) {
+        throw std::runtime_error(std::string("no glitch table is written: ") + error.what());
+    }
 
     // V_TICN against the ambient entry of the same point
     const double ambient = config.kit.ambient_c;

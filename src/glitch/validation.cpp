@@ -1,18 +1,16 @@
 #include "glitch/validation.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
-#include <exception>
 #include <map>
 #include <optional>
 #include <random>
 #include <sstream>
-#include <thread>
 
 #include <boost/histogram.hpp>
 
 #include "characterise/tables.hpp"
+#include "glitch/parallel.hpp"
 #include "spice/kit.hpp"
 
 namespace aglitch::glitch {
@@ -77,31 +75,6 @@ const std::vector<double>& checked_grid(const std::vector<double>& grid, const s
 
 std::string group_key(const Point& point) { return point.cell + "\n" + point.pin + "\n" + name_of(point.polarity); }
 
-// Runs work(k) for k below count on jobs threads, and throws the first error by k
-template <typename Work>
-void in_parallel(std::size_t count, int jobs, Work work)
-{
-    std::vector<std::exception_ptr> errors(count);
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t k = next++; k < count; k = next++) {
-            try {
-                work(k);
-            } catch (...) {
-                errors[k] = std::current_exception();
-            }
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int t = 1; t < std::max(1, jobs); ++t)
-        threads.emplace_back(worker);
-    worker();
-    for (std::thread& thread : threads)
-        thread.join();
-    for (const std::exception_ptr& error : errors)
-        if (error)
-            std::rethrow_exception(error);
-}
 
 }
 
