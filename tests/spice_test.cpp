@@ -6,6 +6,7 @@
 
 #include <gtest/gtest.h>
 
+#include "environment.hpp"
 #include "scratch.hpp"
 
 #include "spice/deck.hpp"
@@ -17,34 +18,6 @@ namespace aglitch::spice {
 namespace {
 
 namespace fs = std::filesystem;
-
-// Sets or clears one environment variable for the length of a test
-class Variable {
-public:
-    Variable(const std::string& name, const char* value) : name_(name)
-    {
-        if (const char* old = std::getenv(name.c_str())) {
-            had_ = true;
-            old_ = old;
-        }
-        if (value)
-            setenv(name.c_str(), value, 1);
-        else
-            unsetenv(name.c_str());
-    }
-    ~Variable()
-    {
-        if (had_)
-            setenv(name_.c_str(), old_.c_str(), 1);
-        else
-            unsetenv(name_.c_str());
-    }
-
-private:
-    std::string name_;
-    bool had_ = false;
-    std::string old_;
-};
 
 std::string failure_of(const std::function<void()>& action)
 {
@@ -128,6 +101,14 @@ TEST(ReadValues, ReadsMeasAndPrintLines)
     EXPECT_DOUBLE_EQ(values.at("state_net1"), 1.199998);
     EXPECT_DOUBLE_EQ(values.at("receiver_highest"), 0.15);
     EXPECT_DOUBLE_EQ(values.at("current"), -2.91267e-9);
+}
+
+TEST(ReadValues, ReadsALongNameThatRunsIntoItsEquals)
+{
+    const std::map<std::string, double> values = read_values("excursion_clock_high=  2.110446e-06 at=  1.001000e-09\n");
+    ASSERT_EQ(values.size(), 1u);
+    EXPECT_DOUBLE_EQ(values.at("excursion_clock_high"), 2.110446e-6);
+    EXPECT_THROW(read_values("excursion_clock_high=  2.1x0446e-06\n"), SpiceError);
 }
 
 TEST(ReadValues, GarbledValueFails)

@@ -7,3 +7,5 @@ build/bin/aglitch characterise
 build/bin/aglitch predict
 build/bin/aglitch validate
 build/bin/aglitch validate --points fixed
+build/bin/aglitch immunity
+build/bin/aglitch playback --report reports/playback.md

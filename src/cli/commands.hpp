@@ -9,5 +9,7 @@ int run_wire(const std::vector<std::string>& arguments);
 int run_characterise(const std::vector<std::string>& arguments);
 int run_predict(const std::vector<std::string>& arguments);
 int run_validate(const std::vector<std::string>& arguments);
+int run_immunity(const std::vector<std::string>& arguments);
+int run_playback(const std::vector<std::string>& arguments);
 
 }

@@ -16,6 +16,8 @@ void usage(std::ostream& stream)
               "  characterise  held output, aggressor stages and receiver pin tables from ngspice\n"
               "  predict       glitch tables from the characterised cells\n"
               "  validate      unseen points against ngspice at transistor level\n"
+              "  immunity      noise immunity curves of the data, clock, clear and preset pins\n"
+              "  playback      the written noise immunity curves against ngspice\n"
               "Each command takes --help.\n";
 }
 
@@ -28,6 +30,8 @@ int main(int count, char** values)
         {"characterise", aglitch::run_characterise},
         {"predict", aglitch::run_predict},
         {"validate", aglitch::run_validate},
+        {"immunity", aglitch::run_immunity},
+        {"playback", aglitch::run_playback},
     };
     if (count < 2) {
         usage(std::cerr);

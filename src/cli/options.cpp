@@ -1,6 +1,9 @@
 #include "cli/options.hpp"
 
+#include <cstdio>
+#include <fstream>
 #include <iostream>
+#include <stdexcept>
 
 namespace aglitch {
 
@@ -15,6 +18,26 @@ bool parse_options(const std::vector<std::string>& arguments, const boost::progr
         return false;
     }
     return true;
+}
+
+std::string fixed(double value, int decimals)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+void write_atomically(const std::filesystem::path& file, const std::string& text)
+{
+    if (file.has_parent_path())
+        std::filesystem::create_directories(file.parent_path());
+    const std::filesystem::path partial = file.string() + ".partial";
+    std::ofstream stream(partial);
+    stream << text;
+    stream.close();
+    if (!stream)
+        throw std::runtime_error("cannot write " + partial.string());
+    std::filesystem::rename(partial, file);
 }
 
 }

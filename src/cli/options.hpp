@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -10,5 +11,11 @@ namespace aglitch {
 // Reads the command's options; false when --help was asked for and printed
 bool parse_options(const std::vector<std::string>& arguments, const boost::program_options::options_description& described,
                    boost::program_options::variables_map& values);
+
+// A number with a fixed count of decimals, for reports
+std::string fixed(double value, int decimals);
+
+// Writes beside the file and renames, so that a failed write leaves no partial report
+void write_atomically(const std::filesystem::path& file, const std::string& text);
 
 }

@@ -19,13 +19,6 @@ namespace {
 namespace options = boost::program_options;
 namespace fs = std::filesystem;
 
-std::string fixed(double value, int digits)
-{
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
 // One slice of each table: peak, V_TICN and width over L and Lc at one slew, hot
 std::string slice(const Config& config, const glitch::GlitchTable& table, double slew, double temperature)
 {

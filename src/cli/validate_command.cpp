@@ -29,28 +29,10 @@ constexpr double vticn_bound_mv = 15.0;
 constexpr double width_bound = 1.0;
 constexpr double vticn_ratio_bound = 1.0;
 
-std::string fixed(double value, int digits)
-{
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
 std::string short_point(const glitch::Point& point)
 {
     return point.cell + " " + point.pin + " " + glitch::name_of(point.polarity) + ", slew " + fixed(point.slew_ps, 1) + " ps, L " +
            fixed(point.length_um, 1) + " um, Lc " + fixed(point.coupled_length_um, 1) + " um, " + fixed(point.temperature_c, 1) + " C";
-}
-
-void write_atomically(const fs::path& file, const std::string& text)
-{
-    const fs::path partial = file.string() + ".partial";
-    std::ofstream stream(partial);
-    stream << text;
-    stream.close();
-    if (!stream)
-        throw std::runtime_error("cannot write " + partial.string());
-    fs::rename(partial, file);
 }
 
 // HISTOGRAMS

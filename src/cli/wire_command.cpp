@@ -44,13 +44,6 @@ constexpr double probe_length_um = 1000.0;
 constexpr double cool_c = 25.0;
 constexpr double hot_c = 125.0;
 
-std::string fixed(double value, int decimals)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", decimals, value);
-    return text;
-}
-
 std::string full(double value)
 {
     char text[64];

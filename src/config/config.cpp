@@ -214,6 +214,46 @@ ReceiverState receiver_state(Section table)
     return state;
 }
 
+ImmunityCell immunity_cell(Section table, const VictimState& state)
+{
+    ImmunityCell cell;
+    cell.storage = table.text("storage");
+    if (cell.storage != "flop" && cell.storage != "latch")
+        table.fail("storage takes \"flop\" or \"latch\", not \"" + cell.storage + "\"");
+    cell.next_state = table.text("next_state");
+    cell.clear = table.has("clear") ? table.text("clear") : "";
+    cell.preset = table.has("preset") ? table.text("preset") : "";
+    cell.clear_preset_var1 = table.has("clear_preset_var1") ? table.text("clear_preset_var1") : "";
+    cell.clear_preset_var2 = table.has("clear_preset_var2") ? table.text("clear_preset_var2") : "";
+    if (table.has("no_curve")) {
+        const toml::table* reasons = table.node("no_curve").as_table();
+        if (!reasons)
+            table.fail("needs no_curve as a table of pin = \"reason\"");
+        for (const auto& [pin, reason] : *reasons) {
+            if (!reason.is_string() || reason.value<std::string>()->empty())
+                table.fail("no_curve." + std::string(pin.str()) + " needs a reason as a string");
+            cell.no_curve[std::string(pin.str())] = *reason.value<std::string>();
+        }
+    }
+    for (const std::string& pin : {cell.clear, cell.preset})
+        if (!pin.empty() && !state.inputs.count(pin))
+            table.fail(pin + " needs its inactive level among the inputs of its [victim_state]");
+    if (!cell.clear.empty() && cell.clear == cell.preset)
+        table.fail("clear and preset name the same pin " + cell.clear);
+    for (const std::string& value : {cell.clear_preset_var1, cell.clear_preset_var2})
+        if (!value.empty() && value != "L" && value != "H" && value != "N" && value != "T" && value != "X")
+            table.fail("clear_preset_var1 and clear_preset_var2 take L, H, N, T or X, not " + value);
+    if (cell.clear_preset_var1.empty() != cell.clear_preset_var2.empty())
+        table.fail("clear_preset_var1 and clear_preset_var2 go together");
+    if ((cell.clear.empty() || cell.preset.empty()) && !(cell.clear_preset_var1.empty() && cell.clear_preset_var2.empty()))
+        table.fail("clear_preset_var1 and clear_preset_var2 need both a clear and a preset pin");
+    for (const auto& [pin, reason] : cell.no_curve)
+        if (pin == state.data || pin == state.clock || pin == cell.clear || pin == cell.preset)
+            table.fail("no_curve names " + pin + ", which has a curve by its role");
+    table.finish();
+    return cell;
+}
+
 }
 
 std::string name_of(Level level) { return level == Level::low ? "low" : "high"; }
@@ -233,6 +273,14 @@ const VictimState& Config::victim_state(const std::string& cell) const
     auto found = victim_states.find(cell);
     if (found == victim_states.end())
         throw ConfigError("configuration has no [victim_state." + cell + "]");
+    return found->second;
+}
+
+const ImmunityCell& ImmunitySettings::cell(const std::string& name) const
+{
+    auto found = cells.find(name);
+    if (found == cells.end())
+        throw ConfigError("configuration has no [immunity.cells." + name + "]");
     return found->second;
 }
 
@@ -384,6 +432,57 @@ Config load_config(const std::filesystem::path& file)
         config.validation.fixed_points.push_back(point);
     }
     validation.finish();
+
+    // NOISE IMMUNITY
+    Section immunity = top("immunity");
+    ImmunitySettings& settings = config.immunity;
+    settings.temperatures_c = immunity.numbers("temperatures_c");
+    ascending(immunity, settings.temperatures_c, "temperatures_c");
+    if (settings.temperatures_c.front() != config.kit.ambient_c)
+        immunity.fail("temperatures_c must start at the ambient of [kit]");
+    settings.edge_ps = immunity.positive("edge_ps");
+    settings.state_start_ns = immunity.positive("state_start_ns");
+    settings.state_pulse_ns = immunity.positive("state_pulse_ns");
+    settings.data_change_ns = immunity.positive("data_change_ns");
+    settings.glitch_start_ns = immunity.positive("glitch_start_ns");
+    settings.settle_ns = immunity.positive("settle_ns");
+    settings.step_ps = immunity.positive("step_ps");
+    settings.upset_share = immunity.positive("upset_share");
+    settings.height_bracket_share = immunity.positive("height_bracket_share");
+    settings.width_bracket_share = immunity.positive("width_bracket_share");
+    settings.narrowest_ps = immunity.positive("narrowest_ps");
+    settings.widest_ps = immunity.positive("widest_ps");
+    settings.width_factors = immunity.numbers("width_factors");
+    settings.margin_share = immunity.positive("margin_share");
+    settings.alignments = static_cast<int>(immunity.count("alignments"));
+    settings.setup_glitch_ps = immunity.positive("setup_glitch_ps");
+    settings.setup_search_ps = immunity.positive("setup_search_ps");
+    settings.setup_bracket_ps = immunity.positive("setup_bracket_ps");
+    settings.splits = static_cast<int>(immunity.count("splits"));
+    settings.bisection_steps = static_cast<int>(immunity.count("bisection_steps"));
+    ascending(immunity, settings.width_factors, "width_factors");
+    if (settings.width_factors.front() != 1.0)
+        immunity.fail("width_factors must start at 1, the narrowest upsetting width");
+    if (settings.narrowest_ps < settings.edge_ps)
+        immunity.fail("narrowest_ps must be at least edge_ps, since the width is taken at half height");
+    if (!(settings.widest_ps > settings.narrowest_ps))
+        immunity.fail("widest_ps must lie above narrowest_ps");
+    if (!(settings.state_start_ns + settings.state_pulse_ns < settings.data_change_ns &&
+          settings.data_change_ns < settings.glitch_start_ns))
+        immunity.fail("the state pulse must end before data_change_ns, which must come before glitch_start_ns");
+    if (settings.alignments < 2)
+        immunity.fail("alignments must be 2 or more, so that both ends of the setup window are taken");
+    Section immunity_cells = immunity.section("cells");
+    for (const std::string& cell : immunity_cells.keys()) {
+        if (!config.victim_states.count(cell))
+            immunity_cells.fail("names " + cell + ", which is no configured victim");
+        settings.cells[cell] = immunity_cell(immunity_cells.section(cell), config.victim_states.at(cell));
+    }
+    immunity_cells.finish();
+    for (const std::string& cell : config.cells.victims)
+        if (!settings.cells.count(cell))
+            throw ConfigError("configuration has no [immunity.cells." + cell + "] for the victim " + cell);
+    immunity.finish();
 
     // METAL3
     Section metal = top("metal3");

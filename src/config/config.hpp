@@ -97,6 +97,46 @@ struct ValidationSettings {
     std::vector<std::array<double, 3>> fixed_points;
 };
 
+// Roles of a cell's pins for noise immunity, beyond its held state
+struct ImmunityCell {
+    std::string storage;
+    std::string next_state;
+    std::string clear;
+    std::string preset;
+    std::string clear_preset_var1;
+    std::string clear_preset_var2;
+    std::map<std::string, std::string> no_curve;
+
+    bool flop() const { return storage == "flop"; }
+};
+
+struct ImmunitySettings {
+    std::vector<double> temperatures_c;
+    double edge_ps = 0;
+    double state_start_ns = 0;
+    double state_pulse_ns = 0;
+    double data_change_ns = 0;
+    double glitch_start_ns = 0;
+    double settle_ns = 0;
+    double step_ps = 0;
+    double upset_share = 0;
+    double height_bracket_share = 0;
+    double width_bracket_share = 0;
+    double narrowest_ps = 0;
+    double widest_ps = 0;
+    std::vector<double> width_factors;
+    double margin_share = 0;
+    int alignments = 0;
+    double setup_glitch_ps = 0;
+    double setup_search_ps = 0;
+    double setup_bracket_ps = 0;
+    int splits = 0;
+    int bisection_steps = 0;
+    std::map<std::string, ImmunityCell> cells;
+
+    const ImmunityCell& cell(const std::string& name) const;
+};
+
 struct Metal {
     double width_um = 0;
     double spacing_um = 0;
@@ -129,6 +169,7 @@ struct Config {
     GridSettings grid;
     SolverSettings solver;
     ValidationSettings validation;
+    ImmunitySettings immunity;
     Metal metal3;
     PaperGeometry paper_global;
     PaperGeometry paper_local;

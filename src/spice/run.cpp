@@ -337,7 +337,12 @@ std::map<std::string, double> read_values(const std::string& log)
 {
     std::map<std::string, double> values;
     for (const std::string& line : log_lines(log)) {
-        const std::vector<std::string> tokens = words(line);
+        std::vector<std::string> tokens = words(line);
+        // ngspice pads a measure's name to 20 columns, so a longer name runs into its "="
+        if (tokens.size() >= 2 && tokens[0].size() > 1 && tokens[0].back() == '=' && tokens[0].find('=') == tokens[0].size() - 1) {
+            tokens[0].pop_back();
+            tokens.insert(tokens.begin() + 1, "=");
+        }
         if (tokens.size() < 3 || tokens[1] != "=" || !value_name(tokens[0]))
             continue;
         double value = 0;

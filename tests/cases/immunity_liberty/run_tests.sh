@@ -1,0 +1,122 @@
+#!/usr/bin/env bash
+# Tests of tools/check_immunity_liberty.sh on the hand-written sample and its broken copies
+set -uo pipefail
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/../../.." && pwd)
+check="$root/tools/check_immunity_liberty.sh"
+sample_name=sg13g2_dfrbp_1_tt_1p20V_125C.lib
+one_flop=(--design "$here/flop_design.v" --cells sg13g2_dfrbp_1 --temperatures 125C)
+
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+passed=0
+failed=0
+
+# expect NAME STATUS PATTERN... -- ARGUMENTS
+# STATUS is pass or fail. Each PATTERN must match a line of the output.
+expect() {
+    local name=$1 wanted=$2
+    shift 2
+    local patterns=()
+    while [ "$1" != "--" ]; do patterns+=("$1"); shift; done
+    shift
+
+    local output status
+    output=$("$@" 2>&1)
+    status=$?
+    local problems=()
+    if [ "$wanted" = pass ] && [ $status -ne 0 ]; then problems+=("exit status $status, expected 0"); fi
+    if [ "$wanted" = fail ] && [ $status -eq 0 ]; then problems+=("exit status 0, expected a failure"); fi
+    for pattern in "${patterns[@]}"; do
+        grep -qE -- "$pattern" <<<"$output" || problems+=("no line matches /$pattern/")
+    done
+
+    if [ ${#problems[@]} -eq 0 ]; then
+        passed=$((passed + 1))
+        echo "ok   $name"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name: $(IFS=';'; echo "${problems[*]}")"
+        sed 's/^/     | /' <<<"$output"
+    fi
+}
+
+# SAMPLE AND ITS COPIES
+expect "sample passes" pass \
+    "^PASS sta .*/sample/$sample_name: cell sg13g2_dfrbp_1, 5 pins$" \
+    "^PASS yosys 125C: mapped 1 of 1 flops and latches \(sg13g2_dfrbp_1 1\)$" \
+    "^check_immunity_liberty: all 2 checks pass$" \
+    -- "$check" "${one_flop[@]}" "$here/sample"
+
+expect "garbled copy fails" fail \
+    "^FAIL sta .*/garbled/$sample_name: .*syntax error|^FAIL sta .*/garbled/$sample_name: exit status 1" \
+    "^FAIL yosys 125C: .*(Syntax error|syntax error)" \
+    "^check_immunity_liberty: 2 of 2 checks fail$" \
+    -- "$check" "${one_flop[@]}" "$here/garbled"
+
+expect "copy without ff group fails" fail \
+    "^FAIL sta .*/no_ff/$sample_name: " \
+    "^FAIL yosys 125C: .*\\\$_DFF_PN0_" \
+    -- "$check" "${one_flop[@]}" "$here/no_ff"
+
+# UNMAPPED LATCHES
+# The full design holds two latches, and the sample has only a flop.
+expect "latches without a latch file fail" fail \
+    "^PASS sta .*/sample/$sample_name" \
+    "^FAIL yosys 125C: " \
+    -- "$check" --cells sg13g2_dfrbp_1 --temperatures 125C "$here/sample"
+
+# MISSING AND STRAY INPUTS
+expect "missing temperature fails" fail \
+    "^PASS yosys 125C: " \
+    "^FAIL yosys 25C: not run, missing sg13g2_dfrbp_1_tt_1p20V_25C.lib$" \
+    -- "$check" --design "$here/flop_design.v" --cells sg13g2_dfrbp_1 --temperatures "125C 25C" "$here/sample"
+
+expect "default cells with one file fail" fail \
+    "^FAIL yosys 125C: not run, missing sg13g2_dfrbp_2_tt_1p20V_125C.lib " \
+    "^FAIL yosys 25C: not run, missing sg13g2_dfrbp_1_tt_1p20V_25C.lib " \
+    -- "$check" "$here/sample"
+
+mkdir -p "$scratch/empty"
+expect "empty folder fails" fail \
+    "^FAIL setup: folder .* holds no file$" \
+    -- "$check" "${one_flop[@]}" "$scratch/empty"
+
+expect "missing folder fails" fail \
+    "^FAIL setup: folder .* is missing$" \
+    -- "$check" "${one_flop[@]}" "$scratch/nofolder"
+
+expect "missing design fails" fail \
+    "^FAIL setup: design .* is missing$" \
+    -- "$check" --design "$scratch/nodesign.v" --cells sg13g2_dfrbp_1 --temperatures 125C "$here/sample"
+
+mkdir -p "$scratch/stray"
+cp "$here/sample/$sample_name" "$scratch/stray/"
+cp "$here/sample/$sample_name" "$scratch/stray/notes.txt"
+expect "stray file fails" fail \
+    "^FAIL sta .*/notes.txt: not a file of a checked cell and temperature" \
+    "^PASS yosys 125C: " \
+    -- "$check" "${one_flop[@]}" "$scratch/stray"
+
+mkdir -p "$scratch/twice/older"
+cp "$here/sample/$sample_name" "$scratch/twice/"
+cp "$here/sample/$sample_name" "$scratch/twice/older/"
+expect "second file of a cell fails" fail \
+    "^FAIL sta .*/twice/(older/)?$sample_name: a second file for sg13g2_dfrbp_1 at 125C, beside " \
+    -- "$check" "${one_flop[@]}" "$scratch/twice"
+
+# The 125C sample under a 25C name holds a library named for 125C.
+mkdir -p "$scratch/renamed"
+cp "$here/sample/$sample_name" "$scratch/renamed/sg13g2_dfrbp_1_tt_1p20V_25C.lib"
+expect "file named for another temperature fails" fail \
+    "^FAIL sta .*/sg13g2_dfrbp_1_tt_1p20V_25C.lib: .*should hold the one library sg13g2_dfrbp_1_tt_1p20V_25C" \
+    -- "$check" --design "$here/flop_design.v" --cells sg13g2_dfrbp_1 --temperatures 25C "$scratch/renamed"
+
+expect "missing tools fail" fail \
+    "^FAIL setup: sta is not on PATH$" \
+    -- env PATH=/usr/bin:/bin "$check" "${one_flop[@]}" "$here/sample"
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

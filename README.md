@@ -13,7 +13,7 @@ bash tools/main.sh
 bash tools/test.sh
 ```
 
-The main job runs `aglitch wire`, `characterise`, `predict` and `validate` in turn. Tables and run folders go under build/, and the short reports under reports/.
+The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity` and `playback` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about an hour on six cores.
 
 | command | what it does |
 |---|---|
@@ -21,6 +21,8 @@ The main job runs `aglitch wire`, `characterise`, `predict` and `validate` in tu
 | `aglitch characterise` | held-output, aggressor-stage and receiver-pin tables from ngspice, under build/characterise |
 | `aglitch predict` | 30 glitch tables (cell, receiver pin, polarity) over slew, L, Lc and temperature under build/glitch, with one slice of each in reports/glitch_slice.md |
 | `aglitch validate` | unseen points against ngspice at transistor level, with the worst errors and histograms in reports/accuracy.md |
+| `aglitch immunity` | noise immunity curves of the data, clock, clear and preset pins of the five victims at 25 and 125 °C, written as liberty/immunity/CELL_tt_1p20V_TC.lib, with reports/immunity.md |
+| `aglitch playback` | the written curves played back in ngspice 5 % below and above, at every grid width and between each pair |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
 
@@ -30,7 +32,7 @@ The machine provides these, and tools/setup.sh checks each for presence and vers
 
 - ngspice 45, the reference simulator.
 - The IHP SG13G2 kit under $PDK_ROOT, with PDK=ihp-sg13g2. The kit's .spiceinit is copied beside every deck.
-- OpenSTA (`sta`) and Yosys, which read the Liberty slice and SPEF once they exist.
+- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). They will also read the Liberty slice and SPEF once those exist.
 - `signoff`, the project's sign-off. We write, wrap or test none of the checks it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The build uses CMake, Eigen 3.4, Boost (program_options, Math, Histogram), toml++, GoogleTest and Google Benchmark from Debian's packages. It never uses -march=native.
