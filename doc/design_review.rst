@@ -51,7 +51,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - A flop's CLK held high has no immunity curve, yet a falling glitch opens the master and its rising end captures D.
      - medium
      - Every pin and polarity with a glitch table gets a curve from the same held level, or is written immune with its reason.
-     - Not built yet, in plan:immunity:flop_clock_high.
+     - Built. Flop clocks are searched from both levels, and every data, clock, clear and preset pin with a glitch table has a curve from the same held level or is written immune with its reason. CLK of sg13g2_dfrbp_1 held high has w0 = 111.8 ps at 125 °C, with heights from 1195 mV at w0 to 600 mV at 10·w0 (reports/immunity.md, run `aglitch immunity --jobs 6`). Its curves at 25 and 125 °C are played back by the bench playback_dfrbp_1, and the same holds for sg13g2_dfrbp_2 and sg13g2_sdfbbp_1.
    * - R8
      - At Lc = L the lead was six π sections of zero length, so the solver stamped 1/0 and ngspice silently replaced 0 Ω by 1e-12 Ω.
      - medium
@@ -61,7 +61,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The immunity curve is steepest next to the narrowest upsetting width w0, so the interpolated height between w0 and 1.5·w0 is 10 % high and a glitch 5 % below it upsets the cell.
      - medium
      - Widths at 1.1 and 1.25·w0, and an interval whose mid-width playback misses is split.
-     - Not built yet, in plan:immunity:playback.
+     - Built. The grid is w0 × 1, 1.1, 1.25, 1.5, 2, 3, 5 and 10, and `aglitch immunity` plays each interval back at its middle width and splits it where that misses (ImmunitySearch.MidWidthThatMissesIsSplit). None of the 48 curves needed a split. Each playback bench plays every grid width and the middle of every interval again, 5 % below and above.
    * - R10
      - The timed path instantiates sg13g2_buf_8, but the slice held only the victim cells, so OpenSTA could not link the netlist from the slice alone.
      - medium
@@ -86,12 +86,12 @@ The second review read the plan and the specification and simulated nothing. We 
      - The plan writes an active reset as immune by function. On sg13g2_dllrq_1 with GATE_N low (open), D high and RESET_B held low, a full-rail release of RESET_B 40 ps wide lets Q follow D, and at 100 ps Q reaches about 1.29 V. The flop sg13g2_dfrbp_1 in the same state moves Q by 1 mV at any width up to 2 ns.
      - high
      - Characterise and play back the rising RESET_B glitch on the open latch. Only flop resets are written immune by function.
-     - Not built yet, in plan:immunity:open_latch_reset.
+     - Built. RESET_B of sg13g2_dllrq_1 held active with GATE_N open and D high has a curve, with w0 = 42.9 ps at 25 °C and 44.6 ps at 125 °C when Q drives the D pin of sg13g2_dfrbp_1 (reports/immunity.md). Only the flops' active clear and preset are written immune by function (ImmunityPlan.RowsAndImmunePinsOfEachCell), and the bench playback_dllrq_1 plays the latch's curve back.
    * - S2
      - CI characterises only sg13g2_dfrbp_1, so a fault in another victim cell's model leaves every bench passing on that one cell's data.
      - high
      - CI characterises all five victim cells for the glitch bench, and the bench fails when a configured cell has no tables.
-     - Built. CI characterises all five victim cells afresh, and the glitch bench draws 4 points for each cell, receiver pin and polarity. The bench stops before any run when a configured cell, pin or polarity has no tables (CharacterisedCells.MissingTablesOfAConfiguredCellFail). The playback of immunity curves is not built yet, in plan:immunity:playback.
+     - Built. CI characterises all five victim cells afresh, and the glitch bench draws 4 points for each cell, receiver pin and polarity. The bench stops before any run when a configured cell, pin or polarity has no tables (CharacterisedCells.MissingTablesOfAConfiguredCellFail). A playback bench for each victim plays back its committed curves at both temperatures, and fails when a configured cell or row has no curve in its file.
    * - S3
      - The sign and size of V_TICN were judged only at the one drawn point with the largest value, so a whole table with the wrong sign could pass, and the 2 mV floor let 4 mV be predicted as 2 mV.
      - high
@@ -101,9 +101,9 @@ The second review read the plan and the specification and simulated nothing. We 
      - With CLK held low, both Q = 0 with D = 1 and Q = 1 with D = 0 fit the plan's state. On sg13g2_dfrbp_1 at 150 ps the lowest upsetting rising glitch is 0.904 V in the first state and 0.808 V in the second, and at 200 ps 0.806 V and 0.749 V. A curve taken in the first state alone is 58 to 95 mV too high.
      - high
      - Take the lowest curve over both stored values and both clock or gate levels the row allows. Play back 5 % below in every state and 5 % above in the worst.
-     - Not built yet, in plan:immunity:stored_states.
+     - Built. A curve is bisected over all states of its row at once, so it is the lowest (ImmunitySearch.HeightsFollowTheLowerStateWithQHighLowerAtNarrowWidths and its swapped twin). For CLK of sg13g2_dfrbp_1 held low, Q stored high is the state that upsets at all eight widths at 125 °C. Playback runs 5 % below in every state and 5 % above in any state, which is the worst one.
    * - S5
      - The immunity curves had no defined temperature. In the weaker state of S4, heating the cell by trise = 100 lowers the upset height by 19 mV at 150 ps and 21 mV at 200 ps, so a 25 °C curve is too high for a 125 °C glitch.
      - medium
      - Immunity characterisation and playback run with trise = 100 on the cell under test, and the Liberty curves are written at 125 °C.
-     - Not built yet, in plan:immunity:temperature.
+     - Built. The cell under test takes trise = 100 for the 125 °C curves and none for the 25 °C ones, at 25 °C ambient, and each file is written at its temperature. Heating moves w0 out (62.0 to 65.9 ps for CLK of sg13g2_dfrbp_1 held low) and lowers the wide-glitch heights, by 25.6 mV at 198 ps on that row (reports/immunity.md). The playback benches run both temperatures at the typ corner.
