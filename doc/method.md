@@ -2,7 +2,7 @@
 
 aglitch predicts the crosstalk glitch on a Metal3 net that runs from the output of an SG13G2 sequential cell to a pin of another one, beside an aggressor net driven by sg13g2_buf_8. The victim side is heated and the aggressor side stays at 25 °C ambient, which is the reference paper's definition of the thermally induced crosstalk noise, V_TICN = V_xtalk(125 °C) − V_xtalk(25 °C). The reference paper is "Reducing thermally induced interconnect coupling noise in nanometer CMOS technologies" (Islam and Sayil, 2026).
 
-The glitch tables cover five victim cells, three receiver pins and five temperatures. The victims are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, each held low and held high. The receiver is sg13g2_dfrbp_1, whose D, CLK or RESET_B pin ends the victim net. sg13g2_buf_8 is the aggressor, and the D pin of sg13g2_dfrbp_1 at ambient is the aggressor's receiver. The temperatures are 25, 50, 75, 100 and 125 °C. What is not built yet stands in signoff/pending.
+The glitch tables cover five victim cells, three receiver pins and five temperatures. The victims are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, each held low and held high. The receiver is sg13g2_dfrbp_1, whose D, CLK or RESET_B pin ends the victim net. sg13g2_buf_8 is the aggressor, and the D pin of sg13g2_dfrbp_1 at ambient is the aggressor's receiver. The temperatures are 25, 50, 75, 100 and 125 °C. The same cells get noise immunity curves for their data, clock, clear and preset pins at 25 and 125 °C, played back in ngspice. What is not built yet stands in signoff/pending.
 
 ## Coupled net
 
@@ -117,6 +117,61 @@ The sign and size of V_TICN are judged at the largest ngspice |V_TICN| of each o
 
 The model reads low where the glitch at a CLK receiver crosses VDD/2 and the receiver's input stage switches. On CLK held high these errors reach −9 to −15 mV at T, against at most −6 mV elsewhere in those groups. They lie inside the bound, and they are where a better receiver model would help first.
 
+## Noise immunity
+
+`aglitch immunity` finds, for each data, clock, clear and preset pin of the five victim cells, the largest glitch height at each width that leaves Q and the stored state undisturbed. It writes one Liberty file for each cell and temperature under liberty/immunity, with noise_immunity_low and noise_immunity_high groups on a template whose variable is input_noise_width, and the short report reports/immunity.md.
+
+The deck template decks/immunity.sp holds the cell in its state with ideal sources on every input, and decks/immunity_state.sp is one state of a row. Q drives the D pin of an unheated sg13g2_dfrbp_1, as in the glitch tables. Every device of the cell under test takes trise = T − 25 at 25 °C ambient, so the 125 °C curves have trise = 100 and the 25 °C curves none.
+
+- The cell stores its state by one clock or gate pulse from 0.2 to 0.5 ns, and its data pin changes at 0.6 ns where the row asks.
+- The glitch leaves the pin's held level at 1.0 ns. It is a trapezoid with 10 ps edges, and its width is taken at half height.
+- A run is an upset when Q leaves its rail by more than 10 % of VDD, or sits on the far side of VDD/2 2 ns after the glitch (after the capturing edge for a data row).
+
+### Rows
+
+Each row takes the stimulus and states of the table below. A curve is the lowest height over every state of its row. The states of a row share one deck, except that a data row puts each alignment in a deck of its own, since the edges of other alignments would force small time steps on every copy.
+
+| row | states | upset means |
+|---|---|---|
+| flop clock held low, rising glitch | Q stored low and high, D opposite | a false capture at the leading edge |
+| flop clock held high, falling glitch | Q stored low and high, D changed after the last edge | a false capture at the trailing edge |
+| latch gate at its closing level, glitch towards open | Q stored low and high, D opposite | Q follows D |
+| clear or preset inactive, glitch towards active | clock or gate at both levels, Q and D at the level the pin would force away | a false clear or preset |
+| RESET_B of sg13g2_dllrq_1 held active, GATE_N open | D high, Q held low | Q follows D while the reset is released |
+| data held low or high, glitch ending before the capturing edge | a flop's two stored values, or the open latch, at 5 alignments | the wrong value stored |
+
+The capturing edge is the rising CLK of a flop, the falling GATE of sg13g2_dlhq_1 and the rising GATE_N of sg13g2_dllrq_1. A latch is open before it, so Q already follows D, a data row of a latch has one stored value, and its upset is judged on the stored value alone. The five alignments put the capturing edge 0, ¼, ½, ¾ and 1 setup window after the glitch's end at half height. The setup window of each data row and temperature is found first by bisection of a 1 ns full-rail glitch's end, to 1 ps. It reaches back to the earliest end that is stored right.
+
+A latch gate held open is immune by function, and so is a flop's clear or preset held active, since a short release changes no state while the clock is still. The open latch's active RESET_B is not, so it has a row. SCD and SCE of sg13g2_sdfbbp_1 get no curve, with SCE held low in operation, and every file and reports/immunity.md state each such pin and its reason.
+
+### Bisection and width grid
+
+- The height is bisected on [0, VDD] until the bracket is under 0.5 % of VDD (6 mV), after a full-rail run at the width that must upset. The written height is the safe end, floored to 0.1 mV.
+- w0 is the narrowest width at which a full-rail glitch upsets some state, bisected geometrically between 10 ps and 2 ns to 0.5 %. A row that no full-rail glitch up to 2 ns upsets is written as immune with that reason.
+- The grid widths are w0 × 1, 1.1, 1.25, 1.5, 2, 3, 5 and 10. Each interval is then played back at its middle width, 5 % below and above the interpolated height, and an interval that misses is split there and the new width characterised, at most three times (R9).
+- A curve whose middle width still misses after three splits is left out of the file with a comment that says so, and its row stands in signoff/pending by name.
+- Before any glitch, one run with no glitch must leave every state undisturbed.
+
+The time step is at most 50 ps, and ngspice takes shorter steps wherever a node moves. We ran the two clock rows of sg13g2_dfrbp_1 at 125 °C once with 10 ps and once with 50 ps. The 50 ps run cost two thirds as much and gave w0 0.3 % wider. Its heights at the same grid factor lay within one 4.7 mV bracket of the 10 ps ones, except at 1.1·w0 of the clock held high, where it read 14 mV higher on the steep part of the curve. Both are far inside the 5 % margins of the playback, which runs with the same step. The test ImmunitySecondRun plays one committed height back with a deck of its own and a 2 ps step.
+
+### Results
+
+`aglitch immunity --jobs 6` wrote all 48 curves, 24 rows at each temperature, from 13,020 ngspice decks holding 21,752 copies of a cell, in 33.5 minutes. No interval of any grid needed a split, and no row is immune by search. The table gives the rows at 125 °C and how far heating moves a height, the 125 °C height less the 25 °C one at the same width (reports/immunity.md).
+
+| cell | rows with a curve | w0 at 125 °C (ps) | height at 10·w0, 125 °C (mV) | heating shift (mV) |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 5 | 65.9 to 111.8 | 600.0 to 642.1 | −31.3 to +62.2 |
+| sg13g2_dfrbp_2 | 5 | 77.8 to 113.2 | 600.0 to 642.1 | −32.1 to +64.1 |
+| sg13g2_sdfbbp_1 | 6 | 64.9 to 145.5 | 600.0 to 628.1 | −34.2 to +88.5 |
+| sg13g2_dlhq_1 | 3 | 51.6 to 94.9 | 600.0 to 614.0 | −26.9 to +98.6 |
+| sg13g2_dllrq_1 | 5 | 32.3 to 90.2 | 600.0 to 628.1 | −36.8 to +72.2 |
+
+On 23 of the 24 rows heating moves w0 out, so a narrow glitch near w0 needs more height at 125 °C. The exception is RESET_B of sg13g2_dllrq_1 held inactive, whose w0 moves in from 33.0 to 32.3 ps. Past 1.5 to 2·w0 the 125 °C heights lie lower, by up to 37 mV, as the second design review's case S5 found. A 125 °C glitch must therefore be judged against the 125 °C curve.
+
+### Playback
+
+`aglitch playback` reads the written files back, plans the rows of each cell again from the configuration and the netlist it is given, and fails when a row has neither a curve, an immune statement nor a left-out statement in its file. It plays each curve at every grid width and at the middle of every interval, 5 % below in every state and 5 % above in one alignment after another until a state upsets. On the kit's netlist it played 720 widths of the 48 curves with no miss below or above, in about 4 minutes on eight cores (`aglitch playback`, split over two runs of one and four cells).
+
 ## Sign-off and CI
 
 signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every locked [[spec]] row, with the two V_TICN rows of sg13g2_dfrbp_1 driving D. signoff/aglitch.toml holds the other 28 V_TICN rows, [library] with the five victims and sg13g2_buf_8, the benches and the planted faults. Until the Liberty slice exists, models.no_liberty in signoff/aglitch.toml says that the spec rows judge the model.
@@ -140,7 +195,7 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
 | noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | FAULT_VALUE against 0 |
 
-The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, which then lie 4.5 % above the measured ones even 5 % below.
+The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
 CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature.
 
