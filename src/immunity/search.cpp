@@ -249,23 +249,38 @@ void check_between(Prober& prober, Curve& curve)
 {
     const Config& config = prober.config();
     const ImmunitySettings& settings = config.immunity;
+    std::vector<MidCheck> passed;
     for (int round = 0;; ++round) {
+        // An interval that passed and was not split keeps its check
         std::vector<Probe> probes;
         std::vector<MidCheck> checks;
+        std::vector<std::size_t> probed;
         for (std::size_t k = 0; k + 1 < curve.points.size(); ++k) {
             const double width = (curve.points[k].width_s + curve.points[k + 1].width_s) / 2;
+            const auto kept = std::find_if(passed.begin(), passed.end(), [&](const MidCheck& check) { return check.width_s == width; });
+            if (kept != passed.end()) {
+                checks.push_back(*kept);
+                continue;
+            }
             const double height = height_at(curve.points, width);
+            probed.push_back(checks.size());
             checks.push_back({width, height, {}, false});
             probes.push_back(prober.probe(curve.row, width, height * (1 - settings.margin_share), curve.row.states));
             probes.push_back(prober.probe(curve.row, width, height * (1 + settings.margin_share), curve.row.states));
         }
         const auto verdicts = prober.run(folder_name("between", round), probes);
+        for (std::size_t n = 0; n < probed.size(); ++n) {
+            MidCheck& check = checks[probed[n]];
+            check.upset_below = upset_names(curve.row.states, verdicts[2 * n]);
+            check.upset_above = any(verdicts[2 * n + 1]);
+        }
         std::vector<double> split;
-        for (std::size_t k = 0; k < checks.size(); ++k) {
-            checks[k].upset_below = upset_names(curve.row.states, verdicts[2 * k]);
-            checks[k].upset_above = any(verdicts[2 * k + 1]);
-            if (checks[k].missed())
-                split.push_back(checks[k].width_s);
+        passed.clear();
+        for (const MidCheck& check : checks) {
+            if (check.missed())
+                split.push_back(check.width_s);
+            else
+                passed.push_back(check);
         }
         if (split.empty() || round == settings.splits) {
             curve.mid_checks = checks;
