@@ -156,7 +156,7 @@ The time step is at most 50 ps, and ngspice takes shorter steps wherever a node 
 
 ### Results
 
-`aglitch immunity --jobs 6` wrote all 48 curves, 24 rows at each temperature, from 13,020 ngspice decks holding 21,752 copies of a cell, in 31.5 minutes on six cores while CI ran on the other two. No interval of any grid needed a split, and no row is immune by search. The table gives the rows at 125 °C and how far heating moves a height, the 125 °C height less the 25 °C one at the same width (reports/immunity.md).
+`aglitch immunity --jobs 6` wrote all 48 curves, 24 rows at each temperature, from 13,020 ngspice decks holding 21,752 copies of a cell, in 31.5 minutes on six cores while CI ran on the other two. An earlier run of the same command, before the report gained its table of pins without a curve, wrote the same ten files to the byte. No interval of any grid needed a split, and no row is immune by search. The table gives the rows at 125 °C and how far heating moves a height, the 125 °C height less the 25 °C one at the same width (reports/immunity.md).
 
 | cell | rows with a curve | w0 at 125 °C (ps) | height at 10·w0, 125 °C (mV) | heating shift (mV) |
 |---|---|---|---|---|
