@@ -41,7 +41,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - signoff builds a planted fault in a copy of the project and its build folder. A copied CMake tree holds absolute paths and compiles the original sources, so every fault leaves its row passing.
      - high
      - Each fault's build configures a fresh tree under a relative path, with ccache based at the copy's root (tests/faults/build.sh).
-     - FaultBuild.PatchedSourceChangesTheCopiedBinary, and the faults check of every signoff run, 5 of 5 caught.
+     - FaultBuild.PatchedSourceChangesTheCopiedBinary, and the faults check of every signoff run, 6 of 6 caught.
    * - R6
      - The whole Liberty slice costs about 6,600 runs of a second, close to an hour on two cores.
      - high

@@ -193,24 +193,27 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | temperature fed in kelvin | held_current_125c | 38.6 % against 1 % |
 | aggressor edge reversed | fixed_peak_error | 1220 mV against 20 mV |
 | victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
-| noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | FAULT_VALUE against 0 |
+| noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | 150 of 150 played widths against 0 |
 
 The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
 CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature.
 
-The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 40 of 40 spec items and 5 of 5 faults.
+The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 50 of 50 spec items, 6 of 6 faults and the sample rebuilt with no entry differing.
 
-.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
+.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables, rebuilds the noise immunity sample and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone with an empty HOME, held to two cores with `taskset -c 0,1`, passed in 20 minutes.
+A run of .ci/run on a fresh clone of the commit that added the noise immunity files, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 48 minutes. A whole `aglitch immunity` ran on the other six cores at the same time, so the times may read high.
 
 | stage | time |
 |---|---|
-| packages, tool checks and build | 54 s |
-| unit tests | 88 s |
-| glitch characterisation, 147 runs | 30 s |
-| glitch tables, 17,250 points | 42 s |
-| `signoff run signoff/aglitch.toml`, of which the spec rows took 492 s and the five faults 483 s | 976 s |
+| packages, tool checks and build | 119 s |
+| unit tests | 196 s |
+| glitch characterisation, 147 runs | 54 s |
+| glitch tables, 17,250 points | 53 s |
+| noise immunity sample, one row | 60 s |
+| `signoff run signoff/aglitch.toml`, of which the spec rows took 1750 s and the six faults 646 s | 2397 s |
 
-The glitch bench runs twice in a signoff run, once for its rows and once for the fault unheated_victim, at about 240 ngspice runs of 2.2 to 2.9 s each time. The reference runs keep their event at 2.5 ns and their stop at 4.5 ns, since CI ends well inside 45 minutes.
+The five playback benches added about 21 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
+
+The glitch bench runs twice in a signoff run, once for its rows and once for the fault unheated_victim, at about 240 ngspice runs of 2.2 to 2.9 s each time. The reference runs keep their event at 2.5 ns and their stop at 4.5 ns.
