@@ -13,7 +13,7 @@ bash tools/main.sh
 bash tools/test.sh
 ```
 
-The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity` and `playback` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about an hour on six cores.
+The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity` and `playback` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
 
 | command | what it does |
 |---|---|
