@@ -197,7 +197,7 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 
 The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
-CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature.
+CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature. Two flops and two latches of the design map to sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1. Yosys's dfflibmap skips sg13g2_sdfbbp_1, whose next_state is a scan multiplexer that names no flop output, and it builds a flop with both asynchronous clear and preset from two flops, a latch and a multiplexer. Neither kind is in the design, and the row plan:yosys:scan_flop in signoff/pending holds them. Neither tool reads the noise immunity groups' values, so our own reader in `aglitch playback` checks each table's widths and heights.
 
 The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 50 of 50 spec items, 6 of 6 faults and the sample rebuilt with no entry differing.
 
