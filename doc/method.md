@@ -203,17 +203,17 @@ The edge fault is caught at fixed points, where ngspice gives held-low and held-
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables, rebuilds the noise immunity sample and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone of the commit that added the noise immunity files, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 48 minutes. A whole `aglitch immunity` ran on the other six cores at the same time, so the times may read high.
+A run of .ci/run on a fresh clone of the commit before these stage times were written, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 34 minutes.
 
 | stage | time |
 |---|---|
-| packages, tool checks and build | 119 s |
-| unit tests | 196 s |
-| glitch characterisation, 147 runs | 54 s |
-| glitch tables, 17,250 points | 53 s |
-| noise immunity sample, one row | 60 s |
-| `signoff run signoff/aglitch.toml`, of which the spec rows took 1750 s and the six faults 646 s | 2397 s |
+| packages, tool checks and build | 75 s |
+| unit tests | 117 s |
+| glitch characterisation, 147 runs | 31 s |
+| glitch tables, 17,250 points | 36 s |
+| noise immunity sample, one row | 34 s |
+| `signoff run signoff/aglitch.toml`, of which the spec rows took 1185 s and the six faults 567 s | 1753 s |
 
-The five playback benches added about 21 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
+The five playback benches added about 12 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
 
 The glitch bench runs twice in a signoff run, once for its rows and once for the fault unheated_victim, at about 240 ngspice runs of 2.2 to 2.9 s each time. The reference runs keep their event at 2.5 ns and their stop at 4.5 ns.
