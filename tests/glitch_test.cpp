@@ -8,6 +8,8 @@
 
 #include <gtest/gtest.h>
 
+#include "failure.hpp"
+
 #include "characterise/characterise.hpp"
 #include "glitch/model.hpp"
 #include "glitch/reference.hpp"
@@ -69,16 +71,6 @@ fs::path* CharacterisedCells::folder_ = nullptr;
 fs::path* CharacterisedCells::tables_ = nullptr;
 Config* CharacterisedCells::config_ = nullptr;
 CellLibrary* CharacterisedCells::library_ = nullptr;
-
-std::string failure_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no failure";
-}
 
 struct Edge {
     double middle = 0;

@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "environment.hpp"
+#include "failure.hpp"
 #include "scratch.hpp"
 
 #include "config/config.hpp"
@@ -29,16 +30,6 @@ namespace fs = std::filesystem;
 const ScratchFolders scratch("immunity_test");
 
 const std::string threshold_script = "tests/cases/ngspice_immunity_threshold.py";
-
-std::string failure_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no failure";
-}
 
 Config project_config() { return load_config("config/aglitch.toml"); }
 

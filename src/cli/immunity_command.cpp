@@ -24,38 +24,6 @@ namespace {
 namespace options = boost::program_options;
 namespace fs = std::filesystem;
 
-std::vector<std::string> split_list(const std::string& text)
-{
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    std::string item;
-    while (std::getline(stream, item, ','))
-        if (!item.empty())
-            items.push_back(item);
-    return items;
-}
-
-}
-
-immunity::Sources immunity_sources(const Config& config, const options::variables_map& values)
-{
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    immunity::Sources sources;
-    if (values.count("header")) {
-        sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
-        sources.described = "the models header given by --header";
-    } else {
-        sources.header = spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd);
-        sources.described = "the kit's " + config.kit.corner + " section of " + config.kit.corner_library;
-    }
-    if (values.count("netlist")) {
-        sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");
-        sources.described += " and the cell netlist given by --netlist";
-    } else {
-        sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
-        sources.described += " and the kit's SPICE netlist of the cells";
-    }
-    return sources;
 }
 
 int run_immunity(const std::vector<std::string>& arguments)
@@ -80,7 +48,7 @@ int run_immunity(const std::vector<std::string>& arguments)
 
     immunity::SearchRequest request;
     request.config = load_config(values["config"].as<std::string>());
-    request.sources = immunity_sources(request.config, values);
+    request.sources = corner_sources(request.config, values);
     request.decks = values["decks"].as<std::string>();
     request.runs = values["runs"].as<std::string>();
     request.jobs = values["jobs"].as<int>();

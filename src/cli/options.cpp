@@ -1,8 +1,12 @@
 #include "cli/options.hpp"
 
+#include "characterise/characterise.hpp"
+#include "spice/kit.hpp"
+
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <stdexcept>
 
 namespace aglitch {
@@ -18,6 +22,38 @@ bool parse_options(const std::vector<std::string>& arguments, const boost::progr
         return false;
     }
     return true;
+}
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values)
+{
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    glitch::ReferenceSources sources;
+    if (values.count("header")) {
+        sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
+        sources.described = "the models header given by --header";
+    } else {
+        sources.header = spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd);
+        sources.described = "the kit's " + config.kit.corner + " section of " + config.kit.corner_library;
+    }
+    if (values.count("netlist")) {
+        sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");
+        sources.described += " and the cell netlist given by --netlist";
+    } else {
+        sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
+        sources.described += " and the kit's SPICE netlist of the cells";
+    }
+    return sources;
 }
 
 std::string fixed(double value, int decimals)

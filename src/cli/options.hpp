@@ -6,11 +6,20 @@
 
 #include <boost/program_options.hpp>
 
+#include "config/config.hpp"
+#include "glitch/reference.hpp"
+
 namespace aglitch {
 
 // Reads the command's options; false when --help was asked for and printed
 bool parse_options(const std::vector<std::string>& arguments, const boost::program_options::options_description& described,
                    boost::program_options::variables_map& values);
+
+// Items of a comma-separated option, empty ones dropped
+std::vector<std::string> split_list(const std::string& text);
+
+// The corner's header from --header, or else the kit's, and the cells' netlist from --netlist, or else the kit's
+glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values);
 
 // A number with a fixed count of decimals, for reports
 std::string fixed(double value, int decimals);

@@ -57,8 +57,6 @@ std::string report(const immunity::PlaybackResult& result, const Config& config,
 
 }
 
-immunity::Sources immunity_sources(const Config& config, const options::variables_map& values);
-
 int run_playback(const std::vector<std::string>& arguments)
 {
     options::options_description described("aglitch playback");
@@ -78,20 +76,12 @@ int run_playback(const std::vector<std::string>& arguments)
 
     immunity::PlaybackRequest request;
     request.config = load_config(values["config"].as<std::string>());
-    request.sources = immunity_sources(request.config, values);
+    request.sources = corner_sources(request.config, values);
     request.decks = values["decks"].as<std::string>();
     request.liberty = values["liberty"].as<std::string>();
     request.runs = values["runs"].as<std::string>();
     request.jobs = values["jobs"].as<int>();
-    request.cells = request.config.cells.victims;
-    if (values.count("cells")) {
-        request.cells.clear();
-        std::stringstream list(values["cells"].as<std::string>());
-        std::string cell;
-        while (std::getline(list, cell, ','))
-            if (!cell.empty())
-                request.cells.push_back(cell);
-    }
+    request.cells = values.count("cells") ? split_list(values["cells"].as<std::string>()) : request.config.cells.victims;
     request.temperatures_c = request.config.immunity.temperatures_c;
 
     std::string command = "aglitch playback";

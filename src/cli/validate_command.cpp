@@ -264,30 +264,14 @@ int run_validate(const std::vector<std::string>& arguments)
 
     glitch::ValidationRequest request;
     request.config = load_config(values["config"].as<std::string>());
-    const spice::Kit kit = spice::Kit::from_environment(request.config.kit.name);
     request.tables = values["tables"].as<std::string>();
     request.runs = values.count("runs") ? fs::path(values["runs"].as<std::string>()) : fs::path("build/runs/validate") / points;
     request.decks = values["decks"].as<std::string>();
     request.jobs = values["jobs"].as<int>();
     request.fixed = fixed_mode;
 
-    std::string sources;
-    if (values.count("header")) {
-        request.sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
-        sources = "the models header given by --header";
-    } else {
-        request.sources.header = spice::header(kit, request.config.kit.corner_library, request.config.kit.corner, request.config.kit.ambient_c,
-                                               request.config.kit.vdd);
-        sources = "the kit's " + request.config.kit.corner + " section of " + request.config.kit.corner_library;
-    }
-    if (values.count("netlist")) {
-        request.sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");
-        sources += " and the cell netlist given by --netlist";
-    } else {
-        request.sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
-        sources += " and the kit's SPICE netlist of the cells";
-    }
-    request.sources.described = sources;
+    request.sources = corner_sources(request.config, values);
+    const std::string sources = request.sources.described;
 
     std::string command = "aglitch validate";
     for (const std::string& argument : arguments)

@@ -5,17 +5,14 @@
 #include <vector>
 
 #include "config/config.hpp"
+#include "glitch/reference.hpp"
 #include "immunity/plan.hpp"
 #include "spice/run.hpp"
 
 namespace aglitch::immunity {
 
-// The corner's header and the cells' netlist that the decks include
-struct Sources {
-    std::string header;
-    std::string netlist;
-    std::string described;
-};
+// The corner's header and the cells' netlist that the decks include, as for the glitch reference decks
+using Sources = glitch::ReferenceSources;
 
 // One deck: every listed state of a row under the same glitch, each on its own copy of the cell
 struct Probe {
