@@ -189,4 +189,53 @@ TEST(Config, TemperaturesThatDoNotRiseFail)
               std::string::npos);
 }
 
+
+// NOISE IMMUNITY
+
+TEST(Config, StorageOtherThanFlopOrLatchFails)
+{
+    const std::string message = failure(changed("storage", "storage = \"latch\"\nnext_state = \"D\"\nclear = \"RESET_B\"",
+                                                "storage = \"register\"\nnext_state = \"D\"\nclear = \"RESET_B\""));
+    EXPECT_NE(message.find("[immunity.cells.sg13g2_dllrq_1] storage takes"), std::string::npos) << message;
+}
+
+TEST(Config, ClearPresetValueOutsideLibertysFails)
+{
+    const std::string message = failure(changed("clear_preset", "clear_preset_var1 = \"H\"", "clear_preset_var1 = \"Q\""));
+    EXPECT_NE(message.find("take L, H, N, T or X, not Q"), std::string::npos) << message;
+}
+
+TEST(Config, ClearPresetValueAloneFails)
+{
+    const std::string message = failure(changed("clear_preset_alone", "clear_preset_var2 = \"L\"", ""));
+    EXPECT_NE(message.find("go together"), std::string::npos) << message;
+}
+
+TEST(Config, WidthFactorsNotStartingAtOneFail)
+{
+    const std::string message =
+        failure(changed("factors", "width_factors = [1.0, 1.1, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]", "width_factors = [1.05, 1.1, 1.25, 1.5, 2.0]"));
+    EXPECT_NE(message.find("must start at 1"), std::string::npos) << message;
+}
+
+TEST(Config, NarrowestWidthJustBelowTheEdgeFails)
+{
+    EXPECT_EQ(failure(changed("narrowest_at_edge", "narrowest_ps = 10.0", "narrowest_ps = 10.0")), "");
+    const std::string message = failure(changed("narrowest", "narrowest_ps = 10.0", "narrowest_ps = 9.99"));
+    EXPECT_NE(message.find("narrowest_ps must be at least edge_ps"), std::string::npos) << message;
+}
+
+TEST(Config, DataChangeAfterTheGlitchFails)
+{
+    const std::string message = failure(changed("data_change", "data_change_ns = 0.6", "data_change_ns = 1.01"));
+    EXPECT_NE(message.find("must come before glitch_start_ns"), std::string::npos) << message;
+}
+
+TEST(Config, VictimWithoutImmunityRolesFails)
+{
+    const std::string message =
+        failure(changed("no_roles", "[immunity.cells.sg13g2_dlhq_1]\nstorage = \"latch\"\nnext_state = \"D\"\n", ""));
+    EXPECT_NE(message.find("no [immunity.cells.sg13g2_dlhq_1]"), std::string::npos) << message;
+}
+
 }
