@@ -238,4 +238,231 @@ TEST(Config, VictimWithoutImmunityRolesFails)
     EXPECT_NE(message.find("no [immunity.cells.sg13g2_dlhq_1]"), std::string::npos) << message;
 }
 
+// LIBERTY SLICE
+
+TEST(Config, LibertySliceOfTheProjectConfiguration)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const LibertySettings& slice = config.liberty;
+    EXPECT_EQ(slice.cells.size(), 6u);
+    EXPECT_EQ(slice.cell_settings.size(), 6u);
+    EXPECT_EQ(slice.cell_settings.at("sg13g2_dfrbp_1").storage, "ff");
+    EXPECT_EQ(slice.cell_settings.at("sg13g2_dlhq_1").enable, "GATE");
+    EXPECT_TRUE(slice.cell_settings.at("sg13g2_buf_8").storage.empty());
+
+    // The share 0.2 of the way from 0.001 pF to 0.3 pF
+    const std::vector<double> loads = slice.loads_pf("sg13g2_dfrbp_1");
+    ASSERT_EQ(loads.size(), slice.load_shares.size());
+    EXPECT_NEAR(loads.front(), 0.001, 1e-15);
+    EXPECT_NEAR(loads.back(), 0.3, 1e-15);
+    ASSERT_DOUBLE_EQ(slice.load_shares[3], 0.2);
+    EXPECT_NEAR(loads[3], 0.0608, 1e-15);
+    EXPECT_NEAR(slice.loads_pf("sg13g2_buf_8").back(), 2.4, 1e-15);
+    EXPECT_THROW(slice.loads_pf("sg13g2_inv_1"), ConfigError);
+}
+
+TEST(Config, LoadSharesNotStartingAtZeroFail)
+{
+    EXPECT_EQ(failure(changed("shares_start", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
+                              "load_shares = [0.001, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]")),
+              "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
+}
+
+TEST(Config, LoadSharesNotEndingAtOneFail)
+{
+    EXPECT_EQ(failure(changed("shares_end", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
+                              "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 0.999]")),
+              "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
+    EXPECT_EQ(failure(changed("shares_past_end", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
+                              "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.001]")),
+              "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
+}
+
+TEST(Config, LoadSharesThatDoNotRiseFail)
+{
+    EXPECT_EQ(failure(changed("shares_equal", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
+                              "load_shares = [0.0, 0.04, 0.1, 0.1, 0.36, 0.6, 1.0]")),
+              "configuration [liberty] load_shares must rise strictly");
+    EXPECT_EQ(failure(changed("shares_falling", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
+                              "load_shares = [0.0, 0.04, 0.2, 0.1, 0.36, 0.6, 1.0]")),
+              "configuration [liberty] load_shares must rise strictly");
+}
+
+TEST(Config, SlewsThatDoNotRiseFail)
+{
+    EXPECT_EQ(failure(changed("slews_equal", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
+                              "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.35, 1.5, 2.5074]")),
+              "configuration [liberty] slews_ns must rise strictly");
+    EXPECT_EQ(failure(changed("slews_falling", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
+                              "slews_ns = [0.0186, 0.06, 0.15, 0.75, 0.35, 1.5, 2.5074]")),
+              "configuration [liberty] slews_ns must rise strictly");
+}
+
+TEST(Config, SlewsStartingAtZeroFail)
+{
+    EXPECT_EQ(failure(changed("slews_zero", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
+                              "slews_ns = [0.0, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]")),
+              "configuration [liberty] slews_ns must be above 0");
+    EXPECT_EQ(failure(changed("slews_small", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
+                              "slews_ns = [1.0e-6, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]")),
+              "");
+}
+
+TEST(Config, ConstraintSlewsThatDoNotRiseFail)
+{
+    EXPECT_EQ(failure(changed("constraint_equal", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
+                              "constraint_slews_ns = [0.0186, 0.5, 0.5]")),
+              "configuration [liberty] constraint_slews_ns must rise strictly");
+    EXPECT_EQ(failure(changed("constraint_falling", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
+                              "constraint_slews_ns = [0.5, 0.0186, 2.5074]")),
+              "configuration [liberty] constraint_slews_ns must rise strictly");
+}
+
+TEST(Config, ConstraintSlewsStartingAtZeroFail)
+{
+    EXPECT_EQ(failure(changed("constraint_zero", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
+                              "constraint_slews_ns = [0.0, 0.5, 2.5074]")),
+              "configuration [liberty] constraint_slews_ns must be above 0");
+    EXPECT_EQ(failure(changed("constraint_small", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
+                              "constraint_slews_ns = [1.0e-6, 0.5, 2.5074]")),
+              "");
+}
+
+TEST(Config, LatestOffsetAtTheEarliestFails)
+{
+    EXPECT_EQ(failure(changed("offset_equal", "latest_offset_ns = 3.0", "latest_offset_ns = -2.0")),
+              "configuration [liberty] latest_offset_ns must lie above earliest_offset_ns");
+    EXPECT_EQ(failure(changed("offset_above", "latest_offset_ns = 3.0", "latest_offset_ns = -1.999")), "");
+}
+
+TEST(Config, WidestPulseAtTheNarrowestFails)
+{
+    EXPECT_EQ(failure(changed("pulse_equal", "widest_pulse_ns = 3.0", "widest_pulse_ns = 0.005")),
+              "configuration [liberty] widest_pulse_ns must lie above narrowest_pulse_ns");
+    EXPECT_EQ(failure(changed("pulse_above", "widest_pulse_ns = 3.0", "widest_pulse_ns = 0.0051")), "");
+}
+
+TEST(Config, LeakageWindowAsLongAsTheSettlingFails)
+{
+    EXPECT_EQ(failure(changed("leakage_equal", "leakage_window_ns = 50.0", "leakage_window_ns = 1000.0")),
+              "configuration [liberty] leakage_window_ns must lie inside leakage_settle_ns");
+    EXPECT_EQ(failure(changed("leakage_below", "leakage_window_ns = 50.0", "leakage_window_ns = 999.9")), "");
+}
+
+TEST(Config, NoProbesPerDeckFails)
+{
+    EXPECT_EQ(failure(changed("no_probes", "probes_per_deck = 12", "probes_per_deck = 0")),
+              "configuration [liberty] probes_per_deck must be 1 or more, not 0");
+    EXPECT_EQ(failure(changed("one_probe", "probes_per_deck = 12", "probes_per_deck = 1")), "");
+}
+
+TEST(Config, NoRefinementRoundsFail)
+{
+    EXPECT_EQ(failure(changed("no_rounds", "refinement_rounds = 3", "refinement_rounds = 0")),
+              "configuration [liberty] refinement_rounds must be 1 or more, not 0");
+    EXPECT_EQ(failure(changed("one_round", "refinement_rounds = 3", "refinement_rounds = 1")), "");
+}
+
+TEST(Config, LibertyTableOfACellOutsideTheSliceFails)
+{
+    EXPECT_EQ(failure(changed("outside_the_slice", "[liberty.cell.sg13g2_buf_8]",
+                              "[liberty.cell.sg13g2_inv_1]\noutputs = { Y = \"!A\" }\nlargest_load_pf = 0.3\n\n"
+                              "[liberty.cell.sg13g2_buf_8]")),
+              "configuration [liberty.cell] names sg13g2_inv_1, which is not in [liberty] cells");
+}
+
+TEST(Config, SliceCellWithoutItsTableFails)
+{
+    EXPECT_EQ(failure(changed("no_table", "[liberty.cell.sg13g2_buf_8]\noutputs = { X = \"A\" }\nlargest_load_pf = 2.4", "")),
+              "configuration has no [liberty.cell.sg13g2_buf_8] for the slice's cell sg13g2_buf_8");
+}
+
+TEST(Config, LargestLoadAtTheSmallestFails)
+{
+    const std::string table = "[liberty.cell.sg13g2_buf_8]\noutputs = { X = \"A\" }\n";
+    EXPECT_EQ(failure(changed("largest_equal", table + "largest_load_pf = 2.4", table + "largest_load_pf = 0.001")),
+              "configuration [liberty.cell.sg13g2_buf_8] largest_load_pf must lie above smallest_load_pf");
+    EXPECT_EQ(failure(changed("largest_above", table + "largest_load_pf = 2.4", table + "largest_load_pf = 0.0011")), "");
+}
+
+TEST(Config, LibertyStorageOtherThanFfOrLatchFails)
+{
+    const std::string table = "[liberty.cell.sg13g2_dfrbp_1]\noutputs = { Q = \"IQ\", Q_N = \"IQN\" }\n";
+    EXPECT_EQ(failure(changed("flop", table + "storage = \"ff\"", table + "storage = \"flop\"")),
+              "configuration [liberty.cell.sg13g2_dfrbp_1] storage must be \"ff\" or \"latch\"");
+}
+
+TEST(Config, StorageKeysOfAnotherKindFail)
+{
+    const std::string buffer = "[liberty.cell.sg13g2_buf_8]\noutputs = { X = \"A\" }";
+    EXPECT_EQ(failure(changed("buffer_next_state", buffer, buffer + "\nnext_state = \"A\"")),
+              "configuration [liberty.cell.sg13g2_buf_8] next_state and clocked_on belong to a flop, whose storage is \"ff\"");
+    EXPECT_EQ(failure(changed("buffer_clear", buffer, buffer + "\nclear = \"!A\"")),
+              "configuration [liberty.cell.sg13g2_buf_8] clear and preset belong to a flop or latch");
+    const std::string latch = "[liberty.cell.sg13g2_dlhq_1]\noutputs = { Q = \"IQ\" }";
+    EXPECT_EQ(failure(changed("latch_clocked_on", latch, latch + "\nclocked_on = \"GATE\"")),
+              "configuration [liberty.cell.sg13g2_dlhq_1] next_state and clocked_on belong to a flop, whose storage is \"ff\"");
+    const std::string flop = "[liberty.cell.sg13g2_dfrbp_1]\noutputs = { Q = \"IQ\", Q_N = \"IQN\" }";
+    EXPECT_EQ(failure(changed("flop_enable", flop, flop + "\nenable = \"CLK\"")),
+              "configuration [liberty.cell.sg13g2_dfrbp_1] data_in and enable belong to a latch, whose storage is \"latch\"");
+}
+
+TEST(Config, FfWithoutClockFails)
+{
+    const std::string table =
+        "[liberty.cell.sg13g2_dfrbp_1]\noutputs = { Q = \"IQ\", Q_N = \"IQN\" }\nstorage = \"ff\"\nnext_state = \"D\"\n";
+    EXPECT_EQ(failure(changed("no_clock", table + "clocked_on = \"CLK\"", table)),
+              "configuration [liberty.cell.sg13g2_dfrbp_1] a flop needs next_state and clocked_on");
+}
+
+TEST(Config, FfWithoutNextStateFails)
+{
+    const std::string table = "[liberty.cell.sg13g2_dfrbp_1]\noutputs = { Q = \"IQ\", Q_N = \"IQN\" }\nstorage = \"ff\"\n";
+    EXPECT_EQ(failure(changed("no_next_state", table + "next_state = \"D\"", table)),
+              "configuration [liberty.cell.sg13g2_dfrbp_1] a flop needs next_state and clocked_on");
+}
+
+TEST(Config, LatchWithoutEnableFails)
+{
+    const std::string table = "[liberty.cell.sg13g2_dlhq_1]\noutputs = { Q = \"IQ\" }\nstorage = \"latch\"\ndata_in = \"D\"\n";
+    EXPECT_EQ(failure(changed("no_enable", table + "enable = \"GATE\"", table)),
+              "configuration [liberty.cell.sg13g2_dlhq_1] a latch needs data_in and enable");
+}
+
+TEST(Config, LatchWithoutDataFails)
+{
+    const std::string table = "[liberty.cell.sg13g2_dlhq_1]\noutputs = { Q = \"IQ\" }\nstorage = \"latch\"\n";
+    EXPECT_EQ(failure(changed("no_data", table + "data_in = \"D\"", table)),
+              "configuration [liberty.cell.sg13g2_dlhq_1] a latch needs data_in and enable");
+}
+
+TEST(Config, LibertyCellWithoutOutputsFails)
+{
+    EXPECT_EQ(failure(changed("no_outputs", "[liberty.cell.sg13g2_buf_8]\noutputs = { X = \"A\" }", "[liberty.cell.sg13g2_buf_8]")),
+              "configuration [liberty.cell.sg13g2_buf_8] has no outputs");
+}
+
+TEST(Config, LibertyOutputsThatAreNoTableFail)
+{
+    const std::string outputs = "outputs = { X = \"A\" }";
+    EXPECT_EQ(failure(changed("outputs_text", outputs, "outputs = \"A\"")),
+              "configuration [liberty.cell.sg13g2_buf_8] needs outputs as a table of pin = \"function\"");
+    EXPECT_EQ(failure(changed("outputs_empty", outputs, "outputs = {}")),
+              "configuration [liberty.cell.sg13g2_buf_8] needs outputs as a table of pin = \"function\"");
+    EXPECT_EQ(failure(changed("outputs_number", outputs, "outputs = { X = 1 }")),
+              "configuration [liberty.cell.sg13g2_buf_8] outputs.X must be a function as a string");
+}
+
+TEST(Config, UnknownKeyOfTheLibertySliceIsNamed)
+{
+    EXPECT_EQ(failure(changed("liberty_unknown", "probes_per_deck = 12", "probes_per_deck = 12\nprobes_per_run = 12")),
+              "configuration [liberty] has the unknown key probes_per_run");
+}
+
+TEST(Config, UnknownKeyOfALibertyCellIsNamed)
+{
+    EXPECT_EQ(failure(changed("liberty_cell_unknown", "outputs = { X = \"A\" }", "outputs = { X = \"A\" }\nfunction = \"A\"")),
+              "configuration [liberty.cell.sg13g2_buf_8] has the unknown key function");
+}
+
 }

@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <thread>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -299,6 +300,90 @@ TEST(Execute, DeckWithMoreThreadsFails)
     run.deck = "* divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
     const std::string message = failure_of([&] { write_runs(kit, step, {run}); });
     EXPECT_NE(message.find("num_threads=1"), std::string::npos) << message;
+}
+
+// RUNS AT ONCE OVER SEVERAL EXECUTES
+
+namespace {
+
+// Leaves the process without a limit, however a test ends
+struct NoLimitAfterwards {
+    ~NoLimitAfterwards() { share_runs_at_once(0); }
+};
+
+struct Overlap {
+    bool seen = false;
+    std::size_t runs = 0;
+    std::string failures;
+};
+
+// Two executes of one run each, from two threads, with the stand-in that marks the runs in a folder of its own
+Overlap two_executes_at_once(const Kit& kit, const std::string& name, int limit)
+{
+    share_runs_at_once(limit);
+    const fs::path marks = scratch(name + "_marks");
+    const Variable folder("AGLITCH_RUNS_AT_ONCE", marks.c_str());
+    const Variable ngspice("AGLITCH_NGSPICE", "tests/cases/ngspice_counts_runs_at_once.sh");
+
+    std::vector<std::string> failures(2);
+    std::vector<std::thread> threads;
+    for (std::size_t side = 0; side < 2; ++side) {
+        const fs::path step = scratch(name + "_step" + std::to_string(side));
+        threads.emplace_back([&kit, &failures, step, side] {
+            spice::Run run;
+            run.folder = step / "divider";
+            run.deck = divider;
+            run.expected = {"runs_at_once_mark"};
+            failures[side] = failure_of([&] {
+                const std::vector<Outcome> outcomes = execute(kit, step, {run}, 1);
+                if (outcomes.size() != 1 || outcomes[0].values.at("runs_at_once_mark") != 1)
+                    throw SpiceError("the stand-in printed no mark");
+            });
+        });
+    }
+    for (std::thread& thread : threads)
+        thread.join();
+
+    Overlap overlap;
+    overlap.seen = fs::exists(marks / "overlap");
+    std::ifstream runs(marks / "runs");
+    std::string line;
+    while (std::getline(runs, line))
+        ++overlap.runs;
+    for (const std::string& failure : failures)
+        if (failure != "no failure")
+            overlap.failures += failure + "\n";
+    return overlap;
+}
+
+}
+
+TEST(SpiceRunsAtOnce, LimitOfOneKeepsTwoExecutesApart)
+{
+    const Variable pdk("PDK", "ihp-sg13g2");
+    const Kit kit = Kit::from_environment("ihp-sg13g2");
+    const NoLimitAfterwards reset;
+
+    const Overlap one = two_executes_at_once(kit, "limit_1", 1);
+    EXPECT_EQ(one.failures, "");
+    EXPECT_EQ(one.runs, 2u);
+    EXPECT_FALSE(one.seen);
+
+    const Overlap two = two_executes_at_once(kit, "limit_2", 2);
+    EXPECT_EQ(two.failures, "");
+    EXPECT_EQ(two.runs, 2u);
+    EXPECT_TRUE(two.seen);
+
+    const Overlap none = two_executes_at_once(kit, "no_limit", 0);
+    EXPECT_EQ(none.failures, "");
+    EXPECT_EQ(none.runs, 2u);
+    EXPECT_TRUE(none.seen);
+}
+
+TEST(SpiceRunsAtOnce, NegativeLimitFails)
+{
+    const NoLimitAfterwards reset;
+    EXPECT_EQ(failure_of([] { share_runs_at_once(-1); }), "runs at once must be 0 (no limit) or more, not -1");
 }
 
 }

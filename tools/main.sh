@@ -9,3 +9,4 @@ build/bin/aglitch validate
 build/bin/aglitch validate --points fixed
 build/bin/aglitch immunity
 build/bin/aglitch playback --report reports/playback.md
+build/bin/aglitch liberty

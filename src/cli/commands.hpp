@@ -11,5 +11,6 @@ int run_predict(const std::vector<std::string>& arguments);
 int run_validate(const std::vector<std::string>& arguments);
 int run_immunity(const std::vector<std::string>& arguments);
 int run_playback(const std::vector<std::string>& arguments);
+int run_liberty(const std::vector<std::string>& arguments);
 
 }

@@ -18,6 +18,7 @@ void usage(std::ostream& stream)
               "  validate      unseen points against ngspice at transistor level\n"
               "  immunity      noise immunity curves of the data, clock, clear and preset pins\n"
               "  playback      the written noise immunity curves against ngspice\n"
+              "  liberty       the hot-corner Liberty slice from ngspice\n"
               "Each command takes --help.\n";
 }
 
@@ -32,6 +33,7 @@ int main(int count, char** values)
         {"validate", aglitch::run_validate},
         {"immunity", aglitch::run_immunity},
         {"playback", aglitch::run_playback},
+        {"liberty", aglitch::run_liberty},
     };
     if (count < 2) {
         usage(std::cerr);

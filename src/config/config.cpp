@@ -297,6 +297,17 @@ std::vector<double> CharacteriseSettings::voltages(double vdd) const
     return values;
 }
 
+std::vector<double> LibertySettings::loads_pf(const std::string& cell) const
+{
+    const auto found = cell_settings.find(cell);
+    if (found == cell_settings.end())
+        throw ConfigError("configuration has no [liberty.cell." + cell + "]");
+    std::vector<double> loads;
+    for (double share : load_shares)
+        loads.push_back(smallest_load_pf + share * (found->second.largest_load_pf - smallest_load_pf));
+    return loads;
+}
+
 Config load_config(const std::filesystem::path& file)
 {
     toml::table root_table;
@@ -483,6 +494,118 @@ Config load_config(const std::filesystem::path& file)
         if (!settings.cells.count(cell))
             throw ConfigError("configuration has no [immunity.cells." + cell + "] for the victim " + cell);
     immunity.finish();
+
+    // LIBERTY SLICE
+    Section liberty = top("liberty");
+    LibertySettings& slice = config.liberty;
+    slice.library = liberty.text("library");
+    slice.output = liberty.text("output");
+    slice.kit_liberty = liberty.text("kit_liberty");
+    slice.corner = liberty.text("corner");
+    slice.vdd = liberty.positive("vdd");
+    slice.temperature_c = liberty.number("temperature_c");
+    slice.cells = liberty.texts("cells");
+    distinct(liberty, slice.cells, "cells");
+    slice.slews_ns = liberty.numbers("slews_ns");
+    ascending(liberty, slice.slews_ns, "slews_ns");
+    slice.smallest_load_pf = liberty.positive("smallest_load_pf");
+    slice.load_shares = liberty.numbers("load_shares");
+    ascending(liberty, slice.load_shares, "load_shares");
+    if (slice.load_shares.front() != 0 || slice.load_shares.back() != 1)
+        liberty.fail("load_shares must run from 0, the smallest load, to 1, the cell's largest");
+    slice.constraint_slews_ns = liberty.numbers("constraint_slews_ns");
+    ascending(liberty, slice.constraint_slews_ns, "constraint_slews_ns");
+    if (!(slice.slews_ns.front() > 0))
+        liberty.fail("slews_ns must be above 0");
+    if (!(slice.constraint_slews_ns.front() > 0))
+        liberty.fail("constraint_slews_ns must be above 0");
+    slice.preparation_slew_ns = liberty.positive("preparation_slew_ns");
+    slice.settle_ns = liberty.positive("settle_ns");
+    slice.settle_at_largest_load_ns = liberty.positive("settle_at_largest_load_ns");
+    slice.arc_step_ps = liberty.positive("arc_step_ps");
+    slice.arc_step_at_largest_load_ps = liberty.positive("arc_step_at_largest_load_ps");
+    slice.constraint_step_ps = liberty.positive("constraint_step_ps");
+    slice.refinement_share = liberty.positive("refinement_share");
+    slice.refinement_floor_ps = liberty.positive("refinement_floor_ps");
+    slice.refinement_rounds = static_cast<int>(liberty.count("refinement_rounds"));
+    slice.pushout_share = liberty.positive("pushout_share");
+    slice.glitch_share = liberty.positive("glitch_share");
+    slice.earliest_offset_ns = liberty.number("earliest_offset_ns");
+    slice.latest_offset_ns = liberty.number("latest_offset_ns");
+    if (!(slice.latest_offset_ns > slice.earliest_offset_ns))
+        liberty.fail("latest_offset_ns must lie above earliest_offset_ns");
+    slice.narrowest_pulse_ns = liberty.positive("narrowest_pulse_ns");
+    slice.widest_pulse_ns = liberty.positive("widest_pulse_ns");
+    if (!(slice.widest_pulse_ns > slice.narrowest_pulse_ns))
+        liberty.fail("widest_pulse_ns must lie above narrowest_pulse_ns");
+    slice.neighbour_window_ps = liberty.positive("neighbour_window_ps");
+    slice.neighbour_slew_share = liberty.positive("neighbour_slew_share");
+    slice.window_expansions = static_cast<int>(liberty.count("window_expansions"));
+    slice.resolution_ps = liberty.positive("resolution_ps");
+    slice.bisection_steps = static_cast<int>(liberty.count("bisection_steps"));
+    slice.capacitance_slew_ns = liberty.positive("capacitance_slew_ns");
+    slice.leakage_settle_ns = liberty.positive("leakage_settle_ns");
+    slice.leakage_window_ns = liberty.positive("leakage_window_ns");
+    slice.leakage_step_ns = liberty.positive("leakage_step_ns");
+    if (!(slice.leakage_window_ns < slice.leakage_settle_ns))
+        liberty.fail("leakage_window_ns must lie inside leakage_settle_ns");
+    slice.probes_per_deck = static_cast<int>(liberty.count("probes_per_deck"));
+    Section slice_cells = liberty.section("cell");
+    for (const std::string& cell : slice_cells.keys()) {
+        if (std::find(slice.cells.begin(), slice.cells.end(), cell) == slice.cells.end())
+            slice_cells.fail("names " + cell + ", which is not in [liberty] cells");
+        Section table = slice_cells.section(cell);
+        LibertyCellSettings& settings = slice.cell_settings[cell];
+        const toml::node& outputs = table.node("outputs");
+        if (!outputs.as_table() || outputs.as_table()->empty())
+            table.fail("needs outputs as a table of pin = \"function\"");
+        for (const auto& [pin, function] : *outputs.as_table()) {
+            if (!function.is_string())
+                table.fail("outputs." + std::string(pin.str()) + " must be a function as a string");
+            settings.outputs[std::string(pin.str())] = *function.value<std::string>();
+        }
+        auto optional = [&](const char* key) { return table.has(key) ? table.text(key) : std::string(); };
+        settings.storage = optional("storage");
+        settings.next_state = optional("next_state");
+        settings.clocked_on = optional("clocked_on");
+        settings.data_in = optional("data_in");
+        settings.enable = optional("enable");
+        settings.clear = optional("clear");
+        settings.preset = optional("preset");
+        settings.clear_preset_var1 = optional("clear_preset_var1");
+        settings.clear_preset_var2 = optional("clear_preset_var2");
+        if (table.has("nextstate_types")) {
+            const toml::table* types = table.node("nextstate_types").as_table();
+            if (!types)
+                table.fail("needs nextstate_types as a table of pin = \"type\"");
+            for (const auto& [pin, type] : *types) {
+                if (!type.is_string())
+                    table.fail("nextstate_types." + std::string(pin.str()) + " must be a string");
+                settings.nextstate_types[std::string(pin.str())] = *type.value<std::string>();
+            }
+        }
+        settings.largest_load_pf = table.positive("largest_load_pf");
+        if (!(settings.largest_load_pf > slice.smallest_load_pf))
+            table.fail("largest_load_pf must lie above smallest_load_pf");
+        if (settings.storage == "ff" && (settings.next_state.empty() || settings.clocked_on.empty()))
+            table.fail("a flop needs next_state and clocked_on");
+        if (settings.storage == "latch" && (settings.data_in.empty() || settings.enable.empty()))
+            table.fail("a latch needs data_in and enable");
+        if (!settings.storage.empty() && settings.storage != "ff" && settings.storage != "latch")
+            table.fail("storage must be \"ff\" or \"latch\"");
+        if (settings.storage != "ff" && !(settings.next_state.empty() && settings.clocked_on.empty()))
+            table.fail("next_state and clocked_on belong to a flop, whose storage is \"ff\"");
+        if (settings.storage != "latch" && !(settings.data_in.empty() && settings.enable.empty()))
+            table.fail("data_in and enable belong to a latch, whose storage is \"latch\"");
+        if (settings.storage.empty() && !(settings.clear.empty() && settings.preset.empty()))
+            table.fail("clear and preset belong to a flop or latch");
+        table.finish();
+    }
+    slice_cells.finish();
+    for (const std::string& cell : slice.cells)
+        if (!slice.cell_settings.count(cell))
+            throw ConfigError("configuration has no [liberty.cell." + cell + "] for the slice's cell " + cell);
+    liberty.finish();
 
     // METAL3
     Section metal = top("metal3");

@@ -137,6 +137,64 @@ struct ImmunitySettings {
     const ImmunityCell& cell(const std::string& name) const;
 };
 
+// Function, ff or latch group and largest load of one cell of the Liberty slice
+struct LibertyCellSettings {
+    std::map<std::string, std::string> outputs;
+    std::string storage;
+    std::string next_state;
+    std::string clocked_on;
+    std::string data_in;
+    std::string enable;
+    std::string clear;
+    std::string preset;
+    std::string clear_preset_var1;
+    std::string clear_preset_var2;
+    std::map<std::string, std::string> nextstate_types;
+    double largest_load_pf = 0;
+};
+
+struct LibertySettings {
+    std::string library;
+    std::string output;
+    std::string kit_liberty;
+    std::string corner;
+    double vdd = 0;
+    double temperature_c = 0;
+    std::vector<std::string> cells;
+    std::vector<double> slews_ns;
+    double smallest_load_pf = 0;
+    std::vector<double> load_shares;
+    std::vector<double> constraint_slews_ns;
+    double preparation_slew_ns = 0;
+    double settle_ns = 0;
+    double settle_at_largest_load_ns = 0;
+    double arc_step_ps = 0;
+    double arc_step_at_largest_load_ps = 0;
+    double constraint_step_ps = 0;
+    double refinement_share = 0;
+    double refinement_floor_ps = 0;
+    int refinement_rounds = 0;
+    double pushout_share = 0;
+    double glitch_share = 0;
+    double earliest_offset_ns = 0;
+    double latest_offset_ns = 0;
+    double narrowest_pulse_ns = 0;
+    double widest_pulse_ns = 0;
+    double neighbour_window_ps = 0;
+    double neighbour_slew_share = 0;
+    int window_expansions = 0;
+    double resolution_ps = 0;
+    int bisection_steps = 0;
+    double capacitance_slew_ns = 0;
+    double leakage_settle_ns = 0;
+    double leakage_window_ns = 0;
+    double leakage_step_ns = 0;
+    int probes_per_deck = 0;
+    std::map<std::string, LibertyCellSettings> cell_settings;
+
+    std::vector<double> loads_pf(const std::string& cell) const;
+};
+
 struct Metal {
     double width_um = 0;
     double spacing_um = 0;
@@ -170,6 +228,7 @@ struct Config {
     SolverSettings solver;
     ValidationSettings validation;
     ImmunitySettings immunity;
+    LibertySettings liberty;
     Metal metal3;
     PaperGeometry paper_global;
     PaperGeometry paper_local;

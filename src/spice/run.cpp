@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <atomic>
+#include <condition_variable>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -260,6 +261,47 @@ void write_runs(const Kit& kit, const fs::path& step_folder, const std::vector<R
     fs::rename(partial, step / "manifest.txt");
 }
 
+namespace {
+
+// Runs at once over every execute of the process, when several steps run side by side
+std::mutex shared_mutex;
+std::condition_variable shared_free;
+int shared_limit = 0;
+int shared_running = 0;
+
+class SharedSlot {
+public:
+    SharedSlot()
+    {
+        std::unique_lock<std::mutex> lock(shared_mutex);
+        shared_free.wait(lock, [] { return shared_limit == 0 || shared_running < shared_limit; });
+        ++shared_running;
+    }
+    ~SharedSlot()
+    {
+        {
+            const std::lock_guard<std::mutex> lock(shared_mutex);
+            --shared_running;
+        }
+        shared_free.notify_one();
+    }
+    SharedSlot(const SharedSlot&) = delete;
+    SharedSlot& operator=(const SharedSlot&) = delete;
+};
+
+}
+
+void share_runs_at_once(int count)
+{
+    if (count < 0)
+        throw SpiceError("runs at once must be 0 (no limit) or more, not " + std::to_string(count));
+    {
+        const std::lock_guard<std::mutex> lock(shared_mutex);
+        shared_limit = count;
+    }
+    shared_free.notify_all();
+}
+
 std::vector<Outcome> execute(const Kit& kit, const fs::path& step_folder, const std::vector<Run>& runs, int jobs)
 {
     if (jobs < 1)
@@ -299,6 +341,7 @@ std::vector<Outcome> execute(const Kit& kit, const fs::path& step_folder, const 
                 return;
             const Run& run = *listed[index];
             try {
+                const SharedSlot slot;
                 outcomes[static_cast<std::size_t>(&run - runs.data())] = accept(run, spawn(binary, run, environment), binary);
             } catch (const std::exception& error) {
                 failures[static_cast<std::size_t>(&run - runs.data())] = error.what();

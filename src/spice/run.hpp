@@ -39,6 +39,9 @@ std::map<std::string, double> read_values(const std::string& log);
 // Lines "tag x y ..." of a log, as rows of numbers; a row that does not parse is an error
 std::vector<std::vector<double>> read_rows(const std::string& log, const std::string& tag);
 
+// A limit on ngspice runs at once over every execute of the process, for steps that run side by side; 0 is none
+void share_runs_at_once(int count);
+
 int default_jobs();
 
 // ngspice, or the program that AGLITCH_NGSPICE names in its place

@@ -1,0 +1,155 @@
+#include <chrono>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+
+#include <boost/program_options.hpp>
+
+#include "characterise/characterise.hpp"
+#include "cli/commands.hpp"
+#include "cli/options.hpp"
+#include "config/config.hpp"
+#include "glitch/parallel.hpp"
+#include "liberty/characterise.hpp"
+#include "liberty/header.hpp"
+#include "liberty/reader.hpp"
+#include "liberty/writer.hpp"
+#include "spice/deck.hpp"
+#include "spice/kit.hpp"
+#include "spice/run.hpp"
+
+namespace aglitch {
+
+namespace {
+
+namespace options = boost::program_options;
+namespace fs = std::filesystem;
+
+}
+
+int run_liberty(const std::vector<std::string>& arguments)
+{
+    options::options_description described("aglitch liberty");
+    described.add_options()("help", "this text")
+        ("config", options::value<std::string>()->default_value("config/aglitch.toml"), "configuration")
+        ("decks", options::value<std::string>()->default_value("decks"), "deck templates")
+        ("runs", options::value<std::string>()->default_value("build/runs/liberty"), "run folders")
+        ("cells", options::value<std::string>(), "cells, comma-separated (default: [liberty] cells)")
+        ("header", options::value<std::string>(), "models header of the slow corner (default: the kit's, built here)")
+        ("netlist", options::value<std::string>(), "SPICE netlist of the cells (default: the kit's)")
+        ("kit-liberty", options::value<std::string>(), "the kit's Liberty whose header we take (default: [liberty] kit_liberty)")
+        ("out", options::value<std::string>(), "Liberty file to write (default: [liberty] output)")
+        ("summary", options::value<std::string>()->default_value("build/liberty/summary.md"), "run summary to write")
+        ("rewrite", "rewrite --out from its own tables, running nothing")
+        ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
+    options::variables_map values;
+    if (!parse_options(arguments, described, values))
+        return 0;
+
+    const Config config = load_config(values["config"].as<std::string>());
+    const LibertySettings& settings = config.liberty;
+
+    // REWRITE FROM THE FILE
+    if (values.count("rewrite")) {
+        const fs::path file = values.count("out") ? fs::path(values["out"].as<std::string>()) : fs::path(settings.output);
+        write_atomically(file, liberty::write_library(liberty::read_library_file(file)));
+        std::cout << "rewrote " << file.string() << "\n";
+        return 0;
+    }
+
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+
+    liberty::SliceRequest request{config, {}, "", "", "", values["decks"].as<std::string>(), values["runs"].as<std::string>(),
+                                  values["jobs"].as<int>(), {}};
+    request.cells = values.count("cells") ? split_list(values["cells"].as<std::string>()) : settings.cells;
+    for (const std::string& cell : request.cells)
+        if (!settings.cell_settings.count(cell))
+            throw ConfigError("the cell " + cell + " has no [liberty.cell." + cell + "]");
+    request.header = values.count("header") ? characterise::source_text(values["header"].as<std::string>(), "models header")
+                                            : spice::header(kit, config.kit.corner_library, settings.corner, settings.temperature_c,
+                                                            settings.vdd);
+    request.netlist = values.count("netlist") ? characterise::source_text(values["netlist"].as<std::string>(), "cell netlist")
+                                              : spice::read_text(kit.cell_netlist, "cell netlist");
+    request.lef = spice::read_text(kit.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef", "the kit's cell LEF");
+    const fs::path kit_liberty =
+        values.count("kit-liberty") ? fs::path(values["kit-liberty"].as<std::string>()) : kit.liberty_folder / settings.kit_liberty;
+    request.kit_header = liberty::read_header_file(kit_liberty);
+    if (std::abs(request.kit_header.nom_voltage - settings.vdd) > 1e-9 ||
+        std::abs(request.kit_header.nom_temperature - settings.temperature_c) > 1e-9)
+        throw ConfigError(kit_liberty.string() + " is at " + spice::number(request.kit_header.nom_voltage) + " V and " +
+                          spice::number(request.kit_header.nom_temperature) + " C, not the [liberty] corner");
+
+    // The file names the options that shape its tables, and not where it or its runs were written, so that the CI
+    // sample and the committed sample read alike
+    std::string command = "aglitch liberty";
+    for (const char* option : {"config", "cells", "header", "netlist", "kit-liberty"})
+        if (values.count(option) && !values[option].defaulted())
+            command += std::string(" --") + option + " " + values[option].as<std::string>();
+    const fs::path out = values.count("out") ? fs::path(values["out"].as<std::string>()) : fs::path(settings.output);
+
+    // CELLS
+    const auto started = std::chrono::steady_clock::now();
+    std::vector<liberty::CellResult> results(request.cells.size());
+    std::vector<std::string> failures(request.cells.size());
+    // Cells run side by side, each with every worker, and no more than --jobs ngspice runs at once over all of them,
+    // since a constraint step of one cell may hold a single deck
+    spice::share_runs_at_once(request.jobs);
+    liberty::SliceRequest per_cell = request;
+    std::mutex printing;
+    glitch::in_parallel(request.cells.size(), static_cast<int>(request.cells.size()), [&](std::size_t k) {
+        try {
+            const auto cell_started = std::chrono::steady_clock::now();
+            results[k] = liberty::characterise_cell(per_cell, request.cells[k]);
+            const double cell_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - cell_started).count();
+            std::lock_guard<std::mutex> lock(printing);
+            std::cout << request.cells[k] << ": " << results[k].runs << " runs, " << results[k].probes << " probes, "
+                      << results[k].refinement_points << " grid points added, " << fixed(cell_seconds, 0) << " s\n";
+        } catch (const std::exception& error) {
+            failures[k] = request.cells[k] + ": " + error.what();
+        }
+    });
+    for (const std::string& failure : failures)
+        if (!failure.empty())
+            throw std::runtime_error(failure);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+    // LIBRARY
+    liberty::Library library;
+    library.name = settings.library;
+    library.generated_by = command;
+    library.header = request.kit_header;
+    int runs = 0;
+    int probes = 0;
+    std::ostringstream summary;
+    summary << "# Liberty run\n\nThe command `" << command << "` with " << request.jobs << " jobs.\n\n";
+    summary << "| cell | runs | probes | grid points added | left out |\n|---|---|---|---|---|\n";
+    std::vector<liberty::Miss> misses;
+    for (const liberty::CellResult& result : results) {
+        library.cells.push_back(result.cell);
+        runs += result.runs;
+        probes += result.probes;
+        summary << "| " << result.cell.name << " | " << result.runs << " | " << result.probes << " | " << result.refinement_points
+                << " | " << result.misses.size() << " |\n";
+        misses.insert(misses.end(), result.misses.begin(), result.misses.end());
+    }
+    summary << "\nThe slice took " << runs << " ngspice runs of " << probes << " probes in " << fixed(seconds, 0) << " s.\n";
+    if (!misses.empty()) {
+        summary << "\n| cell | arc left out | error ps | error % | where |\n|---|---|---|---|---|\n";
+        for (const liberty::Miss& miss : misses)
+            summary << "| " << miss.cell << " | " << miss.arc << " | " << fixed(miss.error_ps, 2) << " | "
+                    << fixed(100 * miss.error_share, 1) << " | " << miss.where << " |\n";
+    }
+
+    fs::create_directories(out.parent_path().empty() ? fs::path(".") : out.parent_path());
+    write_atomically(out, liberty::write_library(library));
+    const fs::path summary_file = values["summary"].as<std::string>();
+    fs::create_directories(summary_file.parent_path().empty() ? fs::path(".") : summary_file.parent_path());
+    write_atomically(summary_file, summary.str());
+    std::cout << "wrote " << out.string() << " and " << summary_file.string() << "\n";
+    std::cout << "runs = " << runs << "\nprobes = " << probes << "\nleft_out = " << misses.size() << "\n";
+    for (const liberty::Miss& miss : misses)
+        std::cout << "left out: " << miss.cell << " " << miss.arc << " (" << fixed(miss.error_ps, 2) << " ps, " << miss.where << ")\n";
+    return 0;
+}
+
+}

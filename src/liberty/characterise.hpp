@@ -1,0 +1,71 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "config/config.hpp"
+#include "liberty/header.hpp"
+#include "liberty/model.hpp"
+
+namespace aglitch::liberty {
+
+struct SliceRequest {
+    const Config& config;
+    std::vector<std::string> cells;
+    std::string header;
+    std::string netlist;
+    std::string lef;
+    std::string decks;
+    std::filesystem::path runs;
+    int jobs = 1;
+    Header kit_header;
+};
+
+// A table between two grid points that missed ngspice after the last refinement, or a failed arc
+struct Miss {
+    std::string cell;
+    std::string arc;
+    double error_ps = 0;
+    double error_share = 0;
+    std::string where;
+};
+
+struct CellResult {
+    Cell cell;
+    std::vector<Miss> misses;
+    int runs = 0;
+    int probes = 0;
+    int refinement_points = 0;
+};
+
+// Area of a macro from the kit's LEF, SIZE W BY H
+double lef_area_um2(const std::string& lef, const std::string& cell);
+
+CellResult characterise_cell(const SliceRequest& request, const std::string& cell);
+
+// Bilinear value of a table at x, y inside its index
+double bilinear(const std::vector<double>& xs, const std::vector<double>& ys, const std::vector<std::vector<double>>& values, double x,
+                double y);
+
+// True where a table value is further from ngspice than share of the ngspice value and further than floor_s
+bool misses_bound(double table_value_s, double ngspice_value_s, double share, double floor_s);
+
+// The points between grid points where a table is checked against ngspice
+std::set<std::pair<double, double>> check_points(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// The slews and loads to add to a grid: the middle of each interval where the bilinear table misses the sample
+// there. samples holds the grid and every check point.
+struct Refinement {
+    std::vector<double> slews;
+    std::vector<double> loads;
+    std::vector<Miss> misses;
+};
+
+Refinement refinement(const std::vector<double>& slews, const std::vector<double>& loads,
+                      const std::map<std::pair<double, double>, double>& samples, double share, double floor_s, const std::string& cell,
+                      const std::string& what);
+
+}

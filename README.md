@@ -13,7 +13,7 @@ bash tools/main.sh
 bash tools/test.sh
 ```
 
-The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity` and `playback` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
+The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity`, `playback` and `liberty` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
 
 | command | what it does |
 |---|---|
@@ -23,6 +23,7 @@ The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immuni
 | `aglitch validate` | unseen points against ngspice at transistor level, with the worst errors and histograms in reports/accuracy.md |
 | `aglitch immunity` | noise immunity curves of the data, clock, clear and preset pins of the five victims at 25 and 125 °C, written as liberty/immunity/CELL_tt_1p20V_TC.lib, with reports/immunity.md |
 | `aglitch playback` | the written curves played back in ngspice 5 % below and above, at every grid width and between each pair |
+| `aglitch liberty` | the hot-corner Liberty slice of the five victims and sg13g2_buf_8 at the kit's slow corner, 1.08 V and 125 °C, written as liberty/sg13g2_aglitch_slow_1p08V_125C.lib |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
 
@@ -32,11 +33,11 @@ The machine provides these, and tools/setup.sh checks each for presence and vers
 
 - ngspice 45, the reference simulator.
 - The IHP SG13G2 kit under $PDK_ROOT, with PDK=ihp-sg13g2. The kit's .spiceinit is copied beside every deck.
-- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). They will also read the Liberty slice and SPEF once those exist.
+- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). Yosys also maps a design of flops and latches onto the Liberty slice alone (tools/check_slice_mapping.sh). They will read the SPEF once it exists.
 - `signoff`, the project's sign-off. We write, wrap or test none of the checks it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The build uses CMake, Eigen 3.4, Boost (program_options, Math, Histogram), toml++, GoogleTest and Google Benchmark from Debian's packages. It never uses -march=native.
 
 ## Sign-off
 
-`signoff run signoff/aglitch.toml` runs the project's benches through signoff's checks. signoff/aglitch.limits.toml holds the specification's part, which is the kind, kit, corner and the bound of every [[spec]] row. Whatever is not built or not met yet stands in signoff/pending, one row each with its reason. CI (.ci/run) fails when signoff fails or when that list holds a row of an accuracy gate.
+`signoff run signoff/aglitch.toml` runs the project's benches through signoff's checks. signoff/aglitch.limits.toml holds the specification's part, which is the kind, kit, corner and the bound of every [[spec]] row. `signoff run signoff/slice.toml` judges the Liberty slice at the kit's slow corner with signoff's logic, liberty, arcs and reference checks, and holds the CI sample to the committed slice. Its limits file signoff/slice.limits.toml holds the slow_hot corner. Whatever is not built or not met yet stands in signoff/pending, one row each with its reason. CI (.ci/run) fails when signoff fails or when that list holds a row of an accuracy gate.

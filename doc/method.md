@@ -172,6 +172,57 @@ On 23 of the 24 rows heating moves w0 out, so a narrow glitch near w0 needs more
 
 `aglitch playback` reads the written files back, plans the rows of each cell again from the configuration and the netlist it is given, and fails when a row has neither a curve, an immune statement nor a left-out statement in its file. It plays each curve at every grid width and at the middle of every interval, 5 % below in every state and 5 % above in one alignment after another until a state upsets. On the kit's netlist it played 720 widths of the 48 curves with no miss below or above, in about 4 minutes on eight cores (`aglitch playback`, split over two runs of one and four cells).
 
+## Liberty slice
+
+`aglitch liberty` characterises plain NLDM timing of the five victim cells and sg13g2_buf_8 at the kit's slow corner, mos_ss of cornerMOSlv.lib at 1.08 V and 125 °C, and writes liberty/sg13g2_aglitch_slow_1p08V_125C.lib. The file says in its first line that it is generated and by which command. Every table comes from our own ngspice runs on the kit's SPICE netlists. From the kit's Liberty of the same corner we take only the header, that is the units, thresholds, slew derating, nom_process, nom_voltage, nom_temperature and operating_conditions. Our own reader (src/liberty/header.cpp, on Boost.Spirit X3) parses the library group up to its first cell and fails on a missing, doubled or garbled attribute with its line. The area of each cell is the SIZE of its macro in the kit's LEF.
+
+### Cells and arcs
+
+Each cell is described in config/aglitch.toml by its output functions and its ff or latch group, as Liberty writes them. A behavioural model of that description (src/liberty/cell.cpp) plays every input edge from every side vector and stored value and keeps those that move an output. The arcs follow from them.
+
+| cell | delay arcs | constraints | pulse widths |
+|---|---|---|---|
+| sg13g2_dfrbp_1, _2 | CLK to Q and Q_N, RESET_B to Q (clear) and Q_N (preset) | setup and hold of D, recovery and removal of RESET_B, against rising CLK | CLK high and low, RESET_B low |
+| sg13g2_sdfbbp_1 | CLK to Q and Q_N, RESET_B and SET_B to both | setup and hold of D, SCD and SCE, recovery and removal of RESET_B and SET_B | CLK high and low, RESET_B and SET_B low |
+| sg13g2_dlhq_1 | D to Q, GATE to Q | setup and hold of D against falling GATE | GATE high |
+| sg13g2_dllrq_1 | D to Q, GATE_N to Q, RESET_B to Q | setup and hold of D, recovery and removal of RESET_B, against rising GATE_N | GATE_N low, RESET_B low |
+| sg13g2_buf_8 | A to X | | |
+
+A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc. Where several side vectors give the same arc, each is run at the middle of the grid and the slowest is kept, since signoff compares a delay with the slowest side state that its when allows.
+
+### Decks and drive
+
+Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.sp measures delay, output slew and the energy drawn from the supply for one edge. liberty_constraint.sp judges one setup, hold, recovery, removal or pulse probe. liberty_capacitance.sp takes the charge an input draws over each edge, liberty_power.sp the supply energy of an input edge that moves no output, and liberty_leakage.sp the supply current of one state. Each block is a copy of the cell with its own supply source, input sources and load, so one deck holds up to [liberty] probes_per_deck copies and a run folder holds one deck.
+
+- The input is a straight ramp, the waveform signoff uses when [models] waveform is not set, and we leave it unset. Its 20 % to 80 % time is the table's slew, so the full ramp is the slew over 0.6.
+- Delays run from the input's 50 % crossing to the output's, and slews from 20 % to 80 % of the output, by the header's thresholds. The slew derate is 1.
+- A state is stored by edges with a 100 ps slew. A step that moves a loaded output waits for it to settle, 0.5 ns plus 5 ns at the cell's largest load, and any other step waits 0.5 ns.
+- The time step is at most 10 ps at the smallest load, rising in proportion to 400 ps at the largest, where the output edge takes about 2 ns. On a deck of sg13g2_dfrbp_1 at 60 fF, 88 ps instead of 16 ps moved no delay or slew by more than 0.3 % and cost half as much. Constraint decks have no load and take at most 20 ps.
+- Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below.
+- Leakage is the mean supply current over the last 50 ns of a state held for 1 µs. The inner nodes of a stored state settle through leakage itself, and a probe of sg13g2_dfrbp_1 with RESET_B held low read 15 nA after 10 ns, 2.31 nA after 500 ns and 2.21 nA after 1 µs.
+
+### Index grid
+
+The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has seven points on each axis. Each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error.
+
+### Constraints
+
+Each constraint has a definition and a bound of our own.
+
+| constraint | definition |
+|---|---|
+| setup | the least time from the data pin's 50 % crossing to the clock's capturing 50 % crossing at which Q takes the new value with a delay at most 10 % above its delay with data settled 3 ns before the edge, and ends within 10 % of VDD of its rail |
+| hold | the least time from the capturing crossing to the data pin's next crossing at which Q still takes the value the pin had at the edge, by the same 10 % pushout and end level |
+| recovery | as setup, for the release of RESET_B or SET_B before the capturing edge, with Q taking the value D gives |
+| removal | the least time from the capturing crossing to the release at which Q stays at the cleared or preset level, never leaving it by more than 10 % of VDD |
+| minimum pulse width | the narrowest pulse, 50 % to 50 %, after which Q takes the new value with the same 10 % pushout, or is cleared or preset and stays so |
+
+For a latch the delay of setup is taken from the data edge, and its hold is judged as removal is, by Q keeping its value. A setup or hold of a pin is the largest over every side vector that moves the next state, so the select pin SCE of sg13g2_sdfbbp_1 takes the worse of storing either level. A pulse is never narrower than its own two half ramps.
+
+The search brackets the least passing offset between −2 and 3 ns (a pulse between its floor and 3 ns more), and narrows the bracket to 1 ps, keeping the passing end. A step probes the middle, or, where both ends have a finite margin, a pair 1 ps apart around the secant estimate. The searches of one grid row run in lock step, one deck for all of them at each step. The first row starts from the whole bracket, and each later row starts from its neighbour's result within 40 ps plus half the change of constrained slew, widened where that does not bracket.
+
+The bound of our own is the resolution, 1 ps, on a time step of 20 ps. LibertySecondRun compares one setup and one hold of sg13g2_dfrbp_1 with a deck of its own.
+
 ## Sign-off and CI
 
 signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every locked [[spec]] row, with the two V_TICN rows of sg13g2_dfrbp_1 driving D. signoff/aglitch.toml holds the other 28 V_TICN rows, [library] with the five victims and sg13g2_buf_8, the benches and the planted faults. Until the Liberty slice exists, models.no_liberty in signoff/aglitch.toml says that the spec rows judge the model.
