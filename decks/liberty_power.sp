@@ -5,5 +5,4 @@ vdd_{{probe}} vdd_{{probe}} 0 {vdd}
 {{loads}}
 .meas tran rise_charge_{{probe}} INTEG i(vdd_{{probe}}) FROM={{rise_from}} TO={{rise_to}}
 .meas tran fall_charge_{{probe}} INTEG i(vdd_{{probe}}) FROM={{fall_from}} TO={{fall_to}}
-.meas tran quiet_{{probe}} AVG i(vdd_{{probe}}) FROM={{quiet_from}} TO={{rise_from}}
 

@@ -46,7 +46,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The whole Liberty slice costs about 6,600 runs of a second, close to an hour on two cores.
      - high
      - CI rebuilds a fixed sample held by [[rebuilt]], and signoff judges the committed slice whole.
-     - Not built yet, in plan:liberty:slow_hot. .ci/run prints the time of each stage.
+     - Built. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and the [[rebuilt]] check of `signoff run signoff/slice.toml` holds them to liberty/sample, whose cells the unit test liberty_sample_matches_slice holds to the committed slice. Constraint searches of a grid row start from the neighbouring row's result. .ci/run prints the time of each stage, and doc/method.md gives them for a run on two cores. SAMPLE_TIME
    * - R7
      - A flop's CLK held high has no immunity curve, yet a falling glitch opens the master and its rising end captures D.
      - medium
@@ -66,7 +66,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The timed path instantiates sg13g2_buf_8, but the slice held only the victim cells, so OpenSTA could not link the netlist from the slice alone.
      - medium
      - sg13g2_buf_8 is characterised into the slice.
-     - Not built yet, in plan:liberty:slow_hot.
+     - Built. sg13g2_buf_8 is a cell of liberty/sg13g2_aglitch_slow_1p08V_125C.lib, and OpenSTA reads the slice with no complaint in the liberty check of `signoff run signoff/slice.toml`. The timed path's netlist and SPEF are not built yet (plan:sta:timed_path, plan:spef:coupled_net), so the link of that netlist is still to be shown.
 
 Second review
 -------------

@@ -250,81 +250,81 @@ TEST(Config, LibertySliceOfTheProjectConfiguration)
     EXPECT_EQ(slice.cell_settings.at("sg13g2_dlhq_1").enable, "GATE");
     EXPECT_TRUE(slice.cell_settings.at("sg13g2_buf_8").storage.empty());
 
-    // The share 0.2 of the way from 0.001 pF to 0.3 pF
+    // The share 0.35 of the way from 0.001 pF to 0.3 pF
     const std::vector<double> loads = slice.loads_pf("sg13g2_dfrbp_1");
     ASSERT_EQ(loads.size(), slice.load_shares.size());
     EXPECT_NEAR(loads.front(), 0.001, 1e-15);
     EXPECT_NEAR(loads.back(), 0.3, 1e-15);
-    ASSERT_DOUBLE_EQ(slice.load_shares[3], 0.2);
-    EXPECT_NEAR(loads[3], 0.0608, 1e-15);
+    ASSERT_DOUBLE_EQ(slice.load_shares[3], 0.35);
+    EXPECT_NEAR(loads[3], 0.10565, 1e-15);
     EXPECT_NEAR(slice.loads_pf("sg13g2_buf_8").back(), 2.4, 1e-15);
     EXPECT_THROW(slice.loads_pf("sg13g2_inv_1"), ConfigError);
 }
 
 TEST(Config, LoadSharesNotStartingAtZeroFail)
 {
-    EXPECT_EQ(failure(changed("shares_start", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
-                              "load_shares = [0.001, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]")),
+    EXPECT_EQ(failure(changed("shares_start", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",
+                              "load_shares = [0.001, 0.05, 0.15, 0.35, 0.65, 1.0]")),
               "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
 }
 
 TEST(Config, LoadSharesNotEndingAtOneFail)
 {
-    EXPECT_EQ(failure(changed("shares_end", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
-                              "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 0.999]")),
+    EXPECT_EQ(failure(changed("shares_end", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",
+                              "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 0.999]")),
               "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
-    EXPECT_EQ(failure(changed("shares_past_end", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
-                              "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.001]")),
+    EXPECT_EQ(failure(changed("shares_past_end", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",
+                              "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.001]")),
               "configuration [liberty] load_shares must run from 0, the smallest load, to 1, the cell's largest");
 }
 
 TEST(Config, LoadSharesThatDoNotRiseFail)
 {
-    EXPECT_EQ(failure(changed("shares_equal", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
-                              "load_shares = [0.0, 0.04, 0.1, 0.1, 0.36, 0.6, 1.0]")),
+    EXPECT_EQ(failure(changed("shares_equal", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",
+                              "load_shares = [0.0, 0.05, 0.15, 0.15, 0.65, 1.0]")),
               "configuration [liberty] load_shares must rise strictly");
-    EXPECT_EQ(failure(changed("shares_falling", "load_shares = [0.0, 0.04, 0.1, 0.2, 0.36, 0.6, 1.0]",
-                              "load_shares = [0.0, 0.04, 0.2, 0.1, 0.36, 0.6, 1.0]")),
+    EXPECT_EQ(failure(changed("shares_falling", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",
+                              "load_shares = [0.0, 0.05, 0.35, 0.15, 0.65, 1.0]")),
               "configuration [liberty] load_shares must rise strictly");
 }
 
 TEST(Config, SlewsThatDoNotRiseFail)
 {
-    EXPECT_EQ(failure(changed("slews_equal", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
-                              "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.35, 1.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("slews_equal", "slews_ns = [0.0186, 0.08, 0.25, 0.6, 1.3, 2.5074]",
+                              "slews_ns = [0.0186, 0.08, 0.25, 0.25, 1.3, 2.5074]")),
               "configuration [liberty] slews_ns must rise strictly");
-    EXPECT_EQ(failure(changed("slews_falling", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
-                              "slews_ns = [0.0186, 0.06, 0.15, 0.75, 0.35, 1.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("slews_falling", "slews_ns = [0.0186, 0.08, 0.25, 0.6, 1.3, 2.5074]",
+                              "slews_ns = [0.0186, 0.08, 0.6, 0.25, 1.3, 2.5074]")),
               "configuration [liberty] slews_ns must rise strictly");
 }
 
 TEST(Config, SlewsStartingAtZeroFail)
 {
-    EXPECT_EQ(failure(changed("slews_zero", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
-                              "slews_ns = [0.0, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("slews_zero", "slews_ns = [0.0186, 0.08, 0.25, 0.6, 1.3, 2.5074]",
+                              "slews_ns = [0.0, 0.08, 0.25, 0.6, 1.3, 2.5074]")),
               "configuration [liberty] slews_ns must be above 0");
-    EXPECT_EQ(failure(changed("slews_small", "slews_ns = [0.0186, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]",
-                              "slews_ns = [1.0e-6, 0.06, 0.15, 0.35, 0.75, 1.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("slews_small", "slews_ns = [0.0186, 0.08, 0.25, 0.6, 1.3, 2.5074]",
+                              "slews_ns = [1.0e-6, 0.08, 0.25, 0.6, 1.3, 2.5074]")),
               "");
 }
 
 TEST(Config, ConstraintSlewsThatDoNotRiseFail)
 {
-    EXPECT_EQ(failure(changed("constraint_equal", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
-                              "constraint_slews_ns = [0.0186, 0.5, 0.5]")),
+    EXPECT_EQ(failure(changed("constraint_equal", "constraint_slews_ns = [0.0186, 2.5074]",
+                              "constraint_slews_ns = [0.0186, 0.0186]")),
               "configuration [liberty] constraint_slews_ns must rise strictly");
-    EXPECT_EQ(failure(changed("constraint_falling", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
-                              "constraint_slews_ns = [0.5, 0.0186, 2.5074]")),
+    EXPECT_EQ(failure(changed("constraint_falling", "constraint_slews_ns = [0.0186, 2.5074]",
+                              "constraint_slews_ns = [2.5074, 0.0186]")),
               "configuration [liberty] constraint_slews_ns must rise strictly");
 }
 
 TEST(Config, ConstraintSlewsStartingAtZeroFail)
 {
-    EXPECT_EQ(failure(changed("constraint_zero", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
-                              "constraint_slews_ns = [0.0, 0.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("constraint_zero", "constraint_slews_ns = [0.0186, 2.5074]",
+                              "constraint_slews_ns = [0.0, 2.5074]")),
               "configuration [liberty] constraint_slews_ns must be above 0");
-    EXPECT_EQ(failure(changed("constraint_small", "constraint_slews_ns = [0.0186, 0.5, 2.5074]",
-                              "constraint_slews_ns = [1.0e-6, 0.5, 2.5074]")),
+    EXPECT_EQ(failure(changed("constraint_small", "constraint_slews_ns = [0.0186, 2.5074]",
+                              "constraint_slews_ns = [1.0e-6, 2.5074]")),
               "");
 }
 

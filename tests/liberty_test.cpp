@@ -45,9 +45,7 @@ std::vector<std::string> ports_of(const std::string& cell) { return spice::ports
 
 CellFunction function_of(const std::string& cell)
 {
-    const LibertyCellSettings& settings = project_config().liberty.cell_settings.at(cell);
-    return {settings.outputs, settings.storage, settings.next_state, settings.clocked_on, settings.data_in,
-            settings.enable,  settings.clear,   settings.preset,     settings.clear_preset_var1, settings.clear_preset_var2};
+    return project_config().liberty.cell_settings.at(cell);
 }
 
 CellModel model_of(const std::string& cell) { return CellModel(cell, ports_of(cell), function_of(cell)); }

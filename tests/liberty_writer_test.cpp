@@ -11,6 +11,7 @@
 #include "scratch.hpp"
 
 #include "liberty/writer.hpp"
+#include "liberty_sample.hpp"
 
 namespace aglitch::liberty {
 
@@ -21,51 +22,6 @@ namespace fs = std::filesystem;
 const ScratchFolders scratch("liberty_writer_test");
 
 // SAMPLE LIBRARY
-// The kit's slow corner header, filled in by hand
-
-Header slow_header()
-{
-    Header header;
-    header.source = "hand-built slow corner header";
-    header.library = "sg13g2_stdcell_slow_1p08V_125C";
-    header.time_unit = "1ns";
-    header.voltage_unit = "1V";
-    header.current_unit = "1uA";
-    header.leakage_power_unit = "1pW";
-    header.pulling_resistance_unit = "1kohm";
-    header.capacitive_load_value = 1;
-    header.capacitive_load_scale = "pf";
-    header.input_threshold_pct_rise = 50;
-    header.input_threshold_pct_fall = 50;
-    header.output_threshold_pct_rise = 50;
-    header.output_threshold_pct_fall = 50;
-    header.slew_lower_threshold_pct_rise = 20;
-    header.slew_lower_threshold_pct_fall = 20;
-    header.slew_upper_threshold_pct_rise = 80;
-    header.slew_upper_threshold_pct_fall = 80;
-    header.slew_derate_from_library = 1;
-    header.nom_process = 1;
-    header.nom_voltage = 1.08;
-    header.nom_temperature = 125;
-    header.operating_conditions = {"sg13g2_aglitch_slow_1p08V_125C", 1, 1.08, 125};
-    header.default_operating_conditions = "sg13g2_aglitch_slow_1p08V_125C";
-    return header;
-}
-
-const std::vector<double> transitions_s = {18.6e-12, 500e-12, 2.5074e-9};
-const std::vector<double> loads_f = {1e-15, 30e-15, 300e-15};
-
-// A table of two variables whose corners all differ: base at the first corner, then steps along each index
-Table delay_table(double base, double step_1, double step_2)
-{
-    Table table{transitions_s, loads_f, {}};
-    for (std::size_t row = 0; row < transitions_s.size(); ++row) {
-        table.values.emplace_back();
-        for (std::size_t column = 0; column < loads_f.size(); ++column)
-            table.values.back().push_back(base + step_1 * row + step_2 * column + 1e-13 * row * column);
-    }
-    return table;
-}
 
 Table constraint_table(double base, double step_1, double step_2)
 {
@@ -229,7 +185,7 @@ Library sample()
     Library library;
     library.name = "sg13g2_aglitch_slow_1p08V_125C";
     library.generated_by = "aglitch liberty";
-    library.header = slow_header();
+    library.header = slow_header("sg13g2_stdcell_slow_1p08V_125C");
     library.cells = {buffer(), flop()};
     return library;
 }

@@ -521,6 +521,7 @@ Config load_config(const std::filesystem::path& file)
         liberty.fail("constraint_slews_ns must be above 0");
     slice.preparation_slew_ns = liberty.positive("preparation_slew_ns");
     slice.settle_ns = liberty.positive("settle_ns");
+    slice.judge_ns = liberty.positive("judge_ns");
     slice.settle_at_largest_load_ns = liberty.positive("settle_at_largest_load_ns");
     slice.arc_step_ps = liberty.positive("arc_step_ps");
     slice.arc_step_at_largest_load_ps = liberty.positive("arc_step_at_largest_load_ps");

@@ -118,6 +118,7 @@ struct ImmunitySettings {
     double data_change_ns = 0;
     double glitch_start_ns = 0;
     double settle_ns = 0;
+    double judge_ns = 0;
     double step_ps = 0;
     double upset_share = 0;
     double height_bracket_share = 0;
@@ -167,6 +168,7 @@ struct LibertySettings {
     std::vector<double> constraint_slews_ns;
     double preparation_slew_ns = 0;
     double settle_ns = 0;
+    double judge_ns = 0;
     double settle_at_largest_load_ns = 0;
     double arc_step_ps = 0;
     double arc_step_at_largest_load_ps = 0;

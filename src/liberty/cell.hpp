@@ -4,23 +4,13 @@
 #include <string>
 #include <vector>
 
+#include "config/config.hpp"
 #include "liberty/function.hpp"
 
 namespace aglitch::liberty {
 
-// How a cell stores and drives, as its Liberty function, ff and latch groups say
-struct CellFunction {
-    std::map<std::string, std::string> outputs;
-    std::string storage;
-    std::string next_state;
-    std::string clocked_on;
-    std::string data_in;
-    std::string enable;
-    std::string clear;
-    std::string preset;
-    std::string clear_preset_var1;
-    std::string clear_preset_var2;
-};
+// How a cell stores and drives, as its Liberty function, ff and latch groups say in [liberty.cell.CELL]
+using CellFunction = LibertyCellSettings;
 
 using Vector = std::map<std::string, bool>;
 

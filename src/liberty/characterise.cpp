@@ -163,6 +163,10 @@ struct Context {
         return result;
     }
 
+    // A constraint probe is judged this long after its last edge, since a cell near its limit can hold a wrong value
+    // for a nanosecond or more before it settles
+    double judge() const { return settings.judge_ns * 1e-9; }
+
     double preparation_ramp() const { return ramp(settings.preparation_slew_ns * 1e-9, true); }
     // Time for the outputs to settle after an edge, longer with the load
     double spacing(double load_f = 0) const
@@ -228,6 +232,7 @@ struct Sample {
     double slew_s = 0;
     double energy_j = 0;
     double window_s = 0;
+    std::string side;
 };
 
 struct ArcRow {
@@ -236,7 +241,7 @@ struct ArcRow {
     std::string timing_type;
     bool output_rises = false;
     std::vector<Transition> candidates;
-    Transition chosen;
+    std::vector<Transition> chosen;
     std::map<std::pair<double, double>, Sample> samples;
 };
 
@@ -316,51 +321,77 @@ void simulate_rows(Context& context, std::vector<ArcRow>& rows, const std::set<s
     std::vector<std::pair<double, double>> by_load(points.begin(), points.end());
     std::stable_sort(by_load.begin(), by_load.end(), [](const auto& a, const auto& b) { return a.second < b.second; });
     std::vector<Probe> probes;
-    std::vector<std::tuple<std::size_t, double, double>> keys;
+    std::vector<std::tuple<std::size_t, const Transition*, double, double>> keys;
     for (const auto& [slew, load] : by_load)
-        for (std::size_t r = 0; r < rows.size(); ++r) {
-            probes.push_back(arc_probe(context, rows[r], rows[r].chosen, slew, load, probe_name("a", probes.size())));
-            char key[64];
-            std::snprintf(key, sizeof key, "%012lld/%04zu", static_cast<long long>(std::llround(load * 1e18)), r);
-            probes.back().group = key;
-            keys.emplace_back(r, slew, load);
-        }
+        for (std::size_t r = 0; r < rows.size(); ++r)
+            for (const Transition& transition : rows[r].chosen) {
+                probes.push_back(arc_probe(context, rows[r], transition, slew, load, probe_name("a", probes.size())));
+                char key[64];
+                std::snprintf(key, sizeof key, "%012lld/%04zu", static_cast<long long>(std::llround(load * 1e18)), r);
+                probes.back().group = key;
+                keys.emplace_back(r, &transition, slew, load);
+            }
     context.run_probes(step, context.model.name() + " arcs", probes, context.settings.arc_step_ps * 1e-12);
+
+    // Each point keeps the slowest of the row's side states
     for (std::size_t p = 0; p < probes.size(); ++p) {
-        const auto& [r, slew, load] = keys[p];
-        rows[r].samples[{slew, load}] = arc_sample(context, probes[p], context.outcome_of(p), rows[r].output_rises, load);
+        const auto& [r, transition, slew, load] = keys[p];
+        Sample sample = arc_sample(context, probes[p], context.outcome_of(p), rows[r].output_rises, load);
+        sample.side = transition->side;
+        const auto found = rows[r].samples.find({slew, load});
+        const bool fresh = std::find_if(keys.begin(), keys.begin() + static_cast<long>(p), [&](const auto& key) {
+                               return std::get<0>(key) == r && std::get<2>(key) == slew && std::get<3>(key) == load;
+                           }) == keys.begin() + static_cast<long>(p);
+        if (fresh || found == rows[r].samples.end() || sample.delay_s > found->second.delay_s)
+            rows[r].samples[{slew, load}] = sample;
     }
 }
 
-// The slowest side state of each row, at the middle of the grid
-void choose_side_states(Context& context, std::vector<ArcRow>& rows, double slew_s, double load_f, const fs::path& step)
+// The side states of each row that are the slowest at a corner of the grid or at its middle. Where one state is the
+// slowest at all five, the row keeps it alone, and otherwise every point takes the slowest of those kept.
+void choose_side_states(Context& context, std::vector<ArcRow>& rows, const std::vector<double>& slews, const std::vector<double>& loads,
+                        const fs::path& step)
 {
+    const std::vector<std::pair<double, double>> points = {{slews.front(), loads.front()},
+                                                           {slews.front(), loads.back()},
+                                                           {slews.back(), loads.front()},
+                                                           {slews.back(), loads.back()},
+                                                           {slews[slews.size() / 2], loads[loads.size() / 2]}};
     std::vector<Probe> probes;
-    std::vector<std::pair<std::size_t, std::size_t>> keys;
+    std::vector<std::tuple<std::size_t, std::size_t, std::size_t>> keys;
     for (std::size_t r = 0; r < rows.size(); ++r) {
         if (rows[r].candidates.size() == 1) {
-            rows[r].chosen = rows[r].candidates.front();
+            rows[r].chosen = rows[r].candidates;
             continue;
         }
-        for (std::size_t c = 0; c < rows[r].candidates.size(); ++c) {
-            probes.push_back(arc_probe(context, rows[r], rows[r].candidates[c], slew_s, load_f, probe_name("s", probes.size())));
-            keys.emplace_back(r, c);
-        }
+        for (std::size_t c = 0; c < rows[r].candidates.size(); ++c)
+            for (std::size_t k = 0; k < points.size(); ++k) {
+                probes.push_back(arc_probe(context, rows[r], rows[r].candidates[c], points[k].first, points[k].second,
+                                           probe_name("s", probes.size())));
+                keys.emplace_back(r, c, k);
+            }
     }
     if (probes.empty())
         return;
     context.run_probes(step / "sides", context.model.name() + " side states", probes, context.settings.arc_step_ps * 1e-12);
-    std::map<std::size_t, double> slowest;
+    std::map<std::pair<std::size_t, std::size_t>, std::pair<double, std::size_t>> slowest;
     for (std::size_t p = 0; p < probes.size(); ++p) {
-        const auto [r, c] = keys[p];
+        const auto [r, c, k] = keys[p];
         const double delay = measured(context.outcome_of(p), "delay", probes[p].name);
-        if (!slowest.count(r) || delay > slowest[r]) {
-            slowest[r] = delay;
-            rows[r].chosen = rows[r].candidates[c];
-        }
+        const auto found = slowest.find({r, k});
+        if (found == slowest.end() || delay > found->second.first)
+            slowest[{r, k}] = {delay, c};
+    }
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        if (rows[r].candidates.size() == 1)
+            continue;
+        std::set<std::size_t> kept;
+        for (std::size_t k = 0; k < points.size(); ++k)
+            kept.insert(slowest.at({r, k}).second);
+        for (std::size_t c : kept)
+            rows[r].chosen.push_back(rows[r].candidates[c]);
     }
 }
-
 
 std::vector<std::vector<double>> grid_values(const ArcRow& row, const std::vector<double>& slews, const std::vector<double>& loads,
                                              double Sample::*member)
@@ -632,7 +663,7 @@ std::vector<Search> plan_searches(const Context& context)
                                           [](const Edge& x, const Edge& y) { return x.start_s < y.start_s; });
                                 const double from = std::min(data_middle - data_ramp / 2, centre - clock_ramp / 2);
                                 const double judged =
-                                    std::max(centre + clock_ramp / 2, data_middle + data_ramp / 2) + 2 * context.spacing();
+                                    std::max(centre + clock_ramp / 2, data_middle + data_ramp / 2) + context.judge();
                                 Probe probe = constraint_probe(context, name, described, stimulus, output,
                                                                flop || setup ? expected : !expected, from, judged);
                                 probe.marks["edge_middle"] = flop ? centre : data_middle;
@@ -716,7 +747,7 @@ std::vector<Search> plan_searches(const Context& context)
                                       [](const Edge& x, const Edge& y) { return x.start_s < y.start_s; });
                             const double from = std::min(release_middle - reset_ramp / 2, centre - clock_ramp / 2);
                             const double judged =
-                                std::max(centre + clock_ramp / 2, release_middle + reset_ramp / 2) + 2 * context.spacing();
+                                std::max(centre + clock_ramp / 2, release_middle + reset_ramp / 2) + context.judge();
                             Probe probe = constraint_probe(context, name, described, stimulus, output, captured, from, judged);
                             probe.marks["edge_middle"] = flop ? centre : release_middle;
                             if (!recovery)
@@ -810,7 +841,7 @@ std::vector<Search> plan_searches(const Context& context)
             search.probe = [=, &context](double width, const std::string& name) {
                 Stimulus stimulus = two_edges(context, preparation, {pulse.pin, pulse.high}, centre, first_ramp, {pulse.pin, !pulse.high},
                                               centre + width, second_ramp);
-                const double judged = centre + width + first_ramp + second_ramp + 2 * context.spacing();
+                const double judged = centre + width + second_ramp / 2 + context.judge();
                 Probe probe = constraint_probe(context, name, described, stimulus, output, pulse.expected, centre - first_ramp / 2, judged);
                 probe.marks["edge_middle"] = pulse.delay_from_first ? centre : centre + width;
                 return probe;
@@ -987,21 +1018,25 @@ void run_searches(Context& context, std::vector<Search>& searches)
                 break;
             const fs::path folder = runs / ("phase_" + std::to_string(phase)) / ("step_" + std::to_string(step++));
             context.run_probes(folder, context.model.name() + " constraint search", probes, settings.constraint_step_ps * 1e-12);
+            // Failures first, then passes above every failure, so that a pass below a failure, which the cell's own
+            // noise can give within a picosecond, leaves the bracket on the safe side
+            std::vector<double> margins(probes.size());
             for (std::size_t p = 0; p < probes.size(); ++p) {
                 auto [search, offset] = tried[p];
-                const double margin = search->margin(context.outcome_of(p), probes[p], search->reference);
-                if (margin <= 0 && offset < search->high) {
+                margins[p] = search->margin(context.outcome_of(p), probes[p], search->reference);
+                if (margins[p] > 0 && offset > search->low && offset < search->high) {
+                    search->low = offset;
+                    search->low_margin = margins[p];
+                }
+            }
+            for (std::size_t p = 0; p < probes.size(); ++p) {
+                auto [search, offset] = tried[p];
+                if (margins[p] <= 0 && offset < search->high && offset > search->low) {
                     search->previous_high = search->high;
                     search->previous_high_margin = search->high_margin;
                     search->high = offset;
-                    search->high_margin = margin;
+                    search->high_margin = margins[p];
                 }
-                if (margin > 0 && offset > search->low) {
-                    search->low = offset;
-                    search->low_margin = margin;
-                }
-                if (search->low >= search->high && search->failure.empty())
-                    search->failure = "a pass lies below a failure near " + spice::number(offset * 1e12) + " ps (" + folder.string() + ")";
             }
         }
         for (Search* search : active) {
@@ -1023,7 +1058,14 @@ bool quiet_state(const CellModel& model, const std::string& pin, Sequence* found
 {
     for (bool stored : model.sequential() ? std::vector<bool>{false, true} : std::vector<bool>{false})
         for (Vector side : side_vectors(model, {pin})) {
+            // A clear or preset held active on another pin would block the paths the pin drives
+            Vector high = side;
+            high[pin] = true;
             side[pin] = false;
+            const bool other_reset = (model.clear_active(side) && model.clear_active(high)) ||
+                                     (model.preset_active(side) && model.preset_active(high));
+            if (other_reset)
+                continue;
             Sequence sequence = model.prepare(stored, side);
             sequence.steps.push_back({pin, true});
             sequence.steps.push_back({pin, false});
@@ -1045,13 +1087,10 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     const LibertySettings& settings = request.config.liberty;
     const LibertyCellSettings& cell_settings = settings.cell_settings.at(cell);
     const std::string subcircuit = spice::subcircuit(request.netlist, cell);
-    CellFunction function{cell_settings.outputs,   cell_settings.storage, cell_settings.next_state, cell_settings.clocked_on,
-                          cell_settings.data_in,   cell_settings.enable,  cell_settings.clear,      cell_settings.preset,
-                          cell_settings.clear_preset_var1, cell_settings.clear_preset_var2};
     Context context{request,
                     settings,
                     request.kit_header,
-                    CellModel(cell, spice::ports(subcircuit), function),
+                    CellModel(cell, spice::ports(subcircuit), cell_settings),
                     {cell, subcircuit, request.header, subcircuit, request.decks, settings.vdd},
                     spice::Kit::from_environment(request.config.kit.name),
                     0,
@@ -1119,7 +1158,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     std::vector<double> loads;
     for (double load : settings.loads_pf(cell))
         loads.push_back(load * 1e-12);
-    choose_side_states(context, rows, slews[slews.size() / 2], loads[loads.size() / 2], request.runs / cell / "arcs");
+    choose_side_states(context, rows, slews, loads, request.runs / cell / "arcs");
     result.misses = refine(context, rows, slews, loads, &result.refinement_points);
 
     // PINS
@@ -1176,13 +1215,15 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
             left_out = left_out || missed.count(name_of_delay) || missed.count(name_of_slew);
             (each.output_rises ? arc.cell_rise : arc.cell_fall) = table_of(each, slews, loads, &Sample::delay_s);
             (each.output_rises ? arc.rise_transition : arc.fall_transition) = table_of(each, slews, loads, &Sample::slew_s);
-            const auto leakage = leakage_of.find(each.chosen.side);
-            if (leakage == leakage_of.end())
-                throw std::runtime_error(cell + " has no leakage of the state " + each.chosen.side + " that its arc starts from");
             Table energy = table_of(each, slews, loads, &Sample::energy_j);
             for (std::size_t i = 0; i < slews.size(); ++i)
-                for (std::size_t j = 0; j < loads.size(); ++j)
-                    energy.values[i][j] -= leakage->second * each.samples.at({slews[i], loads[j]}).window_s;
+                for (std::size_t j = 0; j < loads.size(); ++j) {
+                    const Sample& sample = each.samples.at({slews[i], loads[j]});
+                    const auto leakage = leakage_of.find(sample.side);
+                    if (leakage == leakage_of.end())
+                        throw std::runtime_error(cell + " has no leakage of the state " + sample.side + " that its arc starts from");
+                    energy.values[i][j] -= leakage->second * sample.window_s;
+                }
             (each.output_rises ? power.rise_power : power.fall_power) = energy;
         }
         if (left_out)
@@ -1249,6 +1290,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     // CAPACITANCE, INPUT POWER AND LEAKAGE
     std::vector<Probe> probes;
     std::vector<std::pair<std::string, double>> input_keys;
+    std::map<std::string, std::pair<std::string, std::string>> states_of_probe;
     for (const std::string& pin : model.inputs()) {
         Sequence sequence;
         const bool quiet = quiet_state(model, pin, &sequence);
@@ -1298,11 +1340,16 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
             probe.fields = {{"rise_from", spice::number(launch)},
                             {"rise_to", spice::number(fall.start_s)},
                             {"fall_from", spice::number(fall.start_s)},
-                            {"fall_to", spice::number(probe.stimulus.end_s)},
-                            {"quiet_from", spice::number(launch - context.spacing() / 2)}};
-            probe.measures = {"rise_charge", "fall_charge", "quiet"};
+                            {"fall_to", spice::number(probe.stimulus.end_s)}};
+            probe.measures = {"rise_charge", "fall_charge"};
             probes.push_back(probe);
             input_keys.emplace_back(pin, slew);
+
+            // The leakage of the state before each edge is taken out of that edge's energy
+            const std::vector<CellState> states = model.play(sequence);
+            const CellState& low = states[states.size() - 3];
+            const CellState& high = states[states.size() - 2];
+            states_of_probe[probe.name] = {model.when(low.inputs, model.outputs_of(low)), model.when(high.inputs, model.outputs_of(high))};
         }
     }
 
@@ -1324,11 +1371,16 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
                 }
             continue;
         }
-        const double quiet = -measured(outcome, "quiet", probe.name) * settings.vdd;
+        const auto& [low_state, high_state] = states_of_probe.at(probe.name);
+        if (!leakage_of.count(low_state) || !leakage_of.count(high_state))
+            throw std::runtime_error(cell + " has no leakage of the state " + low_state + " or " + high_state + " that " + pin +
+                                     " toggles from");
         const double rise_window = std::stod(probe.fields.at("rise_to")) - std::stod(probe.fields.at("rise_from"));
         const double fall_window = std::stod(probe.fields.at("fall_to")) - std::stod(probe.fields.at("fall_from"));
-        input_energy[pin].first.push_back(-measured(outcome, "rise_charge", probe.name) * settings.vdd - quiet * rise_window);
-        input_energy[pin].second.push_back(-measured(outcome, "fall_charge", probe.name) * settings.vdd - quiet * fall_window);
+        input_energy[pin].first.push_back(-measured(outcome, "rise_charge", probe.name) * settings.vdd -
+                                          leakage_of.at(low_state) * rise_window);
+        input_energy[pin].second.push_back(-measured(outcome, "fall_charge", probe.name) * settings.vdd -
+                                           leakage_of.at(high_state) * fall_window);
     }
     for (const auto& [pin, energies] : input_energy) {
         PowerArc power;

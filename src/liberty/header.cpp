@@ -521,7 +521,7 @@ std::optional<double> number_of(const std::string& text)
     return value;
 }
 
-Header read_header_file(const std::filesystem::path& file)
+std::string liberty_text(const std::filesystem::path& file)
 {
     std::ifstream stream(file, std::ios::binary);
     if (!stream)
@@ -530,7 +530,9 @@ Header read_header_file(const std::filesystem::path& file)
     text << stream.rdbuf();
     if (stream.bad())
         throw std::runtime_error("cannot read the Liberty file " + file.string());
-    return read_header(text.str(), file.string());
+    return text.str();
 }
+
+Header read_header_file(const std::filesystem::path& file) { return read_header(liberty_text(file), file.string()); }
 
 }

@@ -60,4 +60,7 @@ struct Header {
 Header read_header(const std::string& text, const std::string& source);
 Header read_header_file(const std::filesystem::path& file);
 
+// The text of a Liberty file, or an error that names it
+std::string liberty_text(const std::filesystem::path& file);
+
 }

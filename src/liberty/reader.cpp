@@ -428,16 +428,6 @@ Library read_library(const std::string& text, const std::string& source)
     return library;
 }
 
-Library read_library_file(const std::filesystem::path& file)
-{
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw std::runtime_error("cannot open the Liberty file " + file.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    if (stream.bad())
-        throw std::runtime_error("cannot read the Liberty file " + file.string());
-    return read_library(text.str(), file.string());
-}
+Library read_library_file(const std::filesystem::path& file) { return read_library(liberty_text(file), file.string()); }
 
 }

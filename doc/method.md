@@ -188,7 +188,7 @@ Each cell is described in config/aglitch.toml by its output functions and its ff
 | sg13g2_dllrq_1 | D to Q, GATE_N to Q, RESET_B to Q | setup and hold of D, recovery and removal of RESET_B, against rising GATE_N | GATE_N low, RESET_B low |
 | sg13g2_buf_8 | A to X | | |
 
-A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc. Where several side vectors give the same arc, each is run at the middle of the grid and the slowest is kept, since signoff compares a delay with the slowest side state that its when allows.
+A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc. Where several side vectors give the same arc, each is run at the four corners and the middle of the grid, and every one that is the slowest at any of them is kept. Each grid point then takes the slowest of those kept, since signoff compares a delay with the slowest side state that its when allows. A first version chose one side state at the middle alone, and signoff's arcs check found RESET_B to Q_N of sg13g2_dfrbp_1 6.8 % fast at 1125 ps and 45.85 fF, where CLK high was the slower state.
 
 ### Decks and drive
 
@@ -197,13 +197,13 @@ Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.s
 - The input is a straight ramp, the waveform signoff uses when [models] waveform is not set, and we leave it unset. Its 20 % to 80 % time is the table's slew, so the full ramp is the slew over 0.6.
 - Delays run from the input's 50 % crossing to the output's, and slews from 20 % to 80 % of the output, by the header's thresholds. The slew derate is 1.
 - A state is stored by edges with a 100 ps slew. A step that moves a loaded output waits for it to settle, 0.5 ns plus 5 ns at the cell's largest load, and any other step waits 0.5 ns.
-- The time step is at most 10 ps at the smallest load, rising in proportion to 400 ps at the largest, where the output edge takes about 2 ns. On a deck of sg13g2_dfrbp_1 at 60 fF, 88 ps instead of 16 ps moved no delay or slew by more than 0.3 % and cost half as much. Constraint decks have no load and take at most 20 ps.
-- Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below.
+- The time step is at most 10 ps at the smallest load, rising in proportion to 50 ps at the largest. A larger step lets a fast event inside the cell fall between two time points. At 400 ps the delay of D to Q of sg13g2_dlhq_1 at 750 ps slew and 300 fF read 149 ps short of a 20 ps run, and the refinement added 13 points without closing the misses. At 40 ps and 80 ps the same deck lay within 3 ps and 10 ps of the 20 ps run. Constraint decks have no load and take at most 20 ps.
+- Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below. An input pin's own energy is taken where its edges move no output and no other pin holds a clear or preset active.
 - Leakage is the mean supply current over the last 50 ns of a state held for 1 µs. The inner nodes of a stored state settle through leakage itself, and a probe of sg13g2_dfrbp_1 with RESET_B held low read 15 nA after 10 ns, 2.31 nA after 500 ns and 2.21 nA after 1 µs.
 
 ### Index grid
 
-The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has seven points on each axis. Each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error.
+The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. Each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error.
 
 ### Constraints
 
@@ -219,9 +219,13 @@ Each constraint has a definition and a bound of our own.
 
 For a latch the delay of setup is taken from the data edge, and its hold is judged as removal is, by Q keeping its value. A setup or hold of a pin is the largest over every side vector that moves the next state, so the select pin SCE of sg13g2_sdfbbp_1 takes the worse of storing either level. A pulse is never narrower than its own two half ramps.
 
-The search brackets the least passing offset between −2 and 3 ns (a pulse between its floor and 3 ns more), and narrows the bracket to 1 ps, keeping the passing end. A step probes the middle, or, where both ends have a finite margin, a pair 1 ps apart around the secant estimate. The searches of one grid row run in lock step, one deck for all of them at each step. The first row starts from the whole bracket, and each later row starts from its neighbour's result within 40 ps plus half the change of constrained slew, widened where that does not bracket.
+Constraint tables have two slews on each axis, 18.6 ps and 2507.4 ps, which span the kit's range. Each search takes about a dozen decks in lock step, and a third point would cost the CI sample half as much again. signoff compares constraints at one grid point and not between points.
 
-The bound of our own is the resolution, 1 ps, on a time step of 20 ps. LibertySecondRun compares one setup and one hold of sg13g2_dfrbp_1 with a deck of its own.
+The search brackets the least passing offset between −2 and 3 ns (a pulse between its floor and 3 ns more), and narrows the bracket to 1 ps, keeping the passing end. A step probes the middle, or a pair 1 ps apart around an estimate where it has one. The estimate is the secant across the bracket when both ends have a finite margin, or else the line through the two nearest passing offsets. A failure above a pass, which noise can give within a picosecond, leaves the bracket at the lowest pass above every failure. The searches of one grid row run in lock step, one deck for all of them at each step. The first row starts from the whole bracket, and the next starts from its neighbour's result within 40 ps plus half the change of constrained slew, widened where that does not bracket.
+
+A probe is judged 2.5 ns after its last edge. Near its limit a flop can take the new value and lose it again a nanosecond later, and signoff's arcs check found our first minimum pulse widths, judged after 1 ns, 8 to 10 % too short.
+
+Our own bound on a constraint is 3 ps. The test LibertySecondRun runs a deck of its own, tests/cases/liberty_constraint_second_run.sp, at a 1 ps step on the setup and hold of D of sg13g2_dfrbp_1 at 18.6 ps slews, and requires the cell to meet the definition 3 ps beyond the committed value and to miss it 3 ps short. The deck finds the same pass point at steps of 1 to 10 ps, and at 20 ps a point up to 1.4 ps earlier, so a committed value can be up to 1.4 ps on the optimistic side. signoff's own check runs the cell 5 % beyond a constraint and 30 % short of it.
 
 ## Sign-off and CI
 
@@ -245,6 +249,12 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | aggressor edge reversed | fixed_peak_error | 1220 mV against 20 mV |
 | victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
 | noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | 150 of 150 played widths against 0 |
+
+The slice has a configuration of its own, signoff/slice.toml with signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
+
+| fault | caught by | value with the fault |
+|---|---|---|
+| rise and fall of the CLK to Q arc of sg13g2_dfrbp_1 swapped in the writer | arcs | see below |
 
 The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
