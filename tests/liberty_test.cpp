@@ -436,3 +436,57 @@ TEST(LibertyTimed, LaunchIsTheLastStep)
 }
 
 }
+
+namespace aglitch::liberty {
+
+namespace {
+
+Library library_with_a_pulse()
+{
+    Library library;
+    Cell cell;
+    cell.name = "sg13g2_dfrbp_1";
+    TimingArc pulse;
+    pulse.pin = "CLK";
+    pulse.related_pin = "CLK";
+    pulse.timing_type = "min_pulse_width";
+    pulse.rise_constraint = Table{{18.6e-12, 2.5e-9}, {}, {{100e-12, 4e-9}}};
+    pulse.fall_constraint = Table{{18.6e-12, 2.5e-9}, {}, {{90e-12, 4e-9}}};
+    cell.timing.push_back(pulse);
+    PowerArc power;
+    power.pin = "D";
+    power.rise_power = Table{{18.6e-12}, {}, {{1e-15}}};
+    cell.power.push_back(power);
+    library.cells.push_back(cell);
+    return library;
+}
+
+}
+
+// LEFT OUT TABLES
+
+TEST(LibertyLeftOut, TakesOutTheNamedTableAndKeepsTheOther)
+{
+    Library library = library_with_a_pulse();
+    const std::vector<std::string> applied =
+        leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width/rise", "short"}, {"sg13g2_buf_8/A/internal_power", "not here"}});
+    EXPECT_EQ(applied, std::vector<std::string>{"sg13g2_dfrbp_1/CLK/min_pulse_width/rise"});
+    ASSERT_EQ(library.cells[0].timing.size(), 1u);
+    EXPECT_FALSE(library.cells[0].timing[0].rise_constraint);
+    EXPECT_TRUE(library.cells[0].timing[0].fall_constraint);
+
+    leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width/fall", "short"}, {"sg13g2_dfrbp_1/D/internal_power", "high"}});
+    EXPECT_TRUE(library.cells[0].timing.empty());
+    EXPECT_TRUE(library.cells[0].power.empty());
+}
+
+TEST(LibertyLeftOut, KeyThatNamesNoTableFailsUnlessTheFileIsWrittenWithout)
+{
+    Library library = library_with_a_pulse();
+    EXPECT_THROW(leave_out(library, {{"sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall", "short"}}), std::invalid_argument);
+    EXPECT_TRUE(leave_out(library, {{"sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall", "short"}}, true).empty());
+    EXPECT_THROW(leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width", "no edge"}}), std::invalid_argument);
+    EXPECT_THROW(leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width/high", "no edge"}}), std::invalid_argument);
+}
+
+}

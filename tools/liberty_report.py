@@ -6,6 +6,7 @@ import csv
 import json
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 DELAY_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -51,7 +52,12 @@ def worst_arcs(report):
     for item in arcs["items"]:
         if "table_ps" not in item or "ngspice_ps" not in item:
             continue
-        table, ngspice = float(item["table_ps"]), float(item["ngspice_ps"])
+        # signoff gives ngspice as one value or as the range of its runs, and the nearest end counts
+        values = item["ngspice_ps"] if isinstance(item["ngspice_ps"], list) else [item["ngspice_ps"]]
+        if not values:
+            fail(f"the arcs item {item['name']} has no ngspice value")
+        table = float(item["table_ps"])
+        ngspice = min((float(value) for value in values), key=lambda value: abs(value - table))
         error_ps = abs(table - ngspice)
         share = 100 * error_ps / abs(ngspice) if ngspice else float("inf")
         cell = item["name"].split("/")[0]
@@ -68,6 +74,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--summary", required=True, help="run summary written by aglitch liberty")
     parser.add_argument("--signoff", required=True, help="the out folder of signoff run signoff/slice.toml")
+    parser.add_argument("--config", default="config/aglitch.toml")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
@@ -117,6 +124,22 @@ def main():
         f"signoff's kit median over the whole slice is {figures['kit_median_error_slow_hot_plain_pct']:.2f} % (at most 25 %).",
         "",
     ]
+    try:
+        left_out = tomllib.loads(Path(arguments.config).read_text()).get("liberty", {}).get("left_out", {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read {arguments.config}: {error}")
+    if left_out:
+        lines += [
+            "## Tables left out",
+            "",
+            "These tables are written by the characterisation and taken out by [liberty.left_out] before the file is written.",
+            "Each stands in signoff/pending with its error.",
+            "",
+            "| table | reason |",
+            "|---|---|",
+        ]
+        lines += [f"| {key} | {reason} |" for key, reason in left_out.items()]
+        lines.append("")
     Path(arguments.out).write_text("\n".join(lines))
 
 

@@ -52,7 +52,10 @@ int run_liberty(const std::vector<std::string>& arguments)
     // REWRITE FROM THE FILE
     if (values.count("rewrite")) {
         const fs::path file = values.count("out") ? fs::path(values["out"].as<std::string>()) : fs::path(settings.output);
-        write_atomically(file, liberty::write_library(liberty::read_library_file(file)));
+        liberty::Library library = liberty::read_library_file(file);
+        for (const std::string& key : liberty::leave_out(library, settings.left_out, true))
+            std::cout << "left out: " << key << " (" << settings.left_out.at(key) << ")\n";
+        write_atomically(file, liberty::write_library(library));
         std::cout << "rewrote " << file.string() << "\n";
         return 0;
     }
@@ -140,6 +143,12 @@ int run_liberty(const std::vector<std::string>& arguments)
                     << fixed(100 * miss.error_share, 1) << " | " << miss.where << " |\n";
     }
 
+    const std::vector<std::string> applied = liberty::leave_out(library, settings.left_out);
+    if (!applied.empty()) {
+        summary << "\n| table left out by [liberty.left_out] | reason |\n|---|---|\n";
+        for (const std::string& key : applied)
+            summary << "| " << key << " | " << settings.left_out.at(key) << " |\n";
+    }
     fs::create_directories(out.parent_path().empty() ? fs::path(".") : out.parent_path());
     write_atomically(out, liberty::write_library(library));
     const fs::path summary_file = values["summary"].as<std::string>();
@@ -149,6 +158,8 @@ int run_liberty(const std::vector<std::string>& arguments)
     std::cout << "runs = " << runs << "\nprobes = " << probes << "\nleft_out = " << misses.size() << "\n";
     for (const liberty::Miss& miss : misses)
         std::cout << "left out: " << miss.cell << " " << miss.arc << " (" << fixed(miss.error_ps, 2) << " ps, " << miss.where << ")\n";
+    for (const std::string& key : applied)
+        std::cout << "left out: " << key << " (" << settings.left_out.at(key) << ")\n";
     return 0;
 }
 

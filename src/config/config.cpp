@@ -603,6 +603,12 @@ Config load_config(const std::filesystem::path& file)
         table.finish();
     }
     slice_cells.finish();
+    if (liberty.has("left_out")) {
+        Section left_out = liberty.section("left_out");
+        for (const std::string& key : left_out.keys())
+            slice.left_out[key] = left_out.text(key);
+        left_out.finish();
+    }
     for (const std::string& cell : slice.cells)
         if (!slice.cell_settings.count(cell))
             throw ConfigError("configuration has no [liberty.cell." + cell + "] for the slice's cell " + cell);

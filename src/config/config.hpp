@@ -193,6 +193,7 @@ struct LibertySettings {
     double leakage_step_ns = 0;
     int probes_per_deck = 0;
     std::map<std::string, LibertyCellSettings> cell_settings;
+    std::map<std::string, std::string> left_out;
 
     std::vector<double> loads_pf(const std::string& cell) const;
 };

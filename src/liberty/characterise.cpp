@@ -112,6 +112,53 @@ Refinement refinement(const std::vector<double>& slews, const std::vector<double
     return result;
 }
 
+std::vector<std::string> leave_out(Library& library, const std::map<std::string, std::string>& left_out, bool already_written)
+{
+    std::vector<std::string> applied;
+    for (const auto& [key, reason] : left_out) {
+        std::vector<std::string> parts;
+        std::size_t start = 0;
+        for (std::size_t slash = key.find('/'); ; slash = key.find('/', start)) {
+            parts.push_back(key.substr(start, slash == std::string::npos ? std::string::npos : slash - start));
+            if (slash == std::string::npos)
+                break;
+            start = slash + 1;
+        }
+        const bool power = parts.size() == 3 && parts[2] == "internal_power";
+        if (!power && !(parts.size() == 4 && (parts[3] == "rise" || parts[3] == "fall")))
+            throw std::invalid_argument("[liberty.left_out] key " + key + " is neither CELL/PIN/TIMING_TYPE/rise or fall nor CELL/PIN/internal_power");
+        auto cell = std::find_if(library.cells.begin(), library.cells.end(), [&](const Cell& each) { return each.name == parts[0]; });
+        if (cell == library.cells.end())
+            continue;
+        bool found = false;
+        if (power) {
+            const auto before = cell->power.size();
+            cell->power.erase(std::remove_if(cell->power.begin(), cell->power.end(),
+                                             [&](const PowerArc& arc) { return arc.pin == parts[1] && arc.related_pin.empty(); }),
+                              cell->power.end());
+            found = cell->power.size() != before;
+        } else {
+            for (auto arc = cell->timing.begin(); arc != cell->timing.end(); ++arc) {
+                if (arc->pin != parts[1] || arc->timing_type != parts[2])
+                    continue;
+                std::optional<Table>& table = parts[3] == "rise" ? arc->rise_constraint : arc->fall_constraint;
+                found = found || table.has_value();
+                table.reset();
+                if (!arc->rise_constraint && !arc->fall_constraint && !arc->cell_rise && !arc->cell_fall) {
+                    cell->timing.erase(arc);
+                    break;
+                }
+            }
+        }
+        if (!found && already_written)
+            continue;
+        if (!found)
+            throw std::invalid_argument("[liberty.left_out] key " + key + " names no table of the slice");
+        applied.push_back(key);
+    }
+    return applied;
+}
+
 namespace {
 
 struct Context {

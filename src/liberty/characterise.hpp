@@ -46,6 +46,11 @@ double lef_area_um2(const std::string& lef, const std::string& cell);
 
 CellResult characterise_cell(const SliceRequest& request, const std::string& cell);
 
+// Takes out of the library each table that [liberty.left_out] names, as CELL/PIN/TIMING_TYPE/rise or fall for a
+// constraint and CELL/PIN/internal_power for a pin's own energy. Unless the library was read from a file that is
+// already without them, a key of a cell in the library that matches no table is an error. Returns the keys it applied.
+std::vector<std::string> leave_out(Library& library, const std::map<std::string, std::string>& left_out, bool already_written = false);
+
 // Bilinear value of a table at x, y inside its index
 double bilinear(const std::vector<double>& xs, const std::vector<double>& ys, const std::vector<std::vector<double>>& values, double x,
                 double y);

@@ -43,13 +43,16 @@ std::string trimmed(const std::string& text)
 }
 
 
-// The writer's means are of the values as written, so a mean read back must be the mean of the values read
+// The writer's means are of the values as written, so a mean read back must be the mean of the values read, to one
+// unit in its last written decimal, since the order of a floating-point sum can move that digit
 bool mean_matches(const std::vector<double>& written, const std::string& mean_text)
 {
     double sum = 0;
     for (double value : written)
         sum += value;
-    return number_text(sum / written.size()) == mean_text;
+    const std::size_t point = mean_text.find('.');
+    const int decimals = point == std::string::npos ? 0 : static_cast<int>(mean_text.size() - point - 1);
+    return std::abs(std::stod(mean_text) - sum / written.size()) <= std::pow(10.0, -decimals) * (1 + 1e-9);
 }
 
 std::string generated_by_of(const std::string& text, const std::string& source)

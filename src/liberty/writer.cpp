@@ -455,16 +455,16 @@ private:
             throw std::runtime_error("cell " + cell.name + ": area is not a finite number above zero");
         if (cell.leakage.empty())
             throw std::runtime_error("cell " + cell.name + " has no leakage state");
-        double leakage_sum_w = 0;
+        double leakage_sum = 0;
         for (const LeakageState& state : cell.leakage) {
             if (!std::isfinite(state.power_w))
                 throw std::runtime_error("cell " + cell.name + ": leakage when " + state.when + " is not a finite number");
-            leakage_sum_w += as_written(state.power_w / leakage_unit_w_) * leakage_unit_w_;
+            leakage_sum += as_written(state.power_w / leakage_unit_w_);
         }
 
         out << "  cell (" << cell.name << ") {\n"
             << "    area : " << number_text(cell.area_um2) << ";\n"
-            << "    cell_leakage_power : " << number_text(leakage_sum_w / cell.leakage.size() / leakage_unit_w_) << ";\n";
+            << "    cell_leakage_power : " << number_text(leakage_sum / cell.leakage.size()) << ";\n";
         for (const LeakageState& state : cell.leakage) {
             out << "    leakage_power () {\n";
             if (!state.when.empty())

@@ -227,6 +227,24 @@ A probe is judged 2.5 ns after its last edge. Near its limit a flop can take the
 
 Our own bound on a constraint is 3 ps. The test LibertySecondRun runs a deck of its own, tests/cases/liberty_constraint_second_run.sp, at a 1 ps step on the setup and hold of D of sg13g2_dfrbp_1 at 18.6 ps slews, and requires the cell to meet the definition 3 ps beyond the committed value and to miss it 3 ps short. The deck finds the same pass point at steps of 1 to 10 ps, and at 20 ps a point up to 1.4 ps earlier, so a committed value can be up to 1.4 ps on the optimistic side. signoff's own check runs the cell 5 % beyond a constraint and 30 % short of it.
 
+### Results
+
+`aglitch liberty --jobs 8` wrote the slice from 918 ngspice runs holding 10,037 probes, in 27 minutes on eight cores. reports/liberty.md gives each cell's run count, the grid points that refinement added and the tables left out, with the kit median of each cell and its worst arc against ngspice from `signoff run signoff/slice.toml`.
+
+| cell | probes | grid points added | kit median (%) | worst arc against ngspice |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 1889 | 8 | 2.27 | CLK to Q rising delay between points, 2.88 % |
+| sg13g2_dfrbp_2 | 1964 | 9 | 2.60 | CLK to Q rising delay, 4.66 % |
+| sg13g2_sdfbbp_1 | 4444 | 1 | 2.13 | SET_B to Q rising delay between points, 3.93 % |
+| sg13g2_dlhq_1 | 564 | 0 | 1.21 | D to Q falling delay, 1.11 % |
+| sg13g2_dllrq_1 | 1039 | 1 | 1.33 | RESET_B to Q rising slew, 1.41 ps |
+| sg13g2_buf_8 | 137 | 0 | 4.52 | A to X rising slew between points, 1.51 % |
+
+Over the whole slice the kit median is 2.13 %, against signoff's bound of 25 % for plain netlists. Seven rows of signoff/pending hold the tables that are not in the slice, each with its error.
+
+- The clear and preset arcs of RESET_B of sg13g2_dfrbp_1 and _2 missed between grid points after three rounds, by up to 11.9 and 14.1 ps in the slew of Q_N rising. Two side states are the slowest at different points of the grid, and each point takes its slew from the slower state, so the slew table has steps that no grid resolves.
+- signoff's arcs check found the minimum high pulse of CLK of both flops, the high pulse of GATE of sg13g2_dlhq_1 and the low pulse of GATE_N of sg13g2_dllrq_1 short by 7 to 9 %. [liberty.left_out] in config/aglitch.toml takes them out, with the internal power of D of sg13g2_sdfbbp_1, which read 16.79 fJ where signoff's runs give up to 9.07 fJ. These were found after the last characterisation, so `aglitch liberty --rewrite` took them out of the committed file, and the command writes the same file from its own tables.
+
 ## Sign-off and CI
 
 signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every locked [[spec]] row, with the two V_TICN rows of sg13g2_dfrbp_1 driving D. signoff/aglitch.toml holds the other 28 V_TICN rows, [library] with the five victims and sg13g2_buf_8, the benches and the planted faults. Until the Liberty slice exists, models.no_liberty in signoff/aglitch.toml says that the spec rows judge the model.
@@ -254,9 +272,9 @@ The slice has a configuration of its own, signoff/slice.toml with signoff/slice.
 
 | fault | caught by | value with the fault |
 |---|---|---|
-| rise and fall of the CLK to Q arc of sg13g2_dfrbp_1 swapped in the writer | arcs | see below |
+| rise and fall of the CLK to Q arc of sg13g2_dfrbp_1 swapped in the writer | arcs | CLK to Q falling delay 1241 ps against 1086 ps in ngspice, +14.3 % |
 
-The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
+The swap fault's build rewrites the committed slice with `aglitch liberty --rewrite`, so signoff judges the patched writer's file. The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
 CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature. Two flops and two latches of the design map to sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1. Yosys's dfflibmap skips sg13g2_sdfbbp_1, whose next_state is a scan multiplexer that names no flop output, and it builds a flop with both asynchronous clear and preset from two flops, a latch and a multiplexer. Neither kind is in the design, and the row plan:yosys:scan_flop in signoff/pending holds them. Neither tool reads the noise immunity groups' values, so our own reader in `aglitch playback` checks each table's widths and heights.
 
