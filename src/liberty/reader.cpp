@@ -50,9 +50,11 @@ bool mean_matches(const std::vector<double>& written, const std::string& mean_te
     double sum = 0;
     for (double value : written)
         sum += value;
-    const std::size_t point = mean_text.find('.');
-    const int decimals = point == std::string::npos ? 0 : static_cast<int>(mean_text.size() - point - 1);
-    return std::abs(std::stod(mean_text) - sum / written.size()) <= std::pow(10.0, -decimals) * (1 + 1e-9);
+    const double mean = sum / written.size();
+    const std::string expected = number_text(mean);
+    const std::size_t point = expected.find('.');
+    const int decimals = point == std::string::npos ? 0 : static_cast<int>(expected.size() - point - 1);
+    return std::abs(std::stod(mean_text) - mean) <= std::pow(10.0, -decimals) * (1 + 1e-9);
 }
 
 std::string generated_by_of(const std::string& text, const std::string& source)
