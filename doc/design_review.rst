@@ -46,7 +46,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The whole Liberty slice costs about 6,600 runs of a second, close to an hour on two cores.
      - high
      - CI rebuilds a fixed sample held by [[rebuilt]], and signoff judges the committed slice whole.
-     - Built. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and the [[rebuilt]] check of `signoff run signoff/slice.toml` holds them to liberty/sample, whose cells the unit test liberty_sample_matches_slice holds to the committed slice. Constraint searches of a grid row start from the neighbouring row's result. .ci/run prints the time of each stage, and doc/method.md gives them for a run on two cores. The sample took 15 minutes on two cores (`aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8 --jobs 2`, its first five minutes beside the whole slice's run), against the plan's 15 minutes for the sample and the slice's checks together.
+     - Built. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and the [[rebuilt]] check of `signoff run signoff/slice.toml` holds them to liberty/sample, whose cells the unit test liberty_sample_matches_slice holds to the committed slice. Constraint searches of a grid row start from the neighbouring row's result. .ci/run prints the time of each stage, and doc/method.md gives them for a run on two cores. In the CI run of e7a747f on two cores the sample took 1026 s and came out equal to liberty/sample to the byte, against the plan's 15 minutes for the sample and the slice's checks together. CI on two cores now passes 60 minutes, which plan:ci:two_cores holds.
    * - R7
      - A flop's CLK held high has no immunity curve, yet a falling glitch opens the master and its rising end captures D.
      - medium

@@ -280,7 +280,7 @@ CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_df
 
 The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 50 of 50 spec items, 6 of 6 faults and the sample rebuilt with no entry differing.
 
-.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables, rebuilds the noise immunity sample and runs `signoff run signoff/aglitch.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
+.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
 A run of .ci/run on a fresh clone of the commit before these stage times were written, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 34 minutes.
 
@@ -292,6 +292,17 @@ A run of .ci/run on a fresh clone of the commit before these stage times were wr
 | glitch tables, 17,250 points | 36 s |
 | noise immunity sample, one row | 34 s |
 | `signoff run signoff/aglitch.toml`, of which the spec rows took 1185 s and the six faults 567 s | 1753 s |
+
+With the Liberty slice, a run of .ci/run on a fresh clone of e7a747f with an empty HOME under `taskset -c 0,1` gave the stage times below, taken from the times of the files each stage wrote. Its two signoff runs were still running when this was written, and the last complete runs of `signoff run signoff/aglitch.toml` took 1753 s (above) and 2964 s. The stages before signoff took 30 minutes, of which the Liberty sample took 17, so CI on two cores now passes 60 minutes, and plan:ci:two_cores in signoff/pending holds that.
+
+| stage | time |
+|---|---|
+| packages, tool checks and build, ccache empty | 131 s |
+| unit tests, 314 | 388 s |
+| glitch characterisation | 71 s |
+| glitch tables | 100 s |
+| noise immunity sample | 83 s |
+| Liberty sample, sg13g2_dfrbp_1 and sg13g2_buf_8, 2026 probes | 1025 s |
 
 The five playback benches added about 12 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
 
