@@ -247,7 +247,7 @@ Over the whole slice the kit median is 2.13 %, against signoff's bound of 25 % f
 
 ## Sign-off and CI
 
-signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every locked [[spec]] row, with the two V_TICN rows of sg13g2_dfrbp_1 driving D. signoff/aglitch.toml holds the other 28 V_TICN rows, [library] with the five victims and sg13g2_buf_8, the benches and the planted faults. Until the Liberty slice exists, models.no_liberty in signoff/aglitch.toml says that the spec rows judge the model.
+signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every [[spec]] row, with the 30 V_TICN rows and the 10 playback rows. signoff/aglitch.toml holds [library] with the five victims and sg13g2_buf_8, the benches and the planted faults, and models.no_liberty, which says that the spec rows judge the glitch and immunity models at the typ corner.
 
 | bench | command | rows |
 |---|---|---|
@@ -268,7 +268,7 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
 | noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | 150 of 150 played widths against 0 |
 
-The slice has a configuration of its own, signoff/slice.toml with signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
+The slice has a configuration of its own, signoff/slice.toml with the locked signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
 
 | fault | caught by | value with the fault |
 |---|---|---|
