@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# OpenSTA and Yosys checks of the noise immunity Liberty files
+# OpenSTA and Yosys checks of the noise immunity Liberty files, with a simulation of each mapped netlist against the
+# design
 set -uo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -8,13 +9,21 @@ design="$root/tests/cases/immunity_design.v"
 cells="sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1"
 temperatures="125C 25C"
 corner="tt_1p20V"
+simulation="$root/tools/check_mapped_simulation.py"
 tool_seconds=300
 
 # ARGUMENTS
-usage() { echo "usage: $0 [--design FILE] [--cells \"CELL ...\"] [--temperatures \"125C ...\"] [FOLDER]" >&2; exit 2; }
+usage() {
+    echo "usage: $0 [--design FILE] [--cells \"CELL ...\"] [--temperatures \"125C ...\"] [--glue LIBERTY]... [--require CELL]... [FOLDER]" >&2
+    exit 2
+}
+glue=()
+required=()
 while [ $# -gt 0 ]; do
     case "$1" in
         --design) [ $# -ge 2 ] || usage; design=$2; shift 2 ;;
+        --glue) [ $# -ge 2 ] || usage; glue+=("$2"); shift 2 ;;
+        --require) [ $# -ge 2 ] || usage; required+=("$2"); shift 2 ;;
         --cells) [ $# -ge 2 ] || usage; cells=$2; shift 2 ;;
         --temperatures) [ $# -ge 2 ] || usage; temperatures=$2; shift 2 ;;
         -h|--help) usage ;;
@@ -44,13 +53,17 @@ describe_status() {
 }
 
 # TOOLS AND INPUTS
-for tool in sta yosys timeout; do
+for tool in sta yosys timeout python3 iverilog vvp; do
     command -v "$tool" >/dev/null || { fail "setup: $tool is not on PATH"; finish; }
 done
-for script in "$root/sta/read_immunity.tcl" "$root/synth/map_immunity.tcl"; do
+for script in "$root/sta/read_immunity.tcl" "$root/synth/map_immunity.tcl" "$simulation"; do
     [ -f "$script" ] || { fail "setup: $script is missing"; finish; }
 done
 [ -f "$design" ] || { fail "setup: design $design is missing"; finish; }
+for file in ${glue[@]+"${glue[@]}"}; do
+    [ -f "$file" ] || { fail "setup: glue library $file is missing"; finish; }
+    [ -s "$file" ] || { fail "setup: glue library $file is empty"; finish; }
+done
 [ -d "$folder" ] || { fail "setup: folder $folder is missing"; finish; }
 [ -n "$cells" ] && [ -n "$temperatures" ] || { fail "setup: no cells or no temperatures to check"; finish; }
 
@@ -95,7 +108,9 @@ for file in "${files[@]}"; do
     fi
 done
 
-# YOSYS, ONE MAP PER TEMPERATURE
+# YOSYS, ONE MAP PER TEMPERATURE, AND ITS SIMULATION
+glue_words=()
+for file in ${glue[@]+"${glue[@]}"}; do glue_words+=(-glue "$file"); done
 for temperature in $temperatures; do
     libraries=()
     missing=()
@@ -111,20 +126,47 @@ for temperature in $temperatures; do
         continue
     fi
 
+    # ABC's folders and its library cache go to the scratch folder, so that a failed run leaves nothing behind.
     log="$scratch/yosys_$temperature.log"
-    timeout "$tool_seconds" yosys -Q -T -q -c "$root/synth/map_immunity.tcl" -- "$design" "${libraries[@]}" >"$log" 2>&1
+    netlist="$scratch/mapped_$temperature.v"
+    TMPDIR="$scratch" timeout "$tool_seconds" yosys -Q -T -q -c "$root/synth/map_immunity.tcl" -- "$design" "$netlist" \
+        "${libraries[@]}" ${glue_words[@]+"${glue_words[@]}"} >"$log" 2>&1
     status=$?
     offending=$(grep -m1 -E 'Warning|WARNING|Error|ERROR' "$log")
     summary=$(grep -m1 '^map_immunity: mapped ' "$log" | sed 's/^map_immunity: //')
     counts=$(grep -E '^map_immunity: [^ ]+ [0-9]+$' "$log" | sed 's/^map_immunity: //' | paste -sd, - | sed 's/,/, /g')
+    top=$(grep -m1 '^map_immunity: top ' "$log" | sed 's/^map_immunity: top //')
+    absent=""
+    for cell in ${required[@]+"${required[@]}"}; do
+        grep -qE "^map_immunity: $cell [1-9][0-9]*$" "$log" || absent="${absent:+$absent, }$cell"
+    done
     if [ $status -ne 0 ]; then
         fail "yosys $temperature: $(describe_status $status)${offending:+, $offending}"
+        continue
     elif [ -n "$offending" ]; then
         fail "yosys $temperature: $offending"
-    elif [ -z "$summary" ]; then
-        fail "yosys $temperature: no mapping summary"
+        continue
+    elif [ -z "$summary" ] || [ -z "$top" ] || [ ! -s "$netlist" ]; then
+        fail "yosys $temperature: no mapping summary, top module or netlist"
+        continue
+    elif [ -n "$absent" ]; then
+        fail "yosys $temperature: no $absent in the mapped netlist ($counts)"
+        continue
+    fi
+    pass "yosys $temperature: $summary; $counts"
+
+    timeout "$tool_seconds" python3 "$simulation" --design "$design" --mapped "$netlist" --top "$top" \
+        >"$scratch/simulation_$temperature.log" 2>&1
+    status=$?
+    grep '^  ' "$scratch/simulation_$temperature.log"
+    result=$(grep -m1 -E '^(PASS|FAIL) simulation: ' "$scratch/simulation_$temperature.log" | sed -E 's/^(PASS|FAIL) simulation: //')
+    if [ $status -ne 0 ]; then
+        fail "simulation $temperature: ${result:-$(describe_status $status), $(tail -n 1 "$scratch/simulation_$temperature.log")}"
+        grep '^FAIL simulation: ' "$scratch/simulation_$temperature.log" | tail -n +2 | sed 's/^FAIL simulation: /  /'
+    elif [ -z "$result" ]; then
+        fail "simulation $temperature: no result"
     else
-        pass "yosys $temperature: $summary ($counts)"
+        pass "simulation $temperature: $result"
     fi
 done
 

@@ -1,15 +1,17 @@
 #!/usr/bin/env bash
-# Yosys map of tests/cases/slice_design.v onto the slice Liberty file alone
+# Yosys map of tests/cases/slice_design.v onto the slice Liberty file, and a simulation of the mapped netlist against
+# the design
 set -uo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 design="$root/tests/cases/slice_design.v"
 script="$root/synth/map_slice.tcl"
+simulation="$root/tools/check_mapped_simulation.py"
 tool_seconds=300
 
-# Warnings that every run on the slice alone gives, with the reason. The slice has no inverter and no gate of two
-# inputs, so ABC makes no gate library of it and Yosys falls back to reading the Liberty file, which maps no logic.
-# A design whose mappable part leaves any logic for abc therefore fails on the error that follows.
+# Warnings that a run on a slice without an inverter or a gate of two inputs gives, with the reason. ABC makes no gate
+# library of such a slice and Yosys falls back to reading the Liberty file, which maps no logic, so a design that
+# leaves any logic for abc fails on the error that follows. They are allowed only when no glue library is given.
 expected_warnings=(
     '^Warning: ABC: failed to rename .*/yosys_merged_[0-9a-f]+\.scl\.[0-9]+\.tmp to .*/yosys_merged_[0-9a-f]+\.scl, falling back to liberty format$'
     '^Warning: ABC: Merged scl conversion failed, using liberty format$'
@@ -17,17 +19,22 @@ expected_warnings=(
 expected_reason="the slice has no inverter or two-input gate, so ABC cannot convert it to its own library format"
 
 # ARGUMENTS
-usage() { echo "usage: $0 [--design FILE] LIBERTY" >&2; exit 2; }
+usage() { echo "usage: $0 [--design FILE] [--glue LIBERTY]... [--require CELL]... LIBERTY" >&2; exit 2; }
 liberty=""
+glue=()
+required=()
 while [ $# -gt 0 ]; do
     case "$1" in
         --design) [ $# -ge 2 ] || usage; design=$2; shift 2 ;;
+        --glue) [ $# -ge 2 ] || usage; glue+=("$2"); shift 2 ;;
+        --require) [ $# -ge 2 ] || usage; required+=("$2"); shift 2 ;;
         -h|--help) usage ;;
         -*) usage ;;
         *) [ -z "$liberty" ] || usage; liberty=$1; shift ;;
     esac
 done
 [ -n "$liberty" ] || usage
+[ ${#glue[@]} -eq 0 ] || expected_warnings=()
 
 fail() { echo "FAIL $*"; echo "check_slice_mapping: fails"; exit 1; }
 describe_status() {
@@ -39,20 +46,27 @@ describe_status() {
 }
 
 # TOOLS AND INPUTS
-for tool in yosys timeout; do
+for tool in yosys timeout python3 iverilog vvp; do
     command -v "$tool" >/dev/null || fail "setup: $tool is not on PATH"
 done
-[ -f "$script" ] || fail "setup: $script is missing"
+for file in "$script" "$simulation"; do
+    [ -f "$file" ] || fail "setup: $file is missing"
+done
 [ -f "$design" ] || fail "setup: design $design is missing"
-[ -f "$liberty" ] || fail "setup: Liberty file $liberty is missing"
-[ -s "$liberty" ] || fail "setup: Liberty file $liberty is empty"
+for file in "$liberty" ${glue[@]+"${glue[@]}"}; do
+    [ -f "$file" ] || fail "setup: Liberty file $file is missing"
+    [ -s "$file" ] || fail "setup: Liberty file $file is empty"
+done
 
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 log="$scratch/yosys.log"
+netlist="$scratch/mapped.v"
 
 # MAP
-timeout "$tool_seconds" yosys -Q -T -q -c "$script" -- "$design" "$liberty" >"$log" 2>&1
+# ABC's folders and its library cache go to the scratch folder, so that a failed run leaves nothing behind.
+TMPDIR="$scratch" timeout "$tool_seconds" yosys -Q -T -q -c "$script" -- "$design" "$netlist" "$liberty" ${glue[@]+"${glue[@]}"} \
+    >"$log" 2>&1
 status=$?
 grep '^map_slice: ' "$log" | sed 's/^map_slice: /  /'
 
@@ -61,7 +75,7 @@ unexpected=""
 expected=0
 while IFS= read -r line; do
     known=0
-    for pattern in "${expected_warnings[@]}"; do
+    for pattern in ${expected_warnings[@]+"${expected_warnings[@]}"}; do
         if [[ $line =~ $pattern ]]; then known=1; fi
     done
     if [ $known -eq 1 ]; then
@@ -79,5 +93,24 @@ elif [ -n "$unexpected" ]; then
 fi
 summary=$(grep -m1 '^map_slice: mapped ' "$log" | sed 's/^map_slice: //')
 [ -n "$summary" ] || fail "yosys: no mapping summary"
+top=$(grep -m1 '^map_slice: top ' "$log" | sed 's/^map_slice: top //')
+[ -n "$top" ] || fail "yosys: no top module named"
+[ -s "$netlist" ] || fail "yosys: no netlist written"
+for cell in ${required[@]+"${required[@]}"}; do
+    count=$(grep -m1 -E "^map_slice: $cell [0-9]+$" "$log" | awk '{print $3}')
+    [ -n "$count" ] || fail "yosys: $cell is not a cell of $liberty"
+    [ "$count" -gt 0 ] || fail "yosys: no $cell in the mapped netlist"
+done
 echo "PASS yosys: $summary"
+
+# SIMULATION AGAINST THE DESIGN
+timeout "$tool_seconds" python3 "$simulation" --design "$design" --mapped "$netlist" --top "$top" >"$scratch/simulation.log" 2>&1
+status=$?
+cat "$scratch/simulation.log"
+if [ $status -ne 0 ]; then
+    grep -q '^FAIL ' "$scratch/simulation.log" || fail "simulation: $(describe_status $status)"
+    echo "check_slice_mapping: fails"
+    exit 1
+fi
+grep -q '^PASS simulation: ' "$scratch/simulation.log" || fail "simulation: no result"
 echo "check_slice_mapping: passes"

@@ -1,19 +1,20 @@
 // Flops, latches and a buffer of the slice cells, for tools/check_slice_mapping.sh
 
-// A flop with asynchronous clear and preset in front of a scan multiplexer, the function of sg13g2_sdfbbp_1, is here
-// on purpose. Yosys 0.69 cannot map it to the slice. dfflibmap skips sg13g2_sdfbbp_1 with "Inference failed on
-// expression '(D&!SCE)|(SCD&SCE)' in next_state attribute of cell 'sg13g2_sdfbbp_1' because it does not contain ff
-// output 'IQ' - skipping." (shown only with yosys -g), then emulates the flop from two sg13g2_dfrbp_1, one
-// sg13g2_dllrq_1, a multiplexer and inverters with the warning "Emulating async set + reset with several FFs and a
-// mux". abc then stops with "Current library is not available", since the buffer is the slice's only gate.
-// synth/map_slice.tcl lists the kind as not mappable and takes it out before mapping.
+// Flops with asynchronous clear and preset of every polarity map onto sg13g2_sdfbbp_1 through synth/map_clear_preset.v.
+// The scan flop keeps its multiplexer in front of D, as logic for abc, because dfflibmap cannot read the next_state
+// (D&!SCE)|(SCD&SCE) of sg13g2_sdfbbp_1.
+//
+// Yosys warns on every latch it infers from a process, and on a process with both a clear and a preset ("Complex async
+// reset for dff"), so these are its own cells. synth/yosys_cells_reference.v models them for the simulation check.
 //
 // ABC never places a buffer, so the buffer is the slice cell itself. read_liberty -lib declares it before the design
 // is read.
 
 module slice_design (
     input  logic clock,
+    input  logic clear,
     input  logic clear_n,
+    input  logic preset,
     input  logic set_n,
     input  logic gate,
     input  logic gate_n,
@@ -24,6 +25,8 @@ module slice_design (
     output logic open_high,
     output logic open_low_cleared,
     output logic scanned,
+    output logic [7:0] held,
+    output logic enabled,
     output logic driven
 );
 
@@ -31,9 +34,6 @@ module slice_design (
     always_ff @(posedge clock or negedge clear_n)
         if (!clear_n) stage <= 2'b00;
         else stage <= {stage[0], data};
-
-    // Yosys warns on every latch it infers from a process, and on a process with both a clear and a preset, so these
-    // are its own cells.
 
     // LATCH, ENABLE HIGH
     \$_DLATCH_P_ open_high_latch (.E(gate), .D(data), .Q(open_high));
@@ -43,8 +43,24 @@ module slice_design (
 
     // SCAN FLOP, ACTIVE-LOW CLEAR AND PRESET
     logic scan_next;
-    \$_MUX_ scan_select (.A(data), .B(scan_data), .S(scan_enable), .Y(scan_next));
+    assign scan_next = scan_enable ? scan_data : data;
     \$_DFFSR_PNN_ scan_flop (.C(clock), .R(clear_n), .S(set_n), .D(scan_next), .Q(scanned));
+
+    // FLOPS WITH CLEAR AND PRESET, EVERY POLARITY
+    // The type is $_DFFSR_ followed by the clock edge, the preset level and the clear level. D alternates between data
+    // and scan_data, so that no two flops are alike.
+    \$_DFFSR_PNN_ rising_low_low   (.C(clock), .S(set_n),  .R(clear_n), .D(data),      .Q(held[0]));
+    \$_DFFSR_PNP_ rising_low_high  (.C(clock), .S(set_n),  .R(clear),   .D(scan_data), .Q(held[1]));
+    \$_DFFSR_PPN_ rising_high_low  (.C(clock), .S(preset), .R(clear_n), .D(data),      .Q(held[2]));
+    \$_DFFSR_PPP_ rising_high_high (.C(clock), .S(preset), .R(clear),   .D(scan_data), .Q(held[3]));
+    \$_DFFSR_NNN_ falling_low_low  (.C(clock), .S(set_n),  .R(clear_n), .D(scan_data), .Q(held[4]));
+    \$_DFFSR_NNP_ falling_low_high (.C(clock), .S(set_n),  .R(clear),   .D(data),      .Q(held[5]));
+    \$_DFFSR_NPN_ falling_high_low (.C(clock), .S(preset), .R(clear_n), .D(scan_data), .Q(held[6]));
+    \$_DFFSR_NPP_ falling_high_high(.C(clock), .S(preset), .R(clear),   .D(data),      .Q(held[7]));
+
+    // FLOP WITH CLEAR, PRESET AND ENABLE
+    // dfflegalize moves the enable into a multiplexer before D.
+    \$_DFFSRE_PNNP_ enabled_flop (.C(clock), .S(set_n), .R(clear_n), .E(scan_enable), .D(scan_data), .Q(enabled));
 
     // BUFFER
     sg13g2_buf_8 drive (.A(stage[1]), .X(driven));

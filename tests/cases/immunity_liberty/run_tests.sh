@@ -8,6 +8,12 @@ check="$root/tools/check_immunity_liberty.sh"
 sample_name=sg13g2_dfrbp_1_tt_1p20V_125C.lib
 one_flop=(--design "$here/flop_design.v" --cells sg13g2_dfrbp_1 --temperatures 125C)
 
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "FAIL setup: PDK_ROOT is not set"
+    exit 1
+fi
+kit_liberty="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
@@ -46,8 +52,9 @@ expect() {
 # SAMPLE AND ITS COPIES
 expect "sample passes" pass \
     "^PASS sta .*/sample/$sample_name: cell sg13g2_dfrbp_1, 5 pins$" \
-    "^PASS yosys 125C: mapped 1 of 1 flops and latches \(sg13g2_dfrbp_1 1\)$" \
-    "^check_immunity_liberty: all 2 checks pass$" \
+    "^PASS yosys 125C: mapped 1 of 1 flops and latches, 0 with clear and preset onto sg13g2_sdfbbp_1, glue 0 cells; sg13g2_dfrbp_1 1$" \
+    "^PASS simulation 125C: 4000 steps, 1 output bit compared [0-9]+ times, no mismatch; no flop with clear and preset$" \
+    "^check_immunity_liberty: all 3 checks pass$" \
     -- "$check" "${one_flop[@]}" "$here/sample"
 
 expect "garbled copy fails" fail \
@@ -113,6 +120,39 @@ cp "$here/sample/$sample_name" "$scratch/renamed/sg13g2_dfrbp_1_tt_1p20V_25C.lib
 expect "file named for another temperature fails" fail \
     "^FAIL sta .*/sg13g2_dfrbp_1_tt_1p20V_25C.lib: .*should hold the one library sg13g2_dfrbp_1_tt_1p20V_25C" \
     -- "$check" --design "$here/flop_design.v" --cells sg13g2_dfrbp_1 --temperatures 25C "$scratch/renamed"
+
+# GLUE AND THE CELL FOR CLEAR AND PRESET
+expect "required cell missing from the netlist fails" fail \
+    "^FAIL yosys 125C: no sg13g2_sdfbbp_1 in the mapped netlist \(sg13g2_dfrbp_1 1\)$" \
+    -- "$check" "${one_flop[@]}" --require sg13g2_sdfbbp_1 "$here/sample"
+
+expect "missing glue library fails" fail \
+    "^FAIL setup: glue library .*/noglue\.lib is missing$" \
+    -- "$check" "${one_flop[@]}" --glue "$scratch/noglue.lib" "$here/sample"
+
+expect "garbled glue library fails" fail \
+    "^FAIL yosys 125C: exit status 1, ERROR: Syntax error in liberty file on line [0-9]+\.$" \
+    -- "$check" "${one_flop[@]}" --glue "$here/garbled/$sample_name" "$here/sample"
+
+# The immunity files hold no inverter or gate, so the glue of the flops with clear and preset stays unmapped.
+mkdir -p "$scratch/hot"
+cp "$root"/liberty/immunity/*_125C.lib "$scratch/hot/"
+expect "flops with clear and preset without a glue library fail" fail \
+    "^FAIL yosys 125C: exit status 1, Error: [0-9]+ Yosys cells left after mapping: " \
+    -- "$check" --temperatures 125C "$scratch/hot"
+
+# The same planted fault as in tests/cases/slice_mapping, on a copy of the immunity check
+copy="$scratch/preset_unmasked"
+mkdir -p "$copy/tools" "$copy/tests/cases"
+cp -r "$root/synth" "$root/sta" "$copy/"
+cp "$root/tools/check_immunity_liberty.sh" "$root/tools/check_mapped_simulation.py" "$copy/tools/"
+cp "$root/tests/cases/immunity_design.v" "$copy/tests/cases/"
+patch -s -d "$copy" -p1 <"$root/tests/cases/slice_mapping/preset_unmasked.patch"
+expect "techmap without the mask fails the simulation" fail \
+    "^PASS yosys 125C: mapped 13 of 13 flops and latches, 9 with clear and preset onto sg13g2_sdfbbp_1" \
+    "^FAIL simulation 125C: [0-9]+ mismatches in 4000 steps, first: step [0-9]+ after [a-z_]+ toggled, [a-z_]+(\[[0-7]\])? is 0 in the design and 1 mapped" \
+    -- "$copy/tools/check_immunity_liberty.sh" --temperatures 125C --glue "$kit_liberty/sg13g2_stdcell_typ_1p20V_25C.lib" \
+    "$scratch/hot"
 
 expect "missing tools fail" fail \
     "^FAIL setup: sta is not on PATH$" \
