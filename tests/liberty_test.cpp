@@ -1,4 +1,5 @@
 #include <cstdlib>
+#include <limits>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -14,6 +15,7 @@
 #include "liberty/characterise.hpp"
 #include "liberty/function.hpp"
 #include "liberty/probe.hpp"
+#include "liberty/writer.hpp"
 #include "spice/kit.hpp"
 
 namespace aglitch::liberty {
@@ -487,6 +489,140 @@ TEST(LibertyLeftOut, KeyThatNamesNoTableFailsUnlessTheFileIsWrittenWithout)
     EXPECT_TRUE(leave_out(library, {{"sg13g2_dfrbp_1/RESET_B/min_pulse_width/fall", "short"}}, true).empty());
     EXPECT_THROW(leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width", "no edge"}}), std::invalid_argument);
     EXPECT_THROW(leave_out(library, {{"sg13g2_dfrbp_1/CLK/min_pulse_width/high", "no edge"}}), std::invalid_argument);
+}
+
+
+// SIDE STATES
+
+namespace {
+
+// Two side states of one arc, each bilinear on its own, whose slowest changes inside the first slew interval: the
+// first is slower at small slews and the second at large ones
+double first_state(double slew_s, double load_f) { return 20e-12 + 0.1 * slew_s + 2e3 * load_f; }
+double second_state(double slew_s, double load_f) { return 10e-12 + 0.3 * slew_s + 2e3 * load_f; }
+
+std::map<std::pair<double, double>, double> sampled(double (*state)(double, double))
+{
+    std::map<std::pair<double, double>, double> samples;
+    for (double slew : grid_slews)
+        for (double load : grid_loads)
+            samples[{slew, load}] = state(slew, load);
+    for (const auto& point : check_points(grid_slews, grid_loads))
+        samples[point] = state(point.first, point.second);
+    return samples;
+}
+
+// The single table keeps the slower state at every point, and so does the stand-in value between points
+std::map<std::pair<double, double>, double> slowest_of(const std::map<std::pair<double, double>, double>& a,
+                                                        const std::map<std::pair<double, double>, double>& b)
+{
+    std::map<std::pair<double, double>, double> samples;
+    for (const auto& [point, value] : a)
+        samples[point] = std::max(value, b.at(point));
+    return samples;
+}
+
+// Delays at the five choice points: the four corners of the grid and its middle
+std::vector<double> at_choice_points(double (*state)(double, double))
+{
+    return {state(grid_slews.front(), grid_loads.front()), state(grid_slews.front(), grid_loads.back()),
+            state(grid_slews.back(), grid_loads.front()), state(grid_slews.back(), grid_loads.back()), state(grid_slews[1], grid_loads[1])};
+}
+
+}
+
+TEST(LibertySideStates, SlowestChangingBetweenPointsKeepsBothAndEachTableHolds)
+{
+    for (const bool swapped : {false, true}) {
+        auto* a = swapped ? &second_state : &first_state;
+        auto* b = swapped ? &first_state : &second_state;
+        const std::vector<std::size_t> kept = slowest_states({at_choice_points(a), at_choice_points(b)});
+        EXPECT_EQ(kept, (std::vector<std::size_t>{0, 1})) << (swapped ? "swapped" : "in order");
+
+        // Each state's own table meets the bound between points, and the table of the slowest state at each point misses
+        EXPECT_TRUE(refine_with(sampled(a)).misses.empty());
+        EXPECT_TRUE(refine_with(sampled(b)).misses.empty());
+        const Refinement single = refine_with(slowest_of(sampled(a), sampled(b)));
+        ASSERT_FALSE(single.misses.empty());
+        EXPECT_GT(single.misses.front().error_ps, 2.0);
+    }
+}
+
+TEST(LibertySideStates, OneStateSlowestEverywhereIsKeptAlone)
+{
+    auto slower = [](double slew_s, double load_f) { return first_state(slew_s, load_f) + 50e-12; };
+    static double (*shifted)(double, double) = +slower;
+    EXPECT_EQ(slowest_states({at_choice_points(first_state), at_choice_points(shifted)}), (std::vector<std::size_t>{1}));
+    EXPECT_EQ(slowest_states({at_choice_points(shifted), at_choice_points(first_state)}), (std::vector<std::size_t>{0}));
+}
+
+TEST(LibertySideStates, MissingDelayFails)
+{
+    std::vector<double> short_row = at_choice_points(first_state);
+    short_row.pop_back();
+    EXPECT_THROW(slowest_states({at_choice_points(first_state), short_row}), std::invalid_argument);
+    std::vector<double> garbled = at_choice_points(first_state);
+    garbled[2] = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_THROW(slowest_states({garbled, at_choice_points(second_state)}), std::invalid_argument);
+    EXPECT_THROW(slowest_states({}), std::invalid_argument);
+}
+
+TEST(LibertySideStates, WhenOfAClearArcNamesTheOtherInputs)
+{
+    const CellModel model = model_of("sg13g2_dfrbp_1");
+    std::set<std::string> whens;
+    for (const Transition& transition : model.transitions())
+        if (transition.related_pin == "RESET_B" && transition.output == "Q")
+            whens.insert(side_when(model, transition, false));
+    EXPECT_EQ(whens, (std::set<std::string>{"!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"}));
+    EXPECT_EQ(sdf_condition("!CLK&D"), "CLK == 1'b0 && D == 1'b1");
+    EXPECT_THROW(sdf_condition("!CLK&&D"), std::invalid_argument);
+}
+
+// GRID FILE
+
+TEST(LibertyGrid, WrittenGridReadsBack)
+{
+    Grids grids;
+    CellGrid& grid = grids["sg13g2_dfrbp_1"];
+    grid.slews_s = {18.6e-12, 80e-12, 2507.4e-12};
+    grid.loads_f = {1e-15, 15.95e-15, 300e-15};
+    grid.side_states["Q/RESET_B/clear/fall"] = {"!CLK&D&RESET_B&Q&!Q_N", "CLK&!D&RESET_B&Q&!Q_N"};
+    grid.constraints_s["setup_rising/D/1.86e-11/1.86e-11/!CLK&!D&RESET_B/rise"] = 123.456789012e-12;
+    grids["sg13g2_buf_8"].slews_s = {18.6e-12, 2507.4e-12};
+    grids["sg13g2_buf_8"].loads_f = {1e-15, 2.4e-12};
+
+    const Grids read = read_grids(write_grids(grids, "aglitch liberty --refine"), "grid.toml");
+    ASSERT_EQ(read.size(), 2u);
+    const CellGrid& back = read.at("sg13g2_dfrbp_1");
+    ASSERT_EQ(back.slews_s.size(), 3u);
+    EXPECT_NEAR(back.slews_s[1], 80e-12, 1e-24);
+    EXPECT_NEAR(back.loads_f[1], 15.95e-15, 1e-27);
+    EXPECT_EQ(back.side_states, grid.side_states);
+    EXPECT_NEAR(back.constraints_s.at("setup_rising/D/1.86e-11/1.86e-11/!CLK&!D&RESET_B/rise"), 123.456789012e-12, 1e-24);
+    EXPECT_TRUE(read.at("sg13g2_buf_8").side_states.empty());
+}
+
+TEST(LibertyGrid, GarbledOrIncompleteFileFails)
+{
+    const std::string good = "[sg13g2_buf_8]\nslews_ns = [0.0186, 2.5074]\nloads_pf = [0.001, 2.4]\n[sg13g2_buf_8.side_states]\n"
+                             "[sg13g2_buf_8.constraints_ns]\n";
+    EXPECT_NO_THROW(read_grids(good, "grid.toml"));
+    const std::string garbled = failure_of([&] { read_grids("[sg13g2_buf_8]\nslews_ns = [0.0186, \n", "grid.toml"); });
+    EXPECT_NE(garbled.find("grid.toml: line"), std::string::npos) << garbled;
+    EXPECT_NE(failure_of([&] { read_grids("[sg13g2_buf_8]\nloads_pf = [0.001, 2.4]\n[sg13g2_buf_8.side_states]\n"
+                                          "[sg13g2_buf_8.constraints_ns]\n", "grid.toml"); })
+                  .find("no list slews_ns"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { read_grids("[sg13g2_buf_8]\nslews_ns = [0.0186, 0.01]\nloads_pf = [0.001, 2.4]\n"
+                                          "[sg13g2_buf_8.side_states]\n[sg13g2_buf_8.constraints_ns]\n", "grid.toml"); })
+                  .find("does not rise"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { read_grids(good + "\"setup\" = \"soon\"\n", "grid.toml"); }).find("is no number"), std::string::npos);
+    EXPECT_NE(failure_of([&] { read_grids("[sg13g2_buf_8]\nslews_ns = [0.0186, 2.5074]\nloads_pf = [0.001, 2.4]\n"
+                                          "[sg13g2_buf_8.constraints_ns]\n", "grid.toml"); })
+                  .find("no table side_states"),
+              std::string::npos);
 }
 
 }

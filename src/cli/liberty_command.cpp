@@ -41,6 +41,7 @@ int run_liberty(const std::vector<std::string>& arguments)
         ("out", options::value<std::string>(), "Liberty file to write (default: [liberty] output)")
         ("summary", options::value<std::string>()->default_value("build/liberty/summary.md"), "run summary to write")
         ("rewrite", "rewrite --out from its own tables, running nothing")
+        ("refine", "choose side states and refine the grid afresh, and write them to [liberty] grid")
         ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
     options::variables_map values;
     if (!parse_options(arguments, described, values))
@@ -82,9 +83,22 @@ int run_liberty(const std::vector<std::string>& arguments)
         throw ConfigError(kit_liberty.string() + " is at " + spice::number(request.kit_header.nom_voltage) + " V and " +
                           spice::number(request.kit_header.nom_temperature) + " C, not the [liberty] corner");
 
+    // GRID
+    const bool refine = values.count("refine") > 0;
+    liberty::Grids grids;
+    if (fs::is_regular_file(settings.grid))
+        grids = liberty::read_grids(spice::read_text(settings.grid, "grid file"), settings.grid);
+    else if (!refine)
+        throw ConfigError("there is no grid file " + settings.grid + "; `aglitch liberty --refine` writes it");
+    if (!refine)
+        for (const std::string& cell : request.cells)
+            if (!grids.count(cell))
+                throw ConfigError("the grid file " + settings.grid + " has no " + cell + "; `aglitch liberty --refine --cells " + cell +
+                                  "` adds it");
+
     // The file names the options that shape its tables, and not where it or its runs were written, so that the CI
     // sample and the committed sample read alike
-    std::string command = "aglitch liberty";
+    std::string command = refine ? "aglitch liberty --refine" : "aglitch liberty";
     for (const char* option : {"config", "cells", "header", "netlist", "kit-liberty"})
         if (values.count(option) && !values[option].defaulted())
             command += std::string(" --") + option + " " + values[option].as<std::string>();
@@ -102,7 +116,9 @@ int run_liberty(const std::vector<std::string>& arguments)
     glitch::in_parallel(request.cells.size(), static_cast<int>(request.cells.size()), [&](std::size_t k) {
         try {
             const auto cell_started = std::chrono::steady_clock::now();
-            results[k] = liberty::characterise_cell(per_cell, request.cells[k]);
+            liberty::SliceRequest cell_request = per_cell;
+            cell_request.grid = refine ? nullptr : &grids.at(request.cells[k]);
+            results[k] = liberty::characterise_cell(cell_request, request.cells[k]);
             const double cell_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - cell_started).count();
             std::lock_guard<std::mutex> lock(printing);
             std::cout << request.cells[k] << ": " << results[k].runs << " runs, " << results[k].probes << " probes, "
@@ -149,8 +165,21 @@ int run_liberty(const std::vector<std::string>& arguments)
         for (const std::string& key : applied)
             summary << "| " << key << " | " << settings.left_out.at(key) << " |\n";
     }
+    summary << "\nEach input's internal power is the mean over the states in which it toggles alone. At the fastest slew:\n\n"
+            << "| cell | input | state it toggles in | rise energy (fJ) | fall energy (fJ) |\n|---|---|---|---|---|\n";
+    for (const liberty::CellResult& result : results)
+        for (const liberty::QuietEnergy& energy : result.quiet_energies)
+            summary << "| " << result.cell.name << " | " << energy.pin << " | " << energy.state << " | " << fixed(energy.rise_j * 1e15, 3)
+                    << " | " << fixed(energy.fall_j * 1e15, 3) << " |\n";
+
     fs::create_directories(out.parent_path().empty() ? fs::path(".") : out.parent_path());
     write_atomically(out, liberty::write_library(library));
+    if (refine) {
+        for (const liberty::CellResult& result : results)
+            grids[result.cell.name] = result.grid;
+        write_atomically(settings.grid, liberty::write_grids(grids, "aglitch liberty --refine"));
+        std::cout << "wrote " << settings.grid << "\n";
+    }
     const fs::path summary_file = values["summary"].as<std::string>();
     fs::create_directories(summary_file.parent_path().empty() ? fs::path(".") : summary_file.parent_path());
     write_atomically(summary_file, summary.str());

@@ -500,6 +500,7 @@ Config load_config(const std::filesystem::path& file)
     LibertySettings& slice = config.liberty;
     slice.library = liberty.text("library");
     slice.output = liberty.text("output");
+    slice.grid = liberty.text("grid");
     slice.kit_liberty = liberty.text("kit_liberty");
     slice.corner = liberty.text("corner");
     slice.vdd = liberty.positive("vdd");

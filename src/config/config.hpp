@@ -157,6 +157,7 @@ struct LibertyCellSettings {
 struct LibertySettings {
     std::string library;
     std::string output;
+    std::string grid;
     std::string kit_liberty;
     std::string corner;
     double vdd = 0;

@@ -276,6 +276,29 @@ Sequence CellModel::prepare(bool value, const Vector& target) const
     return sequence;
 }
 
+Sequence CellModel::prepare_by_reset(const std::string& pin, const Vector& target) const
+{
+    const std::vector<std::string> clears = clear_pins();
+    const std::vector<std::string> presets = preset_pins();
+    const bool is_clear = std::find(clears.begin(), clears.end(), pin) != clears.end();
+    const bool is_preset = std::find(presets.begin(), presets.end(), pin) != presets.end();
+    if (!is_clear && !is_preset)
+        throw std::invalid_argument(name_ + ": " + pin + " is neither a clear nor a preset pin");
+    if (clear_active(target) || preset_active(target))
+        throw std::invalid_argument(name_ + ": the target of a release of " + pin + " holds a clear or preset active");
+
+    Sequence sequence;
+    sequence.start = target;
+    sequence.start[pin] = !target.at(pin);
+    const bool forced = is_preset;
+    if (!(is_clear ? clear_active(sequence.start) : preset_active(sequence.start)) || (is_clear && preset_active(sequence.start)) ||
+        (is_preset && clear_active(sequence.start)))
+        throw std::invalid_argument(name_ + ": " + pin + " at the other level of the target does not force " + std::to_string(forced) +
+                                    " alone");
+    sequence.steps.push_back({pin, target.at(pin)});
+    return sequence;
+}
+
 std::vector<Transition> CellModel::transitions() const
 {
     std::vector<Transition> found;

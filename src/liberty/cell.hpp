@@ -80,6 +80,10 @@ public:
     // A stimulus that stores value, then walks one pin at a time to target, clock pins last
     Sequence prepare(bool value, const Vector& target) const;
 
+    // A stimulus that holds a clear or preset pin active at the target, so that the cell stores what it forces, and
+    // then releases it
+    Sequence prepare_by_reset(const std::string& pin, const Vector& target) const;
+
     // Every input edge that moves an output, from every side vector and stored value
     std::vector<Transition> transitions() const;
 

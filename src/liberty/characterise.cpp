@@ -11,6 +11,7 @@
 
 #include "liberty/cell.hpp"
 #include "liberty/probe.hpp"
+#include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "spice/kit.hpp"
 #include "spice/run.hpp"
@@ -110,6 +111,33 @@ Refinement refinement(const std::vector<double>& slews, const std::vector<double
     result.slews.assign(new_slews.begin(), new_slews.end());
     result.loads.assign(new_loads.begin(), new_loads.end());
     return result;
+}
+
+std::string side_when(const CellModel& model, const Transition& transition, bool with_outputs)
+{
+    const std::vector<CellState> states = model.play(transition.sequence);
+    const CellState& before = states.at(transition.sequence.launch);
+    Vector inputs = before.inputs;
+    inputs.erase(transition.related_pin);
+    return model.when(inputs, with_outputs ? model.outputs_of(before) : Vector{});
+}
+
+std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays)
+{
+    if (delays.empty())
+        throw std::invalid_argument("no side state to choose from");
+    std::set<std::size_t> kept;
+    for (std::size_t k = 0; k < delays.front().size(); ++k) {
+        std::size_t slowest = 0;
+        for (std::size_t c = 0; c < delays.size(); ++c) {
+            if (delays[c].size() != delays.front().size() || !std::isfinite(delays[c][k]))
+                throw std::invalid_argument("a side state has no delay at a choice point");
+            if (delays[c][k] > delays[slowest][k])
+                slowest = c;
+        }
+        kept.insert(slowest);
+    }
+    return {kept.begin(), kept.end()};
 }
 
 std::vector<std::string> leave_out(Library& library, const std::map<std::string, std::string>& left_out, bool already_written)
@@ -290,7 +318,42 @@ struct ArcRow {
     std::vector<Transition> candidates;
     std::vector<Transition> chosen;
     std::map<std::pair<double, double>, Sample> samples;
+    std::string when;
+
+    // The grid file keeps the side states of a row by this key
+    std::string key() const { return output + "/" + related + "/" + timing_type + "/" + (output_rises ? "rise" : "fall"); }
+
+    std::string name(const char* what) const
+    {
+        return std::string(what) + " of " + related + " to " + output + (output_rises ? " rising" : " falling") +
+               (when.empty() ? "" : " when " + when);
+    }
 };
+
+// A row whose slowest side state changes across the grid becomes one row for each kept state, each with its when,
+// so that each table follows one state and stays smooth
+std::vector<ArcRow> split_by_side(const CellModel& model, const std::vector<ArcRow>& rows)
+{
+    std::vector<ArcRow> split;
+    for (const ArcRow& row : rows) {
+        if (row.chosen.size() < 2) {
+            split.push_back(row);
+            continue;
+        }
+        std::set<std::string> plain;
+        for (const Transition& transition : row.chosen)
+            plain.insert(side_when(model, transition, false));
+        const bool with_outputs = plain.size() != row.chosen.size();
+        for (const Transition& transition : row.chosen) {
+            ArcRow part = row;
+            part.chosen = {transition};
+            part.when = side_when(model, transition, with_outputs);
+            split.push_back(part);
+        }
+    }
+    return split;
+}
+
 
 std::string timing_type_of(const CellModel& model, const Transition& transition)
 {
@@ -394,8 +457,32 @@ void simulate_rows(Context& context, std::vector<ArcRow>& rows, const std::set<s
     }
 }
 
+// The side states that the grid file keeps for each row of several candidates
+void side_states_of_grid(std::vector<ArcRow>& rows, const CellGrid& grid, const std::string& cell)
+{
+    for (ArcRow& row : rows) {
+        if (row.candidates.size() == 1) {
+            row.chosen = row.candidates;
+            continue;
+        }
+        const auto kept = grid.side_states.find(row.key());
+        if (kept == grid.side_states.end())
+            throw std::runtime_error("the grid file keeps no side state of " + cell + " " + row.key());
+        for (const std::string& side : kept->second) {
+            const auto found = std::find_if(row.candidates.begin(), row.candidates.end(),
+                                            [&](const Transition& transition) { return transition.side == side; });
+            if (found == row.candidates.end())
+                throw std::runtime_error("the grid file keeps the side state " + side + " of " + cell + " " + row.key() +
+                                         ", which the cell's function does not give");
+            row.chosen.push_back(*found);
+        }
+        if (row.chosen.empty())
+            throw std::runtime_error("the grid file keeps no side state of " + cell + " " + row.key());
+    }
+}
+
 // The side states of each row that are the slowest at a corner of the grid or at its middle. Where one state is the
-// slowest at all five, the row keeps it alone, and otherwise every point takes the slowest of those kept.
+// slowest at all five, the row keeps it alone, and otherwise the row is split by side state.
 void choose_side_states(Context& context, std::vector<ArcRow>& rows, const std::vector<double>& slews, const std::vector<double>& loads,
                         const fs::path& step)
 {
@@ -421,23 +508,16 @@ void choose_side_states(Context& context, std::vector<ArcRow>& rows, const std::
     if (probes.empty())
         return;
     context.run_probes(step / "sides", context.model.name() + " side states", probes, context.settings.arc_step_ps * 1e-12);
-    std::map<std::pair<std::size_t, std::size_t>, std::pair<double, std::size_t>> slowest;
+    std::map<std::size_t, std::vector<std::vector<double>>> delays;
     for (std::size_t p = 0; p < probes.size(); ++p) {
         const auto [r, c, k] = keys[p];
-        const double delay = measured(context.outcome_of(p), "delay", probes[p].name);
-        const auto found = slowest.find({r, k});
-        if (found == slowest.end() || delay > found->second.first)
-            slowest[{r, k}] = {delay, c};
+        auto& row = delays[r];
+        row.resize(rows[r].candidates.size(), std::vector<double>(points.size(), std::numeric_limits<double>::quiet_NaN()));
+        row[c][k] = measured(context.outcome_of(p), "delay", probes[p].name);
     }
-    for (std::size_t r = 0; r < rows.size(); ++r) {
-        if (rows[r].candidates.size() == 1)
-            continue;
-        std::set<std::size_t> kept;
-        for (std::size_t k = 0; k < points.size(); ++k)
-            kept.insert(slowest.at({r, k}).second);
-        for (std::size_t c : kept)
+    for (const auto& [r, row] : delays)
+        for (std::size_t c : slowest_states(row))
             rows[r].chosen.push_back(rows[r].candidates[c]);
-    }
 }
 
 std::vector<std::vector<double>> grid_values(const ArcRow& row, const std::vector<double>& slews, const std::vector<double>& loads,
@@ -483,8 +563,7 @@ std::vector<Miss> refine(Context& context, std::vector<ArcRow>& rows, std::vecto
                 std::map<std::pair<double, double>, double> samples;
                 for (const auto& [point, sample] : row.samples)
                     samples[point] = sample.*member;
-                const std::string what = std::string(member == &Sample::delay_s ? "delay" : "slew") + " of " + row.related + " to " +
-                                         row.output + (row.output_rises ? " rising" : " falling");
+                const std::string what = row.name(member == &Sample::delay_s ? "delay" : "slew");
                 const Refinement found = refinement(slews, loads, samples, settings.refinement_share,
                                                     settings.refinement_floor_ps * 1e-12, context.model.name(), what);
                 new_slews.insert(found.slews.begin(), found.slews.end());
@@ -527,6 +606,8 @@ struct Search {
     double constrained_slew_s = 0;
     double related_slew_s = 0;
     std::string side;
+    // How the old value of a pulse is stored, by the clock or by a clear or preset
+    std::string way;
     std::size_t phase = 0;
     std::size_t point = 0;
     std::function<Probe(double, const std::string&)> probe;
@@ -534,6 +615,8 @@ struct Search {
     std::function<double(const spice::Outcome&, const Probe&, double reference)> margin;
     std::function<double(const spice::Outcome&, const Probe&)> reference_delay;
     bool capture = true;
+    // A search whose margin is its delay's pushout first runs the widest offset for the delay it is held to
+    bool reference_needed = true;
     double low = 0;
     double high = 0;
     double low_margin = std::numeric_limits<double>::infinity();
@@ -549,6 +632,9 @@ struct Search {
     {
         return timing_type + "/" + pin + "/" + spice::number(constrained_slew_s) + "/" + spice::number(related_slew_s) + "/" + side;
     }
+
+    // The grid file keeps each search's value by this key
+    std::string key() const { return group() + "/" + (constrained_rises ? "rise" : "fall") + (way.empty() ? "" : "/" + way); }
 };
 
 Probe constraint_probe(const Context& context, const std::string& name, const std::string& described, const Stimulus& stimulus,
@@ -571,6 +657,8 @@ Probe constraint_probe(const Context& context, const std::string& name, const st
                     {"judged", spice::number(judged)},
                     {"rail", spice::number(target ? context.vdd() : 0.0)}};
     probe.measures = {"cross", "final", "excursion"};
+    for (const std::string& each : context.model.outputs())
+        probe.loads_f[each] = context.settings.smallest_load_pf * 1e-12;
     return probe;
 }
 
@@ -820,47 +908,57 @@ std::vector<Search> plan_searches(const Context& context)
     }
 
     // MINIMUM PULSE WIDTH
+    // A pulse works when the stored output settles at the rail that the function gives after it, as signoff's arcs
+    // check judges a pulse. The table takes the widest over every side vector, every value the pulse stores or forces,
+    // and every way the cell can hold the value before it: the clock, and a clear or preset that forces that value.
     struct Pulse {
         std::string pin;
         bool high = false;
         Vector before;
-        bool stored = false;
         bool expected = false;
         bool delay_from_first = true;
+        Sequence preparation;
+        std::string way;
     };
     std::vector<Pulse> pulses;
-    {
+    auto add_pulse = [&](const std::string& pin, bool high, const Vector& before, bool stored, bool expected, bool delay_from_first) {
+        pulses.push_back({pin, high, before, expected, delay_from_first, model.prepare(stored, before), "stored " + std::to_string(stored) + " by " + clock});
+        for (const std::string& reset : stored ? model.preset_pins() : model.clear_pins()) {
+            if (reset == pin)
+                continue;
+            pulses.push_back({pin, high, before, expected, delay_from_first, model.prepare_by_reset(reset, before),
+                              "stored " + std::to_string(stored) + " by " + reset});
+        }
+    };
+    for (Vector side : side_vectors(model, {clock})) {
+        if (model.clear_active(side) || model.preset_active(side))
+            continue;
+
         // The clock's active pulse, and for a flop its rest pulse, each storing a new value
-        for (Vector side : side_vectors(model, {clock})) {
+        side[clock] = !active;
+        const bool value = model.flop() ? model.next_state(side) : Function(model.function().data_in)(side);
+        add_pulse(clock, active, side, !value, value, true);
+        if (model.flop()) {
+            Vector resting = side;
+            resting[clock] = active;
+            add_pulse(clock, !active, resting, !value, value, false);
+        }
+    }
+    for (const std::string& reset : resets) {
+        const bool is_clear = std::find(clears.begin(), clears.end(), reset) != clears.end();
+        for (Vector side : side_vectors(model, {reset, clock})) {
+            side[clock] = !active;
+            bool release_level = true;
+            for (bool level : {true, false}) {
+                Vector probe_vector = side;
+                probe_vector[reset] = level;
+                if (!(is_clear ? model.clear_active(probe_vector) : model.preset_active(probe_vector)))
+                    release_level = level;
+            }
+            side[reset] = release_level;
             if (model.clear_active(side) || model.preset_active(side))
                 continue;
-            side[clock] = !active;
-            const bool value = model.flop() ? model.next_state(side) : Function(model.function().data_in)(side);
-            pulses.push_back({clock, active, side, !value, value, true});
-            if (model.flop()) {
-                Vector resting = side;
-                resting[clock] = active;
-                pulses.push_back({clock, !active, resting, !value, value, false});
-            }
-            break;
-        }
-        for (const std::string& reset : resets) {
-            const bool is_clear = std::find(clears.begin(), clears.end(), reset) != clears.end();
-            for (Vector side : side_vectors(model, {reset})) {
-                side[clock] = !active;
-                bool release_level = true;
-                for (bool level : {true, false}) {
-                    Vector probe_vector = side;
-                    probe_vector[reset] = level;
-                    if (!(is_clear ? model.clear_active(probe_vector) : model.preset_active(probe_vector)))
-                        release_level = level;
-                }
-                side[reset] = release_level;
-                if (model.clear_active(side) || model.preset_active(side))
-                    continue;
-                pulses.push_back({reset, !release_level, side, is_clear, !is_clear, true});
-                break;
-            }
+            add_pulse(reset, !release_level, side, is_clear, !is_clear, true);
         }
     }
     for (const Pulse& pulse : pulses) {
@@ -873,7 +971,8 @@ std::vector<Search> plan_searches(const Context& context)
             search.constrained_rises = pulse.high;
             search.constrained_slew_s = slew;
             search.related_slew_s = slew;
-            const Sequence preparation = model.prepare(pulse.stored, pulse.before);
+            search.way = pulse.way;
+            const Sequence preparation = pulse.preparation;
             const double first_ramp = context.ramp(slew, pulse.high);
             const double centre = timed_start(context, preparation) + first_ramp / 2;
             const double second_ramp = context.ramp(slew, !pulse.high);
@@ -882,9 +981,11 @@ std::vector<Search> plan_searches(const Context& context)
             search.low = std::max(settings.narrowest_pulse_ns * 1e-9, (first_ramp + second_ramp) / 2 + settings.resolution_ps * 1e-12);
             search.high = search.low + settings.widest_pulse_ns * 1e-9;
             search.floor = search.low;
-            const std::string described = std::string(pulse.high ? "high" : "low") + " pulse of " + pulse.pin;
-            search.capture = true;
-            search.side = described;
+            const std::string described = std::string(pulse.high ? "high" : "low") + " pulse of " + pulse.pin + " from " +
+                                          model.when(pulse.before, {}) + ", " + pulse.way;
+            search.capture = false;
+            search.reference_needed = false;
+            search.side = model.when(pulse.before, {});
             search.probe = [=, &context](double width, const std::string& name) {
                 Stimulus stimulus = two_edges(context, preparation, {pulse.pin, pulse.high}, centre, first_ramp, {pulse.pin, !pulse.high},
                                               centre + width, second_ramp);
@@ -893,15 +994,10 @@ std::vector<Search> plan_searches(const Context& context)
                 probe.marks["edge_middle"] = pulse.delay_from_first ? centre : centre + width;
                 return probe;
             };
-            search.reference_delay = [](const spice::Outcome& outcome, const Probe& probe) {
-                return crossing_delay(outcome, probe, probe.marks.at("edge_middle"));
-            };
+            search.reference_delay = [](const spice::Outcome&, const Probe&) { return 0.0; };
             const bool expected = pulse.expected;
-            search.margin = [=, &context](const spice::Outcome& outcome, const Probe& probe, double reference) {
-                if (!final_at(context, outcome, probe, expected))
-                    return std::numeric_limits<double>::infinity();
-                const double delay = crossing_delay(outcome, probe, probe.marks.at("edge_middle"));
-                return delay - (1 + context.settings.pushout_share) * reference;
+            search.margin = [=, &context](const spice::Outcome& outcome, const Probe& probe, double) {
+                return final_at(context, outcome, probe, expected) ? -1.0 : std::numeric_limits<double>::infinity();
             };
             add(search, j, j);
         }
@@ -915,6 +1011,23 @@ void run_searches(Context& context, std::vector<Search>& searches)
 {
     const LibertySettings& settings = context.settings;
     const fs::path runs = context.request.runs / context.model.name() / "constraints";
+
+    // From the grid file, every search starts at once on a bracket one resolution wide below its value there, which
+    // widens until it holds the edge. A search that found no value there searches its whole range again.
+    const double resolution = settings.resolution_ps * 1e-12;
+    if (const CellGrid* grid = context.request.grid) {
+        for (Search& search : searches) {
+            const auto found = grid->constraints_s.find(search.key());
+            if (found == grid->constraints_s.end())
+                throw std::runtime_error("the grid file gives no value of the search " + search.key() + " of " + context.model.name());
+            search.phase = 0;
+            if (std::isnan(found->second))
+                continue;
+            const double full_low = search.timing_type == "min_pulse_width" ? search.floor : settings.earliest_offset_ns * 1e-9;
+            search.high = std::max(found->second, full_low + resolution);
+            search.low = std::max(full_low, search.high - resolution);
+        }
+    }
     std::size_t phases = 0;
     for (const Search& search : searches)
         phases = std::max(phases, search.phase + 1);
@@ -925,13 +1038,13 @@ void run_searches(Context& context, std::vector<Search>& searches)
         for (Search& search : searches)
             if (search.phase == phase)
                 active.push_back(&search);
-        if (phase > 0)
+        if (phase > 0 && !context.request.grid)
             for (Search* search : active)
                 for (const Search& before : searches)
                     if (before.phase == phase - 1 && before.timing_type == search->timing_type && before.pin == search->pin &&
                         before.constrained_rises == search->constrained_rises &&
                         (search->timing_type == "min_pulse_width" || before.related_slew_s == search->related_slew_s) &&
-                        before.side == search->side && std::isfinite(before.result)) {
+                        before.side == search->side && before.way == search->way && std::isfinite(before.result)) {
                         // The constraint moves with the slew between the two points
                         const double window = settings.neighbour_window_ps * 1e-12 +
                                               settings.neighbour_slew_share * std::abs(search->constrained_slew_s - before.constrained_slew_s);
@@ -950,7 +1063,7 @@ void run_searches(Context& context, std::vector<Search>& searches)
             for (Search* search : bracketing) {
                 const double widest = search->timing_type == "min_pulse_width" ? search->floor + settings.widest_pulse_ns * 1e-9
                                                                                  : settings.latest_offset_ns * 1e-9;
-                if (expansion == 0) {
+                if (expansion == 0 && search->reference_needed) {
                     probes.push_back(search->probe(widest, probe_name("r", probes.size())));
                     probes.back().marks["offset"] = widest;
                     probes.back().group = search->group();
@@ -1029,7 +1142,6 @@ void run_searches(Context& context, std::vector<Search>& searches)
 
         // Narrowing: a step straddles the secant estimate by one resolution when both ends have a finite margin, and
         // halves the bracket otherwise or when the last secant step did not halve it
-        const double resolution = settings.resolution_ps * 1e-12;
         std::map<Search*, double> last_width;
         for (int count = 0; count < settings.bisection_steps; ++count) {
             std::vector<Probe> probes;
@@ -1100,9 +1212,11 @@ void run_searches(Context& context, std::vector<Search>& searches)
 
 // INPUT PINS AND LEAKAGE
 
-// A stored value and vector in which the pin's edges move no output, if there is one
-bool quiet_state(const CellModel& model, const std::string& pin, Sequence* found)
+// Every stored value and vector in which the pin's edges move no output
+std::vector<Sequence> quiet_states(const CellModel& model, const std::string& pin)
 {
+    std::vector<Sequence> found;
+    std::set<std::string> seen;
     for (bool stored : model.sequential() ? std::vector<bool>{false, true} : std::vector<bool>{false})
         for (Vector side : side_vectors(model, {pin})) {
             // A clear or preset held active on another pin would block the paths the pin drives
@@ -1118,13 +1232,14 @@ bool quiet_state(const CellModel& model, const std::string& pin, Sequence* found
             sequence.steps.push_back({pin, false});
             const std::vector<CellState> states = model.play(sequence);
             const std::size_t last = states.size() - 1;
-            if (model.outputs_of(states[last - 2]) == model.outputs_of(states[last - 1]) &&
-                model.outputs_of(states[last - 1]) == model.outputs_of(states[last])) {
-                *found = sequence;
-                return true;
-            }
+            if (model.outputs_of(states[last - 2]) != model.outputs_of(states[last - 1]) ||
+                model.outputs_of(states[last - 1]) != model.outputs_of(states[last]))
+                continue;
+            const CellState& low = states[last - 2];
+            if (seen.insert(model.when(low.inputs, model.outputs_of(low))).second)
+                found.push_back(sequence);
         }
-    return false;
+    return found;
 }
 
 }
@@ -1194,19 +1309,38 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
                    row.output_rises == transition.output_rises;
         });
         if (found == rows.end()) {
-            rows.push_back({transition.output, transition.related_pin, type, transition.output_rises, {}, {}, {}});
+            rows.push_back({transition.output, transition.related_pin, type, transition.output_rises, {}, {}, {}, {}});
             found = rows.end() - 1;
         }
         found->candidates.push_back(transition);
     }
     std::vector<double> slews;
-    for (double slew : settings.slews_ns)
-        slews.push_back(slew * 1e-9);
     std::vector<double> loads;
-    for (double load : settings.loads_pf(cell))
-        loads.push_back(load * 1e-12);
-    choose_side_states(context, rows, slews, loads, request.runs / cell / "arcs");
-    result.misses = refine(context, rows, slews, loads, &result.refinement_points);
+    if (request.grid) {
+        slews = request.grid->slews_s;
+        loads = request.grid->loads_f;
+        side_states_of_grid(rows, *request.grid, cell);
+        rows = split_by_side(model, rows);
+        std::set<std::pair<double, double>> points;
+        for (double slew : slews)
+            for (double load : loads)
+                points.insert({slew, load});
+        simulate_rows(context, rows, points, request.runs / cell / "arcs" / "grid");
+    } else {
+        for (double slew : settings.slews_ns)
+            slews.push_back(slew * 1e-9);
+        for (double load : settings.loads_pf(cell))
+            loads.push_back(load * 1e-12);
+        choose_side_states(context, rows, slews, loads, request.runs / cell / "arcs");
+        rows = split_by_side(model, rows);
+        result.misses = refine(context, rows, slews, loads, &result.refinement_points);
+    }
+    result.grid.slews_s = slews;
+    result.grid.loads_f = loads;
+    for (const ArcRow& row : rows)
+        if (row.candidates.size() > 1)
+            for (const Transition& transition : row.chosen)
+                result.grid.side_states[row.key()].push_back(transition.side);
 
     // PINS
     for (const std::string& port : spice::ports(subcircuit)) {
@@ -1241,7 +1375,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
         missed.insert(miss.arc);
     std::vector<std::string> written;
     for (const ArcRow& row : rows) {
-        const std::string key = row.output + "/" + row.related + "/" + row.timing_type;
+        const std::string key = row.output + "/" + row.related + "/" + row.timing_type + "/" + row.when;
         if (std::find(written.begin(), written.end(), key) != written.end())
             continue;
         written.push_back(key);
@@ -1250,16 +1384,19 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
         arc.related_pin = row.related;
         arc.timing_type = row.timing_type;
         arc.timing_sense = sense_of(rows, row.output, row.related, row.timing_type);
+        arc.when = row.when;
+        arc.sdf_cond = row.when.empty() ? "" : sdf_condition(row.when);
         PowerArc power;
         power.pin = row.output;
         power.related_pin = row.related;
+        power.when = row.when;
         bool left_out = false;
         for (const ArcRow& each : rows) {
             if (each.output != row.output || each.related != row.related || each.timing_type != row.timing_type)
                 continue;
-            const std::string name_of_delay = "delay of " + each.related + " to " + each.output + (each.output_rises ? " rising" : " falling");
-            const std::string name_of_slew = "slew of " + each.related + " to " + each.output + (each.output_rises ? " rising" : " falling");
-            left_out = left_out || missed.count(name_of_delay) || missed.count(name_of_slew);
+            if (each.when != row.when)
+                continue;
+            left_out = left_out || missed.count(each.name("delay")) || missed.count(each.name("slew"));
             (each.output_rises ? arc.cell_rise : arc.cell_fall) = table_of(each, slews, loads, &Sample::delay_s);
             (each.output_rises ? arc.rise_transition : arc.fall_transition) = table_of(each, slews, loads, &Sample::slew_s);
             Table energy = table_of(each, slews, loads, &Sample::energy_j);
@@ -1282,6 +1419,8 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     // CONSTRAINTS
     std::vector<Search> searches = plan_searches(context);
     run_searches(context, searches);
+    for (const Search& search : searches)
+        result.grid.constraints_s[search.key()] = search.result;
     std::vector<double> constraint_slews;
     for (double slew : settings.constraint_slews_ns)
         constraint_slews.push_back(slew * 1e-9);
@@ -1339,17 +1478,18 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     std::vector<std::pair<std::string, double>> input_keys;
     std::map<std::string, std::pair<std::string, std::string>> states_of_probe;
     for (const std::string& pin : model.inputs()) {
+        const std::vector<Sequence> quiet = quiet_states(model, pin);
         Sequence sequence;
-        const bool quiet = quiet_state(model, pin, &sequence);
-        if (!quiet) {
+        if (quiet.empty()) {
             Vector side;
             for (const std::string& input : model.inputs())
                 side[input] = false;
             sequence = model.prepare(false, side);
             sequence.steps.push_back({pin, true});
             sequence.steps.push_back({pin, false});
+        } else {
+            sequence = quiet.front();
         }
-        std::vector<double> power_slews = quiet ? slews : std::vector<double>{};
         const double capacitance_slew = settings.capacitance_slew_ns * 1e-9;
         for (double slew : {capacitance_slew}) {
             Probe probe;
@@ -1372,36 +1512,40 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
             probes.push_back(probe);
             input_keys.emplace_back(pin, -1);
         }
-        for (double slew : power_slews) {
-            Probe probe;
-            probe.name = probe_name("p", probes.size());
-            probe.block = "liberty_power.sp";
-            probe.described = "energy of " + pin + " toggling with no output moving, slew " + spice::number(slew * 1e12) + " ps";
-            Sequence timed_sequence = sequence;
-            timed_sequence.launch = sequence.steps.size() - 2;
-            double launch = 0;
-            probe.stimulus = timed(timed_sequence, context.preparation_ramp(), context.spacing(), context.ramp(slew, true), &launch);
-            probe.stimulus.edges.back().ramp_s = context.ramp(slew, false);
-            const Edge& fall = probe.stimulus.edges.back();
-            probe.stimulus.end_s = fall.start_s + fall.ramp_s + context.spacing();
-            probe.fields = {{"rise_from", spice::number(launch)},
-                            {"rise_to", spice::number(fall.start_s)},
-                            {"fall_from", spice::number(fall.start_s)},
-                            {"fall_to", spice::number(probe.stimulus.end_s)}};
-            probe.measures = {"rise_charge", "fall_charge"};
-            probes.push_back(probe);
-            input_keys.emplace_back(pin, slew);
+        // The input's energy is the mean over the states in which it toggles alone, since its tables have no when
+        for (std::size_t state = 0; state < quiet.size(); ++state)
+            for (double slew : slews) {
+                Probe probe;
+                probe.name = probe_name("p", probes.size());
+                probe.block = "liberty_power.sp";
+                probe.described = "energy of " + pin + " toggling with no output moving, slew " + spice::number(slew * 1e12) + " ps";
+                Sequence timed_sequence = quiet[state];
+                timed_sequence.launch = timed_sequence.steps.size() - 2;
+                double launch = 0;
+                probe.stimulus = timed(timed_sequence, context.preparation_ramp(), context.spacing(), context.ramp(slew, true), &launch);
+                probe.stimulus.edges.back().ramp_s = context.ramp(slew, false);
+                const Edge& fall = probe.stimulus.edges.back();
+                probe.stimulus.end_s = fall.start_s + fall.ramp_s + context.spacing();
+                probe.fields = {{"rise_from", spice::number(launch)},
+                                {"rise_to", spice::number(fall.start_s)},
+                                {"fall_from", spice::number(fall.start_s)},
+                                {"fall_to", spice::number(probe.stimulus.end_s)}};
+                probe.measures = {"rise_charge", "fall_charge"};
+                probes.push_back(probe);
+                input_keys.emplace_back(pin, slew);
 
-            // The leakage of the state before each edge is taken out of that edge's energy
-            const std::vector<CellState> states = model.play(sequence);
-            const CellState& low = states[states.size() - 3];
-            const CellState& high = states[states.size() - 2];
-            states_of_probe[probe.name] = {model.when(low.inputs, model.outputs_of(low)), model.when(high.inputs, model.outputs_of(high))};
-        }
+                // The leakage of the state before each edge is taken out of that edge's energy
+                const std::vector<CellState> states = model.play(quiet[state]);
+                const CellState& low = states[states.size() - 3];
+                const CellState& high = states[states.size() - 2];
+                states_of_probe[probe.name] = {model.when(low.inputs, model.outputs_of(low)),
+                                               model.when(high.inputs, model.outputs_of(high))};
+            }
     }
 
     context.run_probes(request.runs / cell / "pins", cell + " pins", probes, settings.arc_step_ps * 1e-12);
-    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> input_energy;
+    std::map<std::string, std::map<double, std::pair<double, double>>> input_energy;
+    std::map<std::string, int> quiet_count;
     for (std::size_t p = 0; p < input_keys.size(); ++p) {
         const auto& [pin, slew] = input_keys[p];
         const Probe& probe = probes[p];
@@ -1424,16 +1568,27 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
                                      " toggles from");
         const double rise_window = std::stod(probe.fields.at("rise_to")) - std::stod(probe.fields.at("rise_from"));
         const double fall_window = std::stod(probe.fields.at("fall_to")) - std::stod(probe.fields.at("fall_from"));
-        input_energy[pin].first.push_back(-measured(outcome, "rise_charge", probe.name) * settings.vdd -
-                                          leakage_of.at(low_state) * rise_window);
-        input_energy[pin].second.push_back(-measured(outcome, "fall_charge", probe.name) * settings.vdd -
-                                           leakage_of.at(high_state) * fall_window);
+        const double rise = -measured(outcome, "rise_charge", probe.name) * settings.vdd - leakage_of.at(low_state) * rise_window;
+        const double fall = -measured(outcome, "fall_charge", probe.name) * settings.vdd - leakage_of.at(high_state) * fall_window;
+        std::pair<double, double>& sum = input_energy[pin][slew];
+        sum.first += rise;
+        sum.second += fall;
+        if (slew == slews.front()) {
+            result.quiet_energies.push_back({pin, low_state, rise, fall});
+            ++quiet_count[pin];
+        }
     }
-    for (const auto& [pin, energies] : input_energy) {
+    for (const auto& [pin, sums] : input_energy) {
+        std::vector<double> rises;
+        std::vector<double> falls;
+        for (double slew : slews) {
+            rises.push_back(sums.at(slew).first / quiet_count.at(pin));
+            falls.push_back(sums.at(slew).second / quiet_count.at(pin));
+        }
         PowerArc power;
         power.pin = pin;
-        power.rise_power = Table{slews, {}, {energies.first}};
-        power.fall_power = Table{slews, {}, {energies.second}};
+        power.rise_power = Table{slews, {}, {rises}};
+        power.fall_power = Table{slews, {}, {falls}};
         out.power.push_back(power);
     }
 

@@ -7,10 +7,27 @@
 #include <vector>
 
 #include "config/config.hpp"
+#include "liberty/cell.hpp"
 #include "liberty/header.hpp"
 #include "liberty/model.hpp"
 
 namespace aglitch::liberty {
+
+// What a refining run found for a cell and a later run starts from: the index grid, the side states kept for each
+// arc by its output, related pin, timing type and edge, and each constraint search's value by its key, in seconds,
+// NaN where the search found none
+struct CellGrid {
+    std::vector<double> slews_s;
+    std::vector<double> loads_f;
+    std::map<std::string, std::vector<std::string>> side_states;
+    std::map<std::string, double> constraints_s;
+};
+
+using Grids = std::map<std::string, CellGrid>;
+
+// The grid file that `aglitch liberty --refine` writes and `aglitch liberty` reads
+std::string write_grids(const Grids& grids, const std::string& command);
+Grids read_grids(const std::string& text, const std::string& file);
 
 struct SliceRequest {
     const Config& config;
@@ -22,6 +39,8 @@ struct SliceRequest {
     std::filesystem::path runs;
     int jobs = 1;
     Header kit_header;
+    // Without a grid the run chooses side states and refines the grid itself
+    const CellGrid* grid = nullptr;
 };
 
 // A table between two grid points that missed ngspice after the last refinement, or a failed arc
@@ -33,13 +52,31 @@ struct Miss {
     std::string where;
 };
 
+// Rise and fall energy of an input pin toggling alone in one state, at the fastest slew
+struct QuietEnergy {
+    std::string pin;
+    std::string state;
+    double rise_j = 0;
+    double fall_j = 0;
+};
+
 struct CellResult {
     Cell cell;
+    CellGrid grid;
+    std::vector<QuietEnergy> quiet_energies;
     std::vector<Miss> misses;
     int runs = 0;
     int probes = 0;
     int refinement_points = 0;
 };
+
+// The side states that are the slowest at one choice point or more, from delays[state][point]. A row that keeps more
+// than one is written as one timing group for each kept state, with its when.
+std::vector<std::size_t> slowest_states(const std::vector<std::vector<double>>& delays);
+
+// The other inputs of a side state as a Liberty when such as "!CLK&D", with the outputs too where two kept states of
+// a row share their inputs
+std::string side_when(const CellModel& model, const Transition& transition, bool with_outputs);
 
 // Area of a macro from the kit's LEF, SIZE W BY H
 double lef_area_um2(const std::string& lef, const std::string& cell);

@@ -25,6 +25,7 @@ struct TimingArc {
     std::string timing_type;
     std::string timing_sense;
     std::string when;
+    std::string sdf_cond;
     std::optional<Table> cell_rise;
     std::optional<Table> rise_transition;
     std::optional<Table> cell_fall;

@@ -5,9 +5,11 @@
 #include <fstream>
 #include <map>
 #include <optional>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/function.hpp"
 #include "liberty/statement.hpp"
 #include "liberty/writer.hpp"
 
@@ -111,6 +113,11 @@ public:
         cell.name = name_of(group);
         cell.area_um2 = number(need(group, "area"));
 
+        std::set<std::string> pins;
+        for (const Statement& member : group.members)
+            if (member.name == "pin")
+                pins.insert(name_of(member));
+
         // Leakage
         std::vector<double> written;
         for (const Statement& member : group.members) {
@@ -120,7 +127,7 @@ public:
             if (!member.arguments.empty())
                 fail(member.line, "leakage_power takes no name");
             written.push_back(number(need(member, "value")));
-            cell.leakage.push_back({text(find(member, "when")), 0});
+            cell.leakage.push_back({condition(find(member, "when"), pins), 0});
         }
         const Statement& mean = need(group, "cell_leakage_power");
         if (cell.leakage.empty())
@@ -141,7 +148,7 @@ public:
         // Pins
         for (const Statement& member : group.members)
             if (member.name == "pin")
-                read_pin(member, cell);
+                read_pin(member, cell, pins);
         if (cell.pins.empty())
             fail(group.line, "the cell " + cell.name + " has no pin");
         return cell;
@@ -286,9 +293,44 @@ private:
 
     // GROUPS OF A PIN
 
-    TimingArc timing(const Statement& group, const std::string& pin) const
+    // A when must parse as a function of the cell's pins
+    std::string condition(const Statement* when, const std::set<std::string>& pins) const
     {
-        check_members(group, {{"related_pin"}, {"timing_sense"}, {"timing_type"}, {"when"}, {"cell_rise", Kind::group},
+        if (!when)
+            return "";
+        Function function;
+        try {
+            function = Function(when->value.text);
+        } catch (const std::exception& error) {
+            fail(when->line, "the when \"" + when->value.text + "\" does not parse: " + error.what());
+        }
+        for (const std::string& variable : function.variables())
+            if (!pins.count(variable))
+                fail(when->line, "the when \"" + when->value.text + "\" names " + variable + ", which is no pin of the cell");
+        return when->value.text;
+    }
+
+    // An SDF condition names the same levels as its when, as the writer gives it
+    std::string sdf_condition_of(const Statement* sdf_cond, const std::string& when) const
+    {
+        if (!sdf_cond)
+            return "";
+        if (when.empty())
+            fail(sdf_cond->line, "sdf_cond without a when");
+        std::string expected;
+        try {
+            expected = sdf_condition(when);
+        } catch (const std::exception& error) {
+            fail(sdf_cond->line, error.what());
+        }
+        if (sdf_cond->value.text != expected)
+            fail(sdf_cond->line, "sdf_cond \"" + sdf_cond->value.text + "\" does not name the levels of the when \"" + when + "\"");
+        return sdf_cond->value.text;
+    }
+
+    TimingArc timing(const Statement& group, const std::string& pin, const std::set<std::string>& pins) const
+    {
+        check_members(group, {{"related_pin"}, {"timing_sense"}, {"timing_type"}, {"when"}, {"sdf_cond"}, {"cell_rise", Kind::group},
                                  {"rise_transition", Kind::group}, {"cell_fall", Kind::group}, {"fall_transition", Kind::group},
                                  {"rise_constraint", Kind::group}, {"fall_constraint", Kind::group}});
         if (!group.arguments.empty())
@@ -299,7 +341,8 @@ private:
         arc.related_pin = need(group, "related_pin").value.text;
         arc.timing_type = need(group, "timing_type").value.text;
         arc.timing_sense = text(find(group, "timing_sense"));
-        arc.when = text(find(group, "when"));
+        arc.when = condition(find(group, "when"), pins);
+        arc.sdf_cond = sdf_condition_of(find(group, "sdf_cond"), arc.when);
 
         const bool pulse = arc.timing_type == "min_pulse_width";
         const std::vector<std::pair<const char*, std::optional<Table>*>> delays = {{"cell_rise", &arc.cell_rise},
@@ -313,7 +356,7 @@ private:
         return arc;
     }
 
-    PowerArc power(const Statement& group, const std::string& pin, bool output) const
+    PowerArc power(const Statement& group, const std::string& pin, bool output, const std::set<std::string>& pins) const
     {
         check_members(group, {{"related_pin"}, {"when"}, {"rise_power", Kind::group}, {"fall_power", Kind::group}});
         if (!group.arguments.empty())
@@ -322,7 +365,7 @@ private:
         PowerArc arc;
         arc.pin = pin;
         arc.related_pin = text(find(group, "related_pin"));
-        arc.when = text(find(group, "when"));
+        arc.when = condition(find(group, "when"), pins);
         for (const auto& [name, table_of_arc] : {std::pair{"rise_power", &arc.rise_power}, std::pair{"fall_power", &arc.fall_power}})
             if (const Statement* member = find(group, name))
                 *table_of_arc = table(*member, Quantity::time, output ? Quantity::capacitance : Quantity::none, Quantity::energy);
@@ -331,7 +374,7 @@ private:
 
     // PINS
 
-    void read_pin(const Statement& group, Cell& cell) const
+    void read_pin(const Statement& group, Cell& cell, const std::set<std::string>& pins) const
     {
         Pin pin;
         pin.name = name_of(group);
@@ -370,9 +413,9 @@ private:
 
         for (const Statement& member : group.members) {
             if (member.name == "timing")
-                cell.timing.push_back(timing(member, pin.name));
+                cell.timing.push_back(timing(member, pin.name, pins));
             else if (member.name == "internal_power")
-                cell.power.push_back(power(member, pin.name, !input));
+                cell.power.push_back(power(member, pin.name, !input, pins));
         }
         cell.pins.push_back(pin);
     }

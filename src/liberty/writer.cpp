@@ -281,7 +281,7 @@ private:
     void write_timing(std::ostream& out, const TimingArc& arc, const Place& pin_place)
     {
         Place place = pin_place;
-        place.group = "timing related to " + arc.related_pin;
+        place.group = "timing related to " + arc.related_pin + (arc.when.empty() ? "" : " when " + arc.when);
         if (arc.timing_type.empty())
             throw std::runtime_error(place.text() + ": no timing_type");
 
@@ -292,6 +292,8 @@ private:
         out << "        timing_type : " << arc.timing_type << ";\n";
         if (!arc.when.empty())
             out << "        when : " << quoted(arc.when) << ";\n";
+        if (!arc.sdf_cond.empty())
+            out << "        sdf_cond : " << quoted(arc.sdf_cond) << ";\n";
 
         // CELL RISE
         if (arc.cell_rise)
@@ -508,7 +510,24 @@ std::string number_text(double value)
     return text;
 }
 
-
 std::string write_library(const Library& library) { return Writer(library).text(); }
+
+std::string sdf_condition(const std::string& when)
+{
+    std::string text;
+    std::size_t start = 0;
+    while (start <= when.size()) {
+        const std::size_t end = std::min(when.find('&', start), when.size());
+        std::string term = when.substr(start, end - start);
+        const bool low = !term.empty() && term.front() == '!';
+        if (low)
+            term.erase(0, 1);
+        if (term.empty())
+            throw std::invalid_argument("the when \"" + when + "\" holds an empty term");
+        text += (text.empty() ? "" : " && ") + term + " == 1'b" + (low ? "0" : "1");
+        start = end + 1;
+    }
+    return text;
+}
 
 }

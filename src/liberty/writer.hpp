@@ -13,4 +13,7 @@ std::string write_library(const Library& library);
 // A number in the fixed form the writer uses: at least six decimals and six significant digits, trailing zeros dropped
 std::string number_text(double value);
 
+// The SDF condition of a when such as "!CLK&D", as "CLK == 1'b0 && D == 1'b1"
+std::string sdf_condition(const std::string& when);
+
 }
