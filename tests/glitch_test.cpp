@@ -4,6 +4,7 @@
 #include <fstream>
 #include <functional>
 #include <set>
+#include <sstream>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -192,6 +193,41 @@ TEST_F(CharacterisedCells, FullyCoupledNetRunsInTheSolver)
     EXPECT_GT(full_peak, 0.2);
     EXPECT_NEAR(short_peak, full_peak, 0.005);
     EXPECT_LT(short_peak, full_peak);
+}
+
+// The lower limit of --jobs runs a whole command, on a small grid at two temperatures with one solver thread
+TEST_F(CharacterisedCells, PredictRunsWithOneJob)
+{
+    std::ifstream stream("config/aglitch.toml");
+    std::stringstream project;
+    project << stream.rdbuf();
+    std::string text = project.str();
+    const std::vector<std::pair<std::string, std::string>> changes = {
+        {"characterised_c = [25.0, 50.0, 75.0, 100.0, 125.0]", "characterised_c = [25.0, 125.0]"},
+        {"slew_ps = [20.0, 50.0, 100.0, 200.0, 400.0]", "slew_ps = [100.0, 200.0]"},
+        {"length_um = [700.0, 800.0, 900.0, 1000.0]", "length_um = [900.0, 1000.0]"},
+        {"coupled_length_um = [300.0, 400.0, 500.0, 600.0, 700.0, 800.0]", "coupled_length_um = [400.0, 500.0]"},
+    };
+    for (const auto& [line, replacement] : changes) {
+        const std::size_t at = text.find(line);
+        ASSERT_NE(at, std::string::npos) << line;
+        text.replace(at, line.size(), replacement);
+    }
+    const fs::path folder = *folder_ / "predict_one_job";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    std::ofstream(folder / "aglitch.toml") << text;
+
+    const std::string command = std::string(AGLITCH_BINARY) + " predict --jobs 1 --config " + (folder / "aglitch.toml").string() +
+                                " --tables " + tables_->string() + " --out " + (folder / "out").string() + " --report " +
+                                (folder / "slice.md").string() + " 2> " + (folder / "stderr.txt").string();
+    ASSERT_EQ(std::system(command.c_str()), 0) << command;
+    std::ifstream errors(folder / "stderr.txt");
+    std::stringstream printed;
+    printed << errors.rdbuf();
+    EXPECT_NE(printed.str().find("\npredict: 30 tables, 480 points\n"), std::string::npos) << printed.str();
+    EXPECT_TRUE(fs::is_regular_file(folder / "out" / "sg13g2_dfrbp_1_D_held_low.tsv"));
+    EXPECT_TRUE(fs::is_regular_file(folder / "slice.md"));
 }
 
 TEST_F(CharacterisedCells, MissingTablesOfAConfiguredCellFail)

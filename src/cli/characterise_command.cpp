@@ -35,8 +35,6 @@ int run_characterise(const std::vector<std::string>& arguments)
     // KIT AND TOOLS, BEFORE ANYTHING IS WRITTEN
     const Config config = load_config(values["config"].as<std::string>());
     const int jobs = values["jobs"].as<int>();
-    if (jobs < 1)
-        throw std::invalid_argument("--jobs takes 1 or more, not " + std::to_string(jobs));
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
     spice::ngspice_binary();
     const bool heating = values.count("heating-check") > 0;

@@ -21,6 +21,13 @@ bool parse_options(const std::vector<std::string>& arguments, const boost::progr
         std::cout << described;
         return false;
     }
+
+    // Every command reads its options here first, so a bad count stops it before any run folder or thread exists
+    if (values.count("jobs")) {
+        const int jobs = values["jobs"].as<int>();
+        if (jobs < 1)
+            throw std::invalid_argument("--jobs takes 1 or more, not " + std::to_string(jobs));
+    }
     return true;
 }
 

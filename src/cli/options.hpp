@@ -11,7 +11,7 @@
 
 namespace aglitch {
 
-// Reads the command's options; false when --help was asked for and printed
+// Reads the command's options; false when --help was asked for and printed. A --jobs below 1 fails.
 bool parse_options(const std::vector<std::string>& arguments, const boost::program_options::options_description& described,
                    boost::program_options::variables_map& values);
 

@@ -1,0 +1,154 @@
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+
+#include <gtest/gtest.h>
+
+#include "failure.hpp"
+#include "scratch.hpp"
+
+#include "cli/options.hpp"
+
+namespace aglitch {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const ScratchFolders scratch("cli_test");
+
+std::string text_of(const fs::path& file)
+{
+    std::ifstream stream(file);
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+struct Command {
+    int status = -1;
+    std::string output;
+    std::string errors;
+};
+
+// One aglitch command with a stand-in ngspice that leaves a mark if it is ever started. Every path the command may
+// write lies under folder/written, given by WRITTEN in the arguments.
+Command aglitch_command(const fs::path& folder, const std::string& arguments)
+{
+    std::string filled = arguments;
+    for (std::size_t at = filled.find("WRITTEN"); at != std::string::npos; at = filled.find("WRITTEN"))
+        filled.replace(at, 7, (folder / "written").string());
+    const std::string command = "env PDK=ihp-sg13g2 AGLITCH_NGSPICE=tests/cases/ngspice_must_not_run.sh AGLITCH_NGSPICE_MARK=" +
+                                (folder / "ngspice_ran").string() + " " + AGLITCH_BINARY + " " + filled + " > " +
+                                (folder / "stdout.txt").string() + " 2> " + (folder / "stderr.txt").string();
+    const int status = std::system(command.c_str());
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text_of(folder / "stdout.txt"), text_of(folder / "stderr.txt")};
+}
+
+// The command fails on --jobs 0 and on --jobs -1, names the option, starts no ngspice and writes nothing
+void expect_jobs_refused(const std::string& name, const std::string& arguments)
+{
+    for (const std::string jobs : {"0", "-1"}) {
+        const fs::path folder = scratch(name + "_jobs_" + jobs);
+        const Command command = aglitch_command(folder, arguments + " --jobs " + jobs);
+        EXPECT_EQ(command.status, 1) << name << " --jobs " << jobs;
+        EXPECT_NE(command.errors.find("--jobs takes 1 or more, not " + jobs), std::string::npos) << name << ": " << command.errors;
+        EXPECT_FALSE(fs::exists(folder / "written")) << name << " --jobs " << jobs << " wrote under its output folders";
+        EXPECT_FALSE(fs::exists(folder / "ngspice_ran")) << name << " --jobs " << jobs << " started ngspice";
+    }
+}
+
+std::set<std::string> listed_commands()
+{
+    const fs::path folder = scratch("usage");
+    std::system((std::string(AGLITCH_BINARY) + " --help > " + (folder / "usage.txt").string()).c_str());
+    std::istringstream lines(text_of(folder / "usage.txt"));
+    std::set<std::string> names;
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind("  ", 0) == 0) {
+            std::istringstream words(line);
+            std::string name;
+            words >> name;
+            names.insert(name);
+        }
+    return names;
+}
+
+}
+
+// JOBS
+
+TEST(Jobs, OneIsAcceptedAndBelowOneFailsWhereEveryCommandReadsItsOptions)
+{
+    namespace options = boost::program_options;
+    options::options_description described("test");
+    described.add_options()("help", "this text")("jobs", options::value<int>()->default_value(4), "runs at once");
+
+    options::variables_map one;
+    EXPECT_TRUE(parse_options({"--jobs", "1"}, described, one));
+    EXPECT_EQ(one["jobs"].as<int>(), 1);
+    options::variables_map two;
+    EXPECT_TRUE(parse_options({"--jobs=2"}, described, two));
+    EXPECT_EQ(two["jobs"].as<int>(), 2);
+
+    for (const std::string jobs : {"0", "-1"}) {
+        options::variables_map values;
+        EXPECT_EQ(failure_of([&] { parse_options({"--jobs", jobs}, described, values); }), "--jobs takes 1 or more, not " + jobs);
+    }
+    options::variables_map equals;
+    EXPECT_EQ(failure_of([&] { parse_options({"--jobs=0"}, described, equals); }), "--jobs takes 1 or more, not 0");
+}
+
+// A command added later with --jobs must join the tests below
+TEST(Jobs, EveryCommandWithJobsIsTested)
+{
+    const std::set<std::string> tested = {"characterise", "predict", "validate", "immunity", "playback", "liberty"};
+    const std::set<std::string> listed = listed_commands();
+    ASSERT_TRUE(listed.count("wire")) << "the usage lists no commands";
+    for (const std::string& name : listed) {
+        const fs::path folder = scratch("help_" + name);
+        std::system((std::string(AGLITCH_BINARY) + " " + name + " --help > " + (folder / "help.txt").string()).c_str());
+        const bool takes_jobs = text_of(folder / "help.txt").find("--jobs") != std::string::npos;
+        EXPECT_EQ(takes_jobs, tested.count(name) > 0) << name;
+    }
+}
+
+TEST(Jobs, CharacteriseRefusesBelowOne)
+{
+    expect_jobs_refused("characterise", "characterise --out WRITTEN/out --runs WRITTEN/runs");
+    expect_jobs_refused("heating_check", "characterise --heating-check --runs WRITTEN/runs");
+}
+
+TEST(Jobs, PredictRefusesBelowOne)
+{
+    expect_jobs_refused("predict", "predict --out WRITTEN/out --report WRITTEN/slice.md");
+}
+
+TEST(Jobs, ValidateRefusesBelowOne)
+{
+    for (const std::string points : {"drawn", "fixed", "heating"})
+        expect_jobs_refused("validate_" + points,
+                            "validate --points " + points + " --runs WRITTEN/runs --report WRITTEN/report.md");
+}
+
+TEST(Jobs, ImmunityRefusesBelowOne)
+{
+    expect_jobs_refused("immunity", "immunity --cells sg13g2_dfrbp_1 --rows CLK_held_low --temperatures 125 --out WRITTEN/out "
+                                    "--report WRITTEN/report.md --runs WRITTEN/runs");
+}
+
+TEST(Jobs, PlaybackRefusesBelowOne)
+{
+    expect_jobs_refused("playback", "playback --cells sg13g2_dfrbp_1 --runs WRITTEN/runs --report WRITTEN/report.md");
+}
+
+TEST(Jobs, LibertyRefusesBelowOne)
+{
+    expect_jobs_refused("liberty", "liberty --cells sg13g2_buf_8 --out WRITTEN/slice.lib --summary WRITTEN/summary.md --runs WRITTEN/runs");
+}
+
+}
