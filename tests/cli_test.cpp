@@ -151,4 +151,37 @@ TEST(Jobs, LibertyRefusesBelowOne)
     expect_jobs_refused("liberty", "liberty --cells sg13g2_buf_8 --out WRITTEN/slice.lib --summary WRITTEN/summary.md --runs WRITTEN/runs");
 }
 
+// HEATING POINT
+
+// Without [validation.heating_point] the mode fails before any run, and the other modes still read the file
+TEST(HeatingPoint, ConfigurationWithoutThePointFailsBeforeAnyRun)
+{
+    std::string text = text_of("config/aglitch.toml");
+    const std::size_t start = text.find("[validation.heating_point]");
+    ASSERT_NE(start, std::string::npos);
+    const std::size_t end = text.find("\n\n", start);
+    ASSERT_NE(end, std::string::npos);
+    text.erase(start, end - start);
+    const fs::path config = scratch("no_heating_point_config") / "aglitch.toml";
+    std::ofstream(config) << text;
+
+    const fs::path folder = scratch("no_heating_point");
+    const Command command = aglitch_command(folder, "validate --points heating --config " + config.string() +
+                                                        " --runs WRITTEN/runs --report WRITTEN/report.md --jobs 1");
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("has no [validation.heating_point]"), std::string::npos) << command.errors;
+    EXPECT_EQ(command.output, "");
+    EXPECT_FALSE(fs::exists(folder / "written"));
+    EXPECT_FALSE(fs::exists(folder / "ngspice_ran"));
+}
+
+TEST(HeatingPoint, UnknownPointSetFails)
+{
+    const fs::path folder = scratch("hot_points");
+    const Command command = aglitch_command(folder, "validate --points hot --runs WRITTEN/runs --report WRITTEN/report.md");
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("--points takes drawn, fixed or heating, not hot"), std::string::npos) << command.errors;
+    EXPECT_FALSE(fs::exists(folder / "written"));
+}
+
 }

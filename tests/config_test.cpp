@@ -1,5 +1,8 @@
+#include <array>
 #include <fstream>
 #include <sstream>
+#include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -463,6 +466,69 @@ TEST(Config, UnknownKeyOfALibertyCellIsNamed)
 {
     EXPECT_EQ(failure(changed("liberty_cell_unknown", "outputs = { X = \"A\" }", "outputs = { X = \"A\" }\nfunction = \"A\"")),
               "configuration [liberty.cell.sg13g2_buf_8] has the unknown key function");
+}
+
+// HEATING POINT
+
+TEST(Config, HeatingPointOfTheProjectConfiguration)
+{
+    const Config config = load_config("config/aglitch.toml");
+    ASSERT_TRUE(config.validation.heating_point.has_value());
+    const HeatingPoint& point = *config.validation.heating_point;
+    EXPECT_EQ(point.cell, "sg13g2_dfrbp_1");
+    EXPECT_EQ(point.pin, "D");
+    EXPECT_EQ(point.polarity, "held_low");
+    EXPECT_DOUBLE_EQ(point.slew_ps, 116.849287309);
+    EXPECT_DOUBLE_EQ(point.length_um, 952.467622978);
+    EXPECT_DOUBLE_EQ(point.coupled_length_um, 481.535788759);
+    EXPECT_DOUBLE_EQ(point.temperature_c, 121.799160817);
+}
+
+// Only --points heating needs the point, and it fails there
+TEST(Config, ConfigurationWithoutTheHeatingPointLoads)
+{
+    std::string text = project_text();
+    const std::size_t start = text.find("[validation.heating_point]");
+    ASSERT_NE(start, std::string::npos);
+    text.erase(start, text.find("\n\n", start) - start);
+    const std::filesystem::path file = scratch("no_heating_point") / "aglitch.toml";
+    std::ofstream(file) << text;
+    EXPECT_FALSE(load_config(file).validation.heating_point.has_value());
+}
+
+TEST(Config, GarbledHeatingPointFails)
+{
+    const std::vector<std::array<std::string, 3>> cases = {
+        {"slew_ps = 116.849287309", "slew_ps = \"116.8 ps\"", "slew_ps is not a number"},
+        {"slew_ps = 116.849287309", "slew_ps = nan", "slew_ps must be above 0"},
+        {"slew_ps = 116.849287309", "slew_ps = -116.849287309", "slew_ps must be above 0"},
+        {"slew_ps = 116.849287309", "", "has no slew_ps"},
+        {"slew_ps = 116.849287309", "slew_ps = [116.8, 952.4]", "slew_ps is not a number"},
+        {"slew_ps = 116.849287309", "slew_ps = 400.01", "slew_ps = 400.010000 lies outside the slew grid"},
+        {"length_um = 952.467622978", "length_um = 1000.01", "length_um = 1000.010000 lies outside the L grid"},
+        {"coupled_length_um = 481.535788759", "coupled_length_um = 299.99", "lies outside the Lc grid"},
+        {"length_um = 952.467622978\ncoupled_length_um = 481.535788759", "length_um = 700.0\ncoupled_length_um = 700.01",
+         "coupled_length_um is above length_um"},
+        {"temperature_c = 121.799160817", "temperature_c = 25.0", "temperature_c must lie above the ambient"},
+        {"temperature_c = 121.799160817", "temperature_c = 125.01", "temperature_c must lie above the ambient"},
+        {"temperature_c = 121.799160817", "temperature_c = 121.8\nslew = 100.0", "unknown key slew"},
+        {"cell = \"sg13g2_dfrbp_1\"\npin = \"D\"", "cell = \"sg13g2_inv_1\"\npin = \"D\"", "cell = \"sg13g2_inv_1\" is no victim"},
+        {"cell = \"sg13g2_dfrbp_1\"\npin = \"D\"", "cell = \"sg13g2_dfrbp_1\"\npin = \"Q\"", "pin = \"Q\" is no receiver pin"},
+        {"polarity = \"held_low\"\nslew_ps = 116.849287309", "polarity = \"low\"\nslew_ps = 116.849287309",
+         "polarity = \"low\" is no polarity"},
+    };
+    for (const auto& [line, replacement, message] : cases) {
+        const std::string found = failure(changed("garbled_heating_point", line, replacement));
+        EXPECT_NE(found.find("[validation.heating_point]"), std::string::npos) << replacement << ": " << found;
+        EXPECT_NE(found.find(message), std::string::npos) << replacement << ": " << found;
+    }
+
+    // the limits themselves are points the bench could draw
+    EXPECT_EQ(failure(changed("heating_point_at_125", "temperature_c = 121.799160817", "temperature_c = 125.0")), "");
+    EXPECT_EQ(failure(changed("heating_point_at_400", "slew_ps = 116.849287309", "slew_ps = 400.0")), "");
+    EXPECT_EQ(failure(changed("heating_point_lc_at_l", "length_um = 952.467622978\ncoupled_length_um = 481.535788759",
+                              "length_um = 700.0\ncoupled_length_um = 700.0")),
+              "");
 }
 
 }

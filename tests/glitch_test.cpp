@@ -433,7 +433,7 @@ TEST(Draw, FixedPointsCoverEveryCellOnTheDataPin)
 {
     ValidationRequest request;
     request.config = load_config("config/aglitch.toml");
-    request.fixed = true;
+    request.points = PointSet::fixed;
     const std::vector<Point> points = requested_points(request);
     const Config& config = request.config;
     ASSERT_EQ(points.size(), config.cells.victims.size() * 2 * config.validation.fixed_points.size());
@@ -441,8 +441,51 @@ TEST(Draw, FixedPointsCoverEveryCellOnTheDataPin)
         EXPECT_EQ(point.pin, config.receiver_state.data);
         EXPECT_EQ(point.temperature_c, config.temperatures_c.back());
     }
-    request.fixed = false;
+    request.points = PointSet::drawn;
     EXPECT_EQ(requested_points(request).size(), 4u * 5 * 3 * 2);
+}
+
+// The heating point is the configured drawn point of its group, which ties it to the glitch bench's draw
+TEST(Draw, HeatingPointIsOneDrawnPointOfItsGroup)
+{
+    ValidationRequest request;
+    request.config = load_config("config/aglitch.toml");
+    request.points = PointSet::heating;
+    const std::vector<Point> points = requested_points(request);
+    ASSERT_EQ(points.size(), 1u);
+    const Point& point = points.front();
+    EXPECT_EQ(point.cell, "sg13g2_dfrbp_1");
+    EXPECT_EQ(point.pin, "D");
+    EXPECT_EQ(point.polarity, Polarity::held_low);
+
+    int matches = 0;
+    for (const Point& drawn : draw_points(request.config, point.cell, point.pin, point.polarity)) {
+        const bool same = std::abs(drawn.slew_ps - point.slew_ps) < 1e-6 && std::abs(drawn.length_um - point.length_um) < 1e-6 &&
+                          std::abs(drawn.coupled_length_um - point.coupled_length_um) < 1e-6 &&
+                          std::abs(drawn.temperature_c - point.temperature_c) < 1e-6;
+        matches += same ? 1 : 0;
+    }
+    EXPECT_EQ(matches, 1) << "the heating point is no drawn point of " << describe(point) << "; the draw has changed";
+}
+
+TEST(Draw, HeatingPointMissingFromTheConfigurationFails)
+{
+    ValidationRequest request;
+    request.config = load_config("config/aglitch.toml");
+    request.config.validation.heating_point.reset();
+    request.points = PointSet::heating;
+    EXPECT_NE(failure_of([&] { requested_points(request); }).find("has no [validation.heating_point]"), std::string::npos);
+    request.points = PointSet::fixed;
+    EXPECT_NO_THROW(requested_points(request));
+}
+
+TEST(Draw, PointSetsByName)
+{
+    EXPECT_EQ(point_set_from("drawn"), PointSet::drawn);
+    EXPECT_EQ(point_set_from("fixed"), PointSet::fixed);
+    EXPECT_EQ(point_set_from("heating"), PointSet::heating);
+    EXPECT_THROW(point_set_from("Heating"), std::invalid_argument);
+    EXPECT_THROW(point_set_from(""), std::invalid_argument);
 }
 
 // TABLES OF THE CONFIGURATION
@@ -548,6 +591,50 @@ TEST(Validation, GroupsKeepTheirOwnWorstAndLargest)
     EXPECT_NEAR(figures.worst.peak_error, -4e-3, 1e-9);
     EXPECT_EQ(vticn_ratio_name("sg13g2_dllrq_1", "RESET_B", Polarity::held_high), "vticn_ratio_sg13g2_dllrq_1_reset_b_held_high");
     EXPECT_EQ(vticn_ratio_name("sg13g2_dfrbp_1", "D", Polarity::held_low), "vticn_ratio_sg13g2_dfrbp_1_d_held_low");
+}
+
+// The heating figure is the glitch bench's ratio of the group, |model - ngspice| / (0.4 |ngspice|), under the same name
+TEST(Validation, HeatingFigureIsTheGlitchBenchRatio)
+{
+    auto at_heating_point = [](double reference_mv, double predicted_mv) {
+        Comparison comparison = compared("sg13g2_dfrbp_1", "D", Polarity::held_low, 0, 0, 0);
+        comparison.reference_hot.peak = comparison.reference_cold.peak + reference_mv * 1e-3;
+        comparison.predicted_hot.peak = comparison.predicted_cold.peak + predicted_mv * 1e-3;
+        return comparison;
+    };
+
+    // the values of reports/accuracy.md at this point
+    const Comparison known = at_heating_point(27.94, 28.00);
+    const NamedFigure figure = heating_figure({known});
+    EXPECT_EQ(figure.name, "vticn_ratio_sg13g2_dfrbp_1_d_held_low");
+    EXPECT_NEAR(figure.value, 0.06 / (0.4 * 27.94), 1e-6);
+    EXPECT_LT(figure.value, 1.0);
+
+    // the same as the glitch bench's figure of its group, where this point has the largest ngspice V_TICN
+    const std::vector<NamedFigure> bench =
+        vticn_ratio_figures(judge({at_heating_point(12.0, 15.0), known, at_heating_point(-20.0, -5.0)}));
+    ASSERT_EQ(bench.size(), 1u);
+    EXPECT_EQ(bench.front().name, figure.name);
+    EXPECT_NEAR(bench.front().value, figure.value, 1e-12);
+
+    // just inside and just past 40 %, on both sides
+    EXPECT_LT(heating_figure({at_heating_point(27.94, 27.94 * 1.4 - 0.01)}).value, 1.0);
+    EXPECT_GT(heating_figure({at_heating_point(27.94, 27.94 * 1.4 + 0.01)}).value, 1.0);
+    EXPECT_LT(heating_figure({at_heating_point(27.94, 27.94 * 0.6 + 0.01)}).value, 1.0);
+    EXPECT_GT(heating_figure({at_heating_point(27.94, 27.94 * 0.6 - 0.01)}).value, 1.0);
+
+    // a reversed sign and a victim left unheated miss, with no floor
+    const NamedFigure reversed = heating_figure({at_heating_point(27.94, -28.00)});
+    EXPECT_NEAR(reversed.value, 55.94 / (0.4 * 27.94), 1e-6);
+    EXPECT_GT(reversed.value, 1.0);
+    EXPECT_NEAR(heating_figure({at_heating_point(-27.94, 28.00)}).value, 55.94 / (0.4 * 27.94), 1e-6);
+    EXPECT_NEAR(heating_figure({at_heating_point(27.94, 0.0)}).value, 2.5, 1e-9);
+    EXPECT_GT(heating_figure({at_heating_point(4.0, 2.0)}).value, 1.0);
+
+    // one comparison exactly, and an ngspice V_TICN of 0 cannot be judged
+    EXPECT_THROW(heating_figure({}), std::runtime_error);
+    EXPECT_THROW(heating_figure({known, known}), std::runtime_error);
+    EXPECT_THROW(heating_figure({at_heating_point(0.0, 1.0)}), std::runtime_error);
 }
 
 TEST(Validation, SignedWidthRatioKeepsItsSense)

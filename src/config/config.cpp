@@ -196,6 +196,47 @@ VictimState victim_state(Section table)
     return state;
 }
 
+void within(const Section& section, double value, const std::vector<double>& range, const std::string& key, const std::string& what)
+{
+    if (value < range.front() || value > range.back())
+        section.fail(key + " = " + std::to_string(value) + " lies outside " + what + ", " + std::to_string(range.front()) + " to " +
+                     std::to_string(range.back()));
+}
+
+void named_in(const Section& section, const std::string& name, const std::vector<std::string>& names, const std::string& key,
+              const std::string& what)
+{
+    if (std::find(names.begin(), names.end(), name) == names.end())
+        section.fail(key + " = \"" + name + "\" is no " + what);
+}
+
+// The point must be one that the glitch bench could draw, so that its V_TICN is judged as the bench judges it
+HeatingPoint heating_point(Section table, const Config& config)
+{
+    HeatingPoint point;
+    point.cell = table.text("cell");
+    point.pin = table.text("pin");
+    point.polarity = table.text("polarity");
+    point.slew_ps = table.positive("slew_ps");
+    point.length_um = table.positive("length_um");
+    point.coupled_length_um = table.positive("coupled_length_um");
+    point.temperature_c = table.positive("temperature_c");
+    table.finish();
+
+    named_in(table, point.cell, config.cells.victims, "cell", "victim of [cells]");
+    named_in(table, point.pin, config.cells.receiver_pins, "pin", "receiver pin of [cells]");
+    named_in(table, point.polarity, config.cells.polarities, "polarity", "polarity of [cells]");
+    within(table, point.slew_ps, config.grid.slew_ps, "slew_ps", "the slew grid");
+    within(table, point.length_um, config.grid.length_um, "length_um", "the L grid");
+    within(table, point.coupled_length_um, config.grid.coupled_length_um, "coupled_length_um", "the Lc grid");
+    if (point.coupled_length_um > point.length_um)
+        table.fail("coupled_length_um is above length_um");
+    if (!(point.temperature_c > config.kit.ambient_c) || point.temperature_c > config.temperatures_c.back())
+        table.fail("temperature_c must lie above the ambient of [kit] and at most at the last characterised temperature, not " +
+                   std::to_string(point.temperature_c));
+    return point;
+}
+
 ReceiverState receiver_state(Section table)
 {
     ReceiverState state;
@@ -442,6 +483,8 @@ Config load_config(const std::filesystem::path& file)
             validation.fail("fixed_points has Lc above L");
         config.validation.fixed_points.push_back(point);
     }
+    if (validation.has("heating_point"))
+        config.validation.heating_point = heating_point(validation.section("heating_point"), config);
     validation.finish();
 
     // NOISE IMMUNITY

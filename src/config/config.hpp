@@ -3,6 +3,7 @@
 #include <array>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -87,6 +88,17 @@ struct SolverSettings {
     int sections = 0;
 };
 
+// One drawn point of a cell, receiver pin and polarity, run alone by `aglitch validate --points heating`
+struct HeatingPoint {
+    std::string cell;
+    std::string pin;
+    std::string polarity;
+    double slew_ps = 0;
+    double length_um = 0;
+    double coupled_length_um = 0;
+    double temperature_c = 0;
+};
+
 struct ValidationSettings {
     unsigned seed = 0;
     int points_per_group = 0;
@@ -95,6 +107,7 @@ struct ValidationSettings {
     double reference_stop_ns = 0;
     double reference_step_ps = 0;
     std::vector<std::array<double, 3>> fixed_points;
+    std::optional<HeatingPoint> heating_point;
 };
 
 // Roles of a cell's pins for noise immunity, beyond its held state

@@ -265,6 +265,21 @@ std::string vticn_ratio_name(const std::string& cell, const std::string& pin, Po
     return name;
 }
 
+std::vector<NamedFigure> vticn_ratio_figures(const Figures& figures)
+{
+    std::vector<NamedFigure> named;
+    for (const GroupFigures& group : figures.groups)
+        named.push_back({vticn_ratio_name(group.cell, group.pin, group.polarity), group.vticn_ratio});
+    return named;
+}
+
+NamedFigure heating_figure(const std::vector<Comparison>& comparisons)
+{
+    if (comparisons.size() != 1)
+        throw std::runtime_error("the heating point is one comparison, not " + std::to_string(comparisons.size()));
+    return vticn_ratio_figures(judge(comparisons)).front();
+}
+
 // HISTOGRAMS
 
 double ErrorHistogram::lower(int bin) const { return -bound + bin * bound / bins_each_side; }
@@ -300,11 +315,37 @@ ErrorHistogram error_histogram(const std::vector<double>& values, double bound, 
 
 // COMPARISON RUNS
 
+PointSet point_set_from(const std::string& name)
+{
+    if (name == "drawn")
+        return PointSet::drawn;
+    if (name == "fixed")
+        return PointSet::fixed;
+    if (name == "heating")
+        return PointSet::heating;
+    throw std::invalid_argument("--points takes drawn, fixed or heating, not " + name);
+}
+
 std::vector<Point> requested_points(const ValidationRequest& request)
 {
     const Config& config = request.config;
     std::vector<Point> points;
-    if (request.fixed) {
+    if (request.points == PointSet::heating) {
+        if (!config.validation.heating_point)
+            throw std::invalid_argument("the configuration " + config.file.string() +
+                                        " has no [validation.heating_point], the point that --points heating runs");
+        const HeatingPoint& heating = *config.validation.heating_point;
+        Point point;
+        point.cell = heating.cell;
+        point.pin = heating.pin;
+        point.polarity = polarity_from(heating.polarity);
+        point.slew_ps = heating.slew_ps;
+        point.length_um = heating.length_um;
+        point.coupled_length_um = heating.coupled_length_um;
+        point.temperature_c = heating.temperature_c;
+        return {point};
+    }
+    if (request.points == PointSet::fixed) {
         const std::string& pin = config.receiver_state.data;
         if (std::find(config.cells.receiver_pins.begin(), config.cells.receiver_pins.end(), pin) == config.cells.receiver_pins.end())
             throw std::invalid_argument("the fixed points run on the data pin " + pin + ", which is no configured receiver pin");
@@ -325,12 +366,13 @@ std::vector<Point> requested_points(const ValidationRequest& request)
 std::vector<Comparison> compare(const ValidationRequest& request)
 {
     const Config& config = request.config;
+    const std::vector<Point> points = requested_points(request);
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
     require_tables(config, request.tables);
     const CellLibrary library(config, request.tables);
 
     std::vector<Comparison> comparisons;
-    for (const Point& point : requested_points(request)) {
+    for (const Point& point : points) {
         Comparison comparison;
         comparison.point = point;
         comparisons.push_back(comparison);

@@ -78,6 +78,17 @@ Figures judge(const std::vector<Comparison>& comparisons);
 // vticn_ratio_<cell>_<pin>_<polarity> in lower case
 std::string vticn_ratio_name(const std::string& cell, const std::string& pin, Polarity polarity);
 
+struct NamedFigure {
+    std::string name;
+    double value = 0;
+};
+
+// The V_TICN ratio of each group, under the names that the glitch bench prints
+std::vector<NamedFigure> vticn_ratio_figures(const Figures& figures);
+
+// The V_TICN ratio of the heating point alone, judged and named as the glitch bench judges and names its group
+NamedFigure heating_figure(const std::vector<Comparison>& comparisons);
+
 // HISTOGRAMS
 
 // Counts below -bound, in bins_each_side bins of bound / bins_each_side on each side of 0, and above bound
@@ -96,6 +107,11 @@ ErrorHistogram error_histogram(const std::vector<double>& values, double bound, 
 
 // COMPARISON RUNS
 
+// The drawn points of every group, the edge check's fixed points, or the configured heating point alone
+enum class PointSet { drawn, fixed, heating };
+
+PointSet point_set_from(const std::string& name);
+
 struct ValidationRequest {
     Config config;
     std::filesystem::path tables;
@@ -103,10 +119,11 @@ struct ValidationRequest {
     std::filesystem::path decks;
     ReferenceSources sources;
     int jobs = 1;
-    bool fixed = false;
+    PointSet points = PointSet::drawn;
 };
 
-// The points of the request: every cell, receiver pin and polarity drawn, or the fixed points of every cell on the data pin
+// The points of the request: every cell, receiver pin and polarity drawn, the fixed points of every cell on the data
+// pin, or the heating point, which the configuration must hold
 std::vector<Point> requested_points(const ValidationRequest& request);
 
 // The model predicts every point first, at T and at ambient, and ngspice then runs both
