@@ -247,8 +247,8 @@ TEST(Config, LibertySliceOfTheProjectConfiguration)
 {
     const Config config = load_config("config/aglitch.toml");
     const LibertySettings& slice = config.liberty;
-    EXPECT_EQ(slice.cells.size(), 6u);
-    EXPECT_EQ(slice.cell_settings.size(), 6u);
+    EXPECT_EQ(slice.cells.size(), 8u);
+    EXPECT_EQ(slice.cell_settings.size(), 8u);
     EXPECT_EQ(slice.cell_settings.at("sg13g2_dfrbp_1").storage, "ff");
     EXPECT_EQ(slice.cell_settings.at("sg13g2_dlhq_1").enable, "GATE");
     EXPECT_TRUE(slice.cell_settings.at("sg13g2_buf_8").storage.empty());
@@ -261,7 +261,7 @@ TEST(Config, LibertySliceOfTheProjectConfiguration)
     ASSERT_DOUBLE_EQ(slice.load_shares[3], 0.35);
     EXPECT_NEAR(loads[3], 0.10565, 1e-15);
     EXPECT_NEAR(slice.loads_pf("sg13g2_buf_8").back(), 2.4, 1e-15);
-    EXPECT_THROW(slice.loads_pf("sg13g2_inv_1"), ConfigError);
+    EXPECT_THROW(slice.loads_pf("sg13g2_inv_2"), ConfigError);
 }
 
 TEST(Config, LoadSharesNotStartingAtZeroFail)
@@ -354,9 +354,9 @@ TEST(Config, LeakageWindowAsLongAsTheSettlingFails)
 
 TEST(Config, NoProbesPerDeckFails)
 {
-    EXPECT_EQ(failure(changed("no_probes", "probes_per_deck = 12", "probes_per_deck = 0")),
+    EXPECT_EQ(failure(changed("no_probes", "probes_per_deck = 1", "probes_per_deck = 0")),
               "configuration [liberty] probes_per_deck must be 1 or more, not 0");
-    EXPECT_EQ(failure(changed("one_probe", "probes_per_deck = 12", "probes_per_deck = 1")), "");
+    EXPECT_EQ(failure(changed("two_probes", "probes_per_deck = 1", "probes_per_deck = 2")), "");
 }
 
 TEST(Config, NoRefinementRoundsFail)
@@ -369,9 +369,9 @@ TEST(Config, NoRefinementRoundsFail)
 TEST(Config, LibertyTableOfACellOutsideTheSliceFails)
 {
     EXPECT_EQ(failure(changed("outside_the_slice", "[liberty.cell.sg13g2_buf_8]",
-                              "[liberty.cell.sg13g2_inv_1]\noutputs = { Y = \"!A\" }\nlargest_load_pf = 0.3\n\n"
+                              "[liberty.cell.sg13g2_inv_2]\noutputs = { Y = \"!A\" }\nlargest_load_pf = 0.3\n\n"
                               "[liberty.cell.sg13g2_buf_8]")),
-              "configuration [liberty.cell] names sg13g2_inv_1, which is not in [liberty] cells");
+              "configuration [liberty.cell] names sg13g2_inv_2, which is not in [liberty] cells");
 }
 
 TEST(Config, SliceCellWithoutItsTableFails)
@@ -458,7 +458,7 @@ TEST(Config, LibertyOutputsThatAreNoTableFail)
 
 TEST(Config, UnknownKeyOfTheLibertySliceIsNamed)
 {
-    EXPECT_EQ(failure(changed("liberty_unknown", "probes_per_deck = 12", "probes_per_deck = 12\nprobes_per_run = 12")),
+    EXPECT_EQ(failure(changed("liberty_unknown", "probes_per_deck = 1", "probes_per_deck = 1\nprobes_per_run = 12")),
               "configuration [liberty] has the unknown key probes_per_run");
 }
 

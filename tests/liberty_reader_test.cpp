@@ -77,6 +77,8 @@ Cell flop()
     clear.related_pin = "RESET_B";
     clear.timing_sense = "positive_unate";
     clear.timing_type = "clear";
+    clear.when = "!CLK&D";
+    clear.sdf_cond = "CLK == 1'b0 && D == 1'b1";
     clear.cell_fall = delay_table(379.116e-12, 0.6e-9, 0.8e-9);
     clear.fall_transition = delay_table(25.043e-12, 0.07e-9, 1.45e-9);
     cell.timing.push_back(clear);
@@ -298,6 +300,24 @@ TEST(LibertyReader, GarbledLineFailsNamingIt)
     const std::string unclosed = replaced(text, "      }\n    }\n    pin (D) {", "      }\n    pin (D) {");
     EXPECT_EQ(failure_of_text(unclosed), "text:" + std::to_string(line_of(text, "cell (sg13g2_dfrbp_1) {"))
             + ": the cell group is not closed before the cell group of line " + std::to_string(line_of(unclosed, "cell (sg13g2_dlhq_1)")));
+}
+
+TEST(LibertyReader, GarbledWhenFailsNamingItsLine)
+{
+    const std::string text = write_library(sample());
+    const std::string when = "        when : \"!CLK&D\";";
+    ASSERT_NE(text.find(when), std::string::npos);
+    const std::string line = std::to_string(line_of(text, when));
+
+    EXPECT_EQ(failure_of_text(replaced(text, when, "        when : \"!CLK&&D\";")).rfind("text:" + line + ": the when \"!CLK&&D\" does not parse", 0), 0u);
+    EXPECT_EQ(failure_of_text(replaced(text, when, "        when : \"!CLK&DATA\";")),
+              "text:" + line + ": the when \"!CLK&DATA\" names DATA, which is no pin of the cell");
+    const std::string sdf = "        sdf_cond : \"CLK == 1'b0 && D == 1'b1\";";
+    EXPECT_EQ(failure_of_text(replaced(text, sdf, "        sdf_cond : \"CLK == 1'b1 && D == 1'b1\";")),
+              "text:" + std::to_string(line_of(text, sdf)) +
+                  ": sdf_cond \"CLK == 1'b1 && D == 1'b1\" does not name the levels of the when \"!CLK&D\"");
+    EXPECT_EQ(failure_of_text(replaced(text, when + "\n", "")),
+              "text:" + std::to_string(line_of(text, sdf) - 1) + ": sdf_cond without a when");
 }
 
 TEST(LibertyReader, UnknownAttributeOrGroupFailsNamingIt)

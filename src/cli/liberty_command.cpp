@@ -165,11 +165,11 @@ int run_liberty(const std::vector<std::string>& arguments)
         for (const std::string& key : applied)
             summary << "| " << key << " | " << settings.left_out.at(key) << " |\n";
     }
-    summary << "\nEach input's internal power is the mean over the states in which it toggles alone. At the fastest slew:\n\n"
-            << "| cell | input | state it toggles in | rise energy (fJ) | fall energy (fJ) |\n|---|---|---|---|---|\n";
+    summary << "\nEach input has an internal power group for each state in which it toggles alone. At the fastest slew:\n\n"
+            << "| cell | input | when | rise energy (fJ) | fall energy (fJ) |\n|---|---|---|---|---|\n";
     for (const liberty::CellResult& result : results)
         for (const liberty::QuietEnergy& energy : result.quiet_energies)
-            summary << "| " << result.cell.name << " | " << energy.pin << " | " << energy.state << " | " << fixed(energy.rise_j * 1e15, 3)
+            summary << "| " << result.cell.name << " | " << energy.pin << " | " << energy.when << " | " << fixed(energy.rise_j * 1e15, 3)
                     << " | " << fixed(energy.fall_j * 1e15, 3) << " |\n";
 
     fs::create_directories(out.parent_path().empty() ? fs::path(".") : out.parent_path());

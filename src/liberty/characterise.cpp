@@ -1477,6 +1477,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     std::vector<Probe> probes;
     std::vector<std::pair<std::string, double>> input_keys;
     std::map<std::string, std::pair<std::string, std::string>> states_of_probe;
+    std::map<std::string, std::string> when_of_probe;
     for (const std::string& pin : model.inputs()) {
         const std::vector<Sequence> quiet = quiet_states(model, pin);
         Sequence sequence;
@@ -1512,7 +1513,8 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
             probes.push_back(probe);
             input_keys.emplace_back(pin, -1);
         }
-        // The input's energy is the mean over the states in which it toggles alone, since its tables have no when
+        // One internal power group for each state in which the input toggles alone, with the state as its when, since
+        // an input's energy depends on what its edge reaches: the open master latch of a flop, or a closed one
         for (std::size_t state = 0; state < quiet.size(); ++state)
             for (double slew : slews) {
                 Probe probe;
@@ -1540,12 +1542,14 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
                 const CellState& high = states[states.size() - 2];
                 states_of_probe[probe.name] = {model.when(low.inputs, model.outputs_of(low)),
                                                model.when(high.inputs, model.outputs_of(high))};
+                Vector others = low.inputs;
+                others.erase(pin);
+                when_of_probe[probe.name] = model.when(others, model.outputs_of(low));
             }
     }
 
     context.run_probes(request.runs / cell / "pins", cell + " pins", probes, settings.arc_step_ps * 1e-12);
-    std::map<std::string, std::map<double, std::pair<double, double>>> input_energy;
-    std::map<std::string, int> quiet_count;
+    std::map<std::pair<std::string, std::string>, std::map<double, std::pair<double, double>>> input_energy;
     for (std::size_t p = 0; p < input_keys.size(); ++p) {
         const auto& [pin, slew] = input_keys[p];
         const Probe& probe = probes[p];
@@ -1570,23 +1574,21 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
         const double fall_window = std::stod(probe.fields.at("fall_to")) - std::stod(probe.fields.at("fall_from"));
         const double rise = -measured(outcome, "rise_charge", probe.name) * settings.vdd - leakage_of.at(low_state) * rise_window;
         const double fall = -measured(outcome, "fall_charge", probe.name) * settings.vdd - leakage_of.at(high_state) * fall_window;
-        std::pair<double, double>& sum = input_energy[pin][slew];
-        sum.first += rise;
-        sum.second += fall;
-        if (slew == slews.front()) {
-            result.quiet_energies.push_back({pin, low_state, rise, fall});
-            ++quiet_count[pin];
-        }
+        const std::string& when = when_of_probe.at(probe.name);
+        input_energy[{pin, when}][slew] = {rise, fall};
+        if (slew == slews.front())
+            result.quiet_energies.push_back({pin, when, rise, fall});
     }
-    for (const auto& [pin, sums] : input_energy) {
+    for (const auto& [key, energies] : input_energy) {
         std::vector<double> rises;
         std::vector<double> falls;
         for (double slew : slews) {
-            rises.push_back(sums.at(slew).first / quiet_count.at(pin));
-            falls.push_back(sums.at(slew).second / quiet_count.at(pin));
+            rises.push_back(energies.at(slew).first);
+            falls.push_back(energies.at(slew).second);
         }
         PowerArc power;
-        power.pin = pin;
+        power.pin = key.first;
+        power.when = key.second;
         power.rise_power = Table{slews, {}, {rises}};
         power.fall_power = Table{slews, {}, {falls}};
         out.power.push_back(power);

@@ -52,10 +52,10 @@ struct Miss {
     std::string where;
 };
 
-// Rise and fall energy of an input pin toggling alone in one state, at the fastest slew
+// Rise and fall energy of an input pin toggling alone in the state of a when, at the fastest slew
 struct QuietEnergy {
     std::string pin;
-    std::string state;
+    std::string when;
     double rise_j = 0;
     double fall_j = 0;
 };
