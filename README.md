@@ -21,9 +21,11 @@ The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immuni
 | `aglitch characterise` | held-output, aggressor-stage and receiver-pin tables from ngspice, under build/characterise |
 | `aglitch predict` | 30 glitch tables (cell, receiver pin, polarity) over slew, L, Lc and temperature under build/glitch, with one slice of each in reports/glitch_slice.md |
 | `aglitch validate` | unseen points against ngspice at transistor level, with the worst errors and histograms in reports/accuracy.md |
+| `aglitch validate --points heating` | the point of [validation.heating_point] alone, the drawn point of the largest ngspice V_TICN of sg13g2_dfrbp_1 D held low, in reports/heating_point.md |
 | `aglitch immunity` | noise immunity curves of the data, clock, clear and preset pins of the five victims at 25 and 125 °C, written as liberty/immunity/CELL_tt_1p20V_TC.lib, with reports/immunity.md |
 | `aglitch playback` | the written curves played back in ngspice 5 % below and above, at every grid width and between each pair |
-| `aglitch liberty` | the hot-corner Liberty slice of the five victims and sg13g2_buf_8 at the kit's slow corner, 1.08 V and 125 °C, written as liberty/sg13g2_aglitch_slow_1p08V_125C.lib |
+| `aglitch liberty` | the hot-corner Liberty slice of the five victims, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, 1.08 V and 125 °C, on the index grid of config/liberty_grid.toml, written as liberty/sg13g2_aglitch_slow_1p08V_125C.lib |
+| `aglitch liberty --refine` | the same, choosing the side states and refining the index grid afresh, and writing them to config/liberty_grid.toml |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
 
@@ -33,7 +35,8 @@ The machine provides these, and tools/setup.sh checks each for presence and vers
 
 - ngspice 45, the reference simulator.
 - The IHP SG13G2 kit under $PDK_ROOT, with PDK=ihp-sg13g2. The kit's .spiceinit is copied beside every deck.
-- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). Yosys also maps a design of flops and latches onto the Liberty slice alone (tools/check_slice_mapping.sh). They will read the SPEF once it exists.
+- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). Yosys also maps a design of flops and latches onto the Liberty slice alone (tools/check_slice_mapping.sh). A flop with asynchronous clear and preset maps onto sg13g2_sdfbbp_1 through our techmap synth/map_clear_preset.v. They will read the SPEF once it exists.
+- Icarus Verilog 13, which simulates each mapped design against its RTL with the kit's Verilog cell models (tools/check_mapped_simulation.py).
 - `signoff`, the project's sign-off. We write, wrap or test none of the checks it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The build uses CMake, Eigen 3.4, Boost (program_options, Math, Histogram), toml++, GoogleTest and Google Benchmark from Debian's packages. It never uses -march=native.
