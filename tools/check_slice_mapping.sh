@@ -9,15 +9,6 @@ script="$root/synth/map_slice.tcl"
 simulation="$root/tools/check_mapped_simulation.py"
 tool_seconds=300
 
-# Warnings that a run on a slice without an inverter or a gate of two inputs gives, with the reason. ABC makes no gate
-# library of such a slice and Yosys falls back to reading the Liberty file, which maps no logic, so a design that
-# leaves any logic for abc fails on the error that follows. They are allowed only when no glue library is given.
-expected_warnings=(
-    '^Warning: ABC: failed to rename .*/yosys_merged_[0-9a-f]+\.scl\.[0-9]+\.tmp to .*/yosys_merged_[0-9a-f]+\.scl, falling back to liberty format$'
-    '^Warning: ABC: Merged scl conversion failed, using liberty format$'
-)
-expected_reason="the slice has no inverter or two-input gate, so ABC cannot convert it to its own library format"
-
 # ARGUMENTS
 usage() { echo "usage: $0 [--design FILE] [--glue LIBERTY]... [--require CELL]... LIBERTY" >&2; exit 2; }
 liberty=""
@@ -34,7 +25,6 @@ while [ $# -gt 0 ]; do
     esac
 done
 [ -n "$liberty" ] || usage
-[ ${#glue[@]} -eq 0 ] || expected_warnings=()
 
 fail() { echo "FAIL $*"; echo "check_slice_mapping: fails"; exit 1; }
 describe_status() {
@@ -71,20 +61,7 @@ status=$?
 grep '^map_slice: ' "$log" | sed 's/^map_slice: /  /'
 
 # WARNINGS AND ERRORS
-unexpected=""
-expected=0
-while IFS= read -r line; do
-    known=0
-    for pattern in ${expected_warnings[@]+"${expected_warnings[@]}"}; do
-        if [[ $line =~ $pattern ]]; then known=1; fi
-    done
-    if [ $known -eq 1 ]; then
-        expected=$((expected + 1))
-    elif [ -z "$unexpected" ]; then
-        unexpected=$line
-    fi
-done < <(grep -E 'Warning|WARNING|Error|ERROR' "$log")
-[ $expected -eq 0 ] || echo "  $expected expected ABC warnings: $expected_reason"
+unexpected=$(grep -m1 -E 'Warning|WARNING|Error|ERROR' "$log")
 
 if [ $status -ne 0 ]; then
     fail "yosys: $(describe_status $status)${unexpected:+, $unexpected}"

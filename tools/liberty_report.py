@@ -124,6 +124,21 @@ def main():
         f"signoff's kit median over the whole slice is {figures['kit_median_error_slow_hot_plain_pct']:.2f} % (at most 25 %).",
         "",
     ]
+    pulses = [item for item in report["checks"]["arcs"]["items"] if "/pulse/" in item.get("name", "")]
+    if not pulses:
+        fail("the arcs check of the signoff report has no pulse item")
+    lines += [
+        "## Minimum pulse widths against signoff",
+        "",
+        "signoff's arcs check runs each cell at one pulse width of the table 5 % wider than the table's value and at one",
+        "30 % narrower. Its words for each pulse table:",
+        "",
+        "| pulse | status | signoff |",
+        "|---|---|---|",
+    ]
+    for item in sorted(pulses, key=lambda each: each["name"]):
+        lines.append(f"| {item['name']} | {item.get('status', 'missing')} | {item.get('text', 'missing')} |")
+    lines.append("")
     try:
         left_out = tomllib.loads(Path(arguments.config).read_text()).get("liberty", {}).get("left_out", {})
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -140,6 +155,10 @@ def main():
         ]
         lines += [f"| {key} | {reason} |" for key, reason in left_out.items()]
         lines.append("")
+    elif any(line.startswith("| cell | arc left out |") for line in body):
+        lines += ["## Tables left out", "", "[liberty.left_out] names no table. The run left out the arcs listed under Run.", ""]
+    else:
+        lines += ["## Tables left out", "", "[liberty.left_out] names no table, and the run left none out.", ""]
     Path(arguments.out).write_text("\n".join(lines))
 
 

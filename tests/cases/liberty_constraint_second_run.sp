@@ -42,10 +42,17 @@ VD_SHORT d_short 0 PWL(0 {from} {short_first - ramp / 2} {from} {short_first + r
 + {short_second - ramp / 2} {to} {short_second + ramp / 2} {from})
 
 * DEVICES
-* Q and Q_N are unloaded. The sentinels cross at late when Q never does, so every crossing measure has a value.
+* Q and Q_N carry 1 fF, the smallest load of the grid, as the constraint probes of the slice do. The sentinels cross at
+* late when Q never does, so every crossing measure has a value.
 XREFERENCE q_reference q_n_reference clk d_reference reset_b vdd 0 sg13g2_dfrbp_1
 XCOMMITTED q_committed q_n_committed clk d_committed reset_b vdd 0 sg13g2_dfrbp_1
 XSHORT q_short q_n_short clk d_short reset_b vdd 0 sg13g2_dfrbp_1
+CQ_REFERENCE q_reference 0 1f
+CQ_N_REFERENCE q_n_reference 0 1f
+CQ_COMMITTED q_committed 0 1f
+CQ_N_COMMITTED q_n_committed 0 1f
+CQ_SHORT q_short 0 1f
+CQ_N_SHORT q_n_short 0 1f
 BSENTINEL_REFERENCE sentinel_reference 0 V = v(q_reference) + (1 - 2 * stored) * 2 * vdd * u(time - late)
 BSENTINEL_COMMITTED sentinel_committed 0 V = v(q_committed) + (1 - 2 * stored) * 2 * vdd * u(time - late)
 BSENTINEL_SHORT sentinel_short 0 V = v(q_short) + (1 - 2 * stored) * 2 * vdd * u(time - late)

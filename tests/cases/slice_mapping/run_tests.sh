@@ -70,7 +70,7 @@ expect "flops with clear and preset map to sg13g2_sdfbbp_1 and simulate" pass \
     "^PASS yosys: mapped 14 of 14 flops and latches, 10 with clear and preset onto sg13g2_sdfbbp_1, glue [0-9]+ cells" \
     "^  simulation: mapping_bench\.rtl\.falling_high_high\.flop clock falling, preset high, clear high: both [1-9]" \
     "^PASS simulation: 4000 steps, 15 output bits compared [0-9]+ times, no mismatch; 10 flops with clear and preset, of 8 kinds, each reached every case$" \
-    -- "$check" --glue "$glue" --require sg13g2_sdfbbp_1 "$slice"
+    -- "$check" --require sg13g2_sdfbbp_1 "$slice"
 
 expect "design without clear and preset maps to no sg13g2_sdfbbp_1 with the slice alone" pass \
     "^  sg13g2_sdfbbp_1 0$" \
@@ -85,7 +85,7 @@ expect "required cell missing from the netlist fails" fail \
 expect "vectors that never reach both on a flop fail" fail \
     "^PASS yosys: " \
     "^FAIL simulation: mapping_bench\.rtl\.gated\.flop \(clock rising, preset low, clear low\) never reached both, clear_released, preset_released$" \
-    -- "$check" --design "$here/exclusive_design.v" --glue "$glue" "$slice"
+    -- "$check" --design "$here/exclusive_design.v" "$slice"
 
 expect "flop named from the glue library fails" fail \
     "^FAIL yosys: exit status 1, Error: the design names sg13g2_dfrbpq_1, which is not a cell of .*/sg13g2_aglitch_slow_1p08V_125C\.lib$" \
@@ -110,18 +110,18 @@ for fault in preset_unmasked clear_not_inverted clock_not_inverted; do
     expect "techmap with $fault fails the simulation" fail \
         "^PASS yosys: mapped 14 of 14 flops and latches, 10 with clear and preset onto sg13g2_sdfbbp_1" \
         "^FAIL simulation: [0-9]+ mismatches in 4000 steps, first: step [0-9]+ after [a-z_]+ toggled, $first" \
-        -- "$copy/tools/check_slice_mapping.sh" --glue "$glue" "$slice"
+        -- "$copy/tools/check_slice_mapping.sh" "$slice"
 done
 
 # MISSING, EMPTY AND GARBLED INPUTS
 expect "missing Liberty file fails" fail \
     "^FAIL setup: Liberty file .*/noslice\.lib is missing$" \
-    -- "$check" --glue "$glue" "$scratch/noslice.lib"
+    -- "$check" "$scratch/noslice.lib"
 
 : >"$scratch/empty.lib"
 expect "empty Liberty file fails" fail \
     "^FAIL setup: Liberty file .*/empty\.lib is empty$" \
-    -- "$check" --glue "$glue" "$scratch/empty.lib"
+    -- "$check" "$scratch/empty.lib"
 
 expect "missing glue library fails" fail \
     "^FAIL setup: Liberty file .*/noglue\.lib is missing$" \
@@ -129,13 +129,13 @@ expect "missing glue library fails" fail \
 
 expect "missing design fails" fail \
     "^FAIL setup: design .*/nodesign\.v is missing$" \
-    -- "$check" --design "$scratch/nodesign.v" --glue "$glue" "$slice"
+    -- "$check" --design "$scratch/nodesign.v" "$slice"
 
 # A copy without its last line lacks the library's closing brace.
 sed '$d' "$slice" >"$scratch/garbled_slice.lib"
 expect "garbled Liberty file fails" fail \
     "^FAIL yosys: exit status 1, ERROR: Syntax error in liberty file on line [0-9]+\.$" \
-    -- "$check" --glue "$glue" "$scratch/garbled_slice.lib"
+    -- "$check" "$scratch/garbled_slice.lib"
 
 sed '$d' "$glue" >"$scratch/garbled_glue.lib"
 expect "garbled glue library fails" fail \
@@ -148,11 +148,11 @@ printf '#!/bin/sh\necho "Icarus Verilog version 12.0 (stable) ()"\n' >"$scratch/
 chmod +x "$scratch/old_icarus/iverilog"
 expect "Icarus Verilog other than 13 fails" fail \
     "^FAIL simulation: iverilog is not version 13: Icarus Verilog version 12\.0 \(stable\) \(\)$" \
-    -- env PATH="$scratch/old_icarus:$PATH" "$check" --glue "$glue" "$slice"
+    -- env PATH="$scratch/old_icarus:$PATH" "$check" "$slice"
 
 expect "PDK_ROOT unset fails" fail \
     "^FAIL simulation: PDK_ROOT is not set; the cells' Verilog model is the kit's$" \
-    -- env -u PDK_ROOT "$check" --glue "$glue" "$slice"
+    -- env -u PDK_ROOT "$check" "$slice"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
