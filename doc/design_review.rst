@@ -107,3 +107,43 @@ The second review read the plan and the specification and simulated nothing. We 
      - medium
      - Immunity characterisation and playback run with trise = 100 on the cell under test, and the Liberty curves are written at 125 °C.
      - Built. The cell under test takes trise = 100 for the 125 °C curves and none for the 25 °C ones, at 25 °C ambient, and each file is written at its temperature. Heating moves w0 out (62.0 to 65.9 ps for CLK of sg13g2_dfrbp_1 held low) and lowers the wide-glitch heights, by 25.6 mV at 198 ps on that row (reports/immunity.md). The playback benches run both temperatures at the typ corner.
+
+Third review
+------------
+
+The third review read the plan after the Liberty slice was built and looked for faults in the parts added then. Its findings are T1 to T5. T2 (the verdict's marginal band) and T3 (the timed path's corner) belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it here
+   * - T1
+     - The CI budget counted only ngspice and compiler time, so the unit tests, the solver points and signoff's own work fell outside it, batching could not cut the Liberty sample, and the victim-left-unheated fault reran all 240 runs of the glitch bench for one row.
+     - high
+     - The budget is wall time under ``taskset -c 0,1`` on a fresh clone, every process counted, 50 minutes in all. A fault's row reads a bench of its own points where the whole bench is too slow. plan:ci:two_cores stays until a two-core run passes.
+     - STATUS_T1
+   * - T2
+     - The verdict's 5 % marginal band hid every hot-only point, so the check of the class that the user asks about could not fail.
+     - high
+     - The band is the curve's bracket plus the group's measured worst peak error, and the check says plainly where a group has no hot-only point outside it.
+     - Not built yet (plan:verdict:classes and plan:verdict:transistor_check).
+   * - T3
+     - The timed path was listed with the typ benches, while the slice is at ss, 1.08 V and 125 °C, and the same deck code at slow_hot would add trise and dtemp on top of .temp 125.
+     - high
+     - The timed path is a bench of signoff/slice.toml with no trise, no dtemp and the SPEF's 125 °C resistors as plain values. Data arrival of both edges is judged, and slack is not.
+     - Not built yet (plan:spef:coupled_net and plan:sta:timed_path).
+   * - T4
+     - Yosys's flop with clear and preset stores 0 when both are active, and sg13g2_sdfbbp_1 stores 1, so a techmap that only ties SCE low gives a netlist that differs from its RTL, which a check that the cell is present would pass.
+     - high
+     - The techmap masks the preset while the clear is active, and the mapped design is checked against its RTL by simulation with vectors that assert both inputs and each polarity.
+     - STATUS_T4
+   * - T5
+     - In a batched ngspice process a tran that stops short leaves the loop running and quit returns 0, so the next measurement reads a stale plot, and a glitch 5 % below the curve that aborts before Q moves reads as no upset.
+     - high
+     - Each iteration destroys the previous plot and prints a tag with its stimulus and the last time point reached, and the reader rejects the batch, naming the folder and the iteration, when any iteration lacks them or logs an error.
+     - STATUS_T5

@@ -99,7 +99,10 @@ def main():
         "",
     ]
     body = summary.read_text().splitlines()
-    lines += [line for line in body if not line.startswith("# ")]
+    kept = [line for line in body if not line.startswith("# ")]
+    while kept and not kept[0].strip():
+        kept.pop(0)
+    lines += kept
     lines += [
         "",
         "## Against the kit and ngspice",
@@ -130,8 +133,8 @@ def main():
     lines += [
         "## Minimum pulse widths against signoff",
         "",
-        "signoff's arcs check runs each cell at one pulse width of the table 5 % wider than the table's value and at one",
-        "30 % narrower. Its words for each pulse table:",
+        "signoff's arcs check runs each cell at a pulse wider than the table's value, where the cell must work, and at one",
+        "30 % narrower, where it must be disturbed. Its words for each pulse table:",
         "",
         "| pulse | status | signoff |",
         "|---|---|---|",

@@ -174,7 +174,12 @@ On 23 of the 24 rows heating moves w0 out, so a narrow glitch near w0 needs more
 
 ## Liberty slice
 
-`aglitch liberty` characterises plain NLDM timing of the five victim cells and sg13g2_buf_8 at the kit's slow corner, mos_ss of cornerMOSlv.lib at 1.08 V and 125 °C, and writes liberty/sg13g2_aglitch_slow_1p08V_125C.lib. The file says in its first line that it is generated and by which command. Every table comes from our own ngspice runs on the kit's SPICE netlists. From the kit's Liberty of the same corner we take only the header, that is the units, thresholds, slew derating, nom_process, nom_voltage, nom_temperature and operating_conditions. Our own reader (src/liberty/header.cpp, on Boost.Spirit X3) parses the library group up to its first cell and fails on a missing, doubled or garbled attribute with its line. The area of each cell is the SIZE of its macro in the kit's LEF.
+`aglitch liberty` characterises plain NLDM timing of the five victim cells, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, mos_ss of cornerMOSlv.lib at 1.08 V and 125 °C, and writes liberty/sg13g2_aglitch_slow_1p08V_125C.lib. The file says in its first line that it is generated and by which command. Every table comes from our own ngspice runs on the kit's SPICE netlists. From the kit's Liberty of the same corner we take only the header, that is the units, thresholds, slew derating, nom_process, nom_voltage, nom_temperature and operating_conditions. Our own reader (src/liberty/header.cpp, on Boost.Spirit X3) parses the library group up to its first cell and fails on a missing, doubled or garbled attribute with its line. The area of each cell is the SIZE of its macro in the kit's LEF. The inverter and the two-input gate are in the slice so that Yosys can map the glue that the techmap of a flop with clear and preset needs with the slice alone (see Sign-off and CI).
+
+The run has two forms.
+
+- `aglitch liberty --refine` chooses the side states of each arc, refines the index grid of each cell and searches every constraint from its whole range. It writes the grid, the side states kept for each arc and each search's value to config/liberty_grid.toml, which says that it is generated.
+- `aglitch liberty` characterises on that grid and those side states without refining, and starts each constraint search on a bracket 1 ps wide just below the value in the grid file, which widens until it holds the edge. The committed slice and the CI sample are written by this form, so the CI sample repeats the committed cells probe for probe.
 
 ### Cells and arcs
 
@@ -187,23 +192,35 @@ Each cell is described in config/aglitch.toml by its output functions and its ff
 | sg13g2_dlhq_1 | D to Q, GATE to Q | setup and hold of D against falling GATE | GATE high |
 | sg13g2_dllrq_1 | D to Q, GATE_N to Q, RESET_B to Q | setup and hold of D, recovery and removal of RESET_B, against rising GATE_N | GATE_N low, RESET_B low |
 | sg13g2_buf_8 | A to X | | |
+| sg13g2_inv_1 | A to Y | | |
+| sg13g2_nand2b_1 | A_N and B to Y | | |
 
-A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc. Where several side vectors give the same arc, each is run at the four corners and the middle of the grid, and every one that is the slowest at any of them is kept. Each grid point then takes the slowest of those kept, since signoff compares a delay with the slowest side state that its when allows. A first version chose one side state at the middle alone, and signoff's arcs check found RESET_B to Q_N of sg13g2_dfrbp_1 6.8 % fast at 1125 ps and 45.85 fF, where CLK high was the slower state.
+A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc.
+
+Where several side vectors give the same arc, each is run at the four corners and the middle of the grid. Where one is the slowest at all five, the arc has a single timing group. Where the slowest changes across the grid, every state that is the slowest at one of the five points gets a timing group of its own, with the other inputs of that state as its when and the same levels as its sdf_cond, and each table follows its one state. signoff compares a delay with the slowest side state that its when allows, and with one state to a when each table stays smooth between points. The earlier form kept one table with the slowest state at each point, and the clear and preset arcs of RESET_B of both dfrbp flops missed between points by up to 14.1 ps in the slew of Q_N, because the slowest of their two states changed between grid points. In the last refining run these arcs split into two groups each, the clear arc of sg13g2_dllrq_1 into two, and nine arcs of sg13g2_sdfbbp_1 into two or three, and every table met the bound between points.
 
 ### Decks and drive
 
-Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.sp measures delay, output slew and the energy drawn from the supply for one edge. liberty_constraint.sp judges one setup, hold, recovery, removal or pulse probe. liberty_capacitance.sp takes the charge an input draws over each edge, liberty_power.sp the supply energy of an input edge that moves no output, and liberty_leakage.sp the supply current of one state. Each block is a copy of the cell with its own supply source, input sources and load, so one deck holds up to [liberty] probes_per_deck copies and a run folder holds one deck.
+Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.sp measures delay, output slew and the energy drawn from the supply for one edge. liberty_constraint.sp judges one setup, hold, recovery, removal or pulse probe. liberty_capacitance.sp takes the charge an input draws over each edge, liberty_power.sp the supply energy of an input edge that moves no output, and liberty_leakage.sp the supply current of one state. Each block is a copy of the cell with its own supply source, input sources and load, and [liberty] probes_per_deck is 1, so each ngspice run holds one probe.
 
 - The input is a straight ramp, the waveform signoff uses when [models] waveform is not set, and we leave it unset. Its 20 % to 80 % time is the table's slew, so the full ramp is the slew over 0.6.
 - Delays run from the input's 50 % crossing to the output's, and slews from 20 % to 80 % of the output, by the header's thresholds. The slew derate is 1.
 - A state is stored by edges with a 100 ps slew. A step that moves a loaded output waits for it to settle, 0.5 ns plus 5 ns at the cell's largest load, and any other step waits 0.5 ns.
-- The time step is at most 10 ps at the smallest load, rising in proportion to 50 ps at the largest. A larger step lets a fast event inside the cell fall between two time points. At 400 ps the delay of D to Q of sg13g2_dlhq_1 at 750 ps slew and 300 fF read 149 ps short of a 20 ps run, and the refinement added 13 points without closing the misses. At 40 ps and 80 ps the same deck lay within 3 ps and 10 ps of the 20 ps run. Constraint decks have no load and take at most 20 ps.
-- Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below. An input pin's own energy is taken where its edges move no output and no other pin holds a clear or preset active.
+- The time step is at most 10 ps at the smallest load, rising in proportion to 50 ps at the largest. A larger step lets a fast event inside the cell fall between two time points. At 400 ps the delay of D to Q of sg13g2_dlhq_1 at 750 ps slew and 300 fF read 149 ps short of a 20 ps run. Constraint probes load every output with the smallest load of the grid, 1 fF, and take at most 20 ps.
+- Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below.
 - Leakage is the mean supply current over the last 50 ns of a state held for 1 µs. The inner nodes of a stored state settle through leakage itself, and a probe of sg13g2_dfrbp_1 with RESET_B held low read 15 nA after 10 ns, 2.31 nA after 500 ns and 2.21 nA after 1 µs.
+
+Copies of a cell in one deck share the simulator's time points, so every edge of one probe shortens the steps of all. A deck of twelve copies of sg13g2_dfrbp_1 from the side-state step took 34.9 s, and one of those probes alone 0.29 s with the same delay to seven digits, so one probe to a run is the cheaper form by a factor of ten.
+
+### Input power
+
+An input's energy depends on what its edge reaches. On sg13g2_sdfbbp_1 with CLK low and SCE low, D passes the scan multiplexer into the open master latch, whose two inverters switch, and rise plus fall take 16.6 to 16.9 fJ. With CLK high the master is closed and D drives the multiplexer alone (3.9 fJ), and with SCE high D is not selected (−0.03 to 0.5 fJ). The earlier slice wrote one internal power group without a when from the first state in which D toggles alone, which was the open master, and signoff's runs, which toggled D in other states, gave −0.41 to 9.07 fJ against our 16.79 fJ. Our deck counted no charge that signoff's does not. The scan path, Q and leakage played no part, since Q did not move and the leakage of the state is taken out.
+
+Each input now has one internal_power group for each state in which its edges move no output and no other pin holds a clear or preset active, with the other inputs and the outputs of that state as its when. signoff simulates the state that a group's when names and compares its energy there. The summary of a run lists every state's energy at the fastest slew.
 
 ### Index grid
 
-The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. Each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error.
+The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. In the refining form each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error. The grid that results is written to config/liberty_grid.toml.
 
 ### Constraints
 
@@ -215,35 +232,45 @@ Each constraint has a definition and a bound of our own.
 | hold | the least time from the capturing crossing to the data pin's next crossing at which Q still takes the value the pin had at the edge, by the same 10 % pushout and end level |
 | recovery | as setup, for the release of RESET_B or SET_B before the capturing edge, with Q taking the value D gives |
 | removal | the least time from the capturing crossing to the release at which Q stays at the cleared or preset level, never leaving it by more than 10 % of VDD |
-| minimum pulse width | the narrowest pulse, 50 % to 50 %, after which Q takes the new value with the same 10 % pushout, or is cleared or preset and stays so |
+| minimum pulse width | the narrowest pulse, 50 % to 50 %, after which Q settles within 10 % of VDD of the rail that the function gives, 2.5 ns after the pulse |
 
 For a latch the delay of setup is taken from the data edge, and its hold is judged as removal is, by Q keeping its value. A setup or hold of a pin is the largest over every side vector that moves the next state, so the select pin SCE of sg13g2_sdfbbp_1 takes the worse of storing either level. A pulse is never narrower than its own two half ramps.
 
-Constraint tables have two slews on each axis, 18.6 ps and 2507.4 ps, which span the kit's range. Each search takes about a dozen decks in lock step, and a third point would cost the CI sample half as much again. signoff compares constraints at one grid point and not between points.
+The pulse rule is the one signoff's arcs check uses, the output settling at the right rail after the pulse, with no limit on its delay. A pulse width is the widest over every side vector, every value the pulse stores or forces, and every way the cell can hold the value before it, that is by the clock and by a clear or preset that forces that value. The earlier rule searched one side vector, which stored 0, after storing the old value with the clock, and signoff's check, which stores 1 after a clear by RESET_B, found the cell still failing 7 to 9 % above our value. On sg13g2_dlhq_1 storing 1 needs 110 to 120 ps of GATE high where storing 0 needed 88 ps, and on sg13g2_dfrbp_1 storing 1 after a clear needs 160 to 180 ps of CLK high, at either integration method and with or without the 1 fF load. LibertyPulse runs a stand-in cell that works from exactly the searched value, from 0.01 ps short of it and from 0.01 ps and 12.5 ps past it, and each search ends on the least width that works within 1 ps.
 
-The search brackets the least passing offset between −2 and 3 ns (a pulse between its floor and 3 ns more), and narrows the bracket to 1 ps, keeping the passing end. A step probes the middle, or a pair 1 ps apart around an estimate where it has one. The estimate is the secant across the bracket when both ends have a finite margin, or else the line through the two nearest passing offsets. A failure above a pass, which noise can give within a picosecond, leaves the bracket at the lowest pass above every failure. The searches of one grid row run in lock step, one deck for all of them at each step. The first row starts from the whole bracket, and the next starts from its neighbour's result within 40 ps plus half the change of constrained slew, widened where that does not bracket.
+Constraint tables have two slews on each axis, 18.6 ps and 2507.4 ps, which span the kit's range. signoff compares constraints at one grid point and not between points.
 
-A probe is judged 2.5 ns after its last edge. Near its limit a flop can take the new value and lose it again a nanosecond later, and signoff's arcs check found our first minimum pulse widths, judged after 1 ns, 8 to 10 % too short.
+The refining search brackets the least passing offset between −2 and 3 ns (a pulse between its floor and 3 ns more), and narrows the bracket to 1 ps, keeping the passing end. A step probes the middle, or a pair 1 ps apart around an estimate where it has one. The estimate is the secant across the bracket when both ends have a finite margin, or else the line through the two nearest passing offsets. A failure above a pass, which noise can give within a picosecond, leaves the bracket at the lowest pass above every failure. The searches of one grid row run in lock step. The first row starts from the whole bracket, and the next starts from its neighbour's result within 40 ps plus half the change of constrained slew, widened where that does not bracket. The run from the grid file starts every search at once on the 1 ps below its value there, which a probe at the value and one a picosecond short settle in one step when nothing has moved.
 
-Our own bound on a constraint is 3 ps. The test LibertySecondRun runs a deck of its own, tests/cases/liberty_constraint_second_run.sp, at a 1 ps step on the setup and hold of D of sg13g2_dfrbp_1 at 18.6 ps slews, and requires the cell to meet the definition 3 ps beyond the committed value and to miss it 3 ps short. The deck finds the same pass point at steps of 1 to 10 ps, and at 20 ps a point up to 1.4 ps earlier, so a committed value can be up to 1.4 ps on the optimistic side. signoff's own check runs the cell 5 % beyond a constraint and 30 % short of it.
+A probe is judged 2.5 ns after its last edge. Near its limit a flop can take the new value and lose it again a nanosecond later.
+
+Our own bound on a constraint is 3 ps. The test LibertySecondRun runs a deck of its own, tests/cases/liberty_constraint_second_run.sp, at a 1 ps step on the setup and hold of D of sg13g2_dfrbp_1 at 18.6 ps slews, and requires the cell to meet the definition 3 ps beyond the committed value and to miss it 3 ps short. signoff's own check runs the cell 5 % beyond a constraint and 30 % short of it.
 
 ### Results
 
-`aglitch liberty --jobs 8` wrote the slice from 918 ngspice runs holding 10,037 probes, in 27 minutes on eight cores. reports/liberty.md gives each cell's run count, the grid points that refinement added and the tables left out, with the kit median of each cell and its worst arc against ngspice from `signoff run signoff/slice.toml`.
+`aglitch liberty --refine --jobs 5` chose the side states, refined the grids and searched every constraint in 10,609 ngspice runs of one probe each, in 42 minutes on five workers beside other work. It added one grid point to five of the eight cells and left no arc out. `aglitch liberty --jobs 6` then wrote the committed slice from config/liberty_grid.toml in 4,167 runs and 9.9 minutes, and `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8 --jobs 4` wrote liberty/sample, which equals the slice cell by cell. `signoff run signoff/slice.toml` on this slice ended SIGNOFF PASS, with 331 of 331 arcs items, 11 of 11 logic items and the planted fault caught. reports/liberty.md gives each cell's kit median and its worst arc against ngspice from that run.
 
-| cell | probes | grid points added | kit median (%) | worst arc against ngspice |
+| cell | probes (refining run) | probes (grid run) | kit median (%) | worst arc against ngspice |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 1889 | 8 | 2.27 | CLK to Q rising delay between points, 2.88 % |
-| sg13g2_dfrbp_2 | 1964 | 9 | 2.60 | CLK to Q rising delay, 4.66 % |
-| sg13g2_sdfbbp_1 | 4444 | 1 | 2.13 | SET_B to Q rising delay between points, 3.93 % |
-| sg13g2_dlhq_1 | 564 | 0 | 1.21 | D to Q falling delay, 1.11 % |
-| sg13g2_dllrq_1 | 1039 | 1 | 1.33 | RESET_B to Q rising slew, 1.41 ps |
-| sg13g2_buf_8 | 137 | 0 | 4.52 | A to X rising slew between points, 1.51 % |
+| sg13g2_dfrbp_1 | 1274 | 517 | 1.65 | RESET_B to Q falling delay when !CLK&!D, 2.73 % |
+| sg13g2_dfrbp_2 | 1281 | 516 | 2.42 | RESET_B to Q falling delay when !CLK&!D, 3.67 % |
+| sg13g2_sdfbbp_1 | 5632 | 2054 | 2.13 | RESET_B to Q falling delay between points, 1.93 % |
+| sg13g2_dlhq_1 | 589 | 233 | 1.13 | D to Q falling delay, 1.11 % |
+| sg13g2_dllrq_1 | 1089 | 441 | 1.35 | RESET_B to Q rising slew, 1.41 ps |
+| sg13g2_buf_8 | 137 | 75 | 4.50 | A to X rising slew between points, 1.51 % |
+| sg13g2_inv_1 | 211 | 115 | 4.14 | A to Y falling delay between points, 3.07 % |
+| sg13g2_nand2b_1 | 396 | 216 | 1.17 | A_N to Y rising delay between points, 1.45 % |
 
-Over the whole slice the kit median is 2.13 %, against signoff's bound of 25 % for plain netlists. Seven rows of signoff/pending hold the tables that are not in the slice, each with its error.
+Over the whole slice the kit median is 1.95 %, against signoff's bound of 25 % for plain netlists. The minimum pulse widths against signoff's check at 18.6 ps, from the same run, are below. Each cell worked at signoff's wider pulse and was disturbed at its 30 % narrower one.
 
-- The clear and preset arcs of RESET_B of sg13g2_dfrbp_1 and _2 missed between grid points after three rounds, by up to 11.9 and 14.1 ps in the slew of Q_N rising. Two side states are the slowest at different points of the grid, and each point takes its slew from the slower state, so the slew table has steps that no grid resolves.
-- signoff's arcs check found the minimum high pulse of CLK of both flops, the high pulse of GATE of sg13g2_dlhq_1 and the low pulse of GATE_N of sg13g2_dllrq_1 short by 7 to 9 %. [liberty.left_out] in config/aglitch.toml takes them out, with the internal power of D of sg13g2_sdfbbp_1, which read 16.79 fJ where signoff's runs give up to 9.07 fJ. These were found after the last characterisation, so `aglitch liberty --rewrite` took them out of the committed file, and the command writes the same file from its own tables.
+| pulse | our table | signoff works at | signoff disturbed at | earlier table |
+|---|---|---|---|---|
+| CLK high of sg13g2_dfrbp_1 | 172.6 ps | 184.2 ps | 120.8 ps | 113.1 ps, still failing at 121.6 ps |
+| CLK high of sg13g2_dfrbp_2 | 199.7 ps | 213.4 ps | 139.8 ps | 148.2 ps, still failing at 158.5 ps |
+| GATE high of sg13g2_dlhq_1 | 114.0 ps | 121.8 ps | 79.8 ps | 88.15 ps, still failing at 95.93 ps |
+| GATE_N low of sg13g2_dllrq_1 | 146.3 ps | 155.5 ps | 102.4 ps | 134.3 ps, still failing at 143.6 ps |
+
+signoff judges one internal power group of each input in the state of its when. For D of sg13g2_sdfbbp_1 it took CLK high with SCE high and SCD low, where our rise plus fall of 0.440 fJ stands against its 0.433 fJ, and for D of sg13g2_dfrbp_1 CLK low, the open master, with 14.71 fJ against 14.62 fJ.
 
 ## Sign-off and CI
 
