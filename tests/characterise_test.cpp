@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 #include "characterise/characterise.hpp"
 #include "config/config.hpp"
@@ -67,14 +68,6 @@ struct Command {
     std::string output;
     std::string errors;
 };
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
 
 // aglitch characterise with the given environment changes and arguments, on the project configuration
 Command characterise_command(const std::string& environment, const fs::path& folder, const std::string& arguments = "")

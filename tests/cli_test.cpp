@@ -9,6 +9,7 @@
 
 #include "failure.hpp"
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 #include "cli/options.hpp"
 
@@ -19,14 +20,6 @@ namespace {
 namespace fs = std::filesystem;
 
 const ScratchFolders scratch("cli_test");
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
 
 struct Command {
     int status = -1;

@@ -11,6 +11,7 @@
 #include "environment.hpp"
 #include "failure.hpp"
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 #include "config/config.hpp"
 #include "immunity/bisection.hpp"
@@ -47,14 +48,6 @@ const Row& row_named(const CellPlan& plan, const std::string& name)
         if (row.name() == name)
             return row;
     throw std::runtime_error(plan.cell + " has no row " + name);
-}
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 // A bisection run to its end against a known threshold, and its bracket before the last step

@@ -7,6 +7,7 @@
 #include <gtest/gtest.h>
 
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 namespace aglitch {
 
@@ -15,14 +16,6 @@ namespace {
 namespace fs = std::filesystem;
 
 const ScratchFolders scratch("liberty_failure_test");
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
 
 struct Command {
     int status = -1;

@@ -11,6 +11,7 @@
 #include "liberty/characterise.hpp"
 #include "liberty/reader.hpp"
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 namespace aglitch::liberty {
 
@@ -19,14 +20,6 @@ namespace {
 namespace fs = std::filesystem;
 
 const ScratchFolders scratch("liberty_pulse_test");
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
 
 // The project's configuration on a grid of two slews and two loads, one constraint slew and one refinement round, so
 // that a run with the stand-in ngspice stays short

@@ -106,16 +106,22 @@ double smooth(double slew_s, double load_f) { return 100e-12 + 0.5 * slew_s + 2e
 const std::vector<double> grid_slews = {10e-12, 100e-12, 1000e-12};
 const std::vector<double> grid_loads = {1e-15, 10e-15, 100e-15};
 
-// Samples at the grid and every check point, with one sample moved so that the table misses it by error_share of
-// the sample
-std::map<std::pair<double, double>, double> samples_with(const std::pair<double, double>& moved, double error_share)
+// Samples of a delay at the grid and every check point
+std::map<std::pair<double, double>, double> sampled(double (*delay)(double, double))
 {
     std::map<std::pair<double, double>, double> samples;
     for (double slew : grid_slews)
         for (double load : grid_loads)
-            samples[{slew, load}] = smooth(slew, load);
+            samples[{slew, load}] = delay(slew, load);
     for (const auto& point : check_points(grid_slews, grid_loads))
-        samples[point] = smooth(point.first, point.second);
+        samples[point] = delay(point.first, point.second);
+    return samples;
+}
+
+// The same of the smooth table, with one sample moved so that the table misses it by error_share of the sample
+std::map<std::pair<double, double>, double> samples_with(const std::pair<double, double>& moved, double error_share)
+{
+    std::map<std::pair<double, double>, double> samples = sampled(smooth);
     EXPECT_TRUE(samples.count(moved)) << "the moved point is no check point";
     samples[moved] = smooth(moved.first, moved.second) / (1 - error_share);
     return samples;
@@ -500,17 +506,6 @@ namespace {
 // first is slower at small slews and the second at large ones
 double first_state(double slew_s, double load_f) { return 20e-12 + 0.1 * slew_s + 2e3 * load_f; }
 double second_state(double slew_s, double load_f) { return 10e-12 + 0.3 * slew_s + 2e3 * load_f; }
-
-std::map<std::pair<double, double>, double> sampled(double (*state)(double, double))
-{
-    std::map<std::pair<double, double>, double> samples;
-    for (double slew : grid_slews)
-        for (double load : grid_loads)
-            samples[{slew, load}] = state(slew, load);
-    for (const auto& point : check_points(grid_slews, grid_loads))
-        samples[point] = state(point.first, point.second);
-    return samples;
-}
 
 // The single table keeps the slower state at every point, and so does the stand-in value between points
 std::map<std::pair<double, double>, double> slowest_of(const std::map<std::pair<double, double>, double>& a,

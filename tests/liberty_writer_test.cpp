@@ -9,6 +9,7 @@
 
 #include "failure.hpp"
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 #include "liberty/writer.hpp"
 #include "liberty_sample.hpp"
@@ -239,14 +240,6 @@ std::string table_values(const std::string& group, const std::string& table)
         rows += (rows.empty() ? "" : "|") + rest.substr(open + 1, close - open - 1);
     }
     return rows;
-}
-
-std::string text_of(const fs::path& file)
-{
-    std::ifstream stream(file);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
