@@ -274,17 +274,20 @@ signoff judges one internal power group of each input in the state of its when. 
 
 ## Sign-off and CI
 
-signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every [[spec]] row, with the 30 V_TICN rows and the 10 playback rows. signoff/aglitch.toml holds [library] with the five victims and sg13g2_buf_8, the benches and the planted faults, and models.no_liberty, which says that the spec rows judge the glitch and immunity models at the typ corner.
+signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's copy of the specification's locked limits file. It holds the kind (models), the kit, the typ corner and the bound of every [[spec]] row, with the 30 V_TICN rows and the 10 playback rows. signoff/aglitch.toml holds [library] with the five victims and sg13g2_buf_8, the benches, the row of the bench vticn_point and the planted faults, and models.no_liberty, which says that the spec rows judge the glitch and immunity models at the typ corner.
 
 | bench | command | rows |
 |---|---|---|
 | glitch | `aglitch validate` on signoff's header and netlist | peak, V_TICN and width at the worst unseen point, V_TICN sign and size for each of the 30 groups of cell, receiver pin and polarity |
 | edge | `aglitch validate --points fixed` | signed peak at two fixed points inside the tables, on every victim cell |
 | heating | `aglitch characterise --heating-check` | held-output current at 125 °C by trise against a fixed deck at .temp 125, within 1 % |
+| vticn_point | `aglitch validate --points heating` on signoff's header and netlist | V_TICN sign and size at the drawn point of the largest ngspice V_TICN of sg13g2_dfrbp_1 D held low ([validation.heating_point]), the same figure as the glitch bench gives that group, in a row of signoff/aglitch.toml |
 | wire | `aglitch wire` | recomputed Table 2 and 1000 µm of Metal3 at 25 and 125 °C, within half a unit of the hand value's last digit |
 | playback_CELL, one for each victim | `aglitch playback --cells CELL` on signoff's header and netlist | counts of played widths where a glitch 5 % below a curve upsets some state, and where one 5 % above upsets none, each held to 0 |
 
-Each planted fault is a patch under tests/faults that signoff applies to a copy of the project. A copied CMake tree would compile the original sources, so each fault's build configures a fresh tree under a relative path with ccache based at the copy's root, and the test FaultBuild.PatchedSourceChangesTheCopiedBinary shows that a patched source reaches the copy's binary.
+Each planted fault is a patch under tests/faults that signoff applies to a copy of the project. A copied CMake tree would compile the original sources, so each fault's build configures a fresh tree under a relative path with ccache based at the copy's root, and the test FaultBuild.PatchedSourceChangesTheCopiedBinary shows that a patched source reaches the copy's binary. The fresh tree is planted/, at the depth of build/. ccache hashes the include paths relative to the build folder, so a tree one level deeper, as build/planted was, saw ../../src where the original build saw ../src and missed the cache on every compile. A fault's build took 2 min 23 s on two cores that way, and takes 3 s now that only the patched file compiles.
+
+The victim-left-unheated fault is caught by a bench of its own, vticn_point, which runs only the drawn point of sg13g2_dfrbp_1 D held low where ngspice gives the largest V_TICN (27.94 mV at 116.8 ps, 952.5 µm, 481.5 µm and 121.8 °C). The fault therefore reruns two ngspice runs in about 10 s instead of the 240 runs of the glitch bench. The locked rows vticn_largest_* still run in the glitch bench on the clean copy.
 
 | fault | caught by | value with the fault |
 |---|---|---|
@@ -292,22 +295,32 @@ Each planted fault is a patch under tests/faults that signoff applies to a copy 
 | sign of αR flipped | metal3_resistance_125c | 288.8 Ω against 591.2 |
 | temperature fed in kelvin | held_current_125c | 38.6 % against 1 % |
 | aggressor edge reversed | fixed_peak_error | 1220 mV against 20 mV |
-| victim left unheated | vticn_largest_dfrbp_1_d_held_low | 2.5 against 1 |
+| victim left unheated | vticn_point_dfrbp_1_d_held_low | 2.5 against 1 |
 | noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | 150 of 150 played widths against 0 |
 
 The slice has a configuration of its own, signoff/slice.toml with the locked signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
 
 | fault | caught by | value with the fault |
 |---|---|---|
-| rise and fall of the CLK to Q arc of sg13g2_dfrbp_1 swapped in the writer | arcs | CLK to Q falling delay 1241 ps against 1086 ps in ngspice, +14.3 % |
+| rise and fall of the CLK to Q arc of sg13g2_dfrbp_1 swapped in the writer | arcs | CLK to Q falling delay 1605 ps against 1386 ps in ngspice at 80 ps and 300 fF, +15.7 % |
 
 The swap fault's build rewrites the committed slice with `aglitch liberty --rewrite`, so signoff judges the patched writer's file. The height fault is a patch of the Liberty writer. Its build rewrites the committed noise immunity files from their own curves with `aglitch immunity --rewrite`, so the playback of sg13g2_dfrbp_1 plays the written heights, and a glitch played 5 % below a written height then lies 4.5 % above the measured one.
 
-CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. OpenSTA and Yosys are not given the noise immunity files by signoff, so our own check tools/check_immunity_liberty.sh, run by the unit tests, reads each file in OpenSTA with no warning and maps tests/cases/immunity_design.v with Yosys onto the files of each temperature. Two flops and two latches of the design map to sg13g2_dfrbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1. Yosys's dfflibmap skips sg13g2_sdfbbp_1, whose next_state is a scan multiplexer that names no flop output, and it builds a flop with both asynchronous clear and preset from two flops, a latch and a multiplexer. Neither kind is in the design, and the row plan:yosys:scan_flop in signoff/pending holds them. Neither tool reads the noise immunity groups' values, so our own reader in `aglitch playback` checks each table's widths and heights.
+CI also rebuilds one row of the noise immunity curves, CLK held low of sg13g2_dfrbp_1 at 125 °C, into build/immunity_sample with the same command that wrote liberty/immunity_sample, and signoff's [[rebuilt]] check holds the two equal. Neither OpenSTA nor Yosys reads the noise immunity groups' values, so our own reader in `aglitch playback` checks each table's widths and heights.
+
+Yosys maps tests/cases/slice_design.v onto the slice alone (tools/check_slice_mapping.sh) and tests/cases/immunity_design.v onto the noise immunity files of each temperature (tools/check_immunity_liberty.sh, which also reads each file in OpenSTA with no warning), both run by the unit tests. dfflibmap cannot read the next_state of sg13g2_sdfbbp_1, which is a scan multiplexer, so our techmap synth/map_clear_preset.v maps each flop with asynchronous clear and preset onto it, with SCE and SCD tied low, after dfflegalize has moved any enable into logic. Yosys's flop clears when both inputs are active, while sg13g2_sdfbbp_1 holds Q high in our ngspice run, in its ff group and in the kit's Verilog model. The techmap therefore holds SET_B high while RESET_B is low. abc maps this mask, and the inverters that the other polarities need, from a glue library. The slice is its own glue, with sg13g2_inv_1 and sg13g2_nand2b_1. The noise immunity files hold only the five victims, so their check takes the glue from the kit's typ 1.20 V file, of their own process and supply, and reads only its cells' functions.
+
+| clock | preset | clear | glue |
+|---|---|---|---|
+| rising | low | low | one sg13g2_nand2b_1 |
+| rising | low or high | high or low, not both low | one sg13g2_inv_1 and one sg13g2_nand2b_1 |
+| falling | any | any | as rising, and one sg13g2_inv_1 on CLK |
+
+Each mapped netlist is simulated in Icarus Verilog 13 beside its design, in 4000 steps. At each step one input, picked from a fixed seed, changes, and every output is compared 1 ns later wherever the design holds 0 or 1. The cells follow the kit's Verilog model where it lies. The Yosys cells of the design follow our own models in synth/yosys_cells_reference.v, because simcells.v models $_DFFSR_ on edges and misses a preset still held when the clear lets go. The check fails on any mismatch. It also fails when a flop with clear and preset never reached both inputs active, each alone, the release of each while the other holds, or the capture of 0 and of 1. The slice design maps its 14 flops and latches, 10 of them onto sg13g2_sdfbbp_1 with 12 sg13g2_inv_1 and 15 sg13g2_nand2b_1, and passes with no mismatch. The techmap without the mask gives 10,830 mismatches, and without the inverter of an active-high clear 12,321.
 
 The edge fault is caught at fixed points, where ngspice gives held-low and held-high peaks 61 to 106 mV apart on every victim cell (reports/fixed_points.md), so even a fault that swapped the polarities would miss the 20 mV bound. The fault values come from the CI run below, whose `signoff run signoff/aglitch.toml` ended SIGNOFF PASS with 50 of 50 spec items, 6 of 6 faults and the sample rebuilt with no entry differing.
 
-.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, signoff and the kit, builds, runs the unit tests by the README's command, characterises all five victim cells afresh, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. It fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
+.ci/run installs the packages it uses, checks ngspice 45, sta, yosys, Icarus Verilog, signoff and the kit, builds, characterises all five victim cells afresh, runs the unit tests by the README's command, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. The unit tests of the glitch model read the tables that the characterisation stage has just written (AGLITCH_CHARACTERISED), where a run of the README's command alone characterises them itself. CI fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
 A run of .ci/run on a fresh clone of the commit before these stage times were written, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 34 minutes.
 
