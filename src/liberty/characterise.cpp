@@ -354,7 +354,6 @@ std::vector<ArcRow> split_by_side(const CellModel& model, const std::vector<ArcR
     return split;
 }
 
-
 std::string timing_type_of(const CellModel& model, const Transition& transition)
 {
     const std::vector<std::string> clears = model.clear_pins();
@@ -922,7 +921,8 @@ std::vector<Search> plan_searches(const Context& context)
     };
     std::vector<Pulse> pulses;
     auto add_pulse = [&](const std::string& pin, bool high, const Vector& before, bool stored, bool expected, bool delay_from_first) {
-        pulses.push_back({pin, high, before, expected, delay_from_first, model.prepare(stored, before), "stored " + std::to_string(stored) + " by " + clock});
+        pulses.push_back({pin, high, before, expected, delay_from_first, model.prepare(stored, before),
+                          "stored " + std::to_string(stored) + " by " + clock});
         for (const std::string& reset : stored ? model.preset_pins() : model.clear_pins()) {
             if (reset == pin)
                 continue;
