@@ -141,7 +141,7 @@ The third review read the plan after the Liberty slice was built and looked for 
      - Yosys's flop with clear and preset stores 0 when both are active, and sg13g2_sdfbbp_1 stores 1, so a techmap that only ties SCE low gives a netlist that differs from its RTL, which a check that the cell is present would pass.
      - high
      - The techmap masks the preset while the clear is active, and the mapped design is checked against its RTL by simulation with vectors that assert both inputs and each polarity.
-     - STATUS_T4
+     - Built. synth/map_clear_preset.v maps all eight polarities of clock, clear and preset onto sg13g2_sdfbbp_1 with SCE and SCD tied low and SET_B held high while RESET_B is low. tools/check_slice_mapping.sh maps tests/cases/slice_design.v with the slice alone, 10 of its 14 flops and latches onto sg13g2_sdfbbp_1, and simulates the mapped netlist against the design in Icarus Verilog with the kit's Verilog cell models over 4000 steps that reach both inputs active, each alone and each release, with no mismatch. The test liberty_slice_mapping_check_cases plants a techmap without the mask (10,830 mismatches), without the inverter of an active-high clear (12,321) and without the clock inverter of a falling-edge flop (508), and each fails. tools/check_immunity_liberty.sh requires sg13g2_sdfbbp_1 in the mapping onto the noise immunity files.
    * - T5
      - In a batched ngspice process a tran that stops short leaves the loop running and quit returns 0, so the next measurement reads a stale plot, and a glitch 5 % below the curve that aborts before Q moves reads as no upset.
      - high

@@ -29,6 +29,7 @@ command -v sta >/dev/null || fail "sta (OpenSTA) is not on PATH"
 sta -version >/dev/null 2>&1 || fail "sta does not run"
 command -v yosys >/dev/null || fail "yosys is not on PATH"
 yosys -V >/dev/null 2>&1 || fail "yosys does not run"
+[ -x /usr/bin/python3 ] || fail "/usr/bin/python3 is missing; the stand-ins of ngspice in the tests run under the system's Python"
 command -v iverilog >/dev/null || fail "iverilog is not on PATH; the Yosys mapping checks need Icarus Verilog 13"
 iverilog_version=$(iverilog -V 2>&1 | sed -n 1p)
 [[ $iverilog_version =~ ^Icarus\ Verilog\ version\ 13\. ]] || fail "iverilog is not version 13: $iverilog_version"

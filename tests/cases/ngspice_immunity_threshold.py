@@ -1,8 +1,10 @@
-#!/usr/bin/env python3
+#!/usr/bin/python3
 # Stands in for ngspice on a noise immunity deck. A state upsets when the glitch height in V is at or above
 # a + b / width_ps, with "state a b" entries separated by ";" in AGLITCH_IMMUNITY_THRESHOLDS. An entry may add
 # "from_ps to_ps share", a notch that lowers the threshold by that share for widths inside it.
 # Not for data rows, where a flop state that is to change Q must end away from the rail of its excursion.
+# It runs under the system's Python, since a version manager's shim on PATH adds a tenth of a second to each
+# of its hundreds of starts.
 import os
 import re
 import sys

@@ -1,8 +1,10 @@
-#!/usr/bin/env python3
+#!/usr/bin/python3
 # Stands in for ngspice on a deck of `aglitch liberty`. Its cell works after a pulse that is at least as wide, middle
 # to middle of its edges, as the limit that AGLITCH_PULSE_LIMITS_PS gives for the pulse's side state, as entries
 # "SIDE=PS" separated by ";", and fails after a narrower one. Arcs, leakage and pins get fixed values, and every
 # other constraint probe fails, so that its search ends on its first step.
+# It runs under the system's Python, since a version manager's shim on PATH adds a tenth of a second to each
+# of its hundreds of starts.
 import os
 import re
 import sys
