@@ -21,7 +21,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The 15 mV V_TICN bound passes a model that ignores heating. Our validation draw gives V_TICN from 11 to 32 mV on SG13G2, so a solver that leaves the victim unheated reports 0, misses by only 11 mV on the held-high points, and a swapped sense at 7 mV would be only 14 mV off.
      - high
      - At the largest ngspice \|V_TICN\| the prediction must lie within 40 % of it, which also fixes its sign. A planted fault leaves the victim unheated.
-     - The 30 spec rows vticn_largest_CELL_PIN_POLARITY of the glitch bench, one for each victim cell, receiver pin and polarity. The fault unheated_victim, caught by the row vticn_point_dfrbp_1_d_held_low of the bench vticn_point, which runs the drawn point of the largest ngspice V_TICN of sg13g2_dfrbp_1 D held low alone (2.5 against 1 with the fault, 0.0055 without). Validation.VticnRatioJustPastFortyPercentAndWrongSign.
+     - The 30 spec rows vticn_largest_CELL_PIN_POLARITY of the glitch bench, one for each victim cell, receiver pin and polarity. The fault unheated_victim, caught by the row vticn_point_dfrbp_1_d_held_low of the bench vticn_point, which runs the drawn point of the largest ngspice V_TICN of sg13g2_dfrbp_1 D held low alone (2.5 against 1 with the fault, 0.013 without). Validation.VticnRatioJustPastFortyPercentAndWrongSign.
    * - R2
      - Replaying the aggressor's first stage from waveforms recorded at the grid slews leaves an unseen slew without a waveform and with the wrong Miller loading.
      - high

@@ -104,14 +104,16 @@ The glitch is measured at the victim's receiver pin from the aggressor's edge on
 
 The reference deck sets the victim's state as the held-output deck does, and the receiver's state as the table above gives it. For D and RESET_B the receiver's clock pulses from 1600 to 1930 ps, after the victim has settled, and for CLK its reset is low until 130 ps. A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves, the receiver's Q sits within 1 mV of its stored level and stays within 10 % of VDD of it through the glitch, and ngspice's own extremes agree with the written waveform within 0.1 mV. A held-high victim on 1000 µm reaches 1 mV of its rail only at about 2.0 ns, so the event stays at 2.5 ns.
 
+The reference transient takes at most 5 ps a step. The circuit holds three cells and sg13g2_buf_8, and at 2 ps a run of 4.5 ns took 6.7 s on one core, almost all in the device evaluation of its 2,277 time points, so the 240 runs of the glitch bench came to 27 minutes of one core. We ran the 240 decks of one glitch bench again at 2, 5 and 10 ps. Against 2 ps, 5 ps moved no peak by more than 0.84 mV and no V_TICN by more than 0.77 mV, in 3.3 s a run, while 10 ps moved a peak by 3.2 mV and a V_TICN by 2.1 mV. The table above is from 5 ps, and against the same run at 2 ps its worst peak error moved from −15.21 to −15.03 mV and its worst V_TICN error from −3.19 to −2.94 mV.
+
 The worst point of each figure is held to the bounds of the design. The bench stops before any run when a configured cell, receiver pin or polarity has no tables.
 
 | figure | bound | worst, run `aglitch validate --jobs 6` | where |
 |---|---|---|---|
-| glitch peak | 20 mV | −15.21 mV | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
-| V_TICN | 15 mV | −3.19 mV | sg13g2_dllrq_1, CLK, held low, 114 °C |
-| width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.514 | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
-| V_TICN error over 40 % of the largest ngspice V_TICN of a group | 1 | 0.330 | sg13g2_sdfbbp_1, CLK, held high |
+| glitch peak | 20 mV | −15.03 mV | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
+| V_TICN | 15 mV | −2.94 mV | sg13g2_dfrbp_1, CLK, held low, 117 °C |
+| width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.510 | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
+| V_TICN error over 40 % of the largest ngspice V_TICN of a group | 1 | 0.344 | sg13g2_sdfbbp_1, CLK, held high |
 
 The sign and size of V_TICN are judged at the largest ngspice |V_TICN| of each of the 30 groups, with no floor, so a table whose V_TICN has the wrong sign fails even where another table holds the largest value. reports/accuracy.md gives the worst errors of every group, every point and the per-cell histograms, whose bins are a tenth of each figure's bound.
 
@@ -287,7 +289,7 @@ signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's 
 
 Each planted fault is a patch under tests/faults that signoff applies to a copy of the project. A copied CMake tree would compile the original sources, so each fault's build configures a fresh tree under a relative path with ccache based at the copy's root, and the test FaultBuild.PatchedSourceChangesTheCopiedBinary shows that a patched source reaches the copy's binary. The fresh tree is planted/, at the depth of build/. ccache hashes the include paths relative to the build folder, so a tree one level deeper, as build/planted was, saw ../../src where the original build saw ../src and missed the cache on every compile. A fault's build took 2 min 23 s on two cores that way, and takes 3 s now that only the patched file compiles.
 
-The victim-left-unheated fault is caught by a bench of its own, vticn_point, which runs only the drawn point of sg13g2_dfrbp_1 D held low where ngspice gives the largest V_TICN (27.94 mV at 116.8 ps, 952.5 µm, 481.5 µm and 121.8 °C). The fault therefore reruns two ngspice runs in about 10 s instead of the 240 runs of the glitch bench. The locked rows vticn_largest_* still run in the glitch bench on the clean copy.
+The victim-left-unheated fault is caught by a bench of its own, vticn_point, which runs only the drawn point of sg13g2_dfrbp_1 D held low where ngspice gives the largest V_TICN (28.15 mV at 116.8 ps, 952.5 µm, 481.5 µm and 121.8 °C). The fault therefore reruns two ngspice runs in about 10 s instead of the 240 runs of the glitch bench. The locked rows vticn_largest_* still run in the glitch bench on the clean copy.
 
 | fault | caught by | value with the fault |
 |---|---|---|

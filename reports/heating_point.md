@@ -4,13 +4,13 @@ We run one point of the glitch bench alone, the drawn point of sg13g2_dfrbp_1 D 
 
 | figure | bound | value |
 |---|---|---|
-| vticn_ratio_sg13g2_dfrbp_1_d_held_low | 1 | 0.006 |
+| vticn_ratio_sg13g2_dfrbp_1_d_held_low | 1 | 0.013 |
 
 ## Point
 
 | cell | pin | polarity | slew (ps) | L (um) | Lc (um) | T (C) | peak at T, ngspice / model (mV) | peak at 25 C, ngspice / model (mV) | V_TICN, ngspice / model (mV) | width at T, ngspice / model (ps) | width ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D | held_low | 116.8 | 952.5 | 481.5 | 121.8 | 470.2 / 469.5 | 442.3 / 441.5 | 27.94 / 28.00 | 159.4 / 160.0 | 0.08 |
+| sg13g2_dfrbp_1 | D | held_low | 116.8 | 952.5 | 481.5 | 121.8 | 470.3 / 469.5 | 442.1 / 441.5 | 28.15 / 28.00 | 159.3 / 160.0 | 0.08 |
 
 ## Run
 
