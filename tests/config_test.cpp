@@ -125,7 +125,7 @@ TEST(Config, NegativeStepFails)
 
 TEST(Config, SmallestPositiveStepIsRead)
 {
-    EXPECT_EQ(failure(changed("small_step", "reference_step_ps = 2.0", "reference_step_ps = 1.0e-3")), "");
+    EXPECT_EQ(failure(changed("small_step", "reference_step_ps = 5.0", "reference_step_ps = 1.0e-3")), "");
 }
 
 TEST(Config, ZeroStepCountFails)
