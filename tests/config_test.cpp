@@ -130,14 +130,14 @@ TEST(Config, SmallestPositiveStepIsRead)
 
 TEST(Config, ZeroStepCountFails)
 {
-    const std::string message = failure(changed("zero_steps", "steps = 4000", "steps = 0"));
+    const std::string message = failure(changed("zero_steps", "steps = 3000", "steps = 0"));
     EXPECT_NE(message.find("steps must be 1 or more"), std::string::npos) << message;
 }
 
 TEST(Config, OneStepCountPassesTheCountCheck)
 {
     // One step of 0.5 ps ends before the event at 100 ps, which is a failure of its own
-    const std::string message = failure(changed("one_step", "steps = 4000", "steps = 1"));
+    const std::string message = failure(changed("one_step", "steps = 3000", "steps = 1"));
     EXPECT_EQ(message.find("steps must be 1 or more"), std::string::npos) << message;
     EXPECT_NE(message.find("event_ps must come before the last step"), std::string::npos) << message;
 }

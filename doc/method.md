@@ -75,7 +75,7 @@ The solver is our own modified nodal analysis of the coupled net with the tables
 - One-dimensional tables use cubic Hermite pieces with the monotone slopes of Boost.Math's pchip. Two-dimensional tables use bicubic Hermite patches with the same slopes along each axis. A voltage outside a table is an error that names the node and the time.
 - Tables between two characterised temperatures are linear in T.
 - The start is the DC operating point with capacitors open. Each node carries SPICE's gmin of 1e-12 S to ground.
-- The integration is trapezoidal with a fixed step of 0.5 ps for 4000 steps. The first step and the first step after each corner of the ramp are backward Euler, and each corner is a time point of its own.
+- The integration is trapezoidal with a fixed step of 0.5 ps for 3000 steps, 1.5 ns from the start. The latest half-peak crossing of any point of the tables lies well before 1 ns, and the 30 tables of 2000, 2500, 3000 and 4000 steps are equal to the last digit, so the run stops at 1.5 ns. A glitch that had not fallen back below half its peak by the end would fail its point. The first step and the first step after each corner of the ramp are backward Euler, and each corner is a time point of its own.
 - Newton stops at |Δv| < 1 µV and a residual under 1 nA, after at most 50 iterations. A step that does not converge ends the point with its node and time named, and nothing is written for it.
 - The unknowns are numbered along the lines, net1 first and then the aggressor and victim node of each position side by side, so the matrix is a band two nodes wide.
 - G and C of the RC network are stamped once for each point, and their sum for a pair of integration weights is formed again only when the weights change at a breakpoint.
@@ -212,7 +212,7 @@ Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.s
 - Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below.
 - Leakage is the mean supply current over the last 50 ns of a state held for 1 µs. The inner nodes of a stored state settle through leakage itself, and a probe of sg13g2_dfrbp_1 with RESET_B held low read 15 nA after 10 ns, 2.31 nA after 500 ns and 2.21 nA after 1 µs.
 
-Copies of a cell in one deck share the simulator's time points, so every edge of one probe shortens the steps of all. A deck of twelve copies of sg13g2_dfrbp_1 from the side-state step took 34.9 s, and one of those probes alone 0.29 s with the same delay to seven digits, so one probe to a run is the cheaper form by a factor of ten.
+Copies of a cell in one deck share the simulator's time points, so every edge of one probe shortens the steps of all. A deck of twelve copies of sg13g2_dfrbp_1 from the side-state step took 34.1 s on one core, and one of those probes alone 1.98 s with the same delay to six digits. One probe to a run costs two thirds as much, and each probe's result no longer depends on which probes share its deck, so the CI sample repeats the committed cells probe for probe.
 
 ### Input power
 
