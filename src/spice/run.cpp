@@ -1,3 +1,4 @@
+#include "spice/batch.hpp"
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 
@@ -27,24 +28,6 @@ namespace aglitch::spice {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::vector<std::string> log_lines(const std::string& log)
-{
-    // ngspice ends its progress lines with a bare carriage return, so a message can follow one on the same line
-    std::vector<std::string> result;
-    std::string line;
-    for (char c : log) {
-        if (c == '\n' || c == '\r') {
-            result.push_back(line);
-            line.clear();
-        } else {
-            line += c;
-        }
-    }
-    if (!line.empty())
-        result.push_back(line);
-    return result;
-}
 
 bool parse_number(const std::string& word, double& value)
 {
@@ -156,7 +139,8 @@ int spawn(const fs::path& binary, const Run& run, const Environment& environment
             _exit(126);
         const int input = open("/dev/null", O_RDONLY);
         const int output = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        const int error_output = open(errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        // Appended, so that a batch's begin markers, which the deck echoes to /dev/stderr, land after ngspice's own notes
+        const int error_output = open(errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_APPEND, 0644);
         if (input < 0 || output < 0 || error_output < 0)
             _exit(126);
         dup2(input, 0);
@@ -195,14 +179,20 @@ Outcome accept(const Run& run, int status, const fs::path& binary)
         problems.push_back("ngspice exited with status " + std::to_string(WEXITSTATUS(status)));
     else if (WIFSIGNALED(status))
         problems.push_back("ngspice was stopped by signal " + std::to_string(WTERMSIG(status)));
-    for (const auto& [name, text] : {std::pair<std::string, const std::string&>{log_name(run), outcome.log}, {error_name(run), errors}}) {
-        for (const std::string& line : log_lines(text)) {
-            const std::size_t first = line.find_first_not_of(" \t");
-            const bool error = first != std::string::npos && line.compare(first, 5, "Error") == 0;
-            if (error || line.find("simulation(s) aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos) {
-                problems.push_back(name + " says '" + line.substr(first) + "'");
-                break;
+    if (run.iterations.empty()) {
+        for (const auto& [name, text] : {std::pair<std::string, const std::string&>{log_name(run), outcome.log}, {error_name(run), errors}}) {
+            for (const std::string& line : log_lines(text)) {
+                if (error_line(line)) {
+                    problems.push_back(name + " says '" + line.substr(line.find_first_not_of(" \t")) + "'");
+                    break;
+                }
             }
+        }
+    } else {
+        try {
+            check_batch(outcome.log, errors, run.iterations);
+        } catch (const SpiceError& error) {
+            problems.push_back(error.what());
         }
     }
     if (!problems.empty()) {

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "spice/batch.hpp"
 #include "spice/kit.hpp"
 
 namespace aglitch::spice {
@@ -17,6 +18,8 @@ struct Run {
     std::vector<std::string> expected;
     std::map<std::string, std::size_t> expected_rows;
     std::string stem = "deck";
+    // A batch of several analyses in one process, each judged by its tag; empty for a run of one analysis
+    std::vector<Iteration> iterations;
 };
 
 struct Outcome {
