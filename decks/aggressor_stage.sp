@@ -16,7 +16,9 @@ xstage in out vdd 0 {{name}}
 .control
 set num_threads=1
 
-* current into the output terminal over input by output voltage
+* current into the output terminal over input by output voltage, then the capacitances at each grid point, each a
+* tagged iteration
+{{sweep_begin}}
 dc vin {{low}} {{high}} {{step}} vout {{low}} {{high}} {{step}}
 let k = 0
 while k < length(v(in))
@@ -26,12 +28,16 @@ while k < length(v(in))
   echo "current_row $&input $&output $&current"
   let k = k + 1
 end
+{{sweep_tag}}
 destroy all
 
 * capacitances at each grid point, ac on the input and then on the output
+let iteration = 1
 foreach input {{voltages}}
   alter vin dc = $input
   foreach output {{voltages}}
+    let iteration = iteration + 1
+    {{begin}}
     alter vout dc = $output
 
     alter vin acmag = 1
@@ -49,6 +55,7 @@ foreach input {{voltages}}
     let c_in_out = -1*imag(i(vin))/(2*pi*{{frequency}})
     let c_out_out = -1*imag(i(vout))/(2*pi*{{frequency}})
     echo "capacitance_row $input $output $in_in $&c_in_out $out_in $&c_out_out"
+    {{tag}}
     destroy all
   end
 end

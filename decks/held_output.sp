@@ -31,7 +31,8 @@ if pass = 1
     meas tran state_$node find v(xcell.$node) at={{settle}}
   end
 else
-  * sweep the output from the clocked state, then one ac analysis at each voltage
+  * sweep the output from the clocked state, then one ac analysis at each voltage, each a tagged iteration
+  {{sweep_begin}}
   dc vheld {{low}} {{high}} {{step}}
   let k = 0
   while k < length(v({{output}}))
@@ -40,11 +41,15 @@ else
     echo "current_row $&voltage $&current"
     let k = k + 1
   end
+  {{sweep_tag}}
   destroy all
 
   * Each ac analysis starts from .nodeset, and its operating point current is echoed to show the state held.
   * destroy all keeps the loop fast, since every plot left in memory slows the next analysis.
+  let iteration = 1
   foreach voltage {{voltages}}
+    let iteration = iteration + 1
+    {{begin}}
     alter vheld dc = $voltage
     op
     let current = -1*i(vheld)
@@ -52,6 +57,7 @@ else
     ac lin 1 {{frequency}} {{frequency}}
     let capacitance = -1*imag(i(vheld))/(2*pi*{{frequency}})
     echo "capacitance_row $voltage $op_current $&capacitance"
+    {{tag}}
     destroy all
   end
 end

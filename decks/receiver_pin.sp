@@ -54,9 +54,13 @@ if pass = 2
   end
 end
 if pass = 3
-  * Pin capacitance at each voltage. Each operating point starts with the nodes that the sweep left in place held at
-  * .nodeset and the others free, so that it finds the sweep's state again without a jump across the input stage.
+  * Pin capacitance at each voltage, each a tagged iteration. Each operating point starts with the nodes that the
+  * sweep left in place held at .nodeset and the others free, so that it finds the sweep's state again without a jump
+  * across the input stage.
+  let iteration = 0
   foreach voltage {{voltages}}
+    let iteration = iteration + 1
+    {{begin}}
     alter {{source}} dc = $voltage
     op
     let current = -1*i({{source}})
@@ -68,6 +72,7 @@ if pass = 3
     ac lin 1 {{frequency}} {{frequency}}
     let capacitance = -1*imag(i({{source}}))/(2*pi*{{frequency}})
     echo "capacitance_row $voltage $op_current $&capacitance"
+    {{tag}}
     destroy all
   end
 end

@@ -9,6 +9,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "spice/batch.hpp"
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 
@@ -92,6 +93,38 @@ struct Context {
 
     double trise(double temperature_c) const { return temperature_c - config.kit.ambient_c; }
 };
+
+// TAGGED ITERATIONS
+// A deck that loops over analyses tags each iteration, as spice/batch.hpp sets out, and the reader rejects the whole
+// run, naming the iteration, when a tag is missing or an iteration logs an error
+
+std::string sweep_words(const Context& context)
+{
+    const std::map<std::string, std::string> sweep = context.sweep_fields();
+    return "sweep from=" + sweep.at("low") + " to=" + sweep.at("high") + " step=" + sweep.at("step");
+}
+
+// The sweep is iteration 1 where the deck has one, and each point of the loop follows, numbered by the deck's own
+// counter
+void add_iteration_fields(std::map<std::string, std::string>& fields, const Context& context, const std::string& point_words, bool sweep)
+{
+    if (sweep) {
+        fields["sweep_begin"] = spice::begin_lines("1");
+        fields["sweep_tag"] = spice::tag_lines("1", sweep_words(context), false);
+    }
+    fields["begin"] = spice::begin_lines("$&iteration");
+    fields["tag"] = spice::tag_lines("$&iteration", point_words, false);
+}
+
+std::vector<spice::Iteration> voltage_iterations(const Context& context, bool sweep)
+{
+    std::vector<spice::Iteration> iterations;
+    if (sweep)
+        iterations.push_back({sweep_words(context), 0});
+    for (double voltage : context.grid)
+        iterations.push_back({"voltage=" + number(voltage), 0});
+    return iterations;
+}
 
 std::string instance(const std::string& cell_text, const std::string& cell, double trise)
 {
@@ -347,6 +380,7 @@ spice::Run held_run(const Context& context, const HeldOutputCase& item, int pass
     fields["clock_pulse"] = clock_pulse(state.clock_idle);
     fields["inputs"] = level_sources(state.inputs, {});
     fields["held"] = level;
+    add_iteration_fields(fields, context, "voltage=$voltage", true);
 
     spice::Run run;
     run.folder = held_folder(context, item);
@@ -357,6 +391,7 @@ spice::Run held_run(const Context& context, const HeldOutputCase& item, int pass
             run.expected.push_back("state_" + node);
     } else {
         run.expected_rows = {{"current_row", context.grid.size()}, {"capacitance_row", context.grid.size()}};
+        run.iterations = voltage_iterations(context, true);
     }
     return run;
 }
@@ -462,12 +497,17 @@ spice::Run stage_run(const Context& context, const StageCase& item)
     fields["header"] = context.header;
     fields["subcircuit"] = parts.text;
     fields["name"] = parts.name;
+    add_iteration_fields(fields, context, "input=$input output=$output", true);
 
     spice::Run run;
     run.folder = stage_folder(context, item);
     run.deck = spice::fill(context.stage_template, fields);
     const std::size_t points = context.grid.size() * context.grid.size();
     run.expected_rows = {{"current_row", points}, {"capacitance_row", points}};
+    run.iterations.push_back({sweep_words(context), 0});
+    for (double input : context.grid)
+        for (double output : context.grid)
+            run.iterations.push_back({"input=" + number(input) + " output=" + number(output), 0});
     return run;
 }
 
@@ -641,6 +681,7 @@ spice::Run receiver_run(const Context& context, const ReceiverPinCase& item, int
     fields["outputs"] = joined(outputs);
     fields["substeps"] = std::to_string(receiver_substeps);
     fields["fine_step"] = number(context.config.characterise.voltage_step_v / receiver_substeps);
+    add_iteration_fields(fields, context, "voltage=$voltage", false);
 
     spice::Run run;
     run.folder = receiver_folder(context, item);
@@ -663,6 +704,7 @@ spice::Run receiver_run(const Context& context, const ReceiverPinCase& item, int
         run.expected_rows = {{"capacitance_row", count}};
         for (const std::string& node : outputs)
             run.expected_rows["output_op_row_" + node] = count;
+        run.iterations = voltage_iterations(context, false);
     }
     return run;
 }
