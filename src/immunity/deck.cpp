@@ -2,9 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
+#include <stdexcept>
 
 #include "glitch/reference.hpp"
+#include "spice/batch.hpp"
 #include "spice/deck.hpp"
 #include "spice/kit.hpp"
 
@@ -40,6 +43,110 @@ std::string source_line(const std::string& pin, const State& state, const Points
 
 std::string level_net(Level level) { return level == Level::high ? "vdd" : "0"; }
 
+// The sources, cell and load of one state under one glitch
+std::map<std::string, std::string> state_fields(const Config& config, const CellPlan& plan, const Sources& sources, double trise,
+                                                const State& state, const Stimulus& drive)
+{
+    const std::string cell_text = spice::subcircuit(sources.netlist, plan.cell);
+    const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
+    const ReceiverState& receiver = config.receiver_state;
+    const VictimState& roles = config.victim_state(plan.cell);
+
+    std::string lines;
+    for (const auto& [pin, points] : drive.sources)
+        lines += source_line(pin, state, points) + "\n";
+
+    std::map<std::string, std::string> nets = {{"VDD", "vdd"}, {"VSS", "0"}};
+    for (const std::string& pin : plan.inputs)
+        nets[pin] = node(pin, state);
+    for (const std::string& pin : plan.outputs)
+        nets[pin] = node(pin, state);
+    const std::string output = node(roles.output, state);
+
+    std::map<std::string, std::string> load = {{"VDD", "vdd"}, {"VSS", "0"}, {receiver.data, output}};
+    for (const auto& [pin, level] : receiver.levels)
+        if (pin != receiver.data)
+            load[pin] = level_net(level);
+    for (const std::string& pin : receiver.open)
+        load[pin] = "load_" + lower(pin) + "_" + state.name;
+
+    return {{"state", state.name},
+            {"described", state.described},
+            {"sources", lines},
+            {"instance", glitch::instance("xcell_" + state.name, cell_text, nets, plan.cell + "_heated", "trise=" + spice::number(trise))},
+            {"load", glitch::instance("xload_" + state.name, receiver_text, load, config.cells.receiver, "")},
+            {"output", output},
+            {"rail", spice::number(drive.rail == Level::high ? config.kit.vdd : 0.0)}};
+}
+
+std::string pwl_vector(const Points& points)
+{
+    std::string text = "[";
+    for (const auto& [time, volts] : points)
+        text += " " + spice::number(time) + " " + spice::number(volts);
+    return text + " ]";
+}
+
+std::string suffixed(const std::string& name, std::size_t glitch) { return name + "_" + std::to_string(glitch); }
+
+// Every glitch of a batch on the circuit that its first glitch builds: the same sources, constant ones at the same
+// level, moving ones from the same level at time 0, and each state judged from the same rail
+std::vector<std::vector<Stimulus>> batch_stimuli(const Config& config, const CellPlan& plan, const Batch& batch)
+{
+    if (batch.states.empty() || batch.glitches.empty())
+        throw std::invalid_argument("a batch of " + plan.cell + " " + batch.row.name() + " holds no state or no glitch");
+    std::vector<std::vector<Stimulus>> result;
+    for (const Glitch& glitch : batch.glitches) {
+        result.emplace_back();
+        for (const State& state : batch.states)
+            result.back().push_back(stimulus(config, plan, batch.row, state, glitch.width_s, glitch.height_v));
+    }
+    for (std::size_t g = 1; g < result.size(); ++g) {
+        for (std::size_t n = 0; n < batch.states.size(); ++n) {
+            const Stimulus& first = result.front()[n];
+            const Stimulus& drive = result[g][n];
+            auto differs = [&](const std::string& what) {
+                throw std::logic_error("glitch " + std::to_string(g + 1) + " of the batch of " + plan.cell + " " + batch.row.name() + ", state " +
+                                       batch.states[n].name + ", " + what + " than its first glitch");
+            };
+            if (drive.rail != first.rail || drive.expected != first.expected || drive.excursion != first.excursion)
+                differs("is judged otherwise");
+            if (drive.sources.size() != first.sources.size())
+                differs("has other sources");
+            for (const auto& [pin, points] : drive.sources) {
+                const auto found = first.sources.find(pin);
+                if (found == first.sources.end() || (points.size() == 1) != (found->second.size() == 1))
+                    differs("drives " + pin + " otherwise");
+                if (points.front() != found->second.front())
+                    differs("starts " + pin + " elsewhere");
+            }
+        }
+    }
+    return result;
+}
+
+std::string batch_deck(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder, const Batch& batch,
+                       const std::vector<Stimulus>& first, const std::string& nodeset, const std::string& analysis)
+{
+    const std::string state_template = spice::read_template(decks_folder, "immunity_batch_state.sp");
+    const double trise = batch.temperature_c - config.kit.ambient_c;
+    std::string blocks;
+    for (std::size_t n = 0; n < batch.states.size(); ++n) {
+        std::map<std::string, std::string> fields = state_fields(config, plan, sources, trise, batch.states[n], first[n]);
+        blocks += spice::fill(state_template, fields);
+    }
+    return spice::fill(spice::read_template(decks_folder, "immunity_batch.sp"),
+                       {{"cell", plan.cell},
+                        {"row", batch.row.name()},
+                        {"temperature", spice::number(batch.temperature_c)},
+                        {"count", std::to_string(batch.glitches.size())},
+                        {"header", sources.header},
+                        {"cells", spice::heated_netlist(sources.netlist, {plan.cell, config.cells.receiver})},
+                        {"states", blocks},
+                        {"nodeset", nodeset},
+                        {"analysis", analysis}});
+}
+
 }
 
 spice::Run probe_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
@@ -47,12 +154,8 @@ spice::Run probe_run(const Config& config, const CellPlan& plan, const Sources& 
 {
     if (probe.states.empty())
         throw std::invalid_argument("a probe of " + plan.cell + " " + probe.row.name() + " holds no state");
-    const std::string cell_text = spice::subcircuit(sources.netlist, plan.cell);
-    const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
-    const ReceiverState& receiver = config.receiver_state;
     const std::string state_template = spice::read_template(decks_folder, "immunity_state.sp");
     const double trise = probe.temperature_c - config.kit.ambient_c;
-    const VictimState& roles = config.victim_state(plan.cell);
 
     spice::Run run;
     run.folder = folder;
@@ -63,36 +166,11 @@ spice::Run probe_run(const Config& config, const CellPlan& plan, const Sources& 
         const Stimulus drive = stimulus(config, plan, probe.row, state, probe.width_s, probe.height_v);
         stop = std::max(stop, drive.judged_s);
 
-        std::string lines;
-        for (const auto& [pin, points] : drive.sources)
-            lines += source_line(pin, state, points) + "\n";
-
-        std::map<std::string, std::string> nets = {{"VDD", "vdd"}, {"VSS", "0"}};
-        for (const std::string& pin : plan.inputs)
-            nets[pin] = node(pin, state);
-        for (const std::string& pin : plan.outputs)
-            nets[pin] = node(pin, state);
-        const std::string output = node(roles.output, state);
-
-        std::map<std::string, std::string> load = {{"VDD", "vdd"}, {"VSS", "0"}, {receiver.data, output}};
-        for (const auto& [pin, level] : receiver.levels)
-            if (pin != receiver.data)
-                load[pin] = level_net(level);
-        for (const std::string& pin : receiver.open)
-            load[pin] = "load_" + lower(pin) + "_" + state.name;
-
-        blocks += spice::fill(state_template,
-                              {{"state", state.name},
-                               {"described", state.described},
-                               {"sources", lines},
-                               {"instance", glitch::instance("xcell_" + state.name, cell_text, nets, plan.cell + "_heated",
-                                                             "trise=" + spice::number(trise))},
-                               {"load", glitch::instance("xload_" + state.name, receiver_text, load, config.cells.receiver, "")},
-                               {"output", output},
-                               {"rail", spice::number(drive.rail == Level::high ? config.kit.vdd : 0.0)},
-                               {"from", spice::number(drive.excursion_from_s)},
-                               {"to", spice::number(drive.excursion_to_s)},
-                               {"judged", spice::number(drive.judged_s)}});
+        std::map<std::string, std::string> fields = state_fields(config, plan, sources, trise, state, drive);
+        fields["from"] = spice::number(drive.excursion_from_s);
+        fields["to"] = spice::number(drive.excursion_to_s);
+        fields["judged"] = spice::number(drive.judged_s);
+        blocks += spice::fill(state_template, fields);
         run.expected.push_back("excursion_" + state.name);
         run.expected.push_back("final_" + state.name);
     }
@@ -130,6 +208,117 @@ std::vector<bool> upsets(const Config& config, const CellPlan& plan, const Probe
     for (const State& state : probe.states) {
         const Stimulus drive = stimulus(config, plan, probe.row, state, probe.width_s, probe.height_v);
         result.push_back(upset(config, drive, outcome.values.at("excursion_" + state.name), outcome.values.at("final_" + state.name)));
+    }
+    return result;
+}
+
+// BATCHES
+
+std::string glitch_words(const Glitch& glitch)
+{
+    return "width_ps=" + spice::number(glitch.width_s * 1e12) + " height_mv=" + spice::number(glitch.height_v * 1e3);
+}
+
+spice::Run operating_point_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                               const Batch& batch, const std::filesystem::path& folder)
+{
+    const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    spice::Run run;
+    run.folder = folder;
+    run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), "* found by this run",
+                          spice::read_template(decks_folder, "immunity_operating_point.sp"));
+    run.expected.push_back("vdd");
+    for (const State& state : batch.states)
+        run.expected.push_back(node(config.victim_state(plan.cell).output, state));
+    return run;
+}
+
+std::string nodeset_lines(const spice::Outcome& outcome)
+{
+    std::string text;
+    for (const auto& [name, volts] : outcome.values) {
+        // branch currents and the devices' own internal nodes carry a #
+        if (name.find('#') != std::string::npos)
+            continue;
+        char value[40];
+        std::snprintf(value, sizeof value, "%.17g", volts);
+        text += ".nodeset v(" + name + ")=" + value + "\n";
+    }
+    if (text.empty())
+        throw spice::SpiceError("the run " + outcome.folder.string() + " prints no node voltage");
+    return text;
+}
+
+spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                     const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder)
+{
+    const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    const std::string glitch_template = spice::read_template(decks_folder, "immunity_glitch.sp");
+    const std::string measure_template = spice::read_template(decks_folder, "immunity_glitch_state.sp");
+    const VictimState& roles = config.victim_state(plan.cell);
+
+    spice::Run run;
+    run.folder = folder;
+    std::string glitches;
+    for (std::size_t g = 0; g < batch.glitches.size(); ++g) {
+        const std::string number = std::to_string(g + 1);
+        std::string alters;
+        std::string measures;
+        std::string printed;
+        double stop = 0;
+        for (std::size_t n = 0; n < batch.states.size(); ++n) {
+            const State& state = batch.states[n];
+            const Stimulus& drive = stimuli[g][n];
+            stop = std::max(stop, drive.judged_s);
+            for (const auto& [pin, points] : drive.sources)
+                if (points.size() > 1)
+                    alters += "alter @v" + node(pin, state) + "[pwl] = " + pwl_vector(points) + "\n";
+            measures += spice::fill(measure_template, {{"state", state.name},
+                                                       {"glitch", number},
+                                                       {"from", spice::number(drive.excursion_from_s)},
+                                                       {"to", spice::number(drive.excursion_to_s)},
+                                                       {"judged", spice::number(drive.judged_s)},
+                                                       {"output", node(roles.output, state)}});
+            for (const char* measure : {"excursion_", "final_"}) {
+                printed += (printed.empty() ? "" : " ") + suffixed(measure + state.name, g + 1);
+                run.expected.push_back(suffixed(std::string(measure) + state.name, g + 1));
+            }
+        }
+        const std::string stop_text = spice::number(stop + 10e-12);
+        const std::string words = glitch_words(batch.glitches[g]);
+        glitches += spice::fill(glitch_template, {{"glitch", number},
+                                                  {"begin", spice::begin_lines(number)},
+                                                  {"alters", alters},
+                                                  {"stop", stop_text},
+                                                  {"step", spice::number(config.immunity.step_ps * 1e-12)},
+                                                  {"measures", measures},
+                                                  {"printed", printed},
+                                                  {"tag", spice::tag_lines(number, words, true)}});
+        run.expected.push_back(suffixed("supply", g + 1));
+        run.iterations.push_back({words, std::stod(stop_text)});
+    }
+    run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), nodeset,
+                          spice::fill(spice::read_template(decks_folder, "immunity_glitches.sp"), {{"glitches", glitches}}));
+    return run;
+}
+
+std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch, const spice::Outcome& outcome)
+{
+    const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    std::vector<std::vector<Measured>> result;
+    for (std::size_t g = 0; g < batch.glitches.size(); ++g) {
+        const double supply = outcome.values.at(suffixed("supply", g + 1));
+        if (std::abs(supply - config.kit.vdd) > supply_agreement_v)
+            throw spice::SpiceError("the run " + outcome.folder.string() + " supplies " + spice::number(supply) + " V under glitch " +
+                                    std::to_string(g + 1) + ", not the configured " + spice::number(config.kit.vdd) + " V");
+        result.emplace_back();
+        for (std::size_t n = 0; n < batch.states.size(); ++n) {
+            Measured measured;
+            measured.excursion_v = outcome.values.at(suffixed("excursion_" + batch.states[n].name, g + 1));
+            measured.final_v = outcome.values.at(suffixed("final_" + batch.states[n].name, g + 1));
+            measured.upset = upset(config, stimuli[g][n], measured.excursion_v, measured.final_v);
+            result.back().push_back(measured);
+        }
     }
     return result;
 }

@@ -26,6 +26,47 @@ struct Probe {
 spice::Run probe_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
                      const Probe& probe, const std::filesystem::path& folder);
 
+// One glitch of a batch
+struct Glitch {
+    double width_s = 0;
+    double height_v = 0;
+};
+
+// Several glitches on the states of one probe, played in one ngspice process that loads the models once. Every
+// glitch begins after the operating point, so all share it.
+struct Batch {
+    Row row;
+    double temperature_c = 0;
+    std::vector<State> states;
+    std::vector<Glitch> glitches;
+};
+
+// The first pass of a batch: its circuit's operating point, every node voltage printed in full
+spice::Run operating_point_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                               const Batch& batch, const std::filesystem::path& folder);
+
+// .nodeset lines of every node voltage of a finished operating point run
+std::string nodeset_lines(const spice::Outcome& outcome);
+
+// The second pass: each glitch sets every source that moves and runs the transient, whose operating point starts from
+// the first pass's
+spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                     const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder);
+
+// What one state did under one glitch
+struct Measured {
+    double excursion_v = 0;
+    double final_v = 0;
+    bool upset = false;
+};
+
+// For each glitch of a finished batch, the measures of each state
+std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch,
+                                                  const spice::Outcome& outcome);
+
+// The words of a glitch in its tag
+std::string glitch_words(const Glitch& glitch);
+
 // Q leaves its rail by more than upset_share of VDD inside the excursion window, or sits on the far side of VDD/2
 // from the level it must hold when judged
 bool upset(const Config& config, const Stimulus& stimulus, double excursion_v, double final_v);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <stdexcept>
 
 #include "glitch/parallel.hpp"
@@ -39,7 +40,57 @@ struct Task {
     Row row;
     Played played;
     fs::path folder;
+    std::vector<std::size_t> circuits;
+    std::vector<std::vector<std::string>> upset_below;
 };
+
+// One played glitch of a task, below or above its curve
+struct Planned {
+    std::size_t task;
+    bool above;
+    Glitch glitch;
+};
+
+struct Circuit {
+    std::size_t plan;
+    Row row;
+    double temperature_c;
+    std::vector<State> states;
+    fs::path folder;
+    std::string nodeset;
+    std::vector<Planned> glitches;
+};
+
+struct Counts {
+    int runs = 0;
+    int glitches = 0;
+};
+
+Batch circuit_batch(const Circuit& circuit, const std::vector<Planned>& planned)
+{
+    Batch batch{circuit.row, circuit.temperature_c, circuit.states, {}};
+    for (const Planned& glitch : planned)
+        batch.glitches.push_back(glitch.glitch);
+    return batch;
+}
+
+// A task's slot of one group is written by the one thread that runs that group's circuit
+void record(std::size_t circuit_index, const Circuit& circuit, const std::vector<Planned>& planned,
+            const std::vector<std::vector<Measured>>& measured, std::vector<Task>& tasks)
+{
+    for (std::size_t g = 0; g < planned.size(); ++g) {
+        Task& task = tasks[planned[g].task];
+        const std::size_t group = static_cast<std::size_t>(std::find(task.circuits.begin(), task.circuits.end(), circuit_index) - task.circuits.begin());
+        for (std::size_t n = 0; n < circuit.states.size(); ++n) {
+            if (!measured[g][n].upset)
+                continue;
+            if (planned[g].above)
+                task.played.upset_above = true;
+            else
+                task.upset_below[group].push_back(circuit.states[n].name);
+        }
+    }
+}
 
 const WrittenRow* entry(const ImmunityLibrary& library, const std::string& pin, Level held)
 {
@@ -116,7 +167,7 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
                     played.immune = true;
                     played.width_s = config.immunity.widest_ps * 1e-12;
                     played.height_v = config.kit.vdd;
-                    tasks.push_back({plans.size() - 1, row, played, folder / "immune"});
+                    tasks.push_back({plans.size() - 1, row, played, folder / "immune", {}, {}});
                     continue;
                 }
 
@@ -128,55 +179,94 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
                     played.width_s = widths[k];
                     played.height_v = height_at(points, widths[k]);
                     played.grid = k % 2 == 0;
-                    tasks.push_back({plans.size() - 1, row, played, folder / ("width_" + folder_index(k))});
+                    tasks.push_back({plans.size() - 1, row, played, folder / ("width_" + folder_index(k)), {}, {}});
                 }
             }
         }
     }
 
-    // PLAYBACK
-    std::vector<int> runs(tasks.size(), 0);
-    glitch::in_parallel(tasks.size(), request.jobs, [&](std::size_t k) {
-        Task& task = tasks[k];
-        const CellPlan& plan = plans[task.plan];
-        Played& played = task.played;
-        const std::vector<std::vector<State>> groups = alignment_groups(task.row.states);
-
-        // Below, every state of every alignment
-        const double below_height = played.immune ? played.height_v : played.height_v * (1 - margin);
-        std::vector<spice::Run> below_runs;
-        std::vector<Probe> below_probes;
+    // CIRCUITS
+    // Each row, temperature and alignment group is one circuit, played in batches that load the models once. Its first
+    // pass finds the operating point, which every glitch shares, since each begins after it.
+    std::vector<Circuit> circuits;
+    std::map<std::string, std::size_t> circuit_of;
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const std::vector<std::vector<State>> groups = alignment_groups(tasks[k].row.states);
         for (std::size_t g = 0; g < groups.size(); ++g) {
-            below_probes.push_back({task.row, played.temperature_c, played.width_s, below_height, groups[g]});
-            below_runs.push_back(probe_run(config, plan, request.sources, request.decks, below_probes.back(),
-                                           task.folder / "below" / ("group_" + folder_index(g))));
+            const fs::path folder = tasks[k].folder.parent_path() / ("group_" + folder_index(g));
+            auto [found, added] = circuit_of.emplace(folder.string(), circuits.size());
+            if (added)
+                circuits.push_back({tasks[k].plan, tasks[k].row, tasks[k].played.temperature_c, groups[g], folder, "", {}});
+            tasks[k].circuits.push_back(found->second);
         }
-        const std::vector<spice::Outcome> below = spice::execute(kit, task.folder / "below", below_runs, 1);
-        runs[k] += static_cast<int>(below_runs.size());
-        for (std::size_t g = 0; g < groups.size(); ++g) {
-            const std::vector<bool> verdicts = upsets(config, plan, below_probes[g], below[g]);
-            for (std::size_t n = 0; n < verdicts.size(); ++n)
-                if (verdicts[n])
-                    played.upset_below.push_back(groups[g][n].name);
-        }
-        if (played.immune)
-            return;
+        tasks[k].upset_below.resize(groups.size());
+    }
 
-        // Above, one alignment at a time until a state upsets
-        for (std::size_t g = 0; g < groups.size() && !played.upset_above; ++g) {
-            const Probe probe{task.row, played.temperature_c, played.width_s, played.height_v * (1 + margin), groups[g]};
-            const fs::path step = task.folder / ("above_" + folder_index(g));
-            const std::vector<spice::Outcome> above =
-                spice::execute(kit, step, {probe_run(config, plan, request.sources, request.decks, probe, step / "group")}, 1);
-            runs[k] += 1;
-            const std::vector<bool> verdicts = upsets(config, plan, probe, above.front());
-            played.upset_above = std::find(verdicts.begin(), verdicts.end(), true) != verdicts.end();
-        }
+    // BELOW AT EVERY WIDTH IN EVERY GROUP, ABOVE IN THE FIRST
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const Played& played = tasks[k].played;
+        const double below = played.immune ? played.height_v : played.height_v * (1 - margin);
+        for (std::size_t g = 0; g < tasks[k].circuits.size(); ++g)
+            circuits[tasks[k].circuits[g]].glitches.push_back({k, false, {played.width_s, below}});
+        if (!played.immune)
+            circuits[tasks[k].circuits.front()].glitches.push_back({k, true, {played.width_s, played.height_v * (1 + margin)}});
+    }
+    std::vector<std::size_t> order(circuits.size());
+    for (std::size_t c = 0; c < circuits.size(); ++c)
+        order[c] = c;
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return circuits[a].glitches.size() > circuits[b].glitches.size(); });
+    std::vector<Counts> counts(circuits.size());
+    glitch::in_parallel(order.size(), request.jobs, [&](std::size_t k) {
+        Circuit& circuit = circuits[order[k]];
+        const CellPlan& plan = plans[circuit.plan];
+        const Batch batch = circuit_batch(circuit, circuit.glitches);
+        const fs::path first = circuit.folder / "operating_point";
+        circuit.nodeset = nodeset_lines(
+            spice::execute(kit, first, {operating_point_run(config, plan, request.sources, request.decks, batch, first / "run")}, 1).front());
+        const fs::path second = circuit.folder / "glitches";
+        const spice::Outcome outcome =
+            spice::execute(kit, second, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, second / "run")}, 1).front();
+        counts[order[k]] = {2, static_cast<int>(batch.glitches.size())};
+        record(order[k], circuit, circuit.glitches, batch_measures(config, plan, batch, outcome), tasks);
     });
 
-    for (std::size_t k = 0; k < tasks.size(); ++k) {
-        result.played.push_back(tasks[k].played);
-        result.runs += runs[k];
+    // ABOVE IN THE NEXT GROUP, WHERE NO EARLIER GROUP UPSETS
+    for (std::size_t g = 1;; ++g) {
+        std::vector<std::size_t> pending;
+        for (std::size_t c = 0; c < circuits.size(); ++c)
+            circuits[c].glitches.clear();
+        for (std::size_t k = 0; k < tasks.size(); ++k) {
+            const Played& played = tasks[k].played;
+            if (played.immune || played.upset_above || g >= tasks[k].circuits.size())
+                continue;
+            Circuit& circuit = circuits[tasks[k].circuits[g]];
+            if (circuit.glitches.empty())
+                pending.push_back(tasks[k].circuits[g]);
+            circuit.glitches.push_back({k, true, {played.width_s, played.height_v * (1 + margin)}});
+        }
+        if (pending.empty())
+            break;
+        glitch::in_parallel(pending.size(), request.jobs, [&](std::size_t k) {
+            Circuit& circuit = circuits[pending[k]];
+            const CellPlan& plan = plans[circuit.plan];
+            const Batch batch = circuit_batch(circuit, circuit.glitches);
+            const fs::path step = circuit.folder / "above";
+            const spice::Outcome outcome =
+                spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
+            counts[pending[k]].runs += 1;
+            counts[pending[k]].glitches += static_cast<int>(batch.glitches.size());
+            record(pending[k], circuit, circuit.glitches, batch_measures(config, plan, batch, outcome), tasks);
+        });
+    }
+    for (const Counts& count : counts) {
+        result.runs += count.runs;
+        result.glitches += count.glitches;
+    }
+
+    for (Task& task : tasks) {
+        for (const std::vector<std::string>& names : task.upset_below)
+            task.played.upset_below.insert(task.played.upset_below.end(), names.begin(), names.end());
+        result.played.push_back(task.played);
     }
     return result;
 }

@@ -42,6 +42,7 @@ struct PlaybackResult {
     std::vector<Played> played;
     std::vector<LeftOut> left_out;
     int runs = 0;
+    int glitches = 0;
 };
 
 struct PlaybackRequest {

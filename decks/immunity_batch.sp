@@ -1,0 +1,18 @@
+* noise immunity of {{cell}} {{row}}, {{temperature}} C, {{count}} glitches in one run
+
+* MODELS
+{{header}}
+* CELLS
+{{cells}}
+* SUPPLIES
+.option num_threads=1
+vsupply vdd 0 {vdd}
+
+{{states}}
+* OPERATING POINT
+{{nodeset}}
+
+* ANALYSIS
+{{analysis}}
+
+.end
