@@ -131,10 +131,8 @@ std::string batch_deck(const Config& config, const CellPlan& plan, const Sources
     const std::string state_template = spice::read_template(decks_folder, "immunity_batch_state.sp");
     const double trise = batch.temperature_c - config.kit.ambient_c;
     std::string blocks;
-    for (std::size_t n = 0; n < batch.states.size(); ++n) {
-        std::map<std::string, std::string> fields = state_fields(config, plan, sources, trise, batch.states[n], first[n]);
-        blocks += spice::fill(state_template, fields);
-    }
+    for (std::size_t n = 0; n < batch.states.size(); ++n)
+        blocks += spice::fill(state_template, state_fields(config, plan, sources, trise, batch.states[n], first[n]));
     return spice::fill(spice::read_template(decks_folder, "immunity_batch.sp"),
                        {{"cell", plan.cell},
                         {"row", batch.row.name()},
