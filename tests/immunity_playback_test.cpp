@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include "failure.hpp"
 #include "scratch.hpp"
 
 #include "config/config.hpp"
@@ -195,6 +196,35 @@ TEST(ImmunityBatch, EmptyBatchAndOperatingPointWithoutNodesFail)
     EXPECT_THROW(nodeset_lines(outcome), spice::SpiceError);
     outcome.values["q_q_low"] = 0.1;
     EXPECT_EQ(nodeset_lines(outcome), ".nodeset v(q_q_low)=0.10000000000000001\n");
+}
+
+// The alignment groups of a data row start from the same levels, so the first group's operating point serves the
+// others with each state's nodes renamed, and a group whose states start elsewhere is refused
+TEST(ImmunityBatch, DataGroupsShareTheFirstGroupsOperatingPoint)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    const std::string netlist = spice::read_text(kit.cell_netlist, "cell netlist");
+    const CellPlan plan = plan_cell(config, "sg13g2_dfrbp_1", spice::subcircuit(netlist, "sg13g2_dfrbp_1"));
+    Row row = *std::find_if(plan.rows.begin(), plan.rows.end(), [](const Row& planned) { return planned.name() == "D_held_low"; });
+    row.states = data_states(config, row, 80e-12);
+    const std::vector<State> first = {row.states[0], row.states[5]};
+    const std::vector<State> fourth = {row.states[3], row.states[8]};
+    ASSERT_EQ(first[1].name, "q_high_end_0");
+    ASSERT_EQ(fourth[1].name, "q_high_end_3");
+    const Batch found{row, 25, first, {{100e-12, 0.5}}};
+
+    spice::Outcome outcome;
+    outcome.folder = "operating_point";
+    outcome.values = {{"q_q_low_end_0", 0.25}, {"xcell_q_high_end_0.net3", 1.125}, {"vdd", 1.2}, {"vsupply#branch", -1e-9}};
+    EXPECT_EQ(shared_nodeset_lines(config, plan, found, Batch{row, 25, fourth, {{200e-12, 0.5}}}, outcome),
+              ".nodeset v(q_q_low_end_3)=0.25\n.nodeset v(vdd)=1.2\n.nodeset v(xcell_q_high_end_3.net3)=1.125\n");
+    EXPECT_EQ(shared_nodeset_lines(config, plan, found, found, outcome), nodeset_lines(outcome));
+
+    const std::vector<State> swapped = {fourth[1], fourth[0]};
+    const std::string message = failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 25, swapped, {{100e-12, 0.5}}}, outcome); });
+    EXPECT_NE(message.find("the state q_high_end_3 starts D elsewhere"), std::string::npos) << message;
+    EXPECT_NE(failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 125, fourth, {{100e-12, 0.5}}}, outcome); }), "no failure");
 }
 
 }

@@ -125,6 +125,38 @@ std::vector<std::vector<Stimulus>> batch_stimuli(const Config& config, const Cel
     return result;
 }
 
+// A node belongs to a state where the state's name ends the node's own name or its instance's, as in q_q_low and
+// xcell_q_low.net3
+std::string renamed_node(const std::string& node, const std::map<std::string, std::string>& names)
+{
+    for (const auto& [from, to] : names) {
+        for (std::size_t at = node.find(from); at != std::string::npos; at = node.find(from, at + 1)) {
+            const std::size_t end = at + from.size();
+            if (at > 0 && node[at - 1] == '_' && (end == node.size() || node[end] == '.'))
+                return node.substr(0, at) + to + node.substr(end);
+        }
+    }
+    return node;
+}
+
+std::string renamed_nodeset(const spice::Outcome& outcome, const std::map<std::string, std::string>& names)
+{
+    std::map<std::string, double> nodes;
+    for (const auto& [name, volts] : outcome.values)
+        // branch currents and the devices' own internal nodes carry a #
+        if (name.find('#') == std::string::npos)
+            nodes[renamed_node(name, names)] = volts;
+    std::string text;
+    for (const auto& [name, volts] : nodes) {
+        char value[40];
+        std::snprintf(value, sizeof value, "%.17g", volts);
+        text += ".nodeset v(" + name + ")=" + value + "\n";
+    }
+    if (text.empty())
+        throw spice::SpiceError("the run " + outcome.folder.string() + " prints no node voltage");
+    return text;
+}
+
 std::string batch_deck(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder, const Batch& batch,
                        const std::vector<Stimulus>& first, const std::string& nodeset, const std::string& analysis)
 {
@@ -231,20 +263,34 @@ spice::Run operating_point_run(const Config& config, const CellPlan& plan, const
     return run;
 }
 
-std::string nodeset_lines(const spice::Outcome& outcome)
+std::string nodeset_lines(const spice::Outcome& outcome) { return renamed_nodeset(outcome, {}); }
+
+std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch,
+                                 const spice::Outcome& outcome)
 {
-    std::string text;
-    for (const auto& [name, volts] : outcome.values) {
-        // branch currents and the devices' own internal nodes carry a #
-        if (name.find('#') != std::string::npos)
-            continue;
-        char value[40];
-        std::snprintf(value, sizeof value, "%.17g", volts);
-        text += ".nodeset v(" + name + ")=" + value + "\n";
+    auto fail = [&](const std::string& why) {
+        throw std::logic_error("the operating point of " + plan.cell + " " + found.row.name() + " cannot serve " + batch.row.name() +
+                               " at " + spice::number(batch.temperature_c) + " C: " + why);
+    };
+    if (found.row.name() != batch.row.name() || found.temperature_c != batch.temperature_c || found.states.size() != batch.states.size())
+        fail("the rows, temperatures or states differ");
+    if (found.glitches.empty())
+        fail("it holds no glitch");
+    std::map<std::string, std::string> names;
+    const Glitch& glitch = found.glitches.front();
+    for (std::size_t n = 0; n < batch.states.size(); ++n) {
+        const Stimulus a = stimulus(config, plan, found.row, found.states[n], glitch.width_s, glitch.height_v);
+        const Stimulus b = stimulus(config, plan, batch.row, batch.states[n], glitch.width_s, glitch.height_v);
+        if (a.sources.size() != b.sources.size())
+            fail("the state " + batch.states[n].name + " has other sources");
+        for (const auto& [pin, points] : a.sources) {
+            const auto other = b.sources.find(pin);
+            if (other == b.sources.end() || points.front() != other->second.front() || (points.size() == 1) != (other->second.size() == 1))
+                fail("the state " + batch.states[n].name + " starts " + pin + " elsewhere");
+        }
+        names[found.states[n].name] = batch.states[n].name;
     }
-    if (text.empty())
-        throw spice::SpiceError("the run " + outcome.folder.string() + " prints no node voltage");
-    return text;
+    return renamed_nodeset(outcome, names);
 }
 
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,

@@ -48,6 +48,11 @@ spice::Run operating_point_run(const Config& config, const CellPlan& plan, const
 // .nodeset lines of every node voltage of a finished operating point run
 std::string nodeset_lines(const spice::Outcome& outcome);
 
+// The same for a batch of the same row and temperature whose states start from the same levels under other names, as
+// the alignment groups of a data row do, with each state's nodes renamed. A state that starts elsewhere is an error.
+std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch,
+                                 const spice::Outcome& outcome);
+
 // The second pass: each glitch sets every source that moves and runs the transient, whose operating point starts from
 // the first pass's
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,

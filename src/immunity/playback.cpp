@@ -57,6 +57,7 @@ struct Circuit {
     double temperature_c;
     std::vector<State> states;
     fs::path folder;
+    std::size_t first_group;
     std::string nodeset;
     std::vector<Planned> glitches;
 };
@@ -66,18 +67,18 @@ struct Counts {
     int glitches = 0;
 };
 
-Batch circuit_batch(const Circuit& circuit, const std::vector<Planned>& planned)
+Batch circuit_batch(const Circuit& circuit)
 {
     Batch batch{circuit.row, circuit.temperature_c, circuit.states, {}};
-    for (const Planned& glitch : planned)
+    for (const Planned& glitch : circuit.glitches)
         batch.glitches.push_back(glitch.glitch);
     return batch;
 }
 
 // A task's slot of one group is written by the one thread that runs that group's circuit
-void record(std::size_t circuit_index, const Circuit& circuit, const std::vector<Planned>& planned,
-            const std::vector<std::vector<Measured>>& measured, std::vector<Task>& tasks)
+void record(std::size_t circuit_index, const Circuit& circuit, const std::vector<std::vector<Measured>>& measured, std::vector<Task>& tasks)
 {
+    const std::vector<Planned>& planned = circuit.glitches;
     for (std::size_t g = 0; g < planned.size(); ++g) {
         Task& task = tasks[planned[g].task];
         const std::size_t group = static_cast<std::size_t>(std::find(task.circuits.begin(), task.circuits.end(), circuit_index) - task.circuits.begin());
@@ -186,8 +187,9 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
     }
 
     // CIRCUITS
-    // Each row, temperature and alignment group is one circuit, played in batches that load the models once. Its first
-    // pass finds the operating point, which every glitch shares, since each begins after it.
+    // Each row, temperature and alignment group is one circuit, played in batches that load the models once. Every
+    // glitch begins after the operating point, so all glitches of a circuit share it, and the groups of a data row,
+    // which differ only in where the capturing edge falls, share the first group's.
     std::vector<Circuit> circuits;
     std::map<std::string, std::size_t> circuit_of;
     for (std::size_t k = 0; k < tasks.size(); ++k) {
@@ -196,7 +198,8 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
             const fs::path folder = tasks[k].folder.parent_path() / ("group_" + folder_index(g));
             auto [found, added] = circuit_of.emplace(folder.string(), circuits.size());
             if (added)
-                circuits.push_back({tasks[k].plan, tasks[k].row, tasks[k].played.temperature_c, groups[g], folder, "", {}});
+                circuits.push_back({tasks[k].plan, tasks[k].row, tasks[k].played.temperature_c, groups[g], folder,
+                                    g == 0 ? circuits.size() : tasks[k].circuits.front(), "", {}});
             tasks[k].circuits.push_back(found->second);
         }
         tasks[k].upset_below.resize(groups.size());
@@ -211,23 +214,40 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
         if (!played.immune)
             circuits[tasks[k].circuits.front()].glitches.push_back({k, true, {played.width_s, played.height_v * (1 + margin)}});
     }
+    std::vector<std::size_t> first_groups;
+    for (std::size_t c = 0; c < circuits.size(); ++c)
+        if (circuits[c].first_group == c)
+            first_groups.push_back(c);
+    std::vector<spice::Outcome> operating_points(circuits.size());
+    glitch::in_parallel(first_groups.size(), request.jobs, [&](std::size_t k) {
+        const Circuit& circuit = circuits[first_groups[k]];
+        const fs::path step = circuit.folder / "operating_point";
+        operating_points[first_groups[k]] =
+            spice::execute(kit, step, {operating_point_run(config, plans[circuit.plan], request.sources, request.decks, circuit_batch(circuit), step / "run")}, 1)
+                .front();
+    });
+    for (Circuit& circuit : circuits) {
+        const Circuit& first = circuits[circuit.first_group];
+        circuit.nodeset = shared_nodeset_lines(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), operating_points[circuit.first_group]);
+    }
+
     std::vector<std::size_t> order(circuits.size());
     for (std::size_t c = 0; c < circuits.size(); ++c)
         order[c] = c;
     std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return circuits[a].glitches.size() > circuits[b].glitches.size(); });
     std::vector<Counts> counts(circuits.size());
+    for (std::size_t c : first_groups)
+        counts[c].runs = 1;
     glitch::in_parallel(order.size(), request.jobs, [&](std::size_t k) {
-        Circuit& circuit = circuits[order[k]];
+        const Circuit& circuit = circuits[order[k]];
         const CellPlan& plan = plans[circuit.plan];
-        const Batch batch = circuit_batch(circuit, circuit.glitches);
-        const fs::path first = circuit.folder / "operating_point";
-        circuit.nodeset = nodeset_lines(
-            spice::execute(kit, first, {operating_point_run(config, plan, request.sources, request.decks, batch, first / "run")}, 1).front());
-        const fs::path second = circuit.folder / "glitches";
+        const Batch batch = circuit_batch(circuit);
+        const fs::path step = circuit.folder / "glitches";
         const spice::Outcome outcome =
-            spice::execute(kit, second, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, second / "run")}, 1).front();
-        counts[order[k]] = {2, static_cast<int>(batch.glitches.size())};
-        record(order[k], circuit, circuit.glitches, batch_measures(config, plan, batch, outcome), tasks);
+            spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
+        counts[order[k]].runs += 1;
+        counts[order[k]].glitches += static_cast<int>(batch.glitches.size());
+        record(order[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
     });
 
     // ABOVE IN THE NEXT GROUP, WHERE NO EARLIER GROUP UPSETS
@@ -247,15 +267,15 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
         if (pending.empty())
             break;
         glitch::in_parallel(pending.size(), request.jobs, [&](std::size_t k) {
-            Circuit& circuit = circuits[pending[k]];
+            const Circuit& circuit = circuits[pending[k]];
             const CellPlan& plan = plans[circuit.plan];
-            const Batch batch = circuit_batch(circuit, circuit.glitches);
+            const Batch batch = circuit_batch(circuit);
             const fs::path step = circuit.folder / "above";
             const spice::Outcome outcome =
                 spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
             counts[pending[k]].runs += 1;
             counts[pending[k]].glitches += static_cast<int>(batch.glitches.size());
-            record(pending[k], circuit, circuit.glitches, batch_measures(config, plan, batch, outcome), tasks);
+            record(pending[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
         });
     }
     for (const Counts& count : counts) {
