@@ -159,6 +159,21 @@ TEST(BatchReader, LastTimeJustShortOfItsStopIsRejectedAndWithinRoundingAccepted)
         << message;
 }
 
+TEST(BatchReader, FirstFailingIterationIsNamedInEitherOrder)
+{
+    std::string log = "batch_begin 1\nbatch_tag 1 glitch=1 last_time = 3e-09\nbatch_begin 2\nbatch_tag 2 glitch=2 last_time = 1e-09\n"
+                      "batch_begin 3\nbatch_tag 3 glitch=3 last_time = 3e-09\nbatch_begin 4\n";
+    std::string message = failure_of([&] { check_batch(log, whole_errors(4), glitches(4)); });
+    EXPECT_NE(message.find("iteration 2 of 4 (glitch=2) stops at 1e-09 s, short of its stop time 3e-09 s (and 1 more iterations fail)"),
+              std::string::npos)
+        << message;
+
+    log = "batch_begin 1\nbatch_tag 1 glitch=1 last_time = 3e-09\nbatch_begin 2\nbatch_begin 3\nbatch_tag 3 glitch=3 last_time = 3e-09\n"
+          "batch_begin 4\nbatch_tag 4 glitch=4 last_time = 1e-09\n";
+    message = failure_of([&] { check_batch(log, whole_errors(4), glitches(4)); });
+    EXPECT_NE(message.find("iteration 2 of 4 (glitch=2) prints no tag (and 1 more iterations fail)"), std::string::npos) << message;
+}
+
 TEST(BatchReader, TagOfAnotherStimulusIsRejected)
 {
     const std::string message =

@@ -203,7 +203,6 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
             problems.add(index, "prints its tag inside iteration " + std::to_string(current));
         const Iteration& iteration = iterations[index - 1];
 
-        // A tag whose time could not be printed runs into the next begin marker
         std::size_t end = tokens.size();
         for (std::size_t k = 2; k < tokens.size(); ++k)
             if (tokens[k] == begin_word) {
