@@ -341,8 +341,11 @@ spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& 
         run.expected.push_back(suffixed("supply", g + 1));
         run.iterations.push_back({words, std::stod(stop_text)});
     }
+    std::string saved = "v(vdd)";
+    for (const State& state : batch.states)
+        saved += " v(" + node(roles.output, state) + ") v(excursion_" + state.name + ")";
     run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), nodeset,
-                          spice::fill(spice::read_template(decks_folder, "immunity_glitches.sp"), {{"glitches", glitches}}));
+                          spice::fill(spice::read_template(decks_folder, "immunity_glitches.sp"), {{"saved", saved}, {"glitches", glitches}}));
     return run;
 }
 
