@@ -80,8 +80,8 @@ TEST(ImmunityPlaybackFiles, ImmunePinNotStatedFailsBeforeAnyRun)
 
 // One played width of the clock held low at 125 C, 5 % below and above its committed height, in a batch and in the
 // single deck of each glitch. The batch's operating point starts from a first pass, so the two runs differ by the
-// convergence of the operating point and the 7 digits that the single deck's .meas prints. Over the 2160 measures of
-// every played width of sg13g2_dfrbp_1 the largest difference was 5.8 uV, so 10 uV is the bound.
+// convergence of the operating point and the 7 digits that the single deck's .meas prints. Over the 9006 measures of
+// every played width of the five cells the largest difference of a judged excursion was 5.8 uV, so 10 uV is the bound.
 TEST(ImmunityBatch, OnePlayedWidthAgreesWithItsSingleDecks)
 {
     constexpr double bound_v = 10e-6;
