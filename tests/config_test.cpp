@@ -162,7 +162,7 @@ TEST(Config, NegativeVoltageStepFails)
 
 TEST(Config, ReferenceStopBeforeEventFails)
 {
-    EXPECT_NE(failure(changed("stop", "reference_stop_ns = 4.5", "reference_stop_ns = 2.0")).find("must come after"), std::string::npos);
+    EXPECT_NE(failure(changed("stop", "reference_stop_ns = 4.0", "reference_stop_ns = 2.0")).find("must come after"), std::string::npos);
 }
 
 // ROLES OF THE PINS

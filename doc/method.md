@@ -104,7 +104,7 @@ The glitch is measured at the victim's receiver pin from the aggressor's edge on
 
 The reference deck sets the victim's state as the held-output deck does, and the receiver's state as the table above gives it. For D and RESET_B the receiver's clock pulses from 1600 to 1930 ps, after the victim has settled, and for CLK its reset is low until 130 ps. A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves, the receiver's Q sits within 1 mV of its stored level and stays within 10 % of VDD of it through the glitch, and ngspice's own extremes agree with the written waveform within 0.1 mV. A held-high victim on 1000 µm reaches 1 mV of its rail only at about 2.0 ns, so the event stays at 2.5 ns.
 
-The reference transient takes at most 5 ps a step. The circuit holds three cells and sg13g2_buf_8, and at 2 ps a run of 4.5 ns took 6.7 s on one core, almost all in the device evaluation of its 2,277 time points, so the 240 runs of the glitch bench came to 27 minutes of one core. We ran the 240 decks of one glitch bench again at 2, 5 and 10 ps. Against 2 ps, 5 ps moved no peak by more than 0.84 mV and no V_TICN by more than 0.77 mV, in 3.3 s a run, while 10 ps moved a peak by 3.2 mV and a V_TICN by 2.1 mV. The table above is from 5 ps, and against the same run at 2 ps its worst peak error moved from −15.21 to −15.03 mV and its worst V_TICN error from −3.19 to −2.94 mV.
+The reference transient takes at most 5 ps a step. The circuit holds three cells and sg13g2_buf_8, and at 2 ps a run of 4.5 ns took 6.7 s on one core, almost all in the device evaluation of its 2,277 time points, so the 240 runs of the glitch bench came to 27 minutes of one core. We ran the 240 decks of one glitch bench again at 2, 5 and 10 ps. Against 2 ps, 5 ps moved no peak by more than 0.84 mV and no V_TICN by more than 0.77 mV, in 3.3 s a run, while 10 ps moved a peak by 3.2 mV and a V_TICN by 2.1 mV. The table above is from 5 ps, and against the same run at 2 ps its worst peak error moved from −15.21 to −15.03 mV and its worst V_TICN error from −3.19 to −2.94 mV. The reference stops at 4.0 ns, 1.5 ns after its event, which is the window that the solver's 3000 steps give after its own event, and every figure of reports/accuracy.md came out the same as with a stop at 4.5 ns.
 
 The worst point of each figure is held to the bounds of the design. The bench stops before any run when a configured cell, receiver pin or polarity has no tables.
 
@@ -348,4 +348,4 @@ With the Liberty slice, a run of .ci/run on a fresh clone of e7a747f with an emp
 
 The five playback benches added about 12 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
 
-The glitch bench runs twice in a signoff run, once for its rows and once for the fault unheated_victim, at about 240 ngspice runs of 2.2 to 2.9 s each time. The reference runs keep their event at 2.5 ns and their stop at 4.5 ns.
+
