@@ -146,4 +146,4 @@ The third review read the plan after the Liberty slice was built and looked for 
      - In a batched ngspice process a tran that stops short leaves the loop running and quit returns 0, so the next measurement reads a stale plot, and a glitch 5 % below the curve that aborts before Q moves reads as no upset.
      - high
      - Each iteration destroys the previous plot and prints a tag with its stimulus and the last time point reached, and the reader rejects the batch, naming the folder and the iteration, when any iteration lacks them or logs an error.
-     - STATUS_T5
+     - Built. src/spice/batch.cpp checks every batched ngspice process: each iteration prints batch_begin on both streams and ends with a tag of its stimulus and last time point, and the reader rejects the whole batch, naming the folder and the iteration, when a tag is missing or another's, a transient stops short, or an error falls inside an iteration. The tests of tests/batch_test.cpp reject a stand-in batch whose third iteration stops short, one whose third iteration lacks its tag and one that logs an error in one iteration, and a real ngspice batch whose third iteration stops short, each with the iteration named. Playback runs in such batches, with the same verdict as single decks at all 720 played widths, and the held-output, receiver pin and aggressor stage loops are tagged the same way.

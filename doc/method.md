@@ -174,6 +174,20 @@ On 23 of the 24 rows heating moves w0 out, so a narrow glitch near w0 needs more
 
 `aglitch playback` reads the written files back, plans the rows of each cell again from the configuration and the netlist it is given, and fails when a row has neither a curve, an immune statement nor a left-out statement in its file. It plays each curve at every grid width and at the middle of every interval, 5 % below in every state and 5 % above in one alignment after another until a state upsets. On the kit's netlist it played 720 widths of the 48 curves with no miss below or above, in about 4 minutes on eight cores (`aglitch playback`, split over two runs of one and four cells).
 
+Playback runs its glitches in batches, so that an ngspice process loads the models once for many glitches. A circuit is the states of one row, alignment group and temperature. Every glitch begins at 1 ns, after the operating point, so all glitches of a circuit share it, and the alignment groups of a data row share the first group's with each state's nodes renamed. A first run finds that operating point and prints every node voltage in full. Each circuit's batch takes those voltages as .nodeset, and in a .control loop each glitch alters every source that moves, runs the transient with the single deck's step and stop, measures each state, prints its tag and destroys its plot. Control-mode meas rounds its times and its result to seven digits, so each glitch measures with vector expressions that take the same time points as .meas MAX and FIND AT.
+
+Each iteration of a batch prints batch_begin on standard output and on standard error and ends with a tag of its stimulus and the last time point of its plot. The reader (src/spice/batch.cpp) rejects the whole batch, naming the folder and the iteration, when a tag is missing or holds another stimulus, a transient stops short of its stop time, or an error falls inside an iteration on either stream. A tran that stops short with "Timestep too small" leaves the loop running and ngspice still exits with 0, so without this check the next measures would read a stale plot. The held-output, receiver pin and aggressor stage decks tag every iteration of their loops in the same way, and their 67 tables came out the same to the byte.
+
+On the five cells at 25 and 125 °C the batched playback gave the same verdict as the single decks at all 720 played widths. Its 9006 measures of Q lay within 5.8 µV of theirs where an excursion is judged, and within 16 µV elsewhere. Bench by bench on the same two cores beside other work, the batches took 837 s where the single decks took 2151 s.
+
+| bench | single decks (s) | batches (s) |
+|---|---|---|
+| playback_dfrbp_1 | 525 | 229 |
+| playback_dfrbp_2 | 517 | 221 |
+| playback_sdfbbp_1 | 673 | 253 |
+| playback_dlhq_1 | 178 | 55 |
+| playback_dllrq_1 | 258 | 79 |
+
 ## Liberty slice
 
 `aglitch liberty` characterises plain NLDM timing of the five victim cells, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, mos_ss of cornerMOSlv.lib at 1.08 V and 125 °C, and writes liberty/sg13g2_aglitch_slow_1p08V_125C.lib. The file says in its first line that it is generated and by which command. Every table comes from our own ngspice runs on the kit's SPICE netlists. From the kit's Liberty of the same corner we take only the header, that is the units, thresholds, slew derating, nom_process, nom_voltage, nom_temperature and operating_conditions. Our own reader (src/liberty/header.cpp, on Boost.Spirit X3) parses the library group up to its first cell and fails on a missing, doubled or garbled attribute with its line. The area of each cell is the SIZE of its macro in the kit's LEF. The inverter and the two-input gate are in the slice so that Yosys can map the glue that the techmap of a flop with clear and preset needs with the slice alone (see Sign-off and CI).
