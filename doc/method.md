@@ -338,28 +338,24 @@ The edge fault is caught at fixed points, where ngspice gives held-low and held-
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, Icarus Verilog, signoff and the kit, builds, characterises all five victim cells afresh, runs the unit tests by the README's command, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. The unit tests of the glitch model read the tables that the characterisation stage has just written (AGLITCH_CHARACTERISED), where a run of the README's command alone characterises them itself. CI fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone of the commit before these stage times were written, with an empty HOME and held to two cores with `taskset -c 0,1`, passed in 34 minutes.
+A run of .ci/run on a fresh clone of 0ab3021 with an empty HOME, held to two cores with `taskset -c 0,1`, passed in 37.5 minutes, with SIGNOFF PASS from both configurations. Its stage times stand below beside the budget of the architecture's CI table. The noise immunity and Liberty samples ran at once, so their times share one row.
 
-| stage | time |
-|---|---|
-| packages, tool checks and build | 75 s |
-| unit tests | 117 s |
-| glitch characterisation, 147 runs | 31 s |
-| glitch tables, 17,250 points | 36 s |
-| noise immunity sample, one row | 34 s |
-| `signoff run signoff/aglitch.toml`, of which the spec rows took 1185 s and the six faults 567 s | 1753 s |
+| stage | time | budget |
+|---|---|---|
+| packages, tool checks and build, ccache empty | 252 s | |
+| unit tests, 362, on the tables of the characterisation stage | 107 s | |
+| packages, build and unit tests together | 6.0 min | 8 min |
+| glitch characterisation, 147 runs | 73 s | |
+| glitch tables, 17,250 points | 70 s | |
+| glitch characterisation and tables together | 2.4 min | 3 min |
+| noise immunity sample (one row) and Liberty sample (sg13g2_dfrbp_1 and sg13g2_buf_8, 592 probes) | 4.1 min | 7 min |
+| signoff benches of signoff/aglitch.toml (51 spec items) | 18.7 min | 17 min |
+| planted faults of signoff/aglitch.toml (6 of 6) | 4.4 min | 8 min, with the slice's fault |
+| `signoff run signoff/slice.toml`, its fault included (34 s) | 2.0 min | 4 min, with the timed path |
+| whole run | 37.5 min | 50 min |
 
-With the Liberty slice, a run of .ci/run on a fresh clone of e7a747f with an empty HOME under `taskset -c 0,1` gave the stage times below, taken from the times of the files each stage wrote. Its two signoff runs were still running when this was written, and the last complete runs of `signoff run signoff/aglitch.toml` took 1753 s (above) and 2964 s. The stages before signoff took 30 minutes, of which the Liberty sample took 17, so CI on two cores now passes 60 minutes, and plan:ci:two_cores in signoff/pending holds that.
+The signoff benches are 1.7 minutes over their row, and plan:ci:two_cores in signoff/pending holds that. The glitch bench's 240 reference runs and the five playback benches share the two cores, and playback is about 60 % of their time.
 
-| stage | time |
-|---|---|
-| packages, tool checks and build, ccache empty | 131 s |
-| unit tests, 314 | 388 s |
-| glitch characterisation | 71 s |
-| glitch tables | 100 s |
-| noise immunity sample | 83 s |
-| Liberty sample, sg13g2_dfrbp_1 and sg13g2_buf_8, 2026 probes | 1025 s |
-
-The five playback benches added about 12 minutes to the spec rows, against the 8 minutes that the plan expected for them. One data-row deck that we timed with ngspice's accounting spends 0.6 s of its 0.84 s loading its devices and finding its operating point, and 0.2 s in the transient, so running several glitches in one ngspice process is where the playback would gain first.
+Earlier runs of .ci/run on two cores took 34 minutes before the Liberty slice and 90 minutes with it (the run of 55463f3: build 372 s, Liberty sample 340 s, signoff benches 54 minutes with single-deck playback and the reference runs at a 2 ps step, planted faults 700 s). The changes between that run and the one above were playback in batches, the reference step of 5 ps and a stop 1.5 ns after the event, 3000 solver steps, tests and the command line compiled at -O1, the samples run at once, and planted builds at the depth of build/, whose compiles ccache now serves.
 
 
