@@ -9,6 +9,7 @@
 
 #include "spice/deck.hpp"
 #include "spice/kit.hpp"
+#include "spice/run.hpp"
 
 namespace aglitch::spice {
 
@@ -26,16 +27,6 @@ std::size_t iteration_number(const std::string& word)
     if (word.empty() || word.find_first_not_of("0123456789") != std::string::npos || word.size() > 9)
         return 0;
     return static_cast<std::size_t>(std::stoul(word));
-}
-
-bool parse_time(const std::string& word, double& value)
-{
-    if (word.empty() || word.find_first_not_of("0123456789.eE+-") != std::string::npos)
-        return false;
-    char* end = nullptr;
-    errno = 0;
-    value = std::strtod(word.c_str(), &end);
-    return end == word.c_str() + word.size() && errno == 0 && std::isfinite(value);
 }
 
 std::string seconds(double value)
@@ -212,7 +203,7 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
         std::size_t stimulus_end = end;
         if (iteration.transient()) {
             double last = 0;
-            if (end < 5 || tokens[end - 3] != time_word || tokens[end - 2] != "=" || !parse_time(tokens[end - 1], last)) {
+            if (end < 5 || tokens[end - 3] != time_word || tokens[end - 2] != "=" || !parse_number(tokens[end - 1], last)) {
                 problems.add(index, "prints the tag '" + trimmed(line) + "' without the last time point of its plot");
                 current = next;
                 continue;

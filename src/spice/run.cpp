@@ -27,8 +27,6 @@ namespace aglitch::spice {
 
 namespace fs = std::filesystem;
 
-namespace {
-
 bool parse_number(const std::string& word, double& value)
 {
     if (word.empty() || word.find_first_not_of("0123456789.eE+-") != std::string::npos)
@@ -38,6 +36,8 @@ bool parse_number(const std::string& word, double& value)
     value = std::strtod(word.c_str(), &end);
     return end == word.c_str() + word.size() && errno == 0 && std::isfinite(value);
 }
+
+namespace {
 
 bool value_name(const std::string& word)
 {

@@ -36,6 +36,9 @@ void write_runs(const Kit& kit, const std::filesystem::path& step_folder, const 
 // Any failure names its folder and throws.
 std::vector<Outcome> execute(const Kit& kit, const std::filesystem::path& step_folder, const std::vector<Run>& runs, int jobs);
 
+// A word that is a whole finite number, as ngspice prints one
+bool parse_number(const std::string& word, double& value);
+
 // Lines "name = number" of a log
 std::map<std::string, double> read_values(const std::string& log);
 
