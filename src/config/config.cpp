@@ -658,6 +658,41 @@ Config load_config(const std::filesystem::path& file)
             throw ConfigError("configuration has no [liberty.cell." + cell + "] for the slice's cell " + cell);
     liberty.finish();
 
+    // TIMED PATH
+    Section timed = top("timed_path");
+    TimedPathSettings& path = config.timed_path;
+    const toml::array* nets = timed.node("nets").as_array();
+    if (!nets || nets->empty())
+        timed.fail("needs nets as a list of [L, Lc] in um");
+    for (const toml::node& entry : *nets) {
+        const toml::array* pair = entry.as_array();
+        if (!pair || pair->size() != 2)
+            timed.fail("nets holds an entry that is not [L, Lc]");
+        auto length = (*pair)[0].value<double>();
+        auto coupled = (*pair)[1].value<double>();
+        if (!length || !coupled || !(*length > 0) || !(*coupled > 0) || !std::isfinite(*length) || !std::isfinite(*coupled))
+            timed.fail("nets holds a value that is not a number above 0");
+        if (*coupled > *length)
+            timed.fail("nets has Lc above L");
+        for (const TimedPathNet& known : path.nets)
+            if (known.length_um == *length && known.coupled_length_um == *coupled)
+                timed.fail("nets names one net twice");
+        path.nets.push_back({*length, *coupled});
+    }
+    path.period_ns = timed.positive("period_ns");
+    path.clock_slew_ps = timed.positive("clock_slew_ps");
+    path.data_slew_ps = timed.positive("data_slew_ps");
+    path.step_ps = timed.positive("step_ps");
+    path.stop_ns = timed.positive("stop_ns");
+    for (double slew_ps : {path.clock_slew_ps, path.data_slew_ps})
+        if (!(slew_ps * 1e-3 < path.period_ns / 4))
+            timed.fail("clock_slew_ps and data_slew_ps must lie below a quarter of period_ns");
+    if (!(path.stop_ns > 2.5 * path.period_ns))
+        timed.fail("stop_ns must come after the third rising clock edge, at 2.5 periods");
+    if (!(path.step_ps * 1e-3 < path.period_ns / 100))
+        timed.fail("step_ps must lie below a hundredth of period_ns");
+    timed.finish();
+
     // METAL3
     Section metal = top("metal3");
     config.metal3.width_um = metal.positive("width_um");

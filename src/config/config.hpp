@@ -212,6 +212,22 @@ struct LibertySettings {
     std::vector<double> loads_pf(const std::string& cell) const;
 };
 
+// One coupled net of the timed path, L and Lc in um
+struct TimedPathNet {
+    double length_um = 0;
+    double coupled_length_um = 0;
+};
+
+// The timed path of the Liberty slice's corner. Every resistor is at the temperature of [liberty].
+struct TimedPathSettings {
+    std::vector<TimedPathNet> nets;
+    double period_ns = 0;
+    double clock_slew_ps = 0;
+    double data_slew_ps = 0;
+    double step_ps = 0;
+    double stop_ns = 0;
+};
+
 struct Metal {
     double width_um = 0;
     double spacing_um = 0;
@@ -246,6 +262,7 @@ struct Config {
     ValidationSettings validation;
     ImmunitySettings immunity;
     LibertySettings liberty;
+    TimedPathSettings timed_path;
     Metal metal3;
     PaperGeometry paper_global;
     PaperGeometry paper_local;

@@ -115,4 +115,15 @@ std::string spice_elements(const CoupledNet& net, double alpha_per_k, double amb
     return lines.str();
 }
 
+std::string plain_spice_elements(const CoupledNet& net)
+{
+    std::ostringstream lines;
+    for (const Resistor& resistor : net.resistors)
+        lines << "R" << resistor.name << " " << resistor.a << " " << resistor.b << " r=" << format(resistor.ohm) << "\n";
+    for (const Capacitor& capacitor : net.capacitors)
+        lines << "C" << capacitor.name << " " << capacitor.a << " " << capacitor.b << " " << format(capacitor.farad)
+              << "\n";
+    return lines.str();
+}
+
 }

@@ -54,4 +54,8 @@ CoupledNet coupled_net(const Metal& metal, const NetRequest& request);
 // applies equation 2 through the model card, whose tnom must be T0.
 std::string spice_elements(const CoupledNet& net, double alpha_per_k, double ambient_c, const std::string& resistor_model);
 
+// ngspice element lines with each resistor at its line's temperature as a plain value (Resistor::ohm), with no model,
+// no temperature coefficient and no dtemp, for a deck whose .temp is already the lines' temperature
+std::string plain_spice_elements(const CoupledNet& net);
+
 }
