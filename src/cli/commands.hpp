@@ -12,5 +12,6 @@ int run_validate(const std::vector<std::string>& arguments);
 int run_immunity(const std::vector<std::string>& arguments);
 int run_playback(const std::vector<std::string>& arguments);
 int run_liberty(const std::vector<std::string>& arguments);
+int run_spef(const std::vector<std::string>& arguments);
 
 }

@@ -19,6 +19,7 @@ void usage(std::ostream& stream)
               "  immunity      noise immunity curves of the data, clock, clear and preset pins\n"
               "  playback      the written noise immunity curves against ngspice\n"
               "  liberty       the hot-corner Liberty slice from ngspice\n"
+              "  spef          the coupled net as SPEF for OpenSTA\n"
               "Each command takes --help.\n";
 }
 
@@ -34,6 +35,7 @@ int main(int count, char** values)
         {"immunity", aglitch::run_immunity},
         {"playback", aglitch::run_playback},
         {"liberty", aglitch::run_liberty},
+        {"spef", aglitch::run_spef},
     };
     if (count < 2) {
         usage(std::cerr);
