@@ -1,7 +1,7 @@
 * timed path of the coupled net, {{title}}
 
 * MODELS AND CELLS
-* The header sets the slice's corner, so no device takes trise and no resistor takes dtemp.
+* The header sets the slice's corner and its temperature, and nothing below heats a device or a resistor further.
 {{header}}
 {{cells}}
 .option num_threads=1
@@ -30,8 +30,8 @@ vaggressor aggressor_in 0 0
 tran {{step}} {{stop}} 0 {{step}}
 meas tran arrival_rise trig v(clk) val={{clock_threshold}} rise=1 td={{rise_from}} targ v({{receiver}}) val={{rise_threshold}} rise=1 td={{rise_from}}
 meas tran arrival_fall trig v(clk) val={{clock_threshold}} rise=1 td={{fall_from}} targ v({{receiver}}) val={{fall_threshold}} fall=1 td={{fall_from}}
-meas tran receiver_before_rise find v({{receiver}}) at={{rise_from}}
-meas tran receiver_before_fall find v({{receiver}}) at={{fall_from}}
+meas tran receiver_before_rise find v({{receiver}}) at={{rise_launch}}
+meas tran receiver_before_fall find v({{receiver}}) at={{fall_launch}}
 meas tran receiver_at_stop find v({{receiver}}) at={{stop}}
 meas tran aggressor_highest max v({{aggressor}}) from=0 to={{stop}}
 meas tran aggressor_lowest min v({{aggressor}}) from=0 to={{stop}}

@@ -177,4 +177,50 @@ TEST(HeatingPoint, UnknownPointSetFails)
     EXPECT_FALSE(fs::exists(folder / "written"));
 }
 
+// TIMED PATH
+
+TEST(Jobs, TimedPathRefusesBelowOne)
+{
+    expect_jobs_refused("timed_path", "spef --timed-path --runs WRITTEN/runs --report WRITTEN/report.md");
+}
+
+namespace {
+
+// The timed-path bench with stand-ins for ngspice or OpenSTA given as environment settings
+Command timed_path_command(const fs::path& folder, const std::string& environment)
+{
+    const std::string command = "env PDK=ihp-sg13g2 " + environment + " " + AGLITCH_BINARY + " spef --timed-path --runs " +
+                                (folder / "written/runs").string() + " --report " + (folder / "written/report.md").string() + " > " +
+                                (folder / "stdout.txt").string() + " 2> " + (folder / "stderr.txt").string();
+    const int status = std::system(command.c_str());
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text_of(folder / "stdout.txt"), text_of(folder / "stderr.txt")};
+}
+
+}
+
+TEST(TimedPath, NgspiceWithoutItsMeasuresFailsWithNoFigures)
+{
+    const fs::path folder = scratch("timed_path_ngspice");
+    const Command command = timed_path_command(folder, "AGLITCH_NGSPICE=tests/cases/ngspice_prints_nothing.sh");
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("prints no value arrival_rise"), std::string::npos) << command.errors;
+    EXPECT_EQ(command.output, "");
+    EXPECT_FALSE(fs::exists(folder / "written/report.md"));
+}
+
+TEST(TimedPath, OpenStaWarningFailsBeforeAnyNgspiceRun)
+{
+    const fs::path folder = scratch("timed_path_sta");
+    const fs::path sta = folder / "sta";
+    std::ofstream(sta) << "#!/bin/sh\necho 'Warning 1554: coupled_net.spef line 31, pin launch:Q not found.'\n";
+    fs::permissions(sta, fs::perms::owner_all);
+    const Command command = timed_path_command(folder, "AGLITCH_STA=" + sta.string() + " AGLITCH_NGSPICE=tests/cases/ngspice_must_not_run.sh "
+                                                       "AGLITCH_NGSPICE_MARK=" + (folder / "ngspice_ran").string());
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("warning or an error in"), std::string::npos) << command.errors;
+    EXPECT_EQ(command.output, "");
+    EXPECT_FALSE(fs::exists(folder / "ngspice_ran"));
+    EXPECT_FALSE(fs::exists(folder / "written/report.md"));
+}
+
 }

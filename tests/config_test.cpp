@@ -531,4 +531,48 @@ TEST(Config, GarbledHeatingPointFails)
               "");
 }
 
+// TIMED PATH
+
+TEST(Config, TimedPathOfTheProject)
+{
+    const Config config = load_config("config/aglitch.toml");
+    ASSERT_EQ(config.timed_path.nets.size(), 2u);
+    EXPECT_EQ(config.timed_path.nets[0].length_um, 1000.0);
+    EXPECT_EQ(config.timed_path.nets[0].coupled_length_um, 600.0);
+    EXPECT_EQ(config.timed_path.nets[1].length_um, 700.0);
+    EXPECT_EQ(config.timed_path.nets[1].coupled_length_um, 300.0);
+    EXPECT_GT(config.timed_path.period_ns, 0.0);
+}
+
+TEST(Config, TimedPathMissingKeyIsNamed)
+{
+    const std::string message = failure(changed("timed_missing", "period_ns = 3.0", ""));
+    EXPECT_NE(message.find("[timed_path] has no period_ns"), std::string::npos) << message;
+}
+
+TEST(Config, TimedPathGarbledKeyFails)
+{
+    const std::string word = failure(changed("timed_garbled", "period_ns = 3.0", "period_ns = \"three\""));
+    EXPECT_NE(word.find("[timed_path] period_ns is not a number"), std::string::npos) << word;
+    const std::string single = failure(changed("timed_single", "nets = [[1000.0, 600.0], [700.0, 300.0]]", "nets = [[1000.0], [700.0, 300.0]]"));
+    EXPECT_NE(single.find("not [L, Lc]"), std::string::npos) << single;
+    const std::string text = failure(changed("timed_text", "nets = [[1000.0, 600.0], [700.0, 300.0]]", "nets = [[1000.0, \"600\"]]"));
+    EXPECT_NE(text.find("not a number above 0"), std::string::npos) << text;
+}
+
+TEST(Config, TimedPathCoupledLengthJustPastTheLineFails)
+{
+    EXPECT_EQ(failure(changed("timed_equal", "nets = [[1000.0, 600.0], [700.0, 300.0]]", "nets = [[1000.0, 1000.0]]")), "");
+    const std::string message = failure(changed("timed_past", "nets = [[1000.0, 600.0], [700.0, 300.0]]", "nets = [[1000.0, 1000.001]]"));
+    EXPECT_NE(message.find("Lc above L"), std::string::npos) << message;
+}
+
+TEST(Config, TimedPathStopJustBeforeTheThirdEdgeFails)
+{
+    // the third rising clock edge is at 2.5 periods, 7.5 ns
+    EXPECT_EQ(failure(changed("timed_stop_after", "stop_ns = 9.0", "stop_ns = 7.501")), "");
+    const std::string message = failure(changed("timed_stop_at", "stop_ns = 9.0", "stop_ns = 7.5"));
+    EXPECT_NE(message.find("stop_ns must come after the third rising clock edge"), std::string::npos) << message;
+}
+
 }

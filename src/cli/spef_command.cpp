@@ -1,6 +1,7 @@
 #include "cli/commands.hpp"
 #include "cli/options.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <iostream>
@@ -28,6 +29,8 @@ std::string full(double value)
 int run_spef(const std::vector<std::string>& arguments)
 {
     namespace po = boost::program_options;
+    if (std::find(arguments.begin(), arguments.end(), "--timed-path") != arguments.end())
+        return run_spef_timed_path(arguments);
 
     // OPTIONS
     double length_um = 0;
@@ -42,6 +45,7 @@ int run_spef(const std::vector<std::string>& arguments)
         ("temperature-c", po::value(&temperature_c)->default_value(125.0), "temperature of both lines in C, the slice's corner by default")
         ("output", po::value(&output), "SPEF file to write")
         ("config", po::value(&config_file)->default_value("config/aglitch.toml"), "configuration file")
+        ("timed-path", "time each path of [timed_path] in OpenSTA and ngspice instead (aglitch spef --timed-path --help)")
         ("help", "show this help");
     po::variables_map values;
     if (!parse_options(arguments, options, values))

@@ -203,6 +203,8 @@ spice::Run timed_path_run(const Config& config, const Header& slice, const glitc
     fields["fall_threshold"] = spice::number(vdd * slice.output_threshold_pct_fall / 100);
     fields["rise_from"] = spice::number(times.launch_rise_s - period / 4);
     fields["fall_from"] = spice::number(times.launch_fall_s - period / 4);
+    fields["rise_launch"] = spice::number(times.launch_rise_s);
+    fields["fall_launch"] = spice::number(times.launch_fall_s);
 
     spice::Run run;
     run.folder = folder;
