@@ -231,24 +231,29 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
         circuit.nodeset = shared_nodeset_lines(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), operating_points[circuit.first_group]);
     }
 
-    std::vector<std::size_t> order(circuits.size());
-    for (std::size_t c = 0; c < circuits.size(); ++c)
-        order[c] = c;
-    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return circuits[a].glitches.size() > circuits[b].glitches.size(); });
     std::vector<Counts> counts(circuits.size());
     for (std::size_t c : first_groups)
         counts[c].runs = 1;
-    glitch::in_parallel(order.size(), request.jobs, [&](std::size_t k) {
-        const Circuit& circuit = circuits[order[k]];
-        const CellPlan& plan = plans[circuit.plan];
-        const Batch batch = circuit_batch(circuit);
-        const fs::path step = circuit.folder / "glitches";
-        const spice::Outcome outcome =
-            spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
-        counts[order[k]].runs += 1;
-        counts[order[k]].glitches += static_cast<int>(batch.glitches.size());
-        record(order[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
-    });
+
+    // Each listed circuit plays its glitches in one ngspice process, the circuits with most glitches first
+    auto play = [&](std::vector<std::size_t> listed, const std::string& step_name) {
+        std::stable_sort(listed.begin(), listed.end(), [&](std::size_t a, std::size_t b) { return circuits[a].glitches.size() > circuits[b].glitches.size(); });
+        glitch::in_parallel(listed.size(), request.jobs, [&](std::size_t k) {
+            const Circuit& circuit = circuits[listed[k]];
+            const CellPlan& plan = plans[circuit.plan];
+            const Batch batch = circuit_batch(circuit);
+            const fs::path step = circuit.folder / step_name;
+            const spice::Outcome outcome =
+                spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
+            counts[listed[k]].runs += 1;
+            counts[listed[k]].glitches += static_cast<int>(batch.glitches.size());
+            record(listed[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
+        });
+    };
+    std::vector<std::size_t> every(circuits.size());
+    for (std::size_t c = 0; c < circuits.size(); ++c)
+        every[c] = c;
+    play(every, "glitches");
 
     // ABOVE IN THE NEXT GROUP, WHERE NO EARLIER GROUP UPSETS
     for (std::size_t g = 1;; ++g) {
@@ -266,17 +271,7 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
         }
         if (pending.empty())
             break;
-        glitch::in_parallel(pending.size(), request.jobs, [&](std::size_t k) {
-            const Circuit& circuit = circuits[pending[k]];
-            const CellPlan& plan = plans[circuit.plan];
-            const Batch batch = circuit_batch(circuit);
-            const fs::path step = circuit.folder / "above";
-            const spice::Outcome outcome =
-                spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
-            counts[pending[k]].runs += 1;
-            counts[pending[k]].glitches += static_cast<int>(batch.glitches.size());
-            record(pending[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
-        });
+        play(pending, "above");
     }
     for (const Counts& count : counts) {
         result.runs += count.runs;
