@@ -204,7 +204,7 @@ TEST(StaReport, ScriptSetsEveryInput)
     inputs.data_delay_ns = 1.5;
     inputs.data_slew_ns = 0.1;
     const std::string text = sta_script(inputs);
-    for (const std::string& line : {"set timed_path_period_ns 3\n", "set timed_path_clock_slew_ns 0.05\n", "set timed_path_data_delay_ns 1.5\n",
+    for (const char* line : {"set timed_path_period_ns 3\n", "set timed_path_clock_slew_ns 0.05\n", "set timed_path_data_delay_ns 1.5\n",
                                     "set timed_path_data_slew_ns 0.1\n"})
         EXPECT_NE(text.find(line), std::string::npos) << line;
     EXPECT_EQ(text.find("timed_path_report"), std::string::npos);
@@ -323,7 +323,7 @@ TEST(NgspiceArrivals, SettledRunPasses)
 
 TEST(NgspiceArrivals, MissingMeasureFails)
 {
-    for (const std::string& name : {"arrival_rise", "arrival_fall", "receiver_before_fall"}) {
+    for (const char* name : {"arrival_rise", "arrival_fall", "receiver_before_fall"}) {
         std::map<std::string, double> values = settled_values();
         values.erase(name);
         EXPECT_THROW(ngspice_arrivals(config(), outcome_of(values)), TimedPathError) << name;
