@@ -1,8 +1,5 @@
-# OpenSTA timing of the coupled net's path, launch/CLK to capture/D, for both edges of the data
 # Each setting is the Tcl variable timed_path_NAME when the script is sourced, or else the environment variable
 # TIMED_PATH_NAME, since sta takes no arguments after its command file. Times are in ns, the slice's time unit.
-# The script prints one line a data edge, and nothing else unless OpenSTA warns:
-#   timed_path EDGE from PIN clock CLOCK to PIN arrival_ns A required_ns R slack_ns S
 
 # SETTINGS
 proc setting { name } {

@@ -44,14 +44,20 @@ std::vector<std::string> split_list(const std::string& text)
 
 glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values)
 {
+    return corner_sources(config, values, config.kit.corner, config.kit.ambient_c, config.kit.vdd);
+}
+
+glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values, const std::string& corner,
+                                        double temperature_c, double vdd)
+{
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
     glitch::ReferenceSources sources;
     if (values.count("header")) {
         sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
         sources.described = "the models header given by --header";
     } else {
-        sources.header = spice::header(kit, config.kit.corner_library, config.kit.corner, config.kit.ambient_c, config.kit.vdd);
-        sources.described = "the kit's " + config.kit.corner + " section of " + config.kit.corner_library;
+        sources.header = spice::header(kit, config.kit.corner_library, corner, temperature_c, vdd);
+        sources.described = "the kit's " + corner + " section of " + config.kit.corner_library;
     }
     if (values.count("netlist")) {
         sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");

@@ -21,6 +21,10 @@ std::vector<std::string> split_list(const std::string& text);
 // The corner's header from --header, or else the kit's, and the cells' netlist from --netlist, or else the kit's
 glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values);
 
+// The same at another corner of the kit's corner library, such as the Liberty slice's
+glitch::ReferenceSources corner_sources(const Config& config, const boost::program_options::variables_map& values, const std::string& corner,
+                                        double temperature_c, double vdd);
+
 // A number with a fixed count of decimals, for reports
 std::string fixed(double value, int decimals);
 

@@ -220,23 +220,9 @@ int run_spef_timed_path(const std::vector<std::string>& arguments)
         throw std::invalid_argument("--path-report goes with --sta-spef");
 
     // SOURCES AT THE SLICE'S CORNER
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    glitch::ReferenceSources sources;
-    if (values.count("header")) {
-        sources.header = characterise::source_text(values["header"].as<std::string>(), "models header");
-        sources.described = "the models header given by --header";
-    } else {
-        sources.header = spice::header(kit, config.kit.corner_library, config.liberty.corner, config.liberty.temperature_c, config.liberty.vdd);
-        sources.described = "the kit's " + config.liberty.corner + " section of " + config.kit.corner_library;
-    }
-    if (values.count("netlist")) {
-        sources.netlist = characterise::source_text(values["netlist"].as<std::string>(), "cell netlist");
-        sources.described += " and the cell netlist given by --netlist";
-    } else {
-        sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
-        sources.described += " and the kit's SPICE netlist of the cells";
-    }
+    const glitch::ReferenceSources sources = corner_sources(config, values, config.liberty.corner, config.liberty.temperature_c, config.liberty.vdd);
     liberty::check_corner_header(sources.header, config);
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
 
     std::string command = "aglitch spef";
     for (const std::string& argument : arguments)

@@ -16,6 +16,7 @@
 #include <boost/program_options.hpp>
 
 #include "config/config.hpp"
+#include "spice/deck.hpp"
 #include "spice/kit.hpp"
 #include "wire/geometry.hpp"
 
@@ -57,14 +58,6 @@ std::string count_word(std::size_t count)
     return count < std::size(words) ? words[count] : std::to_string(count);
 }
 
-std::string trimmed(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
 
 std::string liberty_file(const std::string& corner)
 {
@@ -77,7 +70,7 @@ std::set<std::string> cell_list_names(const std::string& text)
     std::set<std::string> names;
     std::istringstream lines(text);
     for (std::string line; std::getline(lines, line);)
-        if (const std::string name = trimmed(line); !name.empty())
+        if (const std::string name = spice::trimmed(line); !name.empty())
             names.insert(name);
     return names;
 }
@@ -105,7 +98,7 @@ std::set<std::string> liberty_cell_names(const std::string& text)
     std::set<std::string> names;
     std::istringstream lines(text);
     for (std::string line; std::getline(lines, line);) {
-        const std::string statement = trimmed(line);
+        const std::string statement = spice::trimmed(line);
         if (statement.compare(0, 4, "cell") != 0)
             continue;
         const auto open = statement.find_first_not_of(" \t", 4);
@@ -114,7 +107,7 @@ std::set<std::string> liberty_cell_names(const std::string& text)
         const auto close = statement.find(')', open);
         if (close == std::string::npos)
             continue;
-        std::string name = trimmed(statement.substr(open + 1, close - open - 1));
+        std::string name = spice::trimmed(statement.substr(open + 1, close - open - 1));
         if (name.size() >= 2 && name.front() == '"' && name.back() == '"')
             name = name.substr(1, name.size() - 2);
         names.insert(name);

@@ -12,6 +12,7 @@
 #include "liberty/function.hpp"
 #include "liberty/statement.hpp"
 #include "liberty/writer.hpp"
+#include "spice/deck.hpp"
 
 namespace aglitch::liberty {
 
@@ -36,13 +37,6 @@ std::string kind_text(Kind kind)
     return kind == Kind::simple ? "a simple attribute" : kind == Kind::complex ? "a complex attribute" : "a group";
 }
 
-std::string trimmed(const std::string& text)
-{
-    const std::size_t first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
 
 
 // The writer's means are of the values as written, so a mean read back must be the mean of the values read, to one
@@ -238,7 +232,7 @@ private:
         std::size_t from = 0;
         for (;;) {
             const std::size_t comma = value.text.find(',', from);
-            const std::string item = trimmed(value.text.substr(from, comma == std::string::npos ? std::string::npos : comma - from));
+            const std::string item = spice::trimmed(value.text.substr(from, comma == std::string::npos ? std::string::npos : comma - from));
             const auto number = number_of(item);
             if (!number)
                 fail(value.line, what + " holds \"" + item + "\", which is not a number");

@@ -44,7 +44,7 @@ std::string joined(const std::vector<std::string>& words, std::size_t from, std:
     return text;
 }
 
-std::string trimmed(const std::string& line)
+std::string unindented(const std::string& line)
 {
     const std::size_t first = line.find_first_not_of(" \t");
     return first == std::string::npos ? "" : line.substr(first);
@@ -119,7 +119,7 @@ std::vector<std::string> log_lines(const std::string& log)
 
 bool error_line(const std::string& line)
 {
-    const std::string text = trimmed(line);
+    const std::string text = unindented(line);
     return text.compare(0, 5, "Error") == 0 || line.find("simulation(s) aborted") != std::string::npos ||
            line.find("Timestep too small") != std::string::npos;
 }
@@ -153,7 +153,7 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
             if (begins(tokens)) {
                 const std::size_t index = begun(tokens);
                 if (index < 1 || index > count) {
-                    problems.add(current, "is followed on " + name + " by '" + trimmed(line) + "', which begins no iteration of the batch");
+                    problems.add(current, "is followed on " + name + " by '" + unindented(line) + "', which begins no iteration of the batch");
                 } else {
                     if (index != current + 1)
                         problems.add(index, "begins on " + name + " after iteration " + std::to_string(current));
@@ -162,7 +162,7 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
                 }
             }
             if (error_line(line))
-                problems.add(current, "logs '" + trimmed(line) + "' on " + name);
+                problems.add(current, "logs '" + unindented(line) + "' on " + name);
         }
         for (std::size_t k = 1; k <= count; ++k) {
             if (seen[k] == 0)
@@ -185,7 +185,7 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
         }
         const std::size_t index = tokens.size() > 1 ? iteration_number(tokens[1]) : 0;
         if (index < 1 || index > count) {
-            problems.add(current, "is followed by the tag '" + trimmed(line) + "', which names no iteration of the batch");
+            problems.add(current, "is followed by the tag '" + unindented(line) + "', which names no iteration of the batch");
             current = next;
             continue;
         }
@@ -204,7 +204,7 @@ void check_batch(const std::string& log, const std::string& errors, const std::v
         if (iteration.transient()) {
             double last = 0;
             if (end < 5 || tokens[end - 3] != time_word || tokens[end - 2] != "=" || !parse_number(tokens[end - 1], last)) {
-                problems.add(index, "prints the tag '" + trimmed(line) + "' without the last time point of its plot");
+                problems.add(index, "prints the tag '" + unindented(line) + "' without the last time point of its plot");
                 current = next;
                 continue;
             }

@@ -17,4 +17,7 @@ std::string number(double value);
 std::vector<std::string> words(const std::string& line);
 std::string lower(std::string text);
 
+// Without its leading and trailing blanks
+std::string trimmed(const std::string& text);
+
 }

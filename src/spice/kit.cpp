@@ -53,7 +53,7 @@ bool blank_or_comment(const std::string& statement)
     return first == std::string::npos || statement[first] == '*';
 }
 
-std::string trimmed(const std::string& statement)
+std::string right_trimmed(const std::string& statement)
 {
     return statement.substr(0, statement.find_last_not_of(" \t") + 1);
 }
@@ -106,7 +106,7 @@ std::string heated_copy(const std::string& subcircuit_text, const std::string& c
         const std::string name = subckt_name(statement);
         if (!name.empty()) {
             const std::size_t at = statement.find(name);
-            text += trimmed(statement.substr(0, at) + name + "_heated" + statement.substr(at + name.size())) + " trise=0\n";
+            text += right_trimmed(statement.substr(0, at) + name + "_heated" + statement.substr(at + name.size())) + " trise=0\n";
             continue;
         }
         const Device device = device_of(statement);
@@ -114,7 +114,7 @@ std::string heated_copy(const std::string& subcircuit_text, const std::string& c
             throw SpiceError("cannot heat " + cell + ": its line '" + statement + "' is not a MOS subcircuit of the kit");
         if (lower(statement).find("trise=") != std::string::npos)
             throw SpiceError("cannot heat " + cell + ": its line '" + statement + "' sets trise already");
-        text += trimmed(statement) + " trise={trise}\n";
+        text += right_trimmed(statement) + " trise={trise}\n";
     }
     return text;
 }

@@ -11,6 +11,8 @@
 #include <tuple>
 #include <vector>
 
+#include "spice/deck.hpp"
+
 #ifndef AGLITCH_VERSION
 #error "AGLITCH_VERSION is set by CMake from the project version"
 #endif
@@ -35,14 +37,6 @@ std::string number(double value)
     return text;
 }
 
-std::string trimmed(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
 
 std::vector<std::string> words(const std::string& text)
 {
@@ -274,7 +268,7 @@ public:
 
     void take(int line, const std::string& raw)
     {
-        const std::string text = trimmed(raw);
+        const std::string text = spice::trimmed(raw);
         if (line == 1) {
             if (text.compare(0, generated_head.size(), generated_head) != 0 || text.size() <= generated_head.size() + generated_tail.size()
                 || text.compare(text.size() - generated_tail.size(), generated_tail.size(), generated_tail) != 0)
@@ -288,7 +282,7 @@ public:
         const std::vector<std::string> tokens = words(text);
         const std::string& keyword = tokens.front();
         if (std::find(header_keywords.begin(), header_keywords.end(), keyword) != header_keywords.end())
-            header_line(line, keyword, trimmed(text.substr(keyword.size())));
+            header_line(line, keyword, spice::trimmed(text.substr(keyword.size())));
         else if (keyword == "*NAME_MAP")
             name_map_opened(line, tokens);
         else if (keyword == "*D_NET")
