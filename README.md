@@ -13,7 +13,7 @@ bash tools/main.sh
 bash tools/test.sh
 ```
 
-The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity`, `playback` and `liberty` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
+The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity`, `playback`, `liberty` and `spef` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
 
 | command | what it does |
 |---|---|
@@ -26,6 +26,8 @@ The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immuni
 | `aglitch playback` | the written curves played back in ngspice 5 % below and above, at every grid width and between each pair |
 | `aglitch liberty` | the hot-corner Liberty slice of the five victims, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, 1.08 V and 125 °C, on the index grid of config/liberty_grid.toml, written as liberty/sg13g2_aglitch_slow_1p08V_125C.lib |
 | `aglitch liberty --refine` | the same, choosing the side states and refining the index grid afresh, and writing them to config/liberty_grid.toml |
+| `aglitch spef` | the coupled net of a given L and Lc as SPEF for OpenSTA, every resistor at 125 °C by default, as sta/coupled_net_1000_600.spef |
+| `aglitch spef --timed-path` | the timed path of each net of [timed_path] in OpenSTA and in ngspice at the slice's corner, with reports/timed_path.md |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
 
@@ -35,7 +37,7 @@ The machine provides these, and tools/setup.sh checks each for presence and vers
 
 - ngspice 45, the reference simulator.
 - The IHP SG13G2 kit under $PDK_ROOT, with PDK=ihp-sg13g2. The kit's .spiceinit is copied beside every deck.
-- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). Yosys also maps a design of flops and latches onto the Liberty slice alone (tools/check_slice_mapping.sh). A flop with asynchronous clear and preset maps onto sg13g2_sdfbbp_1 through our techmap synth/map_clear_preset.v. They will read the SPEF once it exists.
+- OpenSTA (`sta`) and Yosys. OpenSTA reads each noise immunity file and Yosys maps a small design of flops and latches with them (tools/check_immunity_liberty.sh, run by the tests). Yosys also maps a design of flops and latches onto the Liberty slice alone (tools/check_slice_mapping.sh). A flop with asynchronous clear and preset maps onto sg13g2_sdfbbp_1 through our techmap synth/map_clear_preset.v. OpenSTA also times a path through the coupled net's SPEF and the slice (sta/timed_path.tcl).
 - Icarus Verilog 13, which simulates each mapped design against its RTL with the kit's Verilog cell models (tools/check_mapped_simulation.py).
 - `signoff`, the project's sign-off. We write, wrap or test none of the checks it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 

@@ -188,6 +188,8 @@ On the five cells at 25 and 125 °C the batched playback gave the same verdict a
 | playback_dlhq_1 | 178 | 55 |
 | playback_dllrq_1 | 258 | 79 |
 
+We also tried playing each width 5 % above first in the one state that came nearest to upset below the curve, in a circuit of its own, and in the groups only where that state held. The verdicts came out the same at all 720 widths, but the nearest state often held, and the groups then played again. Bench by bench on two cores, the five benches took 746 s against 754 s for the plan above, with 2,916 glitches played against 2,643, so we kept the plan above.
+
 ## Liberty slice
 
 `aglitch liberty` characterises plain NLDM timing of the five victim cells, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, mos_ss of cornerMOSlv.lib at 1.08 V and 125 °C, and writes liberty/sg13g2_aglitch_slow_1p08V_125C.lib. The file says in its first line that it is generated and by which command. Every table comes from our own ngspice runs on the kit's SPICE netlists. From the kit's Liberty of the same corner we take only the header, that is the units, thresholds, slew derating, nom_process, nom_voltage, nom_temperature and operating_conditions. Our own reader (src/liberty/header.cpp, on Boost.Spirit X3) parses the library group up to its first cell and fails on a missing, doubled or garbled attribute with its line. The area of each cell is the SIZE of its macro in the kit's LEF. The inverter and the two-input gate are in the slice so that Yosys can map the glue that the techmap of a flop with clear and preset needs with the slice alone (see Sign-off and CI).
@@ -287,6 +289,45 @@ Over the whole slice the kit median is 1.95 %, against signoff's bound of 25 % f
 | GATE_N low of sg13g2_dllrq_1 | 146.3 ps | 155.5 ps | 102.4 ps | 134.3 ps, still failing at 143.6 ps |
 
 signoff judges one internal power group of each input in the state of its when. For D of sg13g2_sdfbbp_1 it took CLK high with SCE high and SCD low, where our rise plus fall of 0.440 fJ stands against its 0.433 fJ, and for D of sg13g2_dfrbp_1 CLK low, the open master, with 14.71 fJ against 14.62 fJ.
+
+## SPEF and timed path
+
+### SPEF of the coupled net
+
+`aglitch spef --length-um L --coupled-um LC [--temperature-c T] --output FILE` writes the coupled net as IEEE 1481-1998 SPEF for OpenSTA. Both lines are at T, 125 °C by default, the slice's corner. The values come from the same network builder as the glitch reference deck, and the unit test Spef.NetworkEqualsReferenceDeckNodeByNode matches the two node by node, each resistor of the deck worked out from its r, tc1 and dtemp.
+
+- The file begins with two comment lines. The first names the command that wrote it and the second gives L, Lc and the temperatures. The date is the fixed text "generated", so the same command always writes the same bytes.
+- The units are 1 NS, 1 FF, 1 OHM and 1 HENRY, and every value has ten significant digits.
+- The design flow is `"MISSING_NETS" "PIN_CAP NONE"`. The file holds only the two coupled nets and leaves pin capacitance to the slice.
+- The name map lists the nets victim and aggressor, then the instances launch, capture, aggressor_driver and aggressor_receiver of tests/cases/timed_path.v.
+- Each net's *D_NET gives its total, the driver pin (direction O) and the receiver pin (direction I), the ground capacitance of every node, the coupling capacitors and the resistors. The driver node is the driver pin, the receiver node is the receiver pin, and the inner nodes are NET:k, counted from the driver.
+
+Each coupling capacitor is written in both nets, with its own net's node first. OpenSTA adds a coupling capacitor only to the net whose section names it, so a capacitor written once leaves the other net short by its coupling, with no warning. Our reader (src/wire/spef.cpp) reads only our own layout and fails, naming the line, on a garbled value, a missing or doubled header attribute, a coupling capacitor in one net only or of two values, a node off its driver's resistor path, and a total that differs from its capacitors.
+
+| L / Lc (µm) at 125 °C | resistance a line | ground capacitance a line | coupling capacitance |
+|---|---|---|---|
+| 1000 / 600 | 591.2 Ω | 26.77 fF | 46.34 fF |
+
+These agree within 1 % with the hand calculation from reports/wire.md in Spef.FirstPathTotalsAgreeWithHandCalculation, where a factor of 2 or swapped Cg and Cc fall outside. OpenSTA reads 73.11 fF of wire capacitance on each net. sta/coupled_net_1000_600.spef is the committed sample, and the test spef_sample_written_afresh writes it again and compares it byte for byte, failing when the sample is missing.
+
+### Timed path
+
+A launching sg13g2_dfrbp_1 drives the victim net into D of a capturing sg13g2_dfrbp_1, and sg13g2_buf_8 drives the aggressor net into D of a third flop (tests/cases/timed_path.v). One ideal clock drives all three flops with a period of 3 ns and a slew of 50 ps from 20 to 80 %, as the slice measures slew. RESET_B is high. D changes 1.5 ns after each clock edge with a 100 ps slew, so the second edge launches a rising Q and the third a falling Q, and one ngspice run gives both edges of a net. [timed_path] in config/aglitch.toml holds these settings and the two nets, 1000/600 µm and 700/300 µm.
+
+OpenSTA (sta/timed_path.tcl) reads the slice, the netlist and the SPEF of the net, holds aggressor_in at 0 and reset_b at 1 by case analysis, and prints one line for each edge with the arrival at capture/D, the required time and the setup slack. OpenSTA has no signal-integrity analysis, and read_spef takes each coupling capacitor as a capacitor to ground at its full value. The ngspice run therefore holds the aggressor's input low, so its net stays at its rail but for what the victim couples into it, 52.8 mV at most on the first net. Our check of OpenSTA's log (src/liberty/sta_report.cpp) fails on any warning or error line, on a missing or repeated edge, on another path and on any line it cannot parse.
+
+The ngspice deck (decks/timed_path.sp) instantiates the four cells and the same network at the slice's corner, which signoff's header of slow_hot sets as mos_ss, 1.08 V and .temp 125. The command refuses a header of any other corner. The deck adds no trise and no dtemp, and every resistor is the SPEF's 125 °C value written plainly with no temperature coefficient, so 1000 µm of Metal3 reads 591.2 Ω (TimedPathDeck.ThousandMicronsOfMetal3ReadFiveHundredNinetyOneOhms). The arrival runs from the clock's crossing of the library's input threshold to capture:D's crossing of its output threshold, both read from the slice's header, and capture:D must sit within 1 % of its rail before each launch and at the stop. The step is 2 ps, and 1 ps moved no arrival by more than 0.001 ps.
+
+The error of an edge is 100 |OpenSTA − ngspice| / ngspice of the arrival, and a net's worst is the larger of its two edges. The bench timed_path of signoff/slice.toml runs `aglitch spef --timed-path` on signoff's header and netlist, and four [[spec]] rows hold each edge of each net to 10 %. Slack is printed and not judged, because its error scales with the clock period. The ngspice slack is OpenSTA's required time less the ngspice arrival, so both use the library's setup time.
+
+| L / Lc (µm) | edge | OpenSTA arrival (ns) | ngspice arrival (ns) | error |
+|---|---|---|---|---|
+| 1000 / 600 | rise | 0.6324 | 0.6169 | 2.51 % |
+| 1000 / 600 | fall | 0.5565 | 0.5412 | 2.83 % |
+| 700 / 300 | rise | 0.4911 | 0.4838 | 1.52 % |
+| 700 / 300 | fall | 0.4364 | 0.4294 | 1.63 % |
+
+These come from the bench run that reports/timed_path.md names. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
 
 ## Sign-off and CI
 
