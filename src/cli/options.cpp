@@ -3,6 +3,7 @@
 #include "characterise/characterise.hpp"
 #include "spice/kit.hpp"
 
+#include <array>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -87,6 +88,28 @@ void write_atomically(const std::filesystem::path& file, const std::string& text
     if (!stream)
         throw std::runtime_error("cannot write " + partial.string());
     std::filesystem::rename(partial, file);
+}
+
+std::string checkout_commit()
+{
+    auto output = [](const std::string& command) {
+        std::string text;
+        if (FILE* pipe = popen(command.c_str(), "r")) {
+            std::array<char, 256> buffer{};
+            while (fgets(buffer.data(), buffer.size(), pipe))
+                text += buffer.data();
+            if (pclose(pipe) != 0)
+                return std::string();
+        }
+        return text;
+    };
+    std::string commit = output("git rev-parse --short HEAD 2>/dev/null");
+    while (!commit.empty() && (commit.back() == '\n' || commit.back() == '\r'))
+        commit.pop_back();
+    if (commit.empty())
+        return "outside a git checkout";
+    const bool changed = !output("git status --porcelain --untracked-files=no 2>/dev/null").empty();
+    return "at commit " + commit + (changed ? " with uncommitted changes" : "");
 }
 
 }

@@ -28,6 +28,9 @@ glitch::ReferenceSources corner_sources(const Config& config, const boost::progr
 // A number with a fixed count of decimals, for reports
 std::string fixed(double value, int decimals);
 
+// "at commit abc1234", with "with uncommitted changes" where tracked files differ, or "outside a git checkout"
+std::string checkout_commit();
+
 // Writes beside the file and renames, so that a failed write leaves no partial report
 void write_atomically(const std::filesystem::path& file, const std::string& text);
 

@@ -1,4 +1,3 @@
-#include <array>
 #include <chrono>
 #include <cstdlib>
 #include <cstdio>
@@ -37,29 +36,6 @@ std::string full(double value)
     char text[32];
     std::snprintf(text, sizeof text, "%.10g", value);
     return text;
-}
-
-// The commit of the checkout, or a sentence that there is none
-std::string checkout_commit()
-{
-    auto output = [](const std::string& command) {
-        std::string text;
-        if (FILE* pipe = popen(command.c_str(), "r")) {
-            std::array<char, 256> buffer{};
-            while (fgets(buffer.data(), buffer.size(), pipe))
-                text += buffer.data();
-            if (pclose(pipe) != 0)
-                return std::string();
-        }
-        return text;
-    };
-    std::string commit = output("git rev-parse --short HEAD 2>/dev/null");
-    while (!commit.empty() && (commit.back() == '\n' || commit.back() == '\r'))
-        commit.pop_back();
-    if (commit.empty())
-        return "outside a git checkout";
-    const bool changed = !output("git status --porcelain --untracked-files=no 2>/dev/null").empty();
-    return "at commit " + commit + (changed ? " with uncommitted changes" : "");
 }
 
 struct PathResult {

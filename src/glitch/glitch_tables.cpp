@@ -7,6 +7,9 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <set>
+#include <sstream>
+#include <tuple>
 
 namespace aglitch::glitch {
 
@@ -84,6 +87,74 @@ void write_table(const std::filesystem::path& file, const GlitchTable& table)
             throw std::runtime_error("cannot write " + partial.string());
     }
     std::filesystem::rename(partial, file);
+}
+
+GlitchTable read_table(const std::filesystem::path& file)
+{
+    std::ifstream stream(file);
+    if (!stream)
+        throw std::runtime_error("there is no glitch table " + file.string());
+    const std::string columns = "temperature_c\tslew_ps\tlength_um\tcoupled_length_um\tpeak_v\twidth_ps\tvticn_v";
+    auto fail = [&](int line, const std::string& what) -> void {
+        throw std::runtime_error(file.string() + " line " + std::to_string(line) + ": " + what);
+    };
+
+    // HEADER
+    GlitchTable table;
+    std::string line;
+    int number = 0;
+    auto header = [&](const std::string& expected) {
+        ++number;
+        if (!std::getline(stream, line))
+            fail(number, "the table ends before its header does");
+        if (line.compare(0, expected.size(), expected) != 0)
+            fail(number, "expected \"" + expected + "\" but read \"" + line + "\"");
+        return line.substr(expected.size());
+    };
+    header("# aglitch glitch table");
+    table.cell = header("# cell = ");
+    table.pin = header("# pin = ");
+    const std::string polarity = header("# polarity = ");
+    try {
+        table.polarity = polarity_from(polarity);
+    } catch (const std::invalid_argument& error) {
+        fail(number, error.what());
+    }
+    if (table.cell.empty() || table.pin.empty())
+        fail(number, "the header names no cell or no pin");
+    if (!header(columns).empty())
+        fail(number, "the column names do not match those of a glitch table");
+
+    // POINTS
+    std::set<std::tuple<double, double, double, double>> seen;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::vector<double> values;
+        std::stringstream fields(line);
+        std::string field;
+        while (std::getline(fields, field, '\t')) {
+            char* end = nullptr;
+            const double value = std::strtod(field.c_str(), &end);
+            if (field.empty() || end != field.c_str() + field.size() || !std::isfinite(value))
+                fail(number, "\"" + field + "\" is not a number");
+            values.push_back(value);
+        }
+        if (values.size() != 7)
+            fail(number, "the line holds " + std::to_string(values.size()) + " values, not 7");
+        TableEntry entry;
+        entry.point = {table.cell, table.pin, table.polarity, values[1], values[2], values[3], values[0]};
+        entry.glitch.peak = values[4];
+        entry.glitch.width = values[5] * 1e-12;
+        entry.vticn = values[6];
+        if (!(entry.glitch.width > 0))
+            fail(number, "the width must lie above 0");
+        if (!seen.insert({values[0], values[1], values[2], values[3]}).second)
+            fail(number, "the point " + describe(entry.point) + " is given twice");
+        table.entries.push_back(entry);
+    }
+    if (table.entries.empty())
+        throw std::runtime_error(file.string() + ": the glitch table holds no point");
+    return table;
 }
 
 }

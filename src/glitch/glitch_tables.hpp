@@ -27,4 +27,8 @@ std::vector<GlitchTable> glitch_tables(const Config& config, const CellLibrary& 
 
 void write_table(const std::filesystem::path& file, const GlitchTable& table);
 
+// Reads a table that write_table wrote. A missing file, a header or line that does not parse, a width that is not above
+// 0 or a point given twice is an error naming the file, and the line where there is one.
+GlitchTable read_table(const std::filesystem::path& file);
+
 }
