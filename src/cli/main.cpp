@@ -20,6 +20,7 @@ void usage(std::ostream& stream)
               "  playback      the written noise immunity curves against ngspice\n"
               "  liberty       the hot-corner Liberty slice from ngspice\n"
               "  spef          the coupled net as SPEF for OpenSTA\n"
+              "  verdict       every glitch table point against the receiver's curves at 25 and 125 C\n"
               "Each command takes --help.\n";
 }
 
@@ -36,6 +37,7 @@ int main(int count, char** values)
         {"playback", aglitch::run_playback},
         {"liberty", aglitch::run_liberty},
         {"spef", aglitch::run_spef},
+        {"verdict", aglitch::run_verdict},
     };
     if (count < 2) {
         usage(std::cerr);

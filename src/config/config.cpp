@@ -538,6 +538,13 @@ Config load_config(const std::filesystem::path& file)
             throw ConfigError("configuration has no [immunity.cells." + cell + "] for the victim " + cell);
     immunity.finish();
 
+    // HOT-CORNER VERDICT
+    Section verdict = top("verdict");
+    config.verdict.points_per_list = static_cast<int>(verdict.count("points_per_list"));
+    if (config.verdict.points_per_list < 3)
+        verdict.fail("points_per_list must be 3 or more, one safe, one both and at least one hot-only point");
+    verdict.finish();
+
     // LIBERTY SLICE
     Section liberty = top("liberty");
     LibertySettings& slice = config.liberty;

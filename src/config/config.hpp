@@ -151,6 +151,12 @@ struct ImmunitySettings {
     const ImmunityCell& cell(const std::string& name) const;
 };
 
+// The fixed lists of the transistor-level check of the verdict. Each list keeps one safe and one both point next to
+// the hot-only boundary, and its other places go to hot-only points outside the band.
+struct VerdictSettings {
+    int points_per_list = 0;
+};
+
 // Function, ff or latch group and largest load of one cell of the Liberty slice
 struct LibertyCellSettings {
     std::map<std::string, std::string> outputs;
@@ -261,6 +267,7 @@ struct Config {
     SolverSettings solver;
     ValidationSettings validation;
     ImmunitySettings immunity;
+    VerdictSettings verdict;
     LibertySettings liberty;
     TimedPathSettings timed_path;
     Metal metal3;

@@ -88,6 +88,10 @@ Judged judge(const Inputs& inputs, const Group& group, double slew_ps, double le
 // Every point of every table, in the order of groups() and then of the table
 std::vector<Judged> judge_all(const Inputs& inputs);
 
+// The largest Lc of the grid whose point, and every shorter one of the same slew and L, lies below the 125 C curve, and 0
+// where the shortest does not. A point wider than the curve ends the run, since it is not judged.
+double largest_safe_coupled_length(const std::vector<Judged>& judged, const Group& group, double slew_ps, double length_um);
+
 // reports/verdict.md; run names the command and commit
 std::string report(const Inputs& inputs, const std::vector<Judged>& judged, const std::string& run);
 
@@ -103,8 +107,8 @@ struct ChosenPoint {
 // For each receiver pin and polarity with a curve, at most [verdict] points_per_list points
 std::vector<ChosenPoint> choose_points(const Inputs& inputs, const std::vector<Judged>& judged);
 
-// config/verdict_points.toml, one [[point]] per entry
-std::string points_file(const Inputs& inputs, const std::vector<ChosenPoint>& points, const std::string& run);
+// config/verdict_points.toml, one [[point]] per entry, with what each list could hold in its comments
+std::string points_file(const Inputs& inputs, const std::vector<Judged>& judged, const std::vector<ChosenPoint>& points, const std::string& run);
 std::vector<ChosenPoint> read_points(const std::filesystem::path& file);
 
 }
