@@ -452,6 +452,19 @@ TEST(Verdict, PointsFileReadsBack)
     EXPECT_NE(failure_of([&] { read_points(file); }).find(file.string() + " point 1: unknown verdict class hot"), std::string::npos);
 }
 
+TEST(Verdict, CommittedPointsFileReadsWithinItsBudget)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const std::vector<ChosenPoint> points = read_points("config/verdict_points.toml");
+    EXPECT_FALSE(points.empty());
+    // five receiver pins and polarities have a curve
+    EXPECT_LE(points.size(), 5u * static_cast<std::size_t>(config.verdict.points_per_list));
+    for (const ChosenPoint& point : points) {
+        EXPECT_FALSE(point.marginal) << describe(point.group);
+        EXPECT_TRUE(point.verdict == Class::safe || point.verdict == Class::hot_only || point.verdict == Class::both) << describe(point.group);
+    }
+}
+
 // FILES
 
 namespace {
