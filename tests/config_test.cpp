@@ -575,4 +575,22 @@ TEST(Config, TimedPathStopJustBeforeTheThirdEdgeFails)
     EXPECT_NE(message.find("stop_ns must come after the third rising clock edge"), std::string::npos) << message;
 }
 
+// AGGRESSORS
+
+TEST(Config, AggressorsOfTheProject)
+{
+    const Config config = load_config("config/aglitch.toml");
+    EXPECT_EQ(config.cells.aggressors, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16"}));
+}
+
+TEST(Config, GlitchAggressorOutsideTheAggressorsFails)
+{
+    const std::string message = failure(changed("aggressor_outside", "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_8\", \"sg13g2_buf_16\"]",
+                                                "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_16\"]"));
+    EXPECT_NE(message.find("[cells] aggressor = \"sg13g2_buf_8\" is no cell of aggressors"), std::string::npos) << message;
+    const std::string twice = failure(changed("aggressor_twice", "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_8\", \"sg13g2_buf_16\"]",
+                                              "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_8\", \"sg13g2_buf_4\"]"));
+    EXPECT_NE(twice.find("aggressors names sg13g2_buf_4 twice"), std::string::npos) << twice;
+}
+
 }

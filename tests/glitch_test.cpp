@@ -259,6 +259,44 @@ TEST_F(CharacterisedCells, MissingTablesOfAConfiguredCellFail)
     EXPECT_NE(failure.find("cell " + config.cells.victims.back() + ", polarity held_high"), std::string::npos) << failure;
 }
 
+// The two stages of every configured aggressor are characterised and read as those of the glitch tables' aggressor, and
+// each drives harder than the one before it in the list, so no table belongs to another cell
+TEST_F(CharacterisedCells, EveryAggressorHasStageTablesReadLikeTheGlitchAggressor)
+{
+    const Config& config = *config_;
+    const double vdd = config.kit.vdd;
+    const characterise::Surface own = characterise::read_surface(characterise::stage_file(*tables_, config.cells.aggressor, "first"));
+    std::vector<std::pair<double, double>> drives;
+    for (const std::string& cell : config.cells.aggressors) {
+        SCOPED_TRACE(cell);
+        for (const char* stage : {"first", "last"}) {
+            const characterise::Surface surface = characterise::read_surface(characterise::stage_file(*tables_, cell, stage));
+            EXPECT_EQ(surface.cell, cell);
+            EXPECT_EQ(surface.stage, stage);
+            EXPECT_EQ(surface.temperature_c, config.kit.ambient_c);
+            EXPECT_EQ(surface.vdd, vdd);
+            EXPECT_EQ(surface.input_voltage, own.input_voltage);
+            EXPECT_EQ(surface.output_voltage, own.output_voltage);
+            EXPECT_NE(surface.run.find("aggressor_stage_" + cell + "_" + stage), std::string::npos) << surface.run;
+        }
+
+        // the glitch model reads them when the configuration names the cell its aggressor
+        Config named = config;
+        named.cells.aggressor = cell;
+        const CellLibrary library(named, *tables_);
+        // the current into the stage's output terminal, at half VDD there
+        const double pulled_down = library.first_stage().current->at(vdd, vdd / 2).value;
+        const double pulled_up = library.last_stage().current->at(0.0, vdd / 2).value;
+        EXPECT_GT(pulled_down, 0.0);
+        EXPECT_LT(pulled_up, 0.0);
+        drives.push_back({pulled_down, -pulled_up});
+    }
+    for (std::size_t k = 1; k < drives.size(); ++k) {
+        EXPECT_GT(drives[k].first, drives[k - 1].first) << config.cells.aggressors[k];
+        EXPECT_GT(drives[k].second, drives[k - 1].second) << config.cells.aggressors[k];
+    }
+}
+
 // REFERENCE WAVEFORMS
 
 TEST(Reference, MissingOrGarbledWaveformFails)

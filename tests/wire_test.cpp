@@ -310,6 +310,10 @@ TEST_F(Wire, CommandWithMissingCellWritesNothing)
     const std::string aggressor = "aggressor = \"sg13g2_buf_8\"";
     ASSERT_NE(changed.find(aggressor), std::string::npos);
     changed.replace(changed.find(aggressor), aggressor.size(), "aggressor = \"sg13g2_nocell_1\"");
+    // the aggressor of the glitch tables must be one of the characterised aggressors
+    const std::string aggressors = "aggressors = [\"sg13g2_buf_4\", ";
+    ASSERT_NE(changed.find(aggressors), std::string::npos);
+    changed.replace(changed.find(aggressors), aggressors.size(), aggressors + "\"sg13g2_nocell_1\", ");
     const fs::path config_file = folder / "aglitch.toml";
     std::ofstream(config_file) << changed;
 

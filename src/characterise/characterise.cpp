@@ -741,8 +741,9 @@ Work configured_work(const Config& config)
         for (const std::string& polarity : config.cells.polarities)
             for (double temperature : config.temperatures_c)
                 work.held_outputs.push_back({cell, polarity, temperature});
-    for (const char* stage : {"first", "last"})
-        work.stages.push_back({config.cells.aggressor, stage});
+    for (const std::string& aggressor : config.cells.aggressors)
+        for (const char* stage : {"first", "last"})
+            work.stages.push_back({aggressor, stage});
     for (const std::string& pin : config.cells.receiver_pins)
         for (double temperature : config.temperatures_c)
             work.receiver_pins.push_back({config.cells.receiver, pin, temperature});

@@ -60,7 +60,7 @@ Sources kit_sources(const Config& config, const spice::Kit& kit);
 // The text of a header or netlist given on the command line, which must not be empty
 std::string source_text(const std::filesystem::path& file, const std::string& what);
 
-// Victims by polarity by temperature, the aggressor's two stages, and the receiver pins by temperature
+// Victims by polarity by temperature, the two stages of every aggressor, and the receiver pins by temperature
 Work configured_work(const Config& config);
 
 // Runs the decks of the work in folders under step_folder and checks every run. It writes no table.

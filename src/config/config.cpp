@@ -381,6 +381,7 @@ Config load_config(const std::filesystem::path& file)
     config.cells.victims = cells.texts("victims");
     config.cells.polarities = cells.texts("polarities");
     config.cells.aggressor = cells.text("aggressor");
+    config.cells.aggressors = cells.texts("aggressors");
     config.cells.aggressor_internal_node = cells.text("aggressor_internal_node");
     config.cells.receiver = cells.text("receiver");
     config.cells.receiver_pins = cells.texts("receiver_pins");
@@ -388,6 +389,8 @@ Config load_config(const std::filesystem::path& file)
     distinct(cells, config.cells.victims, "victims");
     distinct(cells, config.cells.polarities, "polarities");
     distinct(cells, config.cells.receiver_pins, "receiver_pins");
+    distinct(cells, config.cells.aggressors, "aggressors");
+    named_in(cells, config.cells.aggressor, config.cells.aggressors, "aggressor", "cell of aggressors");
     for (const std::string& polarity : config.cells.polarities)
         if (polarity != "held_low" && polarity != "held_high")
             cells.fail("polarities takes held_low and held_high, not " + polarity);

@@ -31,7 +31,9 @@ struct KitSettings {
 struct CellSettings {
     std::vector<std::string> victims;
     std::vector<std::string> polarities;
+    // The aggressor of the glitch tables, one of aggressors, whose stages are all characterised
     std::string aggressor;
+    std::vector<std::string> aggressors;
     std::string aggressor_internal_node;
     std::string receiver;
     std::vector<std::string> receiver_pins;
