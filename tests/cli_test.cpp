@@ -99,7 +99,7 @@ TEST(Jobs, OneIsAcceptedAndBelowOneFailsWhereEveryCommandReadsItsOptions)
 // A command added later with --jobs must join the tests below
 TEST(Jobs, EveryCommandWithJobsIsTested)
 {
-    const std::set<std::string> tested = {"characterise", "predict", "validate", "immunity", "playback", "liberty"};
+    const std::set<std::string> tested = {"characterise", "predict", "validate", "immunity", "playback", "liberty", "study"};
     const std::set<std::string> listed = listed_commands();
     ASSERT_TRUE(listed.count("wire")) << "the usage lists no commands";
     for (const std::string& name : listed) {
@@ -142,6 +142,12 @@ TEST(Jobs, PlaybackRefusesBelowOne)
 TEST(Jobs, LibertyRefusesBelowOne)
 {
     expect_jobs_refused("liberty", "liberty --cells sg13g2_buf_8 --out WRITTEN/slice.lib --summary WRITTEN/summary.md --runs WRITTEN/runs");
+}
+
+TEST(Jobs, StudyRefusesBelowOne)
+{
+    for (const std::string mode : {"", "--check "})
+        expect_jobs_refused(mode.empty() ? "study" : "study_check", "study " + mode + "--report WRITTEN/table4.md --runs WRITTEN/runs");
 }
 
 // HEATING POINT

@@ -1,5 +1,6 @@
 #include <array>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -575,12 +576,21 @@ TEST(Config, TimedPathStopJustBeforeTheThirdEdgeFails)
     EXPECT_NE(message.find("stop_ns must come after the third rising clock edge"), std::string::npos) << message;
 }
 
-// AGGRESSORS
+// AGGRESSORS AND STUDY
 
-TEST(Config, AggressorsOfTheProject)
+TEST(Config, AggressorsAndStudyOfTheProject)
 {
     const Config config = load_config("config/aglitch.toml");
     EXPECT_EQ(config.cells.aggressors, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16"}));
+    const StudySettings& study = config.study;
+    EXPECT_EQ(study.aggressors, (std::map<std::string, std::string>{{"5X", "sg13g2_buf_4"}, {"10X", "sg13g2_buf_8"}, {"20X", "sg13g2_buf_16"}}));
+    EXPECT_EQ(study.victims, (std::map<std::string, std::string>{{"1X", "sg13g2_dfrbp_1"}, {"2X", "sg13g2_dfrbp_2"}}));
+    EXPECT_EQ(study.victims_absent, (std::map<std::string, std::string>{{"3X", "sg13g2_dfrbp_3"}}));
+    EXPECT_EQ(study.check_cases, (std::vector<int>{1, 14}));
+    ASSERT_EQ(study.trends.size(), 4u);
+    for (std::size_t k = 0; k < study.trends.size(); ++k)
+        EXPECT_EQ(study.trends[k].axis, study_axes()[k]);
+    EXPECT_EQ(study.trends[0].chains, (std::vector<std::vector<int>>{{3, 2, 4}, {12, 13}}));
 }
 
 TEST(Config, GlitchAggressorOutsideTheAggressorsFails)
@@ -591,6 +601,58 @@ TEST(Config, GlitchAggressorOutsideTheAggressorsFails)
     const std::string twice = failure(changed("aggressor_twice", "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_8\", \"sg13g2_buf_16\"]",
                                               "aggressors = [\"sg13g2_buf_4\", \"sg13g2_buf_8\", \"sg13g2_buf_4\"]"));
     EXPECT_NE(twice.find("aggressors names sg13g2_buf_4 twice"), std::string::npos) << twice;
+}
+
+TEST(Config, StudyCellsMustBeCharacterised)
+{
+    const std::string line = "aggressors = { 5X = \"sg13g2_buf_4\", 10X = \"sg13g2_buf_8\", 20X = \"sg13g2_buf_16\" }";
+    const std::string aggressor = failure(changed("study_aggressor", line, "aggressors = { 5X = \"sg13g2_buf_2\", 10X = \"sg13g2_buf_8\" }"));
+    EXPECT_NE(aggressor.find("[study] aggressors.5X = \"sg13g2_buf_2\" is no characterised aggressor"), std::string::npos) << aggressor;
+    const std::string victim = failure(changed("study_victim", "victims = { 1X = \"sg13g2_dfrbp_1\", 2X = \"sg13g2_dfrbp_2\" }",
+                                               "victims = { 1X = \"sg13g2_dfrbpq_1\", 2X = \"sg13g2_dfrbp_2\" }"));
+    EXPECT_NE(victim.find("[study] victims.1X = \"sg13g2_dfrbpq_1\" is no victim"), std::string::npos) << victim;
+}
+
+TEST(Config, StudySizeThatIsNoSizeFails)
+{
+    for (const std::string size : {"X1", "1", "01X", "1.5X"}) {
+        const std::string message = failure(changed("study_size", "victims = { 1X = \"sg13g2_dfrbp_1\", 2X = \"sg13g2_dfrbp_2\" }",
+                                                    "victims = { \"" + size + "\" = \"sg13g2_dfrbp_1\", 2X = \"sg13g2_dfrbp_2\" }"));
+        EXPECT_NE(message.find("names the size " + size + ", which is not a whole number followed by X"), std::string::npos) << message;
+    }
+}
+
+TEST(Config, StudyVictimBothMappedAndAbsentFails)
+{
+    const std::string message = failure(changed("study_both", "victims_absent = { 3X = \"sg13g2_dfrbp_3\" }",
+                                                "victims_absent = { 2X = \"sg13g2_dfrbp_3\" }"));
+    EXPECT_NE(message.find("victims_absent names 2X, which victims maps to sg13g2_dfrbp_2"), std::string::npos) << message;
+}
+
+TEST(Config, StudySlewJustPastTheGridFails)
+{
+    // data_slew_ps of [timed_path] ends in the same words
+    EXPECT_EQ(failure(changed("study_slew_edge", "\nslew_ps = 100.0", "\nslew_ps = 400.0")), "");
+    const std::string message = failure(changed("study_slew_past", "\nslew_ps = 100.0", "\nslew_ps = 400.5"));
+    EXPECT_NE(message.find("[study] slew_ps = 400.5"), std::string::npos) << message;
+}
+
+TEST(Config, StudyTrendMissingOrGarbledFails)
+{
+    const std::string missing = failure(changed("trend_missing", "victim_drive = [[1, 3]]", ""));
+    EXPECT_NE(missing.find("[study.trends] has no victim_drive"), std::string::npos) << missing;
+    const std::string single = failure(changed("trend_single", "victim_drive = [[1, 3]]", "victim_drive = [[1]]"));
+    EXPECT_NE(single.find("victim_drive holds a chain that is not a list of two case numbers or more"), std::string::npos) << single;
+    const std::string word = failure(changed("trend_word", "victim_drive = [[1, 3]]", "victim_drive = [[1, \"3\"]]"));
+    EXPECT_NE(word.find("victim_drive holds a value that is not a whole number of 1 or more"), std::string::npos) << word;
+    const std::string extra = failure(changed("trend_extra", "victim_drive = [[1, 3]]", "victim_drive = [[1, 3]]\nreceiver_drive = [[1, 3]]"));
+    EXPECT_NE(extra.find("[study.trends] has the unknown key receiver_drive"), std::string::npos) << extra;
+}
+
+TEST(Config, StudyCheckCaseTwiceFails)
+{
+    const std::string message = failure(changed("check_twice", "check_cases = [1, 14]", "check_cases = [14, 14]"));
+    EXPECT_NE(message.find("check_cases names case 14 twice"), std::string::npos) << message;
 }
 
 }

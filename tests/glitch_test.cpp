@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -295,6 +296,70 @@ TEST_F(CharacterisedCells, EveryAggressorHasStageTablesReadLikeTheGlitchAggresso
         EXPECT_GT(drives[k].first, drives[k - 1].first) << config.cells.aggressors[k];
         EXPECT_GT(drives[k].second, drives[k - 1].second) << config.cells.aggressors[k];
     }
+}
+
+// The study predicts its reproduced cases from these tables, case 1 equal to the glitch model's own point, and without
+// one aggressor's tables it fails naming them and writes no report
+TEST_F(CharacterisedCells, StudyPredictsFromTheTablesOfEachCasesAggressor)
+{
+    const fs::path folder = *folder_ / "study";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    const std::string command = std::string(AGLITCH_BINARY) + " study --jobs 2 --tables " + tables_->string() + " --report " +
+                                (folder / "table4.md").string() + " 2> " + (folder / "stderr.txt").string();
+    ASSERT_EQ(std::system(command.c_str()), 0) << command;
+    std::ifstream stream(folder / "table4.md");
+    std::stringstream report;
+    report << stream.rdbuf();
+    const std::string text = report.str();
+    for (const std::string row : {"| 5 | 10X/3X | 1000/600 | not reproduced |", "| 11 | 20X/3X | 1000/600 | not reproduced |",
+                                  "| 14 | 5X/2X | 700/500 | sg13g2_buf_4, sg13g2_dfrbp_2 |", "| line length | 13 to 3 |",
+                                  "This run did not run the check."})
+        EXPECT_NE(text.find(row), std::string::npos) << row;
+
+    const Point hot{"sg13g2_dfrbp_1", "D", Polarity::held_low, 100.0, 1000.0, 600.0, 125.0};
+    const Point cool{"sg13g2_dfrbp_1", "D", Polarity::held_low, 100.0, 1000.0, 600.0, 25.0};
+    const double hot_mv = predict(*config_, *library_, hot).glitch.peak * 1e3;
+    const double cool_mv = predict(*config_, *library_, cool).glitch.peak * 1e3;
+    char row[160];
+    std::snprintf(row, sizeof row, "| 1 | 10X/1X | 1000/600 | sg13g2_buf_8, sg13g2_dfrbp_1 | 571 | 636 | 65 | %.1f | %.1f | %.1f |\n", cool_mv,
+                  hot_mv, hot_mv - cool_mv);
+    EXPECT_NE(text.find(row), std::string::npos) << row;
+
+    const fs::path copy = folder / "tables";
+    fs::copy(*tables_, copy, fs::copy_options::recursive);
+    fs::remove_all(copy / "sg13g2_buf_4");
+    const std::string missing = std::string(AGLITCH_BINARY) + " study --jobs 1 --tables " + copy.string() + " --report " +
+                                (folder / "missing.md").string() + " 2> " + (folder / "missing.txt").string();
+    EXPECT_NE(std::system(missing.c_str()), 0);
+    std::ifstream errors(folder / "missing.txt");
+    std::stringstream printed;
+    printed << errors.rdbuf();
+    EXPECT_NE(printed.str().find("first stage table of the aggressor sg13g2_buf_4"), std::string::npos) << printed.str();
+    EXPECT_FALSE(fs::exists(folder / "missing.md"));
+}
+
+// A check whose ngspice fails ends the command, naming the run, with no report written
+TEST_F(CharacterisedCells, StudyCheckThatCannotRunWritesNoReport)
+{
+    const fs::path folder = *folder_ / "study_check";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    const std::string command = "env AGLITCH_NGSPICE=tests/cases/ngspice_exits_with_1.sh " + std::string(AGLITCH_BINARY) +
+                                " study --check --jobs 1 --tables " + tables_->string() + " --runs " + (folder / "runs").string() +
+                                " --report " + (folder / "table4.md").string() + " > " + (folder / "stdout.txt").string() + " 2> " +
+                                (folder / "stderr.txt").string();
+    EXPECT_NE(std::system(command.c_str()), 0);
+    std::ifstream errors(folder / "stderr.txt");
+    std::stringstream printed;
+    printed << errors.rdbuf();
+    EXPECT_NE(printed.str().find("failed: ngspice exited with status 1"), std::string::npos) << printed.str();
+    EXPECT_NE(printed.str().find((folder / "runs" / "case_1_hot").string()), std::string::npos) << printed.str();
+    EXPECT_FALSE(fs::exists(folder / "table4.md"));
+    std::ifstream output(folder / "stdout.txt");
+    std::stringstream figures;
+    figures << output.rdbuf();
+    EXPECT_EQ(figures.str(), "");
 }
 
 // REFERENCE WAVEFORMS

@@ -13,6 +13,7 @@ int run_immunity(const std::vector<std::string>& arguments);
 int run_playback(const std::vector<std::string>& arguments);
 int run_liberty(const std::vector<std::string>& arguments);
 int run_spef(const std::vector<std::string>& arguments);
+int run_study(const std::vector<std::string>& arguments);
 // The --timed-path mode of aglitch spef
 int run_spef_timed_path(const std::vector<std::string>& arguments);
 

@@ -20,6 +20,7 @@ void usage(std::ostream& stream)
               "  playback      the written noise immunity curves against ngspice\n"
               "  liberty       the hot-corner Liberty slice from ngspice\n"
               "  spef          the coupled net as SPEF for OpenSTA\n"
+              "  study         the cases of the paper's Table 4 on the kit, for comparison\n"
               "Each command takes --help.\n";
 }
 
@@ -36,6 +37,7 @@ int main(int count, char** values)
         {"playback", aglitch::run_playback},
         {"liberty", aglitch::run_liberty},
         {"spef", aglitch::run_spef},
+        {"study", aglitch::run_study},
     };
     if (count < 2) {
         usage(std::cerr);

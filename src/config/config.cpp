@@ -1,6 +1,7 @@
 #include "config/config.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <set>
 #include <toml++/toml.hpp>
@@ -103,6 +104,41 @@ public:
             if (!value.is_string())
                 fail(key + "." + std::string(pin.str()) + " must be \"low\" or \"high\"");
             values[std::string(pin.str())] = level_of(*value.value<std::string>(), key + "." + std::string(pin.str()));
+        }
+        return values;
+    }
+
+    // A table of name = "text", none empty
+    std::map<std::string, std::string> named_texts(const std::string& key)
+    {
+        const toml::table* table = node(key).as_table();
+        if (!table || table->empty())
+            fail("needs " + key + " as a table of name = \"text\"");
+        std::map<std::string, std::string> values;
+        for (const auto& [name, value] : *table) {
+            if (!value.is_string() || value.value<std::string>()->empty())
+                fail(key + "." + std::string(name.str()) + " must be a string");
+            values[std::string(name.str())] = *value.value<std::string>();
+        }
+        return values;
+    }
+
+    // A list of whole numbers of 1 or more
+    std::vector<int> counts(const std::string& key)
+    {
+        const toml::array* array = node(key).as_array();
+        if (!array || array->empty())
+            fail("needs " + key + " as a list of whole numbers");
+        return counts_of(*array, key);
+    }
+
+    std::vector<int> counts_of(const toml::array& array, const std::string& key) const
+    {
+        std::vector<int> values;
+        for (const toml::node& element : array) {
+            if (!element.is_integer() || *element.value<std::int64_t>() < 1)
+                fail(key + " holds a value that is not a whole number of 1 or more");
+            values.push_back(static_cast<int>(*element.value<std::int64_t>()));
         }
         return values;
     }
@@ -255,6 +291,71 @@ ReceiverState receiver_state(Section table)
     return state;
 }
 
+// A paper size such as 10X: a whole number without leading zero, then X
+void size_name(const Section& section, const std::string& size, const std::string& key)
+{
+    const bool digits = std::all_of(size.begin(), size.end() - (size.empty() ? 0 : 1),
+                                    [](char c) { return std::isdigit(static_cast<unsigned char>(c)) != 0; });
+    if (size.size() < 2 || size.back() != 'X' || size.front() == '0' || !digits)
+        section.fail(key + " names the size " + size + ", which is not a whole number followed by X");
+}
+
+StudySettings study(Section table, const Config& config)
+{
+    StudySettings study;
+    study.paper_table = table.text("paper_table");
+    study.aggressors = table.named_texts("aggressors");
+    study.victims = table.named_texts("victims");
+    study.victims_absent = table.has("victims_absent") ? table.named_texts("victims_absent") : std::map<std::string, std::string>{};
+    study.pin = table.text("pin");
+    study.pin_reason = table.text("pin_reason");
+    study.polarity = table.text("polarity");
+    study.slew_ps = table.positive("slew_ps");
+    study.slew_reason = table.text("slew_reason");
+    study.check_cases = table.counts("check_cases");
+    study.limits = table.text("limits");
+    study.peak_limit = table.text("peak_limit");
+    study.vticn_limit = table.text("vticn_limit");
+    Section trends = table.section("trends");
+    for (const std::string& axis : study_axes()) {
+        const toml::array* chains = trends.node(axis).as_array();
+        if (!chains || chains->empty())
+            trends.fail("needs " + axis + " as a list of chains of case numbers");
+        StudyTrend trend{axis, {}};
+        for (const toml::node& chain : *chains) {
+            const toml::array* cases = chain.as_array();
+            if (!cases || cases->size() < 2)
+                trends.fail(axis + " holds a chain that is not a list of two case numbers or more");
+            trend.chains.push_back(trends.counts_of(*cases, axis));
+        }
+        study.trends.push_back(trend);
+    }
+    trends.finish();
+    table.finish();
+
+    for (const auto& [size, cell] : study.aggressors) {
+        size_name(table, size, "aggressors");
+        named_in(table, cell, config.cells.aggressors, "aggressors." + size, "characterised aggressor of [cells]");
+    }
+    for (const auto& [size, cell] : study.victims) {
+        size_name(table, size, "victims");
+        named_in(table, cell, config.cells.victims, "victims." + size, "victim of [cells]");
+    }
+    for (const auto& [size, cell] : study.victims_absent) {
+        size_name(table, size, "victims_absent");
+        if (study.victims.count(size))
+            table.fail("victims_absent names " + size + ", which victims maps to " + study.victims.at(size));
+    }
+    named_in(table, study.pin, config.cells.receiver_pins, "pin", "receiver pin of [cells]");
+    named_in(table, study.polarity, config.cells.polarities, "polarity", "polarity of [cells]");
+    within(table, study.slew_ps, config.grid.slew_ps, "slew_ps", "the slew grid");
+    std::set<int> checked;
+    for (int number : study.check_cases)
+        if (!checked.insert(number).second)
+            table.fail("check_cases names case " + std::to_string(number) + " twice");
+    return study;
+}
+
 ImmunityCell immunity_cell(Section table, const VictimState& state)
 {
     ImmunityCell cell;
@@ -315,6 +416,12 @@ const VictimState& Config::victim_state(const std::string& cell) const
     if (found == victim_states.end())
         throw ConfigError("configuration has no [victim_state." + cell + "]");
     return found->second;
+}
+
+const std::vector<std::string>& study_axes()
+{
+    static const std::vector<std::string> axes = {"coupled_length", "line_length", "victim_drive", "aggressor_drive"};
+    return axes;
 }
 
 const ImmunityCell& ImmunitySettings::cell(const std::string& name) const
@@ -695,6 +802,9 @@ Config load_config(const std::filesystem::path& file)
     if (!(path.step_ps * 1e-3 < path.period_ns / 100))
         timed.fail("step_ps must lie below a hundredth of period_ns");
     timed.finish();
+
+    // STUDY
+    config.study = study(top("study"), config);
 
     // METAL3
     Section metal = top("metal3");

@@ -230,6 +230,34 @@ struct TimedPathSettings {
     double stop_ns = 0;
 };
 
+// One trend of the study: chains of the paper's case numbers, each rising along the trend's axis
+struct StudyTrend {
+    std::string axis;
+    std::vector<std::vector<int>> chains;
+};
+
+// The reference paper's Table 4 predicted on the kit. Paper sizes map to kit cells. A victim size without a cell names
+// the cell it would need, which the kit must lack.
+struct StudySettings {
+    std::string paper_table;
+    std::map<std::string, std::string> aggressors;
+    std::map<std::string, std::string> victims;
+    std::map<std::string, std::string> victims_absent;
+    std::string pin;
+    std::string pin_reason;
+    std::string polarity;
+    double slew_ps = 0;
+    std::string slew_reason;
+    std::vector<int> check_cases;
+    std::string limits;
+    std::string peak_limit;
+    std::string vticn_limit;
+    std::vector<StudyTrend> trends;
+};
+
+// The axes of the study's trends, in the order of its report
+const std::vector<std::string>& study_axes();
+
 struct Metal {
     double width_um = 0;
     double spacing_um = 0;
@@ -265,6 +293,7 @@ struct Config {
     ImmunitySettings immunity;
     LibertySettings liberty;
     TimedPathSettings timed_path;
+    StudySettings study;
     Metal metal3;
     PaperGeometry paper_global;
     PaperGeometry paper_local;
