@@ -8,6 +8,7 @@ build/bin/aglitch predict
 build/bin/aglitch validate
 build/bin/aglitch validate --points fixed
 build/bin/aglitch validate --points heating
+build/bin/aglitch study --check
 build/bin/aglitch immunity
 build/bin/aglitch playback --report reports/playback.md
 build/bin/aglitch liberty
