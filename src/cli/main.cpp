@@ -21,6 +21,7 @@ void usage(std::ostream& stream)
               "  liberty       the hot-corner Liberty slice from ngspice\n"
               "  spef          the coupled net as SPEF for OpenSTA\n"
               "  verdict       every glitch table point against the receiver's curves at 25 and 125 C\n"
+              "  study         the cases of the paper's Table 4 on the kit, for comparison\n"
               "Each command takes --help.\n";
 }
 
@@ -38,6 +39,7 @@ int main(int count, char** values)
         {"liberty", aglitch::run_liberty},
         {"spef", aglitch::run_spef},
         {"verdict", aglitch::run_verdict},
+        {"study", aglitch::run_study},
     };
     if (count < 2) {
         usage(std::cerr);
