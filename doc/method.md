@@ -49,11 +49,11 @@ The paper prints nF/m and kΩ/m for its Table 2 where the recomputed values are 
 | run | deck | table | runs |
 |---|---|---|---|
 | held output | held_output.sp | current into Q and its charge, against V(Q) | 5 cells × 2 states × 5 temperatures, two passes each |
-| aggressor first stage | aggressor_stage.sp | current into net1, charges at A and net1, against V(A) and V(net1) | 1 |
-| aggressor last stage | aggressor_stage.sp | current into X, charges at net1 and X, against V(net1) and V(X) | 1 |
+| aggressor first stage | aggressor_stage.sp | current into net1, charges at A and net1, against V(A) and V(net1) | 1 for each of sg13g2_buf_4, _8 and _16 |
+| aggressor last stage | aggressor_stage.sp | current into X, charges at net1 and X, against V(net1) and V(X) | 1 for each of sg13g2_buf_4, _8 and _16 |
 | receiver pin | receiver_pin.sp | current into the pin and its charge, other inputs at the receiver's state | 3 pins × 5 temperatures, three passes each |
 
-The currents come from a DC sweep. The charges come from an AC analysis at each bias point at 1 MHz, whose capacitances are integrated over the grid by the trapezoid rule. For a stage the charge at a terminal is integrated along the input at the lowest output voltage and then along the output, which is exact up to the trapezoid error because the MOS charges are state functions. The two stages are built from the kit's own device lines of sg13g2_buf_8, split at net1 by their gate net.
+The currents come from a DC sweep. The charges come from an AC analysis at each bias point at 1 MHz, whose capacitances are integrated over the grid by the trapezoid rule. For a stage the charge at a terminal is integrated along the input at the lowest output voltage and then along the output, which is exact up to the trapezoid error because the MOS charges are state functions. The two stages are built from the kit's own device lines of each buffer, split at net1 by their gate net. sg13g2_buf_8 is the aggressor of the glitch tables ([cells] aggressor), and sg13g2_buf_4 and sg13g2_buf_16 serve the study alone ([cells] aggressors). Adding them left every earlier table of build/characterise and all 30 glitch tables the same to the byte.
 
 A DC sweep of a flop or latch output has no history, and its bistable loop can settle in the other state. The held-output run therefore has two passes in one folder. The first clocks the state in with a transient and prints every internal node, and the second sweeps Q from .nodeset at those voltages. Each AC point repeats its operating point and must find the swept current again. A run is accepted only when the current into Q at the far rail has the sign of the held state and the current at the held rail is under 1e-4 of it. The share is relative because the output driver leaks about 3 nA at 125 °C. Every victim holds both states at all five temperatures, with the held rail at 1.1e-5 of the far rail at worst.
 
@@ -65,7 +65,7 @@ The receiver-pin run needs three passes, because its state was lost at first for
 
 A receiver table is accepted only when Q and Q_N end pass 1 at a rail, stay within 10 % of VDD of it through passes 2 and 3, and each operating point finds the swept current again. In a separate probe the D-pin tables with Q = 1 and with Q = 0 were the same to the last digit, and the CLK-pin tables with D = Q = 1 and D = Q = 0 differed by less than 3e-6 of their largest values, so one table for each pin and temperature serves both polarities.
 
-The whole characterisation is 147 runs for 67 tables, and it took 38 s on two cores (`taskset -c 5,6 aglitch characterise --jobs 2`).
+The whole characterisation is 151 runs for 71 tables. Before the study's two buffers it was 147 runs for 67 tables, and it took 38 s on two cores (`taskset -c 5,6 aglitch characterise --jobs 2`). The two buffers add about 10 s on two cores beside other work.
 
 ## Solver
 
@@ -328,6 +328,24 @@ The error of an edge is 100 |OpenSTA − ngspice| / ngspice of the arrival, and 
 | 700 / 300 | fall | 0.4364 | 0.4294 | 1.63 % |
 
 These come from the bench run that reports/timed_path.md names. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
+
+## Study
+
+`aglitch study` predicts the cases of Table 4 of the reference paper with our solver, for comparison only. The paper's aggressors 5X, 10X and 20X map to sg13g2_buf_4, sg13g2_buf_8 and sg13g2_buf_16, and its victims 1X and 2X to sg13g2_dfrbp_1 and sg13g2_dfrbp_2. The kit has no sg13g2_dfrbp_3, so cases 5 to 11 are not reproduced and no other cell stands in for the 3X victim. 20X appears only in those cases, so sg13g2_buf_16 is characterised but enters no reproduced case.
+
+- The victim is held low and the glitch is taken at D of sg13g2_dfrbp_1. D drives one gate, the NAND of D and RESET_B, which with RESET_B high switches as the first inverter of the paper's receiver chain does. We therefore compare the disturbance at the receiver's first gate, not an upset.
+- The aggressor input slew is 100 ps, since the paper states none. At this slew case 1 is the point of reports/glitch_slice.md.
+- The paper's rows are in tests/cases/table4_paper.toml, and [study] in config/aglitch.toml names the cases of each trend.
+- The paper runs 22 nm predictive models at 0.8 V and we run the kit at 1.2 V, so only the sign of each trend is compared.
+
+| trend | cases | crosstalk at 25 °C | crosstalk at 125 °C | TICN |
+|---|---|---|---|---|
+| coupled length | 3, 2, 4 and 12, 13 | agrees | agrees | agrees |
+| line length | 13, 3 | agrees | agrees | differs |
+| victim drive | 1, 3 | agrees | agrees | agrees |
+| aggressor drive | 14, 13 | agrees | agrees | agrees |
+
+No two cases differ in line length alone, so that trend takes cases 13 and 3, which also differ by 100 µm of coupled length. Our TICN steps along coupled length at 1000 µm and on the line-length pair are 0.5 to 1.1 mV, about the size of the worst V_TICN error of the D held-low groups in reports/accuracy.md, so those signs are weakly resolved. `aglitch study --check` runs cases 1 and 14 in ngspice on the glitch bench's reference deck with each case's aggressor. Their peaks agree within 2.9 mV and their V_TICN within 0.3 mV, against the 20 mV and 15 mV of the locked limits. reports/table4.md holds every case and step.
 
 ## Sign-off and CI
 
