@@ -25,64 +25,6 @@ constexpr double receiver_clock_width_s = 300e-12;
 // the receiver's Q must not leave its stored rail by more than this share of VDD during the glitch
 constexpr double upset_share = 0.1;
 
-std::string level_net(Level level) { return level == Level::high ? "vdd" : "0"; }
-
-double level_volts(Level level, double vdd) { return level == Level::high ? vdd : 0.0; }
-
-// The nets of one instance by port, each port given one role only
-class Wiring {
-public:
-    Wiring(std::string name, std::string cell) : name_(std::move(name)), cell_(std::move(cell)) {}
-
-    void connect(const std::string& port, const std::string& net, const std::string& role)
-    {
-        auto [found, added] = roles_.emplace(port, role);
-        if (!added)
-            throw std::invalid_argument("the port " + port + " of " + name_ + " (" + cell_ + ") has two roles, " + found->second +
-                                        " and " + role);
-        nets_[port] = net;
-    }
-
-    bool has(const std::string& port) const { return nets_.count(port) > 0; }
-
-    void supplies()
-    {
-        connect("VDD", "vdd", "supply");
-        connect("VSS", "0", "ground");
-    }
-
-    std::string line(const std::string& subcircuit_text, const std::string& cell, const std::string& parameters) const
-    {
-        return instance(name_, subcircuit_text, nets_, cell, parameters);
-    }
-
-private:
-    std::string name_;
-    std::string cell_;
-    std::map<std::string, std::string> nets_;
-    std::map<std::string, std::string> roles_;
-};
-
-std::string pwl(const std::vector<double>& time, const std::vector<double>& volts)
-{
-    std::ostringstream text;
-    for (std::size_t k = 0; k < time.size(); ++k)
-        text << (k ? " " : "") << spice::number(time[k]) << " " << spice::number(volts[k]);
-    return text.str();
-}
-
-// A pulse that starts at 0 begins at its other level
-std::string pulse_pwl(Level idle, const Pulse& pulse, double vdd)
-{
-    const double rest = level_volts(idle, vdd);
-    const double away = level_volts(other(idle), vdd);
-    if (pulse.start <= 0)
-        return pwl({0, pulse.stop, pulse.stop + pulse.edge}, {away, away, rest});
-    return pwl({0, pulse.start, pulse.start + pulse.edge, pulse.stop, pulse.stop + pulse.edge}, {rest, rest, away, away, rest});
-}
-
-std::string source(const std::string& net, const std::string& value) { return "v" + net + " " + net + " 0 " + value; }
-
 }
 
 std::string instance(const std::string& name, const std::string& subcircuit_text, const std::map<std::string, std::string>& nets,
@@ -105,6 +47,68 @@ std::string instance(const std::string& name, const std::string& subcircuit_text
         line << " " << parameters;
     return line.str();
 }
+
+std::string level_net(Level level) { return level == Level::high ? "vdd" : "0"; }
+
+double level_volts(Level level, double vdd) { return level == Level::high ? vdd : 0.0; }
+
+Wiring::Wiring(std::string name, std::string cell) : name_(std::move(name)), cell_(std::move(cell)) {}
+
+void Wiring::connect(const std::string& port, const std::string& net, const std::string& role)
+{
+    auto [found, added] = roles_.emplace(port, role);
+    if (!added)
+        throw std::invalid_argument("the port " + port + " of " + name_ + " (" + cell_ + ") has two roles, " + found->second + " and " +
+                                    role);
+    nets_[port] = net;
+}
+
+bool Wiring::has(const std::string& port) const { return nets_.count(port) > 0; }
+
+void Wiring::supplies()
+{
+    connect("VDD", "vdd", "supply");
+    connect("VSS", "0", "ground");
+}
+
+std::string Wiring::line(const std::string& subcircuit_text, const std::string& cell, const std::string& parameters) const
+{
+    return instance(name_, subcircuit_text, nets_, cell, parameters);
+}
+
+// SOURCES
+
+std::string pwl(const std::vector<double>& time, const std::vector<double>& volts)
+{
+    std::ostringstream text;
+    for (std::size_t k = 0; k < time.size(); ++k)
+        text << (k ? " " : "") << spice::number(time[k]) << " " << spice::number(volts[k]);
+    return text.str();
+}
+
+std::string pulse_pwl(Level idle, const std::vector<Pulse>& pulses, double vdd)
+{
+    if (pulses.empty())
+        throw std::invalid_argument("a pulsed source holds no pulse");
+    const double rest = level_volts(idle, vdd);
+    const double away = level_volts(other(idle), vdd);
+    std::vector<double> time = {0};
+    std::vector<double> volts = {pulses.front().start <= 0 ? away : rest};
+    for (std::size_t k = 0; k < pulses.size(); ++k) {
+        const Pulse& pulse = pulses[k];
+        if (k > 0 && !(pulse.start > pulses[k - 1].stop + pulses[k - 1].edge))
+            throw std::invalid_argument("a pulse starts before the one before it has ended");
+        if (k > 0 || pulse.start > 0) {
+            time.insert(time.end(), {pulse.start, pulse.start + pulse.edge});
+            volts.insert(volts.end(), {rest, away});
+        }
+        time.insert(time.end(), {pulse.stop, pulse.stop + pulse.edge});
+        volts.insert(volts.end(), {away, rest});
+    }
+    return pwl(time, volts);
+}
+
+std::string source(const std::string& net, const std::string& value) { return "v" + net + " " + net + " 0 " + value; }
 
 // PULSES BEFORE THE EVENT
 
@@ -156,69 +160,56 @@ std::string describe_receiver(const Config& config, const std::string& pin)
     return text.str();
 }
 
-spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
-                         const std::filesystem::path& folder)
+// THE NET, ITS DRIVERS AND THE AGGRESSOR'S RECEIVER
+
+NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Point& point, const VictimSequence& victim,
+                 double event_s)
 {
     const double vdd = config.kit.vdd;
     const double trise = point.temperature_c - config.kit.ambient_c;
-    const double event = config.validation.reference_event_ns * 1e-9;
-    const double stop = config.validation.reference_stop_ns * 1e-9;
     const bool held_low = point.polarity == Polarity::held_low;
     const VictimState& victim_state = config.victim_state(point.cell);
     const ReceiverState& receiver_state = config.receiver_state;
+    if (victim.levels.empty() || victim.levels.size() != victim.pulses.size())
+        throw std::invalid_argument("the victim's sequence gives " + std::to_string(victim.levels.size()) + " levels and " +
+                                    std::to_string(victim.pulses.size()) + " pulses");
+    const Level held = held_low ? Level::low : Level::high;
+    if (victim.levels.back() != held)
+        throw std::invalid_argument("the victim's sequence ends " + name_of(victim.levels.back()) + ", not at its held level " + name_of(held));
 
-    // the victim's pulse and the reset must be over before the receiver's clock pulses
-    const Pulse victim_pulse = victim_clock_pulse();
-    const Pulse clock_pulse = receiver_clock_pulse(config);
-    const Pulse reset_pulse = receiver_reset_pulse();
-    const double settling = std::max(victim_pulse.stop + victim_pulse.edge, reset_pulse.stop + reset_pulse.edge);
-    if (!(clock_pulse.start > settling)) {
-        std::ostringstream text;
-        text << "the reference event at " << event * 1e9 << " ns leaves the receiver's clock no time after the victim's pulse, which ends at "
-             << settling * 1e9 << " ns";
-        throw std::invalid_argument(text.str());
-    }
-
-    const wire::CoupledNet net = point_net(config, point, point.temperature_c);
+    NetDeck deck;
+    deck.net = point_net(config, point, point.temperature_c);
+    const wire::CoupledNet& net = deck.net;
 
     const std::string victim_text = spice::subcircuit(sources.netlist, point.cell);
     const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
     const std::string aggressor_text = spice::subcircuit(sources.netlist, config.cells.aggressor);
-    const std::string trise_text = "trise=" + spice::number(trise);
 
-    // victim, its state clocked in through its data pin
+    // victim, its state clocked in through its data pin, each level held from halfway after the pulse before
     std::vector<std::string> victim_sources;
-    Wiring victim("xvictim", point.cell);
-    victim.connect(victim_state.output, net.victim.driver(), "output");
-    victim.connect(victim_state.data, "victim_data", "data");
-    victim_sources.push_back(source("victim_data", held_low ? "0" : "{vdd}"));
-    victim.connect(victim_state.clock, "victim_clock", "clock");
-    victim_sources.push_back(source("victim_clock", "pwl(" + pulse_pwl(victim_state.clock_idle, victim_pulse, vdd) + ")"));
-    for (const auto& [port, level] : victim_state.inputs)
-        victim.connect(port, level_net(level), "input held " + name_of(level));
-    for (const std::string& port : victim_state.open)
-        victim.connect(port, "victim_" + spice::lower(port), "open output");
-    victim.supplies();
-
-    // victim's receiver, heated with the victim, storing Q equal to its D
-    std::vector<std::string> receiver_sources;
-    Wiring receiver("xreceiver_victim", config.cells.receiver);
-    receiver.connect(point.pin, net.victim.receiver(), "receiving pin");
-    if (point.pin == receiver_state.clock) {
-        receiver.connect(receiver_state.reset, "receiver_reset", "reset pulsed at the start");
-        receiver_sources.push_back(
-            source("receiver_reset", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.reset), reset_pulse, vdd) + ")"));
+    Wiring driver("xvictim", point.cell);
+    driver.connect(victim_state.output, net.victim.driver(), "output");
+    driver.connect(victim_state.data, "victim_data", "data");
+    if (victim.levels.size() == 1) {
+        victim_sources.push_back(source("victim_data", held_low ? "0" : "{vdd}"));
     } else {
-        receiver.connect(receiver_state.clock, "receiver_clock", "clock pulsed after the victim settles");
-        receiver_sources.push_back(
-            source("receiver_clock", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.clock), clock_pulse, vdd) + ")"));
+        std::vector<double> time = {0};
+        std::vector<double> volts = {level_volts(victim.levels.front(), vdd)};
+        for (std::size_t k = 1; k < victim.levels.size(); ++k) {
+            const Pulse& before = victim.pulses[k - 1];
+            const double change = (before.stop + before.edge + victim.pulses[k].start) / 2;
+            time.insert(time.end(), {change, change + before.edge});
+            volts.insert(volts.end(), {volts.back(), level_volts(victim.levels[k], vdd)});
+        }
+        victim_sources.push_back(source("victim_data", "pwl(" + pwl(time, volts) + ")"));
     }
-    for (const auto& [port, level] : receiver_state.levels)
-        if (!receiver.has(port))
-            receiver.connect(port, level_net(level), "input held " + name_of(level));
-    for (const std::string& port : receiver_state.open)
-        receiver.connect(port, "victim_receiver_" + spice::lower(port), "open output");
-    receiver.supplies();
+    driver.connect(victim_state.clock, "victim_clock", "clock");
+    victim_sources.push_back(source("victim_clock", "pwl(" + pulse_pwl(victim_state.clock_idle, victim.pulses, vdd) + ")"));
+    for (const auto& [port, level] : victim_state.inputs)
+        driver.connect(port, level_net(level), "input held " + name_of(level));
+    for (const std::string& port : victim_state.open)
+        driver.connect(port, "victim_" + spice::lower(port), "open output");
+    driver.supplies();
 
     // aggressor's receiver, at ambient
     Wiring aggressor_receiver("xreceiver_aggressor", config.cells.receiver);
@@ -237,33 +228,86 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
 
     // The aggressor edge is written here for each polarity, apart from the solver's own ramp.
     const double edge = point.slew_ps * 1e-12 / 0.6;
-    const std::vector<double> aggressor_time = {0, event, event + edge};
+    const std::vector<double> aggressor_time = {0, event_s, event_s + edge};
     const std::vector<double> aggressor_volts = held_low ? std::vector<double>{0, 0, vdd} : std::vector<double>{vdd, vdd, 0};
 
-    auto joined = [](const std::vector<std::string>& lines) {
-        std::string text;
-        for (const std::string& line : lines)
-            text += (text.empty() ? "" : "\n") + line;
-        return text;
-    };
+    std::string joined_sources;
+    for (const std::string& line : victim_sources)
+        joined_sources += (joined_sources.empty() ? "" : "\n") + line;
 
-    std::map<std::string, std::string> fields;
+    std::map<std::string, std::string>& fields = deck.fields;
     fields["title"] = describe(point);
     fields["header"] = sources.header;
     fields["cells"] = spice::heated_netlist(sources.netlist, {point.cell, config.cells.receiver, config.cells.aggressor});
-    fields["victim_sources"] = joined(victim_sources);
-    fields["victim"] = victim.line(victim_text, point.cell + "_heated", trise_text);
+    fields["victim_sources"] = joined_sources;
+    fields["victim"] = driver.line(victim_text, point.cell + "_heated", "trise=" + spice::number(trise));
     fields["aggressor_input"] = pwl(aggressor_time, aggressor_volts);
     fields["aggressor"] = aggressor.line(aggressor_text, config.cells.aggressor, "");
-    fields["receiver_sources"] = joined(receiver_sources);
-    fields["receivers"] = receiver.line(receiver_text, config.cells.receiver + "_heated", trise_text) + "\n" +
-                          aggressor_receiver.line(receiver_text, config.cells.receiver, "");
+    fields["aggressor_receiver"] = aggressor_receiver.line(receiver_text, config.cells.receiver, "");
+    fields["tnom"] = spice::number(config.metal3.reference_temperature_k - 273.15);
+    fields["network"] = wire::spice_elements(net, config.metal3.alpha_per_k, config.kit.ambient_c, "rwire");
+    return deck;
+}
+
+spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
+                         const std::filesystem::path& folder)
+{
+    const double vdd = config.kit.vdd;
+    const double trise = point.temperature_c - config.kit.ambient_c;
+    const double event = config.validation.reference_event_ns * 1e-9;
+    const double stop = config.validation.reference_stop_ns * 1e-9;
+    const bool held_low = point.polarity == Polarity::held_low;
+    const ReceiverState& receiver_state = config.receiver_state;
+
+    // the victim's pulse and the reset must be over before the receiver's clock pulses
+    const Pulse victim_pulse = victim_clock_pulse();
+    const Pulse clock_pulse = receiver_clock_pulse(config);
+    const Pulse reset_pulse = receiver_reset_pulse();
+    const double settling = std::max(victim_pulse.stop + victim_pulse.edge, reset_pulse.stop + reset_pulse.edge);
+    if (!(clock_pulse.start > settling)) {
+        std::ostringstream text;
+        text << "the reference event at " << event * 1e9 << " ns leaves the receiver's clock no time after the victim's pulse, which ends at "
+             << settling * 1e9 << " ns";
+        throw std::invalid_argument(text.str());
+    }
+
+    NetDeck deck = net_deck(config, sources, point, {{held_low ? Level::low : Level::high}, {victim_pulse}}, event);
+    const wire::CoupledNet& net = deck.net;
+    const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
+
+    // victim's receiver, heated with the victim, storing Q equal to its D
+    std::vector<std::string> receiver_sources;
+    Wiring receiver("xreceiver_victim", config.cells.receiver);
+    receiver.connect(point.pin, net.victim.receiver(), "receiving pin");
+    if (point.pin == receiver_state.clock) {
+        receiver.connect(receiver_state.reset, "receiver_reset", "reset pulsed at the start");
+        receiver_sources.push_back(
+            source("receiver_reset", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.reset), {reset_pulse}, vdd) + ")"));
+    } else {
+        receiver.connect(receiver_state.clock, "receiver_clock", "clock pulsed after the victim settles");
+        receiver_sources.push_back(
+            source("receiver_clock", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.clock), {clock_pulse}, vdd) + ")"));
+    }
+    for (const auto& [port, level] : receiver_state.levels)
+        if (!receiver.has(port))
+            receiver.connect(port, level_net(level), "input held " + name_of(level));
+    for (const std::string& port : receiver_state.open)
+        receiver.connect(port, "victim_receiver_" + spice::lower(port), "open output");
+    receiver.supplies();
+
+    std::string joined_sources;
+    for (const std::string& line : receiver_sources)
+        joined_sources += (joined_sources.empty() ? "" : "\n") + line;
+
+    std::map<std::string, std::string> fields = deck.fields;
+    fields["receiver_sources"] = joined_sources;
+    fields["receivers"] = receiver.line(receiver_text, config.cells.receiver + "_heated", "trise=" + spice::number(trise)) + "\n" +
+                          fields["aggressor_receiver"];
+    fields.erase("aggressor_receiver");
 
     const std::string stored_port = config.receiver_state.output;
     if (std::find(receiver_state.open.begin(), receiver_state.open.end(), stored_port) == receiver_state.open.end())
         throw std::invalid_argument("the receiver's output " + stored_port + " is not among the open outputs of [receiver_state]");
-    fields["tnom"] = spice::number(config.metal3.reference_temperature_k - 273.15);
-    fields["network"] = wire::spice_elements(net, config.metal3.alpha_per_k, config.kit.ambient_c, "rwire");
     fields["step"] = spice::number(config.validation.reference_step_ps * 1e-12 / 2);
     fields["max_step"] = spice::number(config.validation.reference_step_ps * 1e-12);
     fields["stop"] = spice::number(stop);
