@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <iostream>
 #include <map>
 
@@ -19,6 +20,8 @@ namespace fs = std::filesystem;
 
 int run_verdict(const std::vector<std::string>& arguments)
 {
+    if (std::find(arguments.begin(), arguments.end(), "--check") != arguments.end())
+        return run_verdict_check(arguments);
     options::options_description described("aglitch verdict");
     described.add_options()("help", "this text")
         ("config", options::value<std::string>()->default_value("config/aglitch.toml"), "configuration")
@@ -27,7 +30,8 @@ int run_verdict(const std::vector<std::string>& arguments)
         ("accuracy", options::value<std::string>()->default_value("reports/accuracy.md"), "accuracy report of the glitch tables")
         ("report", options::value<std::string>()->default_value("reports/verdict.md"), "report to write")
         ("choose-points", "write the check points instead of the report")
-        ("points", options::value<std::string>()->default_value("config/verdict_points.toml"), "check points to write with --choose-points");
+        ("points", options::value<std::string>()->default_value("config/verdict_points.toml"), "check points to write with --choose-points")
+        ("check", "run the check points in ngspice against their verdict instead (aglitch verdict --check --help)");
     options::variables_map values;
     if (!parse_options(arguments, described, values))
         return 0;

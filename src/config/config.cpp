@@ -545,6 +545,19 @@ Config load_config(const std::filesystem::path& file)
         verdict.fail("points_per_list must be 3 or more, one safe, one both and at least one hot-only point");
     verdict.finish();
 
+    // TRANSISTOR-LEVEL CHECK OF THE VERDICT
+    Section check = top("verdict_check");
+    Section check_states = check.section("states");
+    for (const std::string& row : check_states.keys()) {
+        std::vector<std::string> names = check_states.texts(row);
+        for (std::size_t k = 0; k < names.size(); ++k)
+            if (std::find(names.begin(), names.begin() + k, names[k]) != names.begin() + k)
+                check_states.fail(row + " names the state " + names[k] + " twice");
+        config.verdict_check.states[row] = names;
+    }
+    check_states.finish();
+    check.finish();
+
     // LIBERTY SLICE
     Section liberty = top("liberty");
     LibertySettings& slice = config.liberty;

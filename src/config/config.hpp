@@ -157,6 +157,12 @@ struct VerdictSettings {
     int points_per_list = 0;
 };
 
+// The transistor-level check of the verdict runs the receiver in these states of each of its noise immunity rows, by
+// row name such as CLK_held_low, and a point upsets where any of them upsets
+struct VerdictCheckSettings {
+    std::map<std::string, std::vector<std::string>> states;
+};
+
 // Function, ff or latch group and largest load of one cell of the Liberty slice
 struct LibertyCellSettings {
     std::map<std::string, std::string> outputs;
@@ -268,6 +274,7 @@ struct Config {
     ValidationSettings validation;
     ImmunitySettings immunity;
     VerdictSettings verdict;
+    VerdictCheckSettings verdict_check;
     LibertySettings liberty;
     TimedPathSettings timed_path;
     Metal metal3;
