@@ -4,6 +4,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <sys/wait.h>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -11,6 +12,7 @@
 #include "environment.hpp"
 #include "failure.hpp"
 #include "scratch.hpp"
+#include "text_of.hpp"
 
 #include "config/config.hpp"
 #include "immunity/liberty.hpp"
@@ -384,6 +386,44 @@ TEST(VerdictCheck, GarbledStatesInTheConfigurationFail)
     }
 }
 
+// A predicted width just inside each bound of [verdict_check.widths_ps] passes and one just outside fails, at either
+// temperature, and a row without bounds takes any width
+TEST(VerdictCheck, WidthsOutsideTheRowsBoundsFail)
+{
+    Config config = project_config();
+    config.verdict_check.widths_ps["CLK_held_high"] = {0.0, 323.0};
+    config.verdict_check.widths_ps["RESET_B_held_high"] = {103.0, 2000.0};
+    const Group clock{"sg13g2_dllrq_1", "CLK", glitch::Polarity::held_high};
+    const Group reset{"sg13g2_dllrq_1", "RESET_B", glitch::Polarity::held_high};
+    for (const double temperature : {25.0, 125.0}) {
+        EXPECT_EQ(failure_of([&] { require_width(config, clock, 322.9e-12, temperature); }), "no failure");
+        EXPECT_NE(failure_of([&] { require_width(config, clock, 323.1e-12, temperature); }).find("323.1 ps at " + spice::number(temperature) +
+                                                                                                 " C, outside 0 to 323 ps"),
+                  std::string::npos);
+        EXPECT_EQ(failure_of([&] { require_width(config, reset, 103.1e-12, temperature); }), "no failure");
+        EXPECT_NE(failure_of([&] { require_width(config, reset, 102.9e-12, temperature); }).find("RESET_B_held_high"), std::string::npos);
+    }
+    const Group low{"sg13g2_dllrq_1", "CLK", glitch::Polarity::held_low};
+    EXPECT_EQ(failure_of([&] { require_width(config, low, 5000e-12, 125.0); }), "no failure");
+}
+
+TEST(VerdictCheck, GarbledWidthsInTheConfigurationFail)
+{
+    const fs::path folder = scratch("garbled_widths");
+    std::string text = spice::read_text("config/aglitch.toml", "configuration");
+    const std::string row = "CLK_held_high = [0.0, 323.0]";
+    ASSERT_NE(text.find(row), std::string::npos);
+    for (const auto& [name, replacement] : std::vector<std::pair<std::string, std::string>>{
+             {"one", "CLK_held_high = [323.0]"}, {"reversed", "CLK_held_high = [323.0, 0.0]"}, {"negative", "CLK_held_high = [-1.0, 323.0]"},
+             {"no_states", row + "\nD_held_middle = [0.0, 100.0]"}, {"text", "CLK_held_high = \"wide\""}}) {
+        std::string garbled = text;
+        garbled.replace(garbled.find(row), row.size(), replacement);
+        const fs::path file = folder / (name + ".toml");
+        std::ofstream(file) << garbled;
+        EXPECT_NE(failure_of([&] { load_config(file); }).find("[verdict_check.widths_ps]"), std::string::npos) << name;
+    }
+}
+
 // THE UPSET AND THE COUNT
 
 namespace {
@@ -556,6 +596,56 @@ TEST(VerdictCheck, FailedRunOrMissingMeasureNamesItsFolder)
         const std::string failure = failure_of([&] { run_stand_in(config, run, step); });
         EXPECT_NE(failure.find(message), std::string::npos) << fault << ": " << failure;
         EXPECT_NE(failure.find(run.run.folder.string()), std::string::npos) << fault << ": " << failure;
+    }
+}
+
+// THE BENCH COMMAND
+
+namespace {
+
+struct Command {
+    int status = -1;
+    std::string output;
+    std::string errors;
+};
+
+// aglitch verdict --check with a stand-in ngspice that leaves a mark if it is ever started
+Command check_command(const fs::path& folder, const std::string& arguments)
+{
+    const std::string command = "env PDK=ihp-sg13g2 AGLITCH_NGSPICE=tests/cases/ngspice_must_not_run.sh AGLITCH_NGSPICE_MARK=" +
+                                (folder / "ngspice_ran").string() + " " + AGLITCH_BINARY + " verdict --check --runs " +
+                                (folder / "runs").string() + " --report " + (folder / "report.md").string() + " " + arguments + " > " +
+                                (folder / "stdout.txt").string() + " 2> " + (folder / "stderr.txt").string();
+    const int status = std::system(command.c_str());
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text_of(folder / "stdout.txt"), text_of(folder / "stderr.txt")};
+}
+
+}
+
+// A missing or garbled file of check points fails with its name, before any run and before any report
+TEST(VerdictCheck, MissingOrGarbledPointsFileFailsWithItsName)
+{
+    const std::string point = "[[point]]\ncell = \"sg13g2_dfrbp_1\"\npin = \"CLK\"\npolarity = \"held_low\"\nslew_ps = 20.0\n"
+                              "length_um = 800.0\ncoupled_length_um = 800.0\nclass = \"safe\"\nmarginal = false\n";
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"missing", ""},
+        {"syntax", "[[point]\ncell = \"sg13g2_dfrbp_1\"\n"},
+        {"no_point", "# no points\n"},
+        {"no_slew", "[[point]]\ncell = \"sg13g2_dfrbp_1\"\npin = \"CLK\"\npolarity = \"held_low\"\nlength_um = 800.0\n"
+                    "coupled_length_um = 800.0\nclass = \"safe\"\nmarginal = false\n"},
+        {"unknown_key", point + "colour = \"red\"\n"},
+        {"unknown_class", std::string(point).replace(point.find("\"safe\""), 6, "\"lukewarm\"")}};
+    for (const auto& [name, text] : cases) {
+        const fs::path folder = scratch("points_" + name);
+        const fs::path file = folder / "verdict_points.toml";
+        if (name != "missing")
+            std::ofstream(file) << text;
+        const Command command = check_command(folder, "--points " + file.string());
+        EXPECT_EQ(command.status, 1) << name << ": " << command.errors;
+        EXPECT_NE(command.errors.find(file.string()), std::string::npos) << name << ": " << command.errors;
+        EXPECT_FALSE(fs::exists(folder / "ngspice_ran")) << name;
+        EXPECT_FALSE(fs::exists(folder / "report.md")) << name;
+        EXPECT_EQ(command.output.find("verdict_disagreements"), std::string::npos) << name;
     }
 }
 

@@ -110,6 +110,7 @@ int run_verdict_check(const std::vector<std::string>& arguments)
             Planned& plan = both[side];
             plan.point = {point.group.cell, point.group.pin, point.group.polarity, point.slew_ps, point.length_um, point.coupled_length_um,
                           temperature};
+            verdict::require_width(config, point.group, hot ? entry.judged.hot.width : entry.judged.cold.width, temperature);
             plan.setups = verdict::check_states(config, receiver, point.group, hot ? inputs.hot_curves : inputs.cold_curves);
             plan.first = decks_to_run.size();
             for (const verdict::ReceiverSetup& setup : plan.setups) {

@@ -556,6 +556,18 @@ Config load_config(const std::filesystem::path& file)
         config.verdict_check.states[row] = names;
     }
     check_states.finish();
+    if (check.has("widths_ps")) {
+        Section widths = check.section("widths_ps");
+        for (const std::string& row : widths.keys()) {
+            const std::vector<double> bounds = widths.numbers(row);
+            if (bounds.size() != 2 || !(bounds[0] >= 0) || !(bounds[1] > bounds[0]))
+                widths.fail(row + " must be two widths, the narrowest at 0 or more and the widest above it");
+            if (!config.verdict_check.states.count(row))
+                widths.fail("names " + row + ", which has no states in [verdict_check.states]");
+            config.verdict_check.widths_ps[row] = {bounds[0], bounds[1]};
+        }
+        widths.finish();
+    }
     check.finish();
 
     // LIBERTY SLICE

@@ -158,9 +158,11 @@ struct VerdictSettings {
 };
 
 // The transistor-level check of the verdict runs the receiver in these states of each of its noise immunity rows, by
-// row name such as CLK_held_low, and a point upsets where any of them upsets
+// row name such as CLK_held_low, and a point upsets where any of them upsets. Where a row has widths, its states set
+// the curve only from the first to the second, in ps.
 struct VerdictCheckSettings {
     std::map<std::string, std::vector<std::string>> states;
+    std::map<std::string, std::array<double, 2>> widths_ps;
 };
 
 // Function, ff or latch group and largest load of one cell of the Liberty slice

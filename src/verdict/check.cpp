@@ -158,6 +158,22 @@ std::vector<ReceiverSetup> check_states(const Config& config, const immunity::Ce
     return result;
 }
 
+void require_width(const Config& config, const Group& group, double width_s, double temperature_c)
+{
+    immunity::Row row;
+    row.pin = group.pin;
+    row.held = held_level(group.polarity);
+    const auto found = config.verdict_check.widths_ps.find(row.name());
+    if (found == config.verdict_check.widths_ps.end())
+        return;
+    const double width_ps = width_s * 1e12;
+    const auto [narrowest, widest] = found->second;
+    if (width_ps < narrowest || width_ps > widest)
+        throw std::invalid_argument(describe(group) + " has a predicted glitch of " + fixed_text(width_ps, 1) + " ps at " + text_of(temperature_c) +
+                                    " C, outside " + text_of(narrowest) + " to " + text_of(widest) + " ps of [verdict_check.widths_ps] " +
+                                    row.name() + ", where its states set the curve");
+}
+
 // PREPARATION
 
 Preparation preparation(const Config& config, const ReceiverSetup& setup)
@@ -472,9 +488,10 @@ std::string check_report(const Config& config, const std::vector<CheckedPoint>& 
             "net, the aggressor's " << config.cells.aggressor << " and the receiver " << config.cells.receiver
          << ", as the glitch reference deck does. At 125 C the victim and the receiver are heated by trise = 100 and the victim's wire "
             "by the resistors' dtemp, and the aggressor side stays at 25 C.\n\n"
-         << "The receiver is run in every stored value of its noise immunity row, because the curve is the lowest height over them. "
-            "A data pin's capturing edge follows the end of the glitch at half height by the alignment that set the curve, as "
-            "[verdict_check] gives it. A point upsets at a temperature where any of its states upsets, by the rule of the curves: Q leaves "
+         << "The receiver runs in the states of its noise immunity row that set the lowest height of the curve, as "
+            "[verdict_check.states] lists them, each prepared before the event by the victim's own levels and the receiver's clock, data "
+            "or reset. A data pin's capturing edge follows the end of the glitch at half height by the alignment of its state, as the "
+            "immunity decks place it. A point upsets at a temperature where any of its states upsets, by the rule of the curves: Q leaves "
             "its rail by more than "
          << fixed_text(config.immunity.upset_share * 100, 0) << " % of VDD in the window, or lies on the far side of VDD/2 "
          << text_of(config.immunity.settle_ns) << " ns after the glitch or the capturing edge. A point disagrees where ngspice's upset at "

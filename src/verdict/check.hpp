@@ -30,6 +30,10 @@ struct Steps {
     std::vector<std::pair<double, Level>> steps;
 };
 
+// A predicted glitch outside the widths of its row in [verdict_check.widths_ps], at either temperature, is an error,
+// since another state could set the curve there
+void require_width(const Config& config, const Group& group, double width_s, double temperature_c);
+
 // The victim's levels and the receiver's sources before the event, for one state. The receiving pin is the victim's
 // net, and the receiver's other inputs of clock and data are sources.
 struct Preparation {
