@@ -513,7 +513,10 @@ TEST(VerdictCheck, DisagreementPrintedWithBothPeaks)
     EXPECT_NE(point_line(checked(true, true, true, true), 1).find("agrees"), std::string::npos);
 
     const std::string report = check_report(project_config(), {checked(false, false, false, false), point}, "a test", 8, 1.0);
-    EXPECT_NE(report.find("| 2 | 1 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| 2 | 0 | 0 | 1 | 0 | 1 |"), std::string::npos) << report;
+    EXPECT_EQ(report.find("No point of the list lies above a curve"), std::string::npos) << report;
+    const std::string safe = check_report(project_config(), {checked(false, false, false, false)}, "a test", 2, 1.0);
+    EXPECT_NE(safe.find("No point of the list lies above a curve"), std::string::npos) << safe;
     EXPECT_NE(report.find("- " + point_line(point, 2)), std::string::npos) << report;
 }
 

@@ -497,7 +497,19 @@ std::string check_report(const Config& config, const std::vector<CheckedPoint>& 
          << text_of(config.immunity.settle_ns) << " ns after the glitch or the capturing edge. A point disagrees where ngspice's upset at "
             "either temperature differs from the verdict's place above or below the curve.\n\n";
 
-    text << "## Result\n\n| points | disagreements |\n|---|---|\n| " << points.size() << " | " << missed << " |\n\n";
+    int above_cold = 0, above_hot = 0, upset_cold = 0, upset_hot = 0;
+    for (const CheckedPoint& point : points) {
+        above_cold += point.judged.above_cold ? 1 : 0;
+        above_hot += point.judged.above_hot ? 1 : 0;
+        upset_cold += point.cold.upset() ? 1 : 0;
+        upset_hot += point.hot.upset() ? 1 : 0;
+    }
+    text << "## Result\n\n| points | above the curve at 25 C | upset at 25 C | above the curve at 125 C | upset at 125 C | disagreements |\n"
+         << "|---|---|---|---|---|---|\n| " << points.size() << " | " << above_cold << " | " << upset_cold << " | " << above_hot << " | "
+         << upset_hot << " | " << missed << " |\n\n";
+    if (above_cold + above_hot == 0)
+        text << "No point of the list lies above a curve, so this run shows that the receiver holds where the verdict calls a point "
+                "safe, and cannot show that it upsets where the verdict puts a glitch above the curve.\n\n";
 
     text << "## Points\n\n"
          << "Peaks are in mV at the receiving pin, the predicted one from the glitch tables and ngspice's the largest over the states. "
@@ -533,7 +545,7 @@ std::string check_report(const Config& config, const std::vector<CheckedPoint>& 
 
     text << "\n## Disagreements\n\n";
     if (missed == 0) {
-        text << "None. ngspice upsets the receiver exactly where the verdict puts the glitch above the curve.\n";
+        text << "None.\n";
     } else {
         text << "Each stays in the list.\n\n";
         for (std::size_t k = 0; k < points.size(); ++k)
