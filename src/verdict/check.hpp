@@ -24,18 +24,18 @@ struct ReceiverSetup {
 std::vector<ReceiverSetup> check_states(const Config& config, const immunity::CellPlan& receiver, const Group& group,
                                         const immunity::ImmunityLibrary& curves);
 
-// A source that starts at one level and then steps to each next level at its time, each edge taking edge_s
+// A predicted glitch outside the widths of its row in [verdict_check.widths_ps], at either temperature, is an error,
+// since another state could set the curve there
+void require_width(const Config& config, const Group& group, double width_s, double temperature_c);
+
+// A source that starts at one level and then steps to each next level at its time, each edge taking 30 ps
 struct Steps {
     Level start = Level::low;
     std::vector<std::pair<double, Level>> steps;
 };
 
-// A predicted glitch outside the widths of its row in [verdict_check.widths_ps], at either temperature, is an error,
-// since another state could set the curve there
-void require_width(const Config& config, const Group& group, double width_s, double temperature_c);
-
 // The victim's levels and the receiver's sources before the event, for one state. The receiving pin is the victim's
-// net, and the receiver's other inputs of clock and data are sources.
+// net, and the receiver's clock, data and reset pins other than it are sources.
 struct Preparation {
     glitch::VictimSequence victim;
     double event_s = 0;
