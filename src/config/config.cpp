@@ -655,6 +655,31 @@ Config load_config(const std::filesystem::path& file)
         verdict.fail("points_per_list must be 3 or more, one safe, one both and at least one hot-only point");
     verdict.finish();
 
+    // TRANSISTOR-LEVEL CHECK OF THE VERDICT
+    Section check = top("verdict_check");
+    Section check_states = check.section("states");
+    for (const std::string& row : check_states.keys()) {
+        std::vector<std::string> names = check_states.texts(row);
+        for (std::size_t k = 0; k < names.size(); ++k)
+            if (std::find(names.begin(), names.begin() + k, names[k]) != names.begin() + k)
+                check_states.fail(row + " names the state " + names[k] + " twice");
+        config.verdict_check.states[row] = names;
+    }
+    check_states.finish();
+    if (check.has("widths_ps")) {
+        Section widths = check.section("widths_ps");
+        for (const std::string& row : widths.keys()) {
+            const std::vector<double> bounds = widths.numbers(row);
+            if (bounds.size() != 2 || !(bounds[0] >= 0) || !(bounds[1] > bounds[0]))
+                widths.fail(row + " must be two widths, the narrowest at 0 or more and the widest above it");
+            if (!config.verdict_check.states.count(row))
+                widths.fail("names " + row + ", which has no states in [verdict_check.states]");
+            config.verdict_check.widths_ps[row] = {bounds[0], bounds[1]};
+        }
+        widths.finish();
+    }
+    check.finish();
+
     // LIBERTY SLICE
     Section liberty = top("liberty");
     LibertySettings& slice = config.liberty;
