@@ -14,3 +14,5 @@ build/bin/aglitch playback --report reports/playback.md
 build/bin/aglitch liberty
 build/bin/aglitch spef --length-um 1000 --coupled-um 600 --output sta/coupled_net_1000_600.spef
 build/bin/aglitch spef --timed-path
+build/bin/aglitch verdict
+build/bin/aglitch verdict --check

@@ -13,7 +13,7 @@ bash tools/main.sh
 bash tools/test.sh
 ```
 
-The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immunity`, `playback`, `liberty` and `spef` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
+The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `study`, `immunity`, `playback`, `liberty`, `spef` and `verdict` in turn. Tables and run folders go under build/, the noise immunity Liberty files under liberty/immunity, and the short reports under reports/. The noise immunity curves take about half an hour on six cores.
 
 | command | what it does |
 |---|---|
@@ -28,6 +28,10 @@ The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `immuni
 | `aglitch liberty --refine` | the same, choosing the side states and refining the index grid afresh, and writing them to config/liberty_grid.toml |
 | `aglitch spef` | the coupled net of a given L and Lc as SPEF for OpenSTA, every resistor at 125 °C by default, as sta/coupled_net_1000_600.spef |
 | `aglitch spef --timed-path` | the timed path of each net of [timed_path] in OpenSTA and in ngspice at the slice's corner, with reports/timed_path.md |
+| `aglitch verdict` | every point of the 30 glitch tables judged safe, hot only, both or immune against the receiver's noise immunity curves at 25 and 125 °C, with the marginal band, in reports/verdict.md |
+| `aglitch verdict --choose-points` | the fixed list of points for the transistor-level check, written to config/verdict_points.toml |
+| `aglitch verdict --check` | each listed point run in ngspice at 25 and 125 °C with the receiver in its most sensitive states, counting the points where it upsets otherwise than the verdict says, in reports/verdict_check.md |
+| `aglitch study` | the cases of the reference paper's Table 4 on the kit (5X, 10X and 20X as sg13g2_buf_4, _8 and _16, 1X and 2X as sg13g2_dfrbp_1 and _2, the 3X cases not reproduced), the paper's values beside ours and the sign of each trend, in reports/table4.md, and with `--check` two cases in ngspice against the glitch bounds |
 
 Each command takes `--help`. ngspice runs use `--jobs` workers, the core count by default, and one thread each.
 

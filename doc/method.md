@@ -329,6 +329,49 @@ The error of an edge is 100 |OpenSTA − ngspice| / ngspice of the arrival, and 
 
 These come from the bench run that reports/timed_path.md names. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
 
+## Hot-corner verdict
+
+`aglitch verdict` judges every point of the 30 glitch tables against the noise immunity curves of the receiver, sg13g2_dfrbp_1. The glitch predicted at 25 °C, its peak and its width at half height, is compared with the curve of that pin and held level at 25 °C, and the glitch at 125 °C with the curve at 125 °C. The tables' peak and the curve's height are both measured away from the held rail, so they are compared directly, and between curve widths the height is linear in width, by the same code as playback.
+
+| class | meaning |
+|---|---|
+| safe | below the curve at both temperatures |
+| hot only | below at 25 °C and above at 125 °C |
+| both | above at both temperatures |
+| cold only | above at 25 °C and below at 125 °C, counted apart |
+| immune | written immune by function in both noise immunity files (RESET_B held low) |
+
+- A glitch narrower than a curve's first width is below it at any height. A glitch wider than its last width is not judged and is counted apart.
+- A point is marginal where its peak lies within the band of a curve at either temperature. The band is the bisection bracket, 6 mV (0.5 % of VDD from [immunity]), plus the group's worst peak error in reports/accuracy.md, 6.5 to 21 mV in all.
+- The D curve in the files is already the lowest over the alignments of the capturing edge and both stored values, since its bisection counts an upset in any of them.
+
+| class | points |
+|---|---|
+| safe | 2875 |
+| immune | 575 |
+| hot only, both, cold only, marginal, not judged | 0 |
+
+No receiver pin and polarity has a hot-only point anywhere in the tables' ranges, inside or outside the band, and reports/verdict.md says so for each. The nearest approach is CLK held high driven by sg13g2_dfrbp_1 at 20 ps, L = Lc = 800 µm, whose peak lies 39.9 mV below the 125 °C curve against a band of 15.6 mV. The largest Lc safe at 125 °C is the largest of the grid for every L and slew.
+
+### Transistor-level check
+
+`aglitch verdict --choose-points` writes config/verdict_points.toml, a generated list of five points for each of the five pins and polarities that have a curve. Hot-only points outside the band would come first, then the safe and both points next to the hot-only boundary. With no hot-only or both point in the tables, every list holds the nearest safe point of each victim cell.
+
+`aglitch verdict --check`, the bench verdict of signoff/aglitch.toml, judges each listed point afresh and runs it in ngspice at 25 °C and at 125 °C. The deck holds the victim cell, the coupled net and the aggressor stage as the glitch reference deck builds them, with the receiver sg13g2_dfrbp_1 on the victim's net. At 125 °C the victim and the receiver are heated by trise = 100 and the victim's wire by dtemp, and the aggressor side stays at 25 °C. The receiver runs in the states that set the lowest height of its curve ([verdict_check.states]), prepared before the event by its own clock, data or reset.
+
+- On CLK, D holds the opposite of Q.
+- On RESET_B held high, Q stores 1.
+- On D, the capturing edge meets the glitch's end at half height, as the immunity decks place it, with Q once holding the value that the glitch would bring in, which sets the curve, and once the opposite value. A first analysis of the glitch alone finds its end, and a second in the same ngspice process adds the edge, under the batch rule.
+- CLK held high and RESET_B held high change their worst state with width, so the bench stops where a predicted glitch falls outside the widths at which its listed state sets the curve.
+
+A point upsets at a temperature where any of its states upsets, by the rule of the curves, and it disagrees where ngspice's upset at either temperature differs from the verdict. A [[spec]] row holds the count to 0. reports/verdict_check.md holds every point with both peaks.
+
+| points | above a curve at 25 / 125 °C | upset at 25 / 125 °C | disagreements | runs |
+|---|---|---|---|---|
+| 25 | 0 / 0 | 0 / 0 | 0 | 70 |
+
+The ngspice peaks lie within 1 to 14 mV of the predicted ones, and the nearest approach is 704.6 mV against a curve of 732.1 mV, CLK held high at 125 °C. Every listed point is safe, so the check shows that the receiver holds where the verdict calls a net safe, and cannot yet show an upset where the verdict puts a glitch above a curve. In an exploratory deck outside the tables, with the coupling capacitance doubled, a D held-high glitch of 835 mV and 448 ps at 125 °C, above the curve's 690 mV, did not upset, even with the capturing edge moved 50 to 200 ps earlier. The real glitch's slow trailing edge makes the width at half height a conservative bridge on D there. CLK held low at 1.6 times the coupling did upset.
+
 ## Study
 
 `aglitch study` predicts the cases of Table 4 of the reference paper with our solver, for comparison only. The paper's aggressors 5X, 10X and 20X map to sg13g2_buf_4, sg13g2_buf_8 and sg13g2_buf_16, and its victims 1X and 2X to sg13g2_dfrbp_1 and sg13g2_dfrbp_2. The kit has no sg13g2_dfrbp_3, so cases 5 to 11 are not reproduced and no other cell stands in for the 3X victim. 20X appears only in those cases, so sg13g2_buf_16 is characterised but enters no reproduced case.
@@ -359,6 +402,7 @@ signoff is the project's sign-off. signoff/aglitch.limits.toml is the project's 
 | vticn_point | `aglitch validate --points heating` on signoff's header and netlist | V_TICN sign and size at the drawn point of the largest ngspice V_TICN of sg13g2_dfrbp_1 D held low ([validation.heating_point]), the same figure as the glitch bench gives that group, in a row of signoff/aglitch.toml |
 | wire | `aglitch wire` | recomputed Table 2 and 1000 µm of Metal3 at 25 and 125 °C, within half a unit of the hand value's last digit |
 | playback_CELL, one for each victim | `aglitch playback --cells CELL` on signoff's header and netlist | counts of played widths where a glitch 5 % below a curve upsets some state, and where one 5 % above upsets none, each held to 0 |
+| verdict | `aglitch verdict --check` on signoff's header and netlist | count of listed points where the receiver upsets in ngspice otherwise than the verdict says, held to 0 |
 
 Each planted fault is a patch under tests/faults that signoff applies to a copy of the project. A copied CMake tree would compile the original sources, so each fault's build configures a fresh tree under a relative path with ccache based at the copy's root, and the test FaultBuild.PatchedSourceChangesTheCopiedBinary shows that a patched source reaches the copy's binary. The fresh tree is planted/, at the depth of build/. ccache hashes the include paths relative to the build folder, so a tree one level deeper, as build/planted was, saw ../../src where the original build saw ../src and missed the cache on every compile. A fault's build took 2 min 23 s on two cores that way, and takes 3 s now that only the patched file compiles.
 
