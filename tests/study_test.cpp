@@ -249,12 +249,7 @@ TEST(StudyCases, KitHoldsEveryMappedCellAndNoAbsentOne)
     const Config config = load_config("config/aglitch.toml");
     ASSERT_TRUE(pdk && std::string(pdk) == config.kit.name) << "this test needs PDK=ihp-sg13g2 and the kit under PDK_ROOT";
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    std::vector<spice::NamedCell> cells;
-    for (const auto& [size, cell] : config.study.aggressors)
-        cells.push_back({cell, "aggressor " + size});
-    for (const auto& [size, cell] : config.study.victims)
-        cells.push_back({cell, "victim " + size});
-    EXPECT_NO_THROW(spice::check_cells(kit.root, cells));
+    EXPECT_NO_THROW(spice::check_cells(kit.root, mapped_cells(config.study)));
     EXPECT_NO_THROW(check_absent(config.study, spice::cell_list(kit.root)));
     const std::string missing = failure_of([&] { spice::check_cells(kit.root, {{"sg13g2_buf_3", "aggressor"}}); });
     EXPECT_NE(missing.find("sg13g2_buf_3 is not in"), std::string::npos) << missing;

@@ -291,12 +291,7 @@ int run_study(const std::vector<std::string>& arguments)
     const std::vector<study::StudyCase> cases = study::map_cases(config.study, paper);
     study::check_temperatures(config, paper);
     const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    std::vector<spice::NamedCell> cells;
-    for (const auto& [size, cell] : config.study.aggressors)
-        cells.push_back({cell, "aggressor " + size});
-    for (const auto& [size, cell] : config.study.victims)
-        cells.push_back({cell, "victim " + size});
-    spice::check_cells(kit.root, cells);
+    spice::check_cells(kit.root, study::mapped_cells(config.study));
     study::check_absent(config.study, spice::cell_list(kit.root));
 
     CheckResult check;

@@ -232,6 +232,16 @@ const StudyCase& find_case(const std::vector<StudyCase>& cases, int number)
     throw StudyError("the paper table has no case " + std::to_string(number));
 }
 
+std::vector<spice::NamedCell> mapped_cells(const StudySettings& study)
+{
+    std::vector<spice::NamedCell> cells;
+    for (const auto& [size, cell] : study.aggressors)
+        cells.push_back({cell, "aggressor " + size});
+    for (const auto& [size, cell] : study.victims)
+        cells.push_back({cell, "victim " + size});
+    return cells;
+}
+
 void check_absent(const StudySettings& study, const std::vector<std::string>& cell_list)
 {
     for (const auto& [size, cell] : study.victims_absent)

@@ -11,6 +11,7 @@
 #include "glitch/model.hpp"
 #include "glitch/reference.hpp"
 #include "glitch/validation.hpp"
+#include "spice/cell_check.hpp"
 
 namespace aglitch::study {
 
@@ -68,6 +69,9 @@ struct StudyCase {
 std::vector<StudyCase> map_cases(const StudySettings& study, const PaperTable& paper);
 
 const StudyCase& find_case(const std::vector<StudyCase>& cases, int number);
+
+// Every kit cell that [study] maps a size to, named by its role and size
+std::vector<spice::NamedCell> mapped_cells(const StudySettings& study);
 
 // Fails naming the cell when the kit's cell list holds a cell that [study] names absent
 void check_absent(const StudySettings& study, const std::vector<std::string>& cell_list);
