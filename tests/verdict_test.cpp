@@ -734,8 +734,8 @@ TEST(VerdictConfig, ListsHoldAtLeastThreePoints)
 // sg13g2_dfrbp_1 driving CLK held high at slew 20 ps, L 800 um and Lc 800 um, the point of the tables nearest any curve
 // at 125 C. The glitches are lines 16 and 476 of build/glitch/sg13g2_dfrbp_1_CLK_held_high.tsv, written by `aglitch
 // characterise --jobs 2` and `aglitch predict --jobs 2` on this branch, whose slice equals the committed
-// reports/glitch_slice.md. The curves are read by hand from the committed liberty/immunity files and the error from the
-// committed reports/accuracy.md.
+// reports/glitch_slice.md. The comments below work out each curve height from the two points around the glitch's width
+// in the committed liberty/immunity files, and the band takes its error from the committed reports/accuracy.md.
 TEST(VerdictHandReading, NearestPointOfTheClockHeldHigh)
 {
     Config config = load_config("config/aglitch.toml");
