@@ -441,23 +441,23 @@ The edge fault is caught at fixed points, where ngspice gives held-low and held-
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, Icarus Verilog, signoff and the kit, builds, characterises all five victim cells afresh, runs the unit tests by the README's command, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. The unit tests of the glitch model read the tables that the characterisation stage has just written (AGLITCH_CHARACTERISED), where a run of the README's command alone characterises them itself. CI fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone of 092fcff with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise quiet machine, passed in 44.4 minutes, with SIGNOFF PASS from both configurations. Its stage times stand below beside the budget of the architecture's CI table. The noise immunity and Liberty samples ran at once, so their times share one row, and signoff runs the verdict check among the other benches, so the two share one row too.
+A run of .ci/run on a fresh clone of 81a4f8a with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise quiet machine, passed in 36.5 minutes, with SIGNOFF PASS from both configurations. Its stage times stand below beside the budget of the architecture's CI table. The noise immunity and Liberty samples ran at once, so their times share one row, and signoff runs the verdict check among the other benches, so the two share one row too.
 
 | stage | time | budget |
 |---|---|---|
-| packages, tool checks and build, ccache empty | 335 s | |
-| unit tests, 507, on the tables of the characterisation stage | 97 s | |
-| packages, build and unit tests together | 7.2 min | 8 min |
-| glitch characterisation, 151 runs | 79 s | |
-| glitch tables, 17,250 points | 69 s | |
-| glitch characterisation and tables together | 2.5 min | 3 min |
-| noise immunity sample (one row) and Liberty sample (sg13g2_dfrbp_1 and sg13g2_buf_8) | 5.3 min | 7 min |
-| signoff benches of signoff/aglitch.toml with the verdict check (52 spec items) | 21.7 min | 17 min and 3 min |
-| planted faults of signoff/aglitch.toml (6 of 6) | 5.0 min | 8 min, with the slice's fault |
-| `signoff run signoff/slice.toml` with the timed path, its fault included (38 s) | 2.7 min | 4 min |
-| whole run | 44.4 min | 50 min |
+| packages, tool checks and build, ccache empty | 327 s | |
+| unit tests, 507, on the tables of the characterisation stage | 86 s | |
+| packages, build and unit tests together | 6.9 min | 8 min |
+| glitch characterisation, 151 runs | 76 s | |
+| glitch tables, 17,250 points | 56 s | |
+| glitch characterisation and tables together | 2.2 min | 3 min |
+| noise immunity sample (one row) and Liberty sample (sg13g2_dfrbp_1 and sg13g2_buf_8) | 3.8 min | 7 min |
+| signoff benches of signoff/aglitch.toml with the verdict check (52 spec items) | 17.9 min | 17 min and 3 min |
+| planted faults of signoff/aglitch.toml (6 of 6) | 3.5 min | 8 min, with the slice's fault |
+| `signoff run signoff/slice.toml` with the timed path, its fault included (34 s) | 2.2 min | 4 min |
+| whole run | 36.5 min | 50 min |
 
-The signoff benches with the verdict check are 1.7 minutes over their two rows, and plan:ci:two_cores in signoff/pending holds that. The run before the verdict check, of 0ab3021, gave 18.7 minutes against the 17 of the benches alone. In this run the five playback benches reported 23.3 minutes between them, each on its two workers beside another bench, the verdict check's 70 ngspice runs 204.8 s, and the glitch bench's 240 reference runs about as long as in the earlier run. Every other row holds, and the whole run is 5.6 minutes inside the budget.
+The margin of the benches is thin. The same code one commit earlier, 092fcff, whose commit after it changed only these notes, took 44.4 minutes in a run of the same kind an hour before, with the benches and the verdict check at 21.7 minutes, the planted faults at 5.0 and the samples at 5.3. The machine's speed moves that much between runs. In that run the five playback benches reported 23.3 minutes between them, each on its two workers beside another bench, and the verdict check's 70 ngspice runs 204.8 s, against 180.2 s in the run above.
 
 Earlier runs of .ci/run on two cores took 34 minutes before the Liberty slice and 90 minutes with it (the run of 55463f3: build 372 s, Liberty sample 340 s, signoff benches 54 minutes with single-deck playback and the reference runs at a 2 ps step, planted faults 700 s). The changes between that run and the one above were playback in batches, the reference step of 5 ps and a stop 1.5 ns after the event, 3000 solver steps, tests and the command line compiled at -O1, the samples run at once, and planted builds at the depth of build/, whose compiles ccache now serves.
 
