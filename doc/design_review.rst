@@ -131,7 +131,7 @@ The third review read the plan after the Liberty slice was built and looked for 
      - The verdict's 5 % marginal band hid every hot-only point, so the check of the class that the user asks about could not fail.
      - high
      - The band is the curve's bracket plus the group's measured worst peak error, and the check says plainly where a group has no hot-only point outside it.
-     - Built. The band is the curve's bisection bracket, 0.5 % of VDD from [immunity], plus the group's worst peak error read from reports/accuracy.md, 6.5 to 21 mV. The run of reports/verdict.md finds no hot-only point at all in the tables' ranges, not only none outside the band, and says so for each pin and polarity. The nearest point lies 39.9 mV below the 125 °C curve of CLK held high. config/verdict_points.toml therefore holds the 25 nearest safe points, and the bench verdict of signoff/aglitch.toml found 0 disagreements on them (reports/verdict_check.md). The check can fail on a point that upsets where the verdict calls it safe, but not yet on a hot-only point. tests/verdict_test.cpp covers the band at each limit at both temperatures.
+     - Built. The band is the curve's bisection bracket, 0.5 % of VDD from [immunity], plus the group's worst peak error read from reports/accuracy.md, 6.5 to 21 mV. The run of reports/verdict.md finds no hot-only point at all in the tables' ranges, not only none outside the band, and says so for each pin and polarity. The nearest point lies 39.9 mV below the 125 °C curve of CLK held high. config/verdict_points.toml therefore holds the 25 nearest safe points, and the bench verdict of signoff/aglitch.toml found 0 disagreements on them in the CI run of 7bac536, as did the run of the command that reports/verdict_check.md names. The check can fail on a point that upsets where the verdict calls it safe, but not yet on a hot-only point. tests/verdict_test.cpp covers the band at each limit at both temperatures.
    * - T3
      - The timed path was listed with the typ benches, while the slice is at ss, 1.08 V and 125 °C, and the same deck code at slow_hot would add trise and dtemp on top of .temp 125.
      - high

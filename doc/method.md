@@ -327,7 +327,7 @@ The error of an edge is 100 |OpenSTA − ngspice| / ngspice of the arrival, and 
 | 700 / 300 | rise | 0.4911 | 0.4838 | 1.52 % |
 | 700 / 300 | fall | 0.4364 | 0.4294 | 1.63 % |
 
-These come from the bench run that reports/timed_path.md names. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
+These come from the run that reports/timed_path.md names, the command on the kit's slow corner, and the bench in signoff's run of 7bac536 printed the same four errors. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
 
 ## Hot-corner verdict
 
