@@ -126,7 +126,7 @@ The third review read the plan after the Liberty slice was built and looked for 
      - The CI budget counted only ngspice and compiler time, so the unit tests, the solver points and signoff's own work fell outside it, batching could not cut the Liberty sample, and the victim-left-unheated fault reran all 240 runs of the glitch bench for one row.
      - high
      - The budget is wall time under ``taskset -c 0,1`` on a fresh clone, every process counted, 50 minutes in all. A fault's row reads a bench of its own points where the whole bench is too slow. plan:ci:two_cores stays until a two-core run passes.
-     - Met. .ci/run prints each stage's wall time, and the fresh run of 81a4f8a under ``taskset -c 0,1`` with an empty HOME passed in 36.5 minutes against the 50 of the budget, with every row met, the signoff benches and the verdict check at 17.9 minutes against their 20 (doc/method.md gives the table). A run of the commit before it, just before on the same machine, took 44.4 minutes, with those benches at 21.7 minutes, so the margin of that row is thin. The unheated-victim fault reads the bench vticn_point of its own point, two ngspice runs instead of 240.
+     - Partly met. .ci/run prints each stage's wall time, and the fresh run of 81a4f8a under ``taskset -c 0,1`` with an empty HOME passed in 36.5 minutes against the 50 of the budget, with every row met, the signoff benches and the verdict check at 17.9 minutes against their 20 (doc/method.md gives the table). A run of the commit before it, just before on the same machine, took 44.4 minutes, with those benches at 21.7 minutes, and a later run of 669892e gave 25.3 minutes, so that row is met only on the faster runs and plan:ci:two_cores stays in signoff/pending. The unheated-victim fault reads the bench vticn_point of its own point, two ngspice runs instead of 240.
    * - T2
      - The verdict's 5 % marginal band hid every hot-only point, so the check of the class that the user asks about could not fail.
      - high

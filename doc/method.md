@@ -457,7 +457,7 @@ A run of .ci/run on a fresh clone of 81a4f8a with an empty HOME, held to two cor
 | `signoff run signoff/slice.toml` with the timed path, its fault included (34 s) | 2.2 min | 4 min |
 | whole run | 36.5 min | 50 min |
 
-The margin of the benches is thin. The same code one commit earlier, 092fcff, whose commit after it changed only these notes, took 44.4 minutes in the run of the same kind just before it, with the benches and the verdict check at 21.7 minutes, the planted faults at 5.0 and the samples at 5.3. The machine's speed moves that much between runs. In that run the five playback benches reported 23.3 minutes between them, each on its two workers beside another bench, and the verdict check's 70 ngspice runs 204.8 s, against 180.2 s in the run above.
+The margin of the benches is thin, and two later runs of notes-only commits gave 19.2 minutes (7bac536) and 25.3 minutes (669892e) for the same row, so plan:ci:two_cores stays in signoff/pending. The same code one commit earlier, 092fcff, whose commit after it changed only these notes, took 44.4 minutes in the run of the same kind just before it, with the benches and the verdict check at 21.7 minutes, the planted faults at 5.0 and the samples at 5.3. The machine's speed moves that much between runs. In that run the five playback benches reported 23.3 minutes between them, each on its two workers beside another bench, and the verdict check's 70 ngspice runs 204.8 s, against 180.2 s in the run above.
 
 Earlier runs of .ci/run on two cores took 34 minutes before the Liberty slice and 90 minutes with it (the run of 55463f3: build 372 s, Liberty sample 340 s, signoff benches 54 minutes with single-deck playback and the reference runs at a 2 ps step, planted faults 700 s). The changes between that run and the one above were playback in batches, the reference step of 5 ps and a stop 1.5 ns after the event, 3000 solver steps, tests and the command line compiled at -O1, the samples run at once, and planted builds at the depth of build/, whose compiles ccache now serves.
 
