@@ -9,7 +9,7 @@
 vsupply vdd 0 {vdd}
 
 {{states}}
-* OPERATING POINT
+* STORED STATE
 {{nodeset}}
 
 * ANALYSIS

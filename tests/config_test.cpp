@@ -235,6 +235,13 @@ TEST(Config, DataChangeAfterTheGlitchFails)
     EXPECT_NE(message.find("must come before glitch_start_ns"), std::string::npos) << message;
 }
 
+TEST(Config, PlaybackLeadReachingTheGlitchFails)
+{
+    EXPECT_EQ(failure(changed("lead_short", "playback_lead_ps = 100.0", "playback_lead_ps = 999.0")), "");
+    const std::string message = failure(changed("lead", "playback_lead_ps = 100.0", "playback_lead_ps = 1000.0"));
+    EXPECT_NE(message.find("playback_lead_ps must be shorter than glitch_start_ns"), std::string::npos) << message;
+}
+
 TEST(Config, VictimWithoutImmunityRolesFails)
 {
     const std::string message =

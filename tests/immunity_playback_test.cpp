@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include "environment.hpp"
 #include "failure.hpp"
 #include "scratch.hpp"
 
@@ -112,8 +113,7 @@ TEST(ImmunityBatch, OnePlayedWidthAgreesWithItsSingleDecks)
     const Batch batch{*row, 125, row->states, glitches};
     const fs::path runs = scratch("one_width");
     const std::string nodeset =
-        nodeset_lines(spice::execute(kit, runs / "operating_point", {operating_point_run(config, plan, sources, "decks", batch, runs / "operating_point" / "run")}, 1)
-                          .front());
+        nodeset_lines(spice::execute(kit, runs / "store", {store_run(config, plan, sources, "decks", batch, runs / "store" / "run")}, 1).front());
     const spice::Outcome batched =
         spice::execute(kit, runs / "glitches", {batch_run(config, plan, sources, "decks", batch, nodeset, runs / "glitches" / "run")}, 1).front();
     const std::vector<std::vector<Measured>> measured = batch_measures(config, plan, batch, batched);
@@ -144,8 +144,8 @@ TEST(ImmunityBatch, OnePlayedWidthAgreesWithItsSingleDecks)
     EXPECT_TRUE(upset_above) << "no state upsets 5 % above the curve";
 }
 
-// The batch deck of two glitches on the clock held low: every moving source altered in each glitch, the constant
-// reset never, and each glitch's tag and stop time listed for the reader
+// The batch deck of two glitches on the clock held low: the clock altered in each glitch, D, which changes before the
+// stored state, and the constant reset never, and each glitch's tag and stop time listed for the reader
 TEST(ImmunityBatch, DeckAltersEveryMovingSourceAndListsEachGlitch)
 {
     const Config config = load_config("config/aglitch.toml");
@@ -165,7 +165,8 @@ TEST(ImmunityBatch, DeckAltersEveryMovingSourceAndListsEachGlitch)
         return found;
     };
     EXPECT_EQ(count("alter @vclk_q_low[pwl]"), 2u);
-    EXPECT_EQ(count("alter @vd_q_high[pwl]"), 2u);
+    EXPECT_EQ(count("alter @vd_q_high"), 0u);
+    EXPECT_EQ(count("\nvd_q_high d_q_high 0 dc 0\n"), 1u);
     EXPECT_EQ(count("alter @vreset_b"), 0u);
     EXPECT_EQ(count("\ntran 1p "), 2u);
     EXPECT_EQ(count("destroy all"), 2u);
@@ -175,7 +176,7 @@ TEST(ImmunityBatch, DeckAltersEveryMovingSourceAndListsEachGlitch)
     EXPECT_EQ(run.iterations[1].stimulus, "width_ps=250 height_mv=750");
     EXPECT_NE(run.deck.find("tran 1p " + spice::number(run.iterations[1].stop_s) + " 0 5e-11"), std::string::npos) << run.deck;
     EXPECT_LT(run.iterations[0].stop_s, run.iterations[1].stop_s);
-    for (const char* value : {"supply_2", "excursion_q_low_2", "final_q_high_2"})
+    for (const char* value : {"supply_2", "start_q_low_2", "excursion_q_low_2", "final_q_high_2"})
         EXPECT_NE(std::find(run.expected.begin(), run.expected.end(), value), run.expected.end()) << value;
 }
 
@@ -191,15 +192,15 @@ TEST(ImmunityBatch, EmptyBatchAndOperatingPointWithoutNodesFail)
     EXPECT_THROW(batch_run(config, plan, sources, "decks", Batch{row, 25, {}, {{100e-12, 0.5}}}, "", scratch("empty") / "run"), std::invalid_argument);
 
     spice::Outcome outcome;
-    outcome.folder = "operating_point";
-    outcome.values = {{"vsupply#branch", -1e-9}};
+    outcome.folder = "store";
+    outcome.values = {{"vsupply#branch", -1e-9}, {"time", 1e-9}};
     EXPECT_THROW(nodeset_lines(outcome), spice::SpiceError);
     outcome.values["q_q_low"] = 0.1;
     EXPECT_EQ(nodeset_lines(outcome), ".nodeset v(q_q_low)=0.10000000000000001\n");
 }
 
-// The alignment groups of a data row start from the same levels, so the first group's operating point serves the
-// others with each state's nodes renamed, and a group whose states start elsewhere is refused
+// The alignment groups of a data row have the same sources up to the glitch, so the first group's stored state serves
+// the others with each state's nodes renamed, and a group whose states start elsewhere is refused
 TEST(ImmunityBatch, DataGroupsShareTheFirstGroupsOperatingPoint)
 {
     const Config config = load_config("config/aglitch.toml");
@@ -215,7 +216,7 @@ TEST(ImmunityBatch, DataGroupsShareTheFirstGroupsOperatingPoint)
     const Batch found{row, 25, first, {{100e-12, 0.5}}};
 
     spice::Outcome outcome;
-    outcome.folder = "operating_point";
+    outcome.folder = "store";
     outcome.values = {{"q_q_low_end_0", 0.25}, {"xcell_q_high_end_0.net3", 1.125}, {"vdd", 1.2}, {"vsupply#branch", -1e-9}};
     EXPECT_EQ(shared_nodeset_lines(config, plan, found, Batch{row, 25, fourth, {{200e-12, 0.5}}}, outcome),
               ".nodeset v(q_q_low_end_3)=0.25\n.nodeset v(vdd)=1.2\n.nodeset v(xcell_q_high_end_3.net3)=1.125\n");
@@ -225,6 +226,187 @@ TEST(ImmunityBatch, DataGroupsShareTheFirstGroupsOperatingPoint)
     const std::string message = failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 25, swapped, {{100e-12, 0.5}}}, outcome); });
     EXPECT_NE(message.find("the state q_high_end_3 starts D elsewhere"), std::string::npos) << message;
     EXPECT_NE(failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 125, fourth, {{100e-12, 0.5}}}, outcome); }), "no failure");
+}
+
+// STORED STATE
+
+namespace {
+
+struct ClockHeldLow {
+    Config config = load_config("config/aglitch.toml");
+    Sources sources;
+    CellPlan plan;
+    Row row;
+
+    ClockHeldLow()
+    {
+        const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+        sources.netlist = spice::read_text(kit.cell_netlist, "cell netlist");
+        sources.header = "* header\n";
+        plan = plan_cell(config, "sg13g2_dfrbp_1", spice::subcircuit(sources.netlist, "sg13g2_dfrbp_1"));
+        row = *std::find_if(plan.rows.begin(), plan.rows.end(), [](const Row& planned) { return planned.name() == "CLK_held_low"; });
+    }
+};
+
+// The values that a batch of two glitches on both states prints, Q of each state starting at its rail
+spice::Outcome printed(const Batch& batch)
+{
+    spice::Outcome outcome;
+    outcome.folder = "glitches";
+    for (std::size_t g = 1; g <= batch.glitches.size(); ++g) {
+        const std::string number = std::to_string(g);
+        outcome.values["supply_" + number] = 1.2;
+        outcome.values["start_q_low_" + number] = 0;
+        outcome.values["start_q_high_" + number] = 1.2;
+        for (const char* state : {"q_low", "q_high"}) {
+            outcome.values["excursion_" + std::string(state) + "_" + number] = 0.01;
+            outcome.values["final_" + std::string(state) + "_" + number] = std::string(state) == "q_low" ? 0.0 : 1.2;
+        }
+    }
+    return outcome;
+}
+
+}
+
+TEST(ImmunityStore, SourcesHoldTheirLevelAtTheStartAndLaterPointsMoveByTheLead)
+{
+    Stimulus drive;
+    drive.sources["CLK"] = {{0, 0},    {195e-12, 0},  {205e-12, 1.2},  {495e-12, 1.2}, {505e-12, 0},
+                            {1e-9, 0}, {1.01e-9, 0.9}, {1.06e-9, 0.9}, {1.07e-9, 0}};
+    drive.sources["D"] = {{0, 0}, {595e-12, 0}, {605e-12, 1.2}};
+    drive.sources["RESET_B"] = {{0, 1.2}};
+    drive.glitch_start_s = 1e-9;
+    drive.excursion_from_s = 1e-9;
+    drive.excursion_to_s = 2.5e-9;
+    drive.judged_s = 3.08e-9;
+
+    const Stimulus moved = from_stored_state(drive, 100e-12);
+    const double shift = 900e-12;
+    const Points clock = {{0, 0}, {100e-12, 0}, {110e-12, 0.9}, {160e-12, 0.9}, {170e-12, 0}};
+    ASSERT_EQ(moved.sources.at("CLK").size(), clock.size());
+    for (std::size_t k = 0; k < clock.size(); ++k) {
+        EXPECT_NEAR(moved.sources.at("CLK")[k].first, clock[k].first, 1e-21) << k;
+        EXPECT_EQ(moved.sources.at("CLK")[k].second, clock[k].second) << k;
+    }
+    EXPECT_EQ(moved.sources.at("D"), (Points{{0, 1.2}}));
+    EXPECT_EQ(moved.sources.at("RESET_B"), (Points{{0, 1.2}}));
+    EXPECT_NEAR(moved.glitch_start_s, 100e-12, 1e-21);
+    EXPECT_NEAR(moved.excursion_from_s, 1e-9 - shift, 1e-21);
+    EXPECT_NEAR(moved.excursion_to_s, 2.5e-9 - shift, 1e-21);
+    EXPECT_NEAR(moved.judged_s, 3.08e-9 - shift, 1e-21);
+
+    // a level between two points of an edge that spans the start
+    Stimulus spanning = drive;
+    spanning.sources["D"] = {{0, 0}, {0.95e-9, 0}, {1.05e-9, 1.2}};
+    const Points data = from_stored_state(spanning, 100e-12).sources.at("D");
+    ASSERT_EQ(data.size(), 2u);
+    EXPECT_NEAR(data[0].second, 0.6, 1e-12);
+    EXPECT_NEAR(data[1].first, 150e-12, 1e-21);
+}
+
+TEST(ImmunityStore, BatchStopsMoveWithTheGlitch)
+{
+    const ClockHeldLow clock;
+    const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}, {250e-12, 0.75}}};
+    const spice::Run run = batch_run(clock.config, clock.plan, clock.sources, "decks", batch, "* nodeset\n", scratch("stops") / "run");
+    const double shift = clock.config.immunity.glitch_start_ns * 1e-9 - clock.config.immunity.playback_lead_ps * 1e-12;
+    ASSERT_EQ(run.iterations.size(), 2u);
+    for (std::size_t g = 0; g < 2; ++g) {
+        double judged = 0;
+        const Glitch& glitch = batch.glitches[g];
+        for (const State& state : batch.states)
+            judged = std::max(judged, stimulus(clock.config, clock.plan, clock.row, state, glitch.width_s, glitch.height_v).judged_s);
+        EXPECT_NEAR(run.iterations[g].stop_s, judged + 10e-12 - shift, 1e-18) << g;
+    }
+    const Stimulus first = stimulus(clock.config, clock.plan, clock.row, batch.states[0], 100e-12, 0.5);
+    EXPECT_NE(run.deck.find("(time ge " + spice::number(first.excursion_from_s - shift) + ") and (time le " +
+                            spice::number(first.excursion_to_s - shift) + ")"),
+              std::string::npos);
+}
+
+// D changes at data_change_ns with 10 ps edges, so its edge ends 301 ps and 299 ps before the glitch at 1 ns
+TEST(ImmunityStore, SourceMovingWithinTheQuietSpanFails)
+{
+    ClockHeldLow clock;
+    ASSERT_EQ(clock.config.immunity.playback_quiet_ps, 300.0);
+    ASSERT_EQ(clock.config.immunity.glitch_start_ns, 1.0);
+    const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}}};
+    const fs::path folder = scratch("quiet") / "run";
+
+    clock.config.immunity.data_change_ns = 0.694;
+    EXPECT_EQ(failure_of([&] { store_run(clock.config, clock.plan, clock.sources, "decks", batch, folder); }), "no failure");
+    EXPECT_EQ(failure_of([&] { batch_run(clock.config, clock.plan, clock.sources, "decks", batch, "", folder); }), "no failure");
+
+    clock.config.immunity.data_change_ns = 0.696;
+    const std::string message = failure_of([&] { store_run(clock.config, clock.plan, clock.sources, "decks", batch, folder); });
+    EXPECT_NE(message.find("sg13g2_dfrbp_1 CLK_held_low, state q_low, moves D within 300 ps before the glitch"), std::string::npos) << message;
+    EXPECT_THROW(batch_run(clock.config, clock.plan, clock.sources, "decks", batch, "", folder), std::logic_error);
+    const Batch high{clock.row, 25, {clock.row.states[1]}, {{100e-12, 0.5}}};
+    EXPECT_NE(failure_of([&] { store_run(clock.config, clock.plan, clock.sources, "decks", high, folder); }).find("state q_high, moves D"),
+              std::string::npos);
+}
+
+// Both states of a reset row start with the clock idle, but one pulses it and the other leaves it high before the glitch
+TEST(ImmunityStore, StoreOfOtherSourcesBeforeTheGlitchIsRefused)
+{
+    const ClockHeldLow clock;
+    const auto named = [](const Row& planned) { return planned.name() == "RESET_B_held_high"; };
+    const Row reset = *std::find_if(clock.plan.rows.begin(), clock.plan.rows.end(), named);
+    ASSERT_EQ(reset.states.size(), 2u);
+    const Batch low{reset, 25, {reset.states[0]}, {{100e-12, 0.5}}};
+    const Batch high{reset, 25, {reset.states[1]}, {{100e-12, 0.5}}};
+    spice::Outcome outcome;
+    outcome.folder = "store";
+    outcome.values = {{"q_clock_low", 0.0}, {"vdd", 1.2}};
+    EXPECT_EQ(shared_nodeset_lines(clock.config, clock.plan, low, low, outcome), ".nodeset v(q_clock_low)=0\n.nodeset v(vdd)=1.2\n");
+    const std::string message = failure_of([&] { shared_nodeset_lines(clock.config, clock.plan, low, high, outcome); });
+    EXPECT_NE(message.find("the state clock_high drives CLK otherwise before the glitch"), std::string::npos) << message;
+}
+
+TEST(ImmunityStore, QStartingJustOffItsRailFails)
+{
+    const ClockHeldLow clock;
+    const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}, {250e-12, 0.75}}};
+    spice::Outcome outcome = printed(batch);
+    EXPECT_EQ(batch_measures(clock.config, clock.plan, batch, outcome).size(), 2u);
+
+    outcome.values["start_q_low_2"] = 0.9e-3;
+    outcome.values["start_q_high_2"] = 1.2 - 0.9e-3;
+    EXPECT_EQ(failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); }), "no failure");
+
+    outcome.values["start_q_low_2"] = 1.1e-3;
+    std::string message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); });
+    EXPECT_NE(message.find("the run glitches failed: iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_low at 0.0011 V"),
+              std::string::npos)
+        << message;
+
+    outcome.values["start_q_low_2"] = 0;
+    outcome.values["start_q_high_2"] = 1.2 - 1.1e-3;
+    message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); });
+    EXPECT_NE(message.find("iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_high at 1.1989 V"), std::string::npos) << message;
+
+}
+
+TEST(ImmunityStore, StoreOutputWithoutANodeOrGarbledFails)
+{
+    const ClockHeldLow clock;
+    const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}}};
+    const Variable ngspice("AGLITCH_NGSPICE", "tests/cases/ngspice_store.sh");
+    const spice::Kit kit = spice::Kit::from_environment(clock.config.kit.name);
+    auto store = [&](const std::string& name, const char* fault) {
+        const Variable planted("AGLITCH_STORE_FAULT", fault);
+        const fs::path step = scratch(name);
+        return spice::execute(kit, step, {store_run(clock.config, clock.plan, clock.sources, "decks", batch, step / "run")}, 1).front();
+    };
+
+    const std::string nodeset = nodeset_lines(store("store_whole", nullptr));
+    EXPECT_NE(nodeset.find(".nodeset v(q_q_high)=1.1999979986247431\n"), std::string::npos) << nodeset;
+    EXPECT_EQ(nodeset.find("time"), std::string::npos) << nodeset;
+
+    std::string message = failure_of([&] { store("store_missing", "missing"); });
+    EXPECT_NE(message.find("prints no value q_q_high"), std::string::npos) << message;
+    message = failure_of([&] { store("store_garbled", "garbled"); });
+    EXPECT_NE(message.find("is garbled"), std::string::npos) << message;
 }
 
 }

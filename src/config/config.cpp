@@ -611,6 +611,8 @@ Config load_config(const std::filesystem::path& file)
     settings.glitch_start_ns = immunity.positive("glitch_start_ns");
     settings.settle_ns = immunity.positive("settle_ns");
     settings.step_ps = immunity.positive("step_ps");
+    settings.playback_lead_ps = immunity.positive("playback_lead_ps");
+    settings.playback_quiet_ps = immunity.positive("playback_quiet_ps");
     settings.upset_share = immunity.positive("upset_share");
     settings.height_bracket_share = immunity.positive("height_bracket_share");
     settings.width_bracket_share = immunity.positive("width_bracket_share");
@@ -634,6 +636,8 @@ Config load_config(const std::filesystem::path& file)
     if (!(settings.state_start_ns + settings.state_pulse_ns < settings.data_change_ns &&
           settings.data_change_ns < settings.glitch_start_ns))
         immunity.fail("the state pulse must end before data_change_ns, which must come before glitch_start_ns");
+    if (!(settings.playback_lead_ps < settings.glitch_start_ns * 1e3))
+        immunity.fail("playback_lead_ps must be shorter than glitch_start_ns");
     if (settings.alignments < 2)
         immunity.fail("alignments must be 2 or more, so that both ends of the setup window are taken");
     Section immunity_cells = immunity.section("cells");

@@ -135,6 +135,8 @@ struct ImmunitySettings {
     double settle_ns = 0;
     double judge_ns = 0;
     double step_ps = 0;
+    double playback_lead_ps = 0;
+    double playback_quiet_ps = 0;
     double upset_share = 0;
     double height_bracket_share = 0;
     double width_bracket_share = 0;

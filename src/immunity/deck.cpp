@@ -18,6 +18,13 @@ namespace {
 // the supply that ngspice reports must be the configured VDD within this
 constexpr double supply_agreement_v = 1e-3;
 
+// Q of every state must start each glitch of a batch within this of the rail that the state holds
+constexpr double start_agreement_v = 1e-3;
+
+// The store run keeps only the last femtosecond of its transient, which holds its last time point alone, so that print
+// all gives one value for each node
+constexpr double kept_s = 1e-15;
+
 std::string lower(std::string text)
 {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
@@ -89,8 +96,47 @@ std::string pwl_vector(const Points& points)
 
 std::string suffixed(const std::string& name, std::size_t glitch) { return name + "_" + std::to_string(glitch); }
 
-// Every glitch of a batch on the circuit that its first glitch builds: the same sources, constant ones at the same
-// level, moving ones from the same level at time 0, and each state judged from the same rail
+double level_at(const Points& points, double time)
+{
+    if (time <= points.front().first)
+        return points.front().second;
+    for (std::size_t k = 1; k < points.size(); ++k) {
+        const auto& [from, low] = points[k - 1];
+        const auto& [to, high] = points[k];
+        if (time == to)
+            return high;
+        if (time < to)
+            return low + (high - low) * (time - from) / (to - from);
+    }
+    return points.back().second;
+}
+
+// The points that the store run plays, up to the glitch's start
+Points history(const Points& points, double start)
+{
+    Points kept;
+    for (const auto& point : points)
+        if (point.first < start)
+            kept.push_back(point);
+    kept.push_back({start, level_at(points, start)});
+    return kept;
+}
+
+bool at_rest(const Points& points, double start, double quiet)
+{
+    const double level = level_at(points, start);
+    if (level_at(points, start - quiet) != level)
+        return false;
+    for (const auto& [time, volts] : points)
+        if (time > start - quiet && time < start && volts != level)
+            return false;
+    return true;
+}
+
+bool moves_from(const Points& points, double start) { return points.back().first >= start; }
+
+// Every glitch of a batch on the circuit that its first glitch builds: the same sources up to the glitch's start, at
+// rest before it, the same sources moving after it, and each state judged from the same rail
 std::vector<std::vector<Stimulus>> batch_stimuli(const Config& config, const CellPlan& plan, const Batch& batch)
 {
     if (batch.states.empty() || batch.glitches.empty())
@@ -101,6 +147,23 @@ std::vector<std::vector<Stimulus>> batch_stimuli(const Config& config, const Cel
         for (const State& state : batch.states)
             result.back().push_back(stimulus(config, plan, batch.row, state, glitch.width_s, glitch.height_v));
     }
+
+    // STORED STATE AT REST
+    const double start = result.front().front().glitch_start_s;
+    const double quiet = config.immunity.playback_quiet_ps * 1e-12;
+    for (std::size_t n = 0; n < batch.states.size(); ++n) {
+        const Stimulus& drive = result.front()[n];
+        if (drive.glitch_start_s != start)
+            throw std::logic_error("the batch of " + plan.cell + " " + batch.row.name() + " starts the glitch of state " + batch.states[n].name +
+                                   " at another time than that of " + batch.states.front().name);
+        for (const auto& [pin, points] : drive.sources)
+            if (!at_rest(points, start, quiet))
+                throw std::logic_error("the batch of " + plan.cell + " " + batch.row.name() + ", state " + batch.states[n].name + ", moves " +
+                                       pin + " within " + spice::number(config.immunity.playback_quiet_ps) +
+                                       " ps before the glitch, so its stored state is not at rest");
+    }
+
+    // SAME CIRCUIT FOR EVERY GLITCH
     for (std::size_t g = 1; g < result.size(); ++g) {
         for (std::size_t n = 0; n < batch.states.size(); ++n) {
             const Stimulus& first = result.front()[n];
@@ -109,19 +172,30 @@ std::vector<std::vector<Stimulus>> batch_stimuli(const Config& config, const Cel
                 throw std::logic_error("glitch " + std::to_string(g + 1) + " of the batch of " + plan.cell + " " + batch.row.name() + ", state " +
                                        batch.states[n].name + ", " + what + " than its first glitch");
             };
-            if (drive.rail != first.rail || drive.expected != first.expected || drive.excursion != first.excursion)
+            if (drive.rail != first.rail || drive.expected != first.expected || drive.excursion != first.excursion ||
+                drive.glitch_start_s != first.glitch_start_s)
                 differs("is judged otherwise");
             if (drive.sources.size() != first.sources.size())
                 differs("has other sources");
             for (const auto& [pin, points] : drive.sources) {
                 const auto found = first.sources.find(pin);
-                if (found == first.sources.end() || (points.size() == 1) != (found->second.size() == 1))
+                if (found == first.sources.end() || moves_from(points, start) != moves_from(found->second, start))
                     differs("drives " + pin + " otherwise");
-                if (points.front() != found->second.front())
-                    differs("starts " + pin + " elsewhere");
+                if (history(points, start) != history(found->second, start))
+                    differs("drives " + pin + " otherwise before its glitch");
             }
         }
     }
+    return result;
+}
+
+// The stimuli as the batch deck plays them, from the stored state
+std::vector<std::vector<Stimulus>> played_stimuli(const Config& config, const CellPlan& plan, const Batch& batch)
+{
+    std::vector<std::vector<Stimulus>> result = batch_stimuli(config, plan, batch);
+    for (std::vector<Stimulus>& glitch : result)
+        for (Stimulus& drive : glitch)
+            drive = from_stored_state(drive, config.immunity.playback_lead_ps * 1e-12);
     return result;
 }
 
@@ -144,7 +218,7 @@ std::string renamed_nodeset(const spice::Outcome& outcome, const std::map<std::s
     std::map<std::string, double> nodes;
     for (const auto& [name, volts] : outcome.values)
         // branch currents and the devices' own internal nodes carry a #
-        if (name.find('#') == std::string::npos)
+        if (name.find('#') == std::string::npos && name != "time")
             nodes[renamed_node(name, names)] = volts;
     std::string text;
     for (const auto& [name, volts] : nodes) {
@@ -249,14 +323,41 @@ std::string glitch_words(const Glitch& glitch)
     return "width_ps=" + spice::number(glitch.width_s * 1e12) + " height_mv=" + spice::number(glitch.height_v * 1e3);
 }
 
-spice::Run operating_point_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
-                               const Batch& batch, const std::filesystem::path& folder)
+Stimulus from_stored_state(const Stimulus& stimulus, double lead_s)
+{
+    const double start = stimulus.glitch_start_s;
+    const double shift = start - lead_s;
+    if (!(lead_s > 0 && shift >= 0))
+        throw std::logic_error("a lead of " + spice::number(lead_s * 1e12) + " ps does not fit before a glitch at " +
+                               spice::number(start * 1e12) + " ps");
+    Stimulus result = stimulus;
+    for (auto& [pin, points] : result.sources) {
+        Points moved = {{0, level_at(points, start)}};
+        for (const auto& [time, volts] : points)
+            if (time >= start)
+                moved.push_back({time - shift, volts});
+        points = moved;
+    }
+    result.glitch_start_s -= shift;
+    result.excursion_from_s -= shift;
+    result.excursion_to_s -= shift;
+    result.judged_s -= shift;
+    return result;
+}
+
+spice::Run store_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                     const Batch& batch, const std::filesystem::path& folder)
 {
     const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    const double start = stimuli.front().front().glitch_start_s;
     spice::Run run;
     run.folder = folder;
     run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), "* found by this run",
-                          spice::read_template(decks_folder, "immunity_operating_point.sp"));
+                          spice::fill(spice::read_template(decks_folder, "immunity_store.sp"),
+                                      {{"stop", spice::number(start)},
+                                       {"kept", spice::number(start - kept_s)},
+                                       {"step", spice::number(config.immunity.step_ps * 1e-12)}}));
+    run.expected.push_back("time");
     run.expected.push_back("vdd");
     for (const State& state : batch.states)
         run.expected.push_back(node(config.victim_state(plan.cell).output, state));
@@ -269,7 +370,7 @@ std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, con
                                  const spice::Outcome& outcome)
 {
     auto fail = [&](const std::string& why) {
-        throw std::logic_error("the operating point of " + plan.cell + " " + found.row.name() + " cannot serve " + batch.row.name() +
+        throw std::logic_error("the stored state of " + plan.cell + " " + found.row.name() + " cannot serve " + batch.row.name() +
                                " at " + spice::number(batch.temperature_c) + " C: " + why);
     };
     if (found.row.name() != batch.row.name() || found.temperature_c != batch.temperature_c || found.states.size() != batch.states.size())
@@ -285,8 +386,11 @@ std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, con
             fail("the state " + batch.states[n].name + " has other sources");
         for (const auto& [pin, points] : a.sources) {
             const auto other = b.sources.find(pin);
-            if (other == b.sources.end() || points.front() != other->second.front() || (points.size() == 1) != (other->second.size() == 1))
+            if (other == b.sources.end() || points.front() != other->second.front() ||
+                moves_from(points, a.glitch_start_s) != moves_from(other->second, b.glitch_start_s))
                 fail("the state " + batch.states[n].name + " starts " + pin + " elsewhere");
+            if (a.glitch_start_s != b.glitch_start_s || history(points, a.glitch_start_s) != history(other->second, b.glitch_start_s))
+                fail("the state " + batch.states[n].name + " drives " + pin + " otherwise before the glitch");
         }
         names[found.states[n].name] = batch.states[n].name;
     }
@@ -296,7 +400,7 @@ std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, con
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
                      const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder)
 {
-    const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    const std::vector<std::vector<Stimulus>> stimuli = played_stimuli(config, plan, batch);
     const std::string glitch_template = spice::read_template(decks_folder, "immunity_glitch.sp");
     const std::string measure_template = spice::read_template(decks_folder, "immunity_glitch_state.sp");
     const VictimState& roles = config.victim_state(plan.cell);
@@ -323,7 +427,7 @@ spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& 
                                                        {"to", spice::number(drive.excursion_to_s)},
                                                        {"judged", spice::number(drive.judged_s)},
                                                        {"output", node(roles.output, state)}});
-            for (const char* measure : {"excursion_", "final_"}) {
+            for (const char* measure : {"start_", "excursion_", "final_"}) {
                 printed += (printed.empty() ? "" : " ") + suffixed(measure + state.name, g + 1);
                 run.expected.push_back(suffixed(std::string(measure) + state.name, g + 1));
             }
@@ -351,7 +455,7 @@ spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& 
 
 std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch, const spice::Outcome& outcome)
 {
-    const std::vector<std::vector<Stimulus>> stimuli = batch_stimuli(config, plan, batch);
+    const std::vector<std::vector<Stimulus>> stimuli = played_stimuli(config, plan, batch);
     std::vector<std::vector<Measured>> result;
     for (std::size_t g = 0; g < batch.glitches.size(); ++g) {
         const double supply = outcome.values.at(suffixed("supply", g + 1));
@@ -360,6 +464,14 @@ std::vector<std::vector<Measured>> batch_measures(const Config& config, const Ce
                                     std::to_string(g + 1) + ", not the configured " + spice::number(config.kit.vdd) + " V");
         result.emplace_back();
         for (std::size_t n = 0; n < batch.states.size(); ++n) {
+            const double start = outcome.values.at(suffixed("start_" + batch.states[n].name, g + 1));
+            const double rail = stimuli[g][n].rail == Level::high ? config.kit.vdd : 0.0;
+            if (!(std::abs(start - rail) <= start_agreement_v))
+                throw spice::SpiceError("the run " + outcome.folder.string() + " failed: iteration " + std::to_string(g + 1) + " of " +
+                                        std::to_string(batch.glitches.size()) + " (" + glitch_words(batch.glitches[g]) + ") starts Q of the state " +
+                                        batch.states[n].name + " at " + spice::number(start) + " V, more than " +
+                                        spice::number(start_agreement_v * 1e3) + " mV from the rail " + spice::number(rail) +
+                                        " V that it holds before the glitch");
             Measured measured;
             measured.excursion_v = outcome.values.at(suffixed("excursion_" + batch.states[n].name, g + 1));
             measured.final_v = outcome.values.at(suffixed("final_" + batch.states[n].name, g + 1));

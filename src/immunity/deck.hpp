@@ -33,7 +33,7 @@ struct Glitch {
 };
 
 // Several glitches on the states of one probe, played in one ngspice process that loads the models once. Every
-// glitch begins after the operating point, so all share it.
+// glitch has the same sources before its start, so all start from the state that they store.
 struct Batch {
     Row row;
     double temperature_c = 0;
@@ -41,20 +41,24 @@ struct Batch {
     std::vector<Glitch> glitches;
 };
 
-// The first pass of a batch: its circuit's operating point, every node voltage printed in full
-spice::Run operating_point_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
-                               const Batch& batch, const std::filesystem::path& folder);
+// The first pass of a batch: the first glitch's sources up to its start, every node voltage at the end printed in full
+spice::Run store_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
+                     const Batch& batch, const std::filesystem::path& folder);
 
-// .nodeset lines of every node voltage of a finished operating point run
+// .nodeset lines of every node voltage of a finished store run
 std::string nodeset_lines(const spice::Outcome& outcome);
 
-// The same for a batch of the same row and temperature whose states start from the same levels under other names, as
-// the alignment groups of a data row do, with each state's nodes renamed. A state that starts elsewhere is an error.
+// The same for a batch of the same row and temperature whose states have the same sources up to the glitch under other
+// names, as the alignment groups of a data row do, with each state's nodes renamed. Other sources are an error.
 std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch,
                                  const spice::Outcome& outcome);
 
-// The second pass: each glitch sets every source that moves and runs the transient, whose operating point starts from
-// the first pass's
+// The stimulus of a batch, which starts from the stored state: every source holds from time 0 the level that it has at
+// the glitch's start, and every later point, the excursion window and the judged time move earlier by (start - lead)
+Stimulus from_stored_state(const Stimulus& stimulus, double lead_s);
+
+// The second pass: each glitch sets every source that moves and runs the transient from the stored state, which the
+// nodeset of the first pass gives its operating point
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
                      const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder);
 
@@ -65,7 +69,8 @@ struct Measured {
     bool upset = false;
 };
 
-// For each glitch of a finished batch, the measures of each state
+// For each glitch of a finished batch, the measures of each state. Q of every state must start each glitch at the
+// rail that it holds before the glitch, or the operating point has fallen into the other state.
 std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch,
                                                   const spice::Outcome& outcome);
 

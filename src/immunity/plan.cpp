@@ -312,6 +312,7 @@ Stimulus stimulus(const Config& config, const CellPlan& plan, const Row& row, co
     }
 
     result.judged_s = last + settle;
+    result.glitch_start_s = glitch_start;
     result.excursion_from_s = glitch_start;
     if (result.excursion_to_s == 0)
         result.excursion_to_s = result.judged_s;

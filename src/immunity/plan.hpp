@@ -70,6 +70,7 @@ using Points = std::vector<std::pair<double, double>>;
 
 struct Stimulus {
     std::map<std::string, Points> sources;
+    double glitch_start_s = 0;
     bool excursion = true;
     double excursion_from_s = 0;
     double excursion_to_s = 0;

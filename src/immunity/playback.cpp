@@ -188,8 +188,9 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
 
     // CIRCUITS
     // Each row, temperature and alignment group is one circuit, played in batches that load the models once. Every
-    // glitch begins after the operating point, so all glitches of a circuit share it, and the groups of a data row,
-    // which differ only in where the capturing edge falls, share the first group's.
+    // glitch of a circuit has the same sources up to its start, so all start from the state that one store run finds,
+    // and the groups of a data row, which differ only in where the capturing edge falls after the glitch, share the
+    // first group's.
     std::vector<Circuit> circuits;
     std::map<std::string, std::size_t> circuit_of;
     for (std::size_t k = 0; k < tasks.size(); ++k) {
@@ -218,17 +219,16 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
     for (std::size_t c = 0; c < circuits.size(); ++c)
         if (circuits[c].first_group == c)
             first_groups.push_back(c);
-    std::vector<spice::Outcome> operating_points(circuits.size());
+    std::vector<spice::Outcome> stores(circuits.size());
     glitch::in_parallel(first_groups.size(), request.jobs, [&](std::size_t k) {
         const Circuit& circuit = circuits[first_groups[k]];
-        const fs::path step = circuit.folder / "operating_point";
-        operating_points[first_groups[k]] =
-            spice::execute(kit, step, {operating_point_run(config, plans[circuit.plan], request.sources, request.decks, circuit_batch(circuit), step / "run")}, 1)
-                .front();
+        const fs::path step = circuit.folder / "store";
+        const spice::Run run = store_run(config, plans[circuit.plan], request.sources, request.decks, circuit_batch(circuit), step / "run");
+        stores[first_groups[k]] = spice::execute(kit, step, {run}, 1).front();
     });
     for (Circuit& circuit : circuits) {
         const Circuit& first = circuits[circuit.first_group];
-        circuit.nodeset = shared_nodeset_lines(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), operating_points[circuit.first_group]);
+        circuit.nodeset = shared_nodeset_lines(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), stores[circuit.first_group]);
     }
 
     std::vector<Counts> counts(circuits.size());
