@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 
 {{states}}
 * STORED STATE
-{{nodeset}}
+{{stored}}
 
 * ANALYSIS
 {{analysis}}

@@ -112,11 +112,11 @@ TEST(ImmunityBatch, OnePlayedWidthAgreesWithItsSingleDecks)
     const std::vector<Glitch> glitches = {{width, clock->heights_v[5] * (1 - margin)}, {width, clock->heights_v[5] * (1 + margin)}};
     const Batch batch{*row, 125, row->states, glitches};
     const fs::path runs = scratch("one_width");
-    const std::string nodeset =
-        nodeset_lines(spice::execute(kit, runs / "store", {store_run(config, plan, sources, "decks", batch, runs / "store" / "run")}, 1).front());
+    const StoredState stored =
+        stored_state(config, plan, batch, batch, spice::execute(kit, runs / "store", {store_run(config, plan, sources, "decks", batch, runs / "store" / "run")}, 1).front());
     const spice::Outcome batched =
-        spice::execute(kit, runs / "glitches", {batch_run(config, plan, sources, "decks", batch, nodeset, runs / "glitches" / "run")}, 1).front();
-    const std::vector<std::vector<Measured>> measured = batch_measures(config, plan, batch, batched);
+        spice::execute(kit, runs / "glitches", {batch_run(config, plan, sources, "decks", batch, stored.lines, runs / "glitches" / "run")}, 1).front();
+    const std::vector<std::vector<Measured>> measured = batch_measures(config, plan, batch, batched, stored.output_v);
 
     std::vector<Probe> probes;
     std::vector<spice::Run> single_runs;
@@ -156,7 +156,7 @@ TEST(ImmunityBatch, DeckAltersEveryMovingSourceAndListsEachGlitch)
     const CellPlan plan = plan_cell(config, "sg13g2_dfrbp_1", spice::subcircuit(sources.netlist, "sg13g2_dfrbp_1"));
     const Row& row = *std::find_if(plan.rows.begin(), plan.rows.end(), [](const Row& planned) { return planned.name() == "CLK_held_low"; });
     const Batch batch{row, 25, row.states, {{100e-12, 0.5}, {250e-12, 0.75}}};
-    const spice::Run run = batch_run(config, plan, sources, "decks", batch, "* nodeset\n", scratch("deck") / "run");
+    const spice::Run run = batch_run(config, plan, sources, "decks", batch, "* stored state\n", scratch("deck") / "run");
 
     auto count = [&](const std::string& part) {
         std::size_t found = 0;
@@ -194,9 +194,9 @@ TEST(ImmunityBatch, EmptyBatchAndOperatingPointWithoutNodesFail)
     spice::Outcome outcome;
     outcome.folder = "store";
     outcome.values = {{"vsupply#branch", -1e-9}, {"time", 1e-9}};
-    EXPECT_THROW(nodeset_lines(outcome), spice::SpiceError);
+    EXPECT_THROW(initial_condition_lines(outcome), spice::SpiceError);
     outcome.values["q_q_low"] = 0.1;
-    EXPECT_EQ(nodeset_lines(outcome), ".nodeset v(q_q_low)=0.10000000000000001\n");
+    EXPECT_EQ(initial_condition_lines(outcome), ".ic v(q_q_low)=0.10000000000000001\n");
 }
 
 // The alignment groups of a data row have the same sources up to the glitch, so the first group's stored state serves
@@ -217,15 +217,16 @@ TEST(ImmunityBatch, DataGroupsShareTheFirstGroupsOperatingPoint)
 
     spice::Outcome outcome;
     outcome.folder = "store";
-    outcome.values = {{"q_q_low_end_0", 0.25}, {"xcell_q_high_end_0.net3", 1.125}, {"vdd", 1.2}, {"vsupply#branch", -1e-9}};
-    EXPECT_EQ(shared_nodeset_lines(config, plan, found, Batch{row, 25, fourth, {{200e-12, 0.5}}}, outcome),
-              ".nodeset v(q_q_low_end_3)=0.25\n.nodeset v(vdd)=1.2\n.nodeset v(xcell_q_high_end_3.net3)=1.125\n");
-    EXPECT_EQ(shared_nodeset_lines(config, plan, found, found, outcome), nodeset_lines(outcome));
+    outcome.values = {{"q_q_low_end_0", 0.0025}, {"q_q_high_end_0", 1.1975}, {"xcell_q_high_end_0.net3", 1.125}, {"vdd", 1.2}, {"vsupply#branch", -1e-9}};
+    const StoredState renamed = stored_state(config, plan, found, Batch{row, 25, fourth, {{200e-12, 0.5}}}, outcome);
+    EXPECT_EQ(renamed.lines, ".ic v(q_q_high_end_3)=1.1975\n.ic v(q_q_low_end_3)=0.0025000000000000001\n.ic v(vdd)=1.2\n.ic v(xcell_q_high_end_3.net3)=1.125\n");
+    EXPECT_EQ(renamed.output_v, (std::map<std::string, double>{{"q_high_end_3", 1.1975}, {"q_low_end_3", 0.0025}}));
+    EXPECT_EQ(stored_state(config, plan, found, found, outcome).lines, initial_condition_lines(outcome));
 
     const std::vector<State> swapped = {fourth[1], fourth[0]};
-    const std::string message = failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 25, swapped, {{100e-12, 0.5}}}, outcome); });
+    const std::string message = failure_of([&] { stored_state(config, plan, found, Batch{row, 25, swapped, {{100e-12, 0.5}}}, outcome); });
     EXPECT_NE(message.find("the state q_high_end_3 starts D elsewhere"), std::string::npos) << message;
-    EXPECT_NE(failure_of([&] { shared_nodeset_lines(config, plan, found, Batch{row, 125, fourth, {{100e-12, 0.5}}}, outcome); }), "no failure");
+    EXPECT_NE(failure_of([&] { stored_state(config, plan, found, Batch{row, 125, fourth, {{100e-12, 0.5}}}, outcome); }), "no failure");
 }
 
 // STORED STATE
@@ -308,7 +309,7 @@ TEST(ImmunityStore, BatchStopsMoveWithTheGlitch)
 {
     const ClockHeldLow clock;
     const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}, {250e-12, 0.75}}};
-    const spice::Run run = batch_run(clock.config, clock.plan, clock.sources, "decks", batch, "* nodeset\n", scratch("stops") / "run");
+    const spice::Run run = batch_run(clock.config, clock.plan, clock.sources, "decks", batch, "* stored state\n", scratch("stops") / "run");
     const double shift = clock.config.immunity.glitch_start_ns * 1e-9 - clock.config.immunity.playback_lead_ps * 1e-12;
     ASSERT_EQ(run.iterations.size(), 2u);
     for (std::size_t g = 0; g < 2; ++g) {
@@ -357,34 +358,65 @@ TEST(ImmunityStore, StoreOfOtherSourcesBeforeTheGlitchIsRefused)
     const Batch high{reset, 25, {reset.states[1]}, {{100e-12, 0.5}}};
     spice::Outcome outcome;
     outcome.folder = "store";
-    outcome.values = {{"q_clock_low", 0.0}, {"vdd", 1.2}};
-    EXPECT_EQ(shared_nodeset_lines(clock.config, clock.plan, low, low, outcome), ".nodeset v(q_clock_low)=0\n.nodeset v(vdd)=1.2\n");
-    const std::string message = failure_of([&] { shared_nodeset_lines(clock.config, clock.plan, low, high, outcome); });
+    outcome.values = {{"q_clock_low", 1.2}, {"vdd", 1.2}};
+    EXPECT_EQ(stored_state(clock.config, clock.plan, low, low, outcome).lines, ".ic v(q_clock_low)=1.2\n.ic v(vdd)=1.2\n");
+    const std::string message = failure_of([&] { stored_state(clock.config, clock.plan, low, high, outcome); });
     EXPECT_NE(message.find("the state clock_high drives CLK otherwise before the glitch"), std::string::npos) << message;
 }
 
-TEST(ImmunityStore, QStartingJustOffItsRailFails)
+TEST(ImmunityStore, QStartingOffItsStoredLevelFails)
 {
     const ClockHeldLow clock;
     const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}, {250e-12, 0.75}}};
+    const std::map<std::string, double> stored = {{"q_low", 0.0}, {"q_high", 1.2}};
     spice::Outcome outcome = printed(batch);
-    EXPECT_EQ(batch_measures(clock.config, clock.plan, batch, outcome).size(), 2u);
+    EXPECT_EQ(batch_measures(clock.config, clock.plan, batch, outcome, stored).size(), 2u);
 
-    outcome.values["start_q_low_2"] = 0.9e-3;
-    outcome.values["start_q_high_2"] = 1.2 - 0.9e-3;
-    EXPECT_EQ(failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); }), "no failure");
+    outcome.values["start_q_low_2"] = 0.9e-6;
+    outcome.values["start_q_high_2"] = 1.2 - 0.9e-6;
+    EXPECT_EQ(failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome, stored); }), "no failure");
 
-    outcome.values["start_q_low_2"] = 1.1e-3;
-    std::string message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); });
-    EXPECT_NE(message.find("the run glitches failed: iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_low at 0.0011 V"),
+    outcome.values["start_q_low_2"] = 1.1e-6;
+    std::string message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome, stored); });
+    EXPECT_NE(message.find("the run glitches failed: iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_low at 1.1e-06 V, not at the stored 0 V"),
               std::string::npos)
         << message;
 
     outcome.values["start_q_low_2"] = 0;
-    outcome.values["start_q_high_2"] = 1.2 - 1.1e-3;
-    message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome); });
-    EXPECT_NE(message.find("iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_high at 1.1989 V"), std::string::npos) << message;
+    outcome.values["start_q_high_2"] = 1.2 - 1.1e-6;
+    message = failure_of([&] { batch_measures(clock.config, clock.plan, batch, outcome, stored); });
+    EXPECT_NE(message.find("iteration 2 of 2 (width_ps=250 height_mv=750) starts Q of the state q_high at 1.1999989 V, not at the stored 1.2 V"),
+              std::string::npos)
+        << message;
 
+    outcome.values["start_q_high_2"] = 1.2;
+    EXPECT_THROW(batch_measures(clock.config, clock.plan, batch, outcome, {{"q_low", 0.0}}), std::logic_error);
+}
+
+// The store must leave Q of each state inside the upset share of VDD from the rail that the state holds
+TEST(ImmunityStore, StoredQJustPastTheUpsetShareFails)
+{
+    const ClockHeldLow clock;
+    ASSERT_DOUBLE_EQ(clock.config.immunity.upset_share * clock.config.kit.vdd, 0.12);
+    const Batch batch{clock.row, 25, clock.row.states, {{100e-12, 0.5}}};
+    spice::Outcome outcome;
+    outcome.folder = "store";
+    outcome.values = {{"q_q_low", 0.119}, {"q_q_high", 1.2 - 0.119}, {"vdd", 1.2}};
+    EXPECT_EQ(stored_state(clock.config, clock.plan, batch, batch, outcome).output_v.size(), 2u);
+
+    outcome.values["q_q_low"] = 0.121;
+    std::string message = failure_of([&] { stored_state(clock.config, clock.plan, batch, batch, outcome); });
+    EXPECT_NE(message.find("the store run store leaves Q of the state q_low at 0.121 V, more than 0.12 V from the rail 0 V"), std::string::npos)
+        << message;
+
+    outcome.values["q_q_low"] = 0.119;
+    outcome.values["q_q_high"] = 1.2 - 0.121;
+    message = failure_of([&] { stored_state(clock.config, clock.plan, batch, batch, outcome); });
+    EXPECT_NE(message.find("leaves Q of the state q_high at 1.079 V, more than 0.12 V from the rail 1.2 V"), std::string::npos) << message;
+
+    outcome.values.erase("q_q_high");
+    message = failure_of([&] { stored_state(clock.config, clock.plan, batch, batch, outcome); });
+    EXPECT_NE(message.find("prints no Q of the state q_high"), std::string::npos) << message;
 }
 
 TEST(ImmunityStore, StoreOutputWithoutANodeOrGarbledFails)
@@ -399,9 +431,9 @@ TEST(ImmunityStore, StoreOutputWithoutANodeOrGarbledFails)
         return spice::execute(kit, step, {store_run(clock.config, clock.plan, clock.sources, "decks", batch, step / "run")}, 1).front();
     };
 
-    const std::string nodeset = nodeset_lines(store("store_whole", nullptr));
-    EXPECT_NE(nodeset.find(".nodeset v(q_q_high)=1.1999979986247431\n"), std::string::npos) << nodeset;
-    EXPECT_EQ(nodeset.find("time"), std::string::npos) << nodeset;
+    const std::string lines = initial_condition_lines(store("store_whole", nullptr));
+    EXPECT_NE(lines.find(".ic v(q_q_high)=1.1999979986247431\n"), std::string::npos) << lines;
+    EXPECT_EQ(lines.find("time"), std::string::npos) << lines;
 
     std::string message = failure_of([&] { store("store_missing", "missing"); });
     EXPECT_NE(message.find("prints no value q_q_high"), std::string::npos) << message;

@@ -18,8 +18,9 @@ namespace {
 // the supply that ngspice reports must be the configured VDD within this
 constexpr double supply_agreement_v = 1e-3;
 
-// Q of every state must start each glitch of a batch within this of the rail that the state holds
-constexpr double start_agreement_v = 1e-3;
+// Q of every state must start each glitch of a batch within this of the level that the store run left it at, which
+// the .ic lines hold it to exactly
+constexpr double start_agreement_v = 1e-6;
 
 // The store run keeps only the last femtosecond of its transient, which holds its last time point alone, so that print
 // all gives one value for each node
@@ -213,7 +214,7 @@ std::string renamed_node(const std::string& node, const std::map<std::string, st
     return node;
 }
 
-std::string renamed_nodeset(const spice::Outcome& outcome, const std::map<std::string, std::string>& names)
+std::string renamed_initial_conditions(const spice::Outcome& outcome, const std::map<std::string, std::string>& names)
 {
     std::map<std::string, double> nodes;
     for (const auto& [name, volts] : outcome.values)
@@ -224,7 +225,7 @@ std::string renamed_nodeset(const spice::Outcome& outcome, const std::map<std::s
     for (const auto& [name, volts] : nodes) {
         char value[40];
         std::snprintf(value, sizeof value, "%.17g", volts);
-        text += ".nodeset v(" + name + ")=" + value + "\n";
+        text += ".ic v(" + name + ")=" + value + "\n";
     }
     if (text.empty())
         throw spice::SpiceError("the run " + outcome.folder.string() + " prints no node voltage");
@@ -232,7 +233,7 @@ std::string renamed_nodeset(const spice::Outcome& outcome, const std::map<std::s
 }
 
 std::string batch_deck(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder, const Batch& batch,
-                       const std::vector<Stimulus>& first, const std::string& nodeset, const std::string& analysis)
+                       const std::vector<Stimulus>& first, const std::string& stored, const std::string& analysis)
 {
     const std::string state_template = spice::read_template(decks_folder, "immunity_batch_state.sp");
     const double trise = batch.temperature_c - config.kit.ambient_c;
@@ -247,7 +248,7 @@ std::string batch_deck(const Config& config, const CellPlan& plan, const Sources
                         {"header", sources.header},
                         {"cells", spice::heated_netlist(sources.netlist, {plan.cell, config.cells.receiver})},
                         {"states", blocks},
-                        {"nodeset", nodeset},
+                        {"stored", stored},
                         {"analysis", analysis}});
 }
 
@@ -364,10 +365,9 @@ spice::Run store_run(const Config& config, const CellPlan& plan, const Sources& 
     return run;
 }
 
-std::string nodeset_lines(const spice::Outcome& outcome) { return renamed_nodeset(outcome, {}); }
+std::string initial_condition_lines(const spice::Outcome& outcome) { return renamed_initial_conditions(outcome, {}); }
 
-std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch,
-                                 const spice::Outcome& outcome)
+StoredState stored_state(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch, const spice::Outcome& outcome)
 {
     auto fail = [&](const std::string& why) {
         throw std::logic_error("the stored state of " + plan.cell + " " + found.row.name() + " cannot serve " + batch.row.name() +
@@ -378,6 +378,8 @@ std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, con
     if (found.glitches.empty())
         fail("it holds no glitch");
     std::map<std::string, std::string> names;
+    StoredState stored;
+    const std::string output = config.victim_state(plan.cell).output;
     const Glitch& glitch = found.glitches.front();
     for (std::size_t n = 0; n < batch.states.size(); ++n) {
         const Stimulus a = stimulus(config, plan, found.row, found.states[n], glitch.width_s, glitch.height_v);
@@ -393,12 +395,25 @@ std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, con
                 fail("the state " + batch.states[n].name + " drives " + pin + " otherwise before the glitch");
         }
         names[found.states[n].name] = batch.states[n].name;
+
+        // STORED Q ON ITS RAIL
+        const auto printed = outcome.values.find(node(output, found.states[n]));
+        if (printed == outcome.values.end())
+            throw spice::SpiceError("the store run " + outcome.folder.string() + " prints no Q of the state " + found.states[n].name);
+        const double rail = a.rail == Level::high ? config.kit.vdd : 0.0;
+        const double allowed = config.immunity.upset_share * config.kit.vdd;
+        if (!(std::abs(printed->second - rail) <= allowed))
+            throw spice::SpiceError("the store run " + outcome.folder.string() + " leaves Q of the state " + found.states[n].name + " at " +
+                                    spice::number(printed->second) + " V, more than " + spice::number(allowed) + " V from the rail " +
+                                    spice::number(rail) + " V that it must hold before the glitch");
+        stored.output_v[batch.states[n].name] = printed->second;
     }
-    return renamed_nodeset(outcome, names);
+    stored.lines = renamed_initial_conditions(outcome, names);
+    return stored;
 }
 
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
-                     const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder)
+                     const Batch& batch, const std::string& stored, const std::filesystem::path& folder)
 {
     const std::vector<std::vector<Stimulus>> stimuli = played_stimuli(config, plan, batch);
     const std::string glitch_template = spice::read_template(decks_folder, "immunity_glitch.sp");
@@ -448,12 +463,13 @@ spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& 
     std::string saved = "v(vdd)";
     for (const State& state : batch.states)
         saved += " v(" + node(roles.output, state) + ") v(excursion_" + state.name + ")";
-    run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), nodeset,
+    run.deck = batch_deck(config, plan, sources, decks_folder, batch, stimuli.front(), stored,
                           spice::fill(spice::read_template(decks_folder, "immunity_glitches.sp"), {{"saved", saved}, {"glitches", glitches}}));
     return run;
 }
 
-std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch, const spice::Outcome& outcome)
+std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch, const spice::Outcome& outcome,
+                                                  const std::map<std::string, double>& stored_output_v)
 {
     const std::vector<std::vector<Stimulus>> stimuli = played_stimuli(config, plan, batch);
     std::vector<std::vector<Measured>> result;
@@ -465,13 +481,14 @@ std::vector<std::vector<Measured>> batch_measures(const Config& config, const Ce
         result.emplace_back();
         for (std::size_t n = 0; n < batch.states.size(); ++n) {
             const double start = outcome.values.at(suffixed("start_" + batch.states[n].name, g + 1));
-            const double rail = stimuli[g][n].rail == Level::high ? config.kit.vdd : 0.0;
-            if (!(std::abs(start - rail) <= start_agreement_v))
+            const auto stored = stored_output_v.find(batch.states[n].name);
+            if (stored == stored_output_v.end())
+                throw std::logic_error("the batch " + outcome.folder.string() + " is given no stored Q of the state " + batch.states[n].name);
+            if (!(std::abs(start - stored->second) <= start_agreement_v))
                 throw spice::SpiceError("the run " + outcome.folder.string() + " failed: iteration " + std::to_string(g + 1) + " of " +
                                         std::to_string(batch.glitches.size()) + " (" + glitch_words(batch.glitches[g]) + ") starts Q of the state " +
-                                        batch.states[n].name + " at " + spice::number(start) + " V, more than " +
-                                        spice::number(start_agreement_v * 1e3) + " mV from the rail " + spice::number(rail) +
-                                        " V that it holds before the glitch");
+                                        batch.states[n].name + " at " + spice::number(start) + " V, not at the stored " +
+                                        spice::number(stored->second) + " V");
             Measured measured;
             measured.excursion_v = outcome.values.at(suffixed("excursion_" + batch.states[n].name, g + 1));
             measured.final_v = outcome.values.at(suffixed("final_" + batch.states[n].name, g + 1));

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -45,22 +46,27 @@ struct Batch {
 spice::Run store_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
                      const Batch& batch, const std::filesystem::path& folder);
 
-// .nodeset lines of every node voltage of a finished store run
-std::string nodeset_lines(const spice::Outcome& outcome);
+// .ic lines of every node voltage of a finished store run
+std::string initial_condition_lines(const spice::Outcome& outcome);
 
-// The same for a batch of the same row and temperature whose states have the same sources up to the glitch under other
-// names, as the alignment groups of a data row do, with each state's nodes renamed. Other sources are an error.
-std::string shared_nodeset_lines(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch,
-                                 const spice::Outcome& outcome);
+// The state that a store run leaves, as .ic lines for a batch of the same row and temperature and the stored Q of each
+// of its states. The batch's states may be others with the same sources up to the glitch, as the alignment groups of a
+// data row are, and their nodes are renamed. Other sources are an error, and so is a stored Q further from the rail
+// that its state holds than the upset share of VDD.
+struct StoredState {
+    std::string lines;
+    std::map<std::string, double> output_v;
+};
+StoredState stored_state(const Config& config, const CellPlan& plan, const Batch& found, const Batch& batch, const spice::Outcome& outcome);
 
 // The stimulus of a batch, which starts from the stored state: every source holds from time 0 the level that it has at
 // the glitch's start, and every later point, the excursion window and the judged time move earlier by (start - lead)
 Stimulus from_stored_state(const Stimulus& stimulus, double lead_s);
 
-// The second pass: each glitch sets every source that moves and runs the transient from the stored state, which the
-// nodeset of the first pass gives its operating point
+// The second pass: each glitch sets every source that moves and runs the transient from the stored state, to which
+// the .ic lines of the first pass hold the operating point
 spice::Run batch_run(const Config& config, const CellPlan& plan, const Sources& sources, const std::string& decks_folder,
-                     const Batch& batch, const std::string& nodeset, const std::filesystem::path& folder);
+                     const Batch& batch, const std::string& stored, const std::filesystem::path& folder);
 
 // What one state did under one glitch
 struct Measured {
@@ -70,9 +76,9 @@ struct Measured {
 };
 
 // For each glitch of a finished batch, the measures of each state. Q of every state must start each glitch at the
-// rail that it holds before the glitch, or the operating point has fallen into the other state.
-std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch,
-                                                  const spice::Outcome& outcome);
+// level that the store run left it at, or the operating point has not taken the stored state.
+std::vector<std::vector<Measured>> batch_measures(const Config& config, const CellPlan& plan, const Batch& batch, const spice::Outcome& outcome,
+                                                  const std::map<std::string, double>& stored_output_v);
 
 // The words of a glitch in its tag
 std::string glitch_words(const Glitch& glitch);

@@ -58,7 +58,7 @@ struct Circuit {
     std::vector<State> states;
     fs::path folder;
     std::size_t first_group;
-    std::string nodeset;
+    StoredState stored;
     std::vector<Planned> glitches;
 };
 
@@ -200,7 +200,7 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
             auto [found, added] = circuit_of.emplace(folder.string(), circuits.size());
             if (added)
                 circuits.push_back({tasks[k].plan, tasks[k].row, tasks[k].played.temperature_c, groups[g], folder,
-                                    g == 0 ? circuits.size() : tasks[k].circuits.front(), "", {}});
+                                    g == 0 ? circuits.size() : tasks[k].circuits.front(), {}, {}});
             tasks[k].circuits.push_back(found->second);
         }
         tasks[k].upset_below.resize(groups.size());
@@ -228,7 +228,7 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
     });
     for (Circuit& circuit : circuits) {
         const Circuit& first = circuits[circuit.first_group];
-        circuit.nodeset = shared_nodeset_lines(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), stores[circuit.first_group]);
+        circuit.stored = stored_state(config, plans[circuit.plan], circuit_batch(first), circuit_batch(circuit), stores[circuit.first_group]);
     }
 
     std::vector<Counts> counts(circuits.size());
@@ -244,10 +244,10 @@ PlaybackResult play_back_files(const PlaybackRequest& request)
             const Batch batch = circuit_batch(circuit);
             const fs::path step = circuit.folder / step_name;
             const spice::Outcome outcome =
-                spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.nodeset, step / "run")}, 1).front();
+                spice::execute(kit, step, {batch_run(config, plan, request.sources, request.decks, batch, circuit.stored.lines, step / "run")}, 1).front();
             counts[listed[k]].runs += 1;
             counts[listed[k]].glitches += static_cast<int>(batch.glitches.size());
-            record(listed[k], circuit, batch_measures(config, plan, batch, outcome), tasks);
+            record(listed[k], circuit, batch_measures(config, plan, batch, outcome, circuit.stored.output_v), tasks);
         });
     };
     std::vector<std::size_t> every(circuits.size());
