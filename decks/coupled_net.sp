@@ -8,7 +8,7 @@
 * SUPPLIES
 vsupply vdd 0 {vdd}
 
-* VICTIM DRIVER, STATE CLOCKED IN
+* VICTIM DRIVER, ITS SOURCES AT THEIR LEVELS AT THE EVENT
 {{victim_sources}}
 {{victim}}
 
@@ -16,13 +16,16 @@ vsupply vdd 0 {vdd}
 vaggressor aggressor_input 0 pwl({{aggressor_input}})
 {{aggressor}}
 
-* RECEIVERS, EACH STORING Q EQUAL TO ITS D
+* RECEIVERS, EACH HOLDING Q EQUAL TO ITS D
 {{receiver_sources}}
 {{receivers}}
 
 * COUPLED METAL3 NET
 .model rwire r tnom={{tnom}}
 {{network}}
+
+* STATE STORED BY THE GROUP'S STORE RUN
+{{nodeset}}
 
 * ANALYSIS
 .control

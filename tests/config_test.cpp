@@ -166,6 +166,14 @@ TEST(Config, ReferenceStopBeforeEventFails)
     EXPECT_NE(failure(changed("stop", "reference_stop_ns = 4.0", "reference_stop_ns = 2.0")).find("must come after"), std::string::npos);
 }
 
+TEST(Config, ReferenceLeadMustLeaveRoomBeforeTheEdge)
+{
+    EXPECT_NE(failure(changed("lead_short", "reference_lead_ps = 200.0", "reference_lead_ps = 10.0")).find("must leave more than 10 ps"),
+              std::string::npos);
+    EXPECT_EQ(failure(changed("lead_enough", "reference_lead_ps = 200.0", "reference_lead_ps = 10.5")), "");
+    EXPECT_NE(failure(changed("lead_missing", "reference_lead_ps = 200.0", "")).find("reference_lead_ps"), std::string::npos);
+}
+
 // ROLES OF THE PINS
 
 TEST(Config, VictimWithoutHeldStateFails)

@@ -339,7 +339,8 @@ TEST_F(CharacterisedCells, StudyPredictsFromTheTablesOfEachCasesAggressor)
     EXPECT_FALSE(fs::exists(folder / "missing.md"));
 }
 
-// A check whose ngspice fails ends the command, naming the run, with no report written
+// A check whose ngspice fails ends the command, naming the run, with no report written. The store run of the first
+// case's group is the first to run.
 TEST_F(CharacterisedCells, StudyCheckThatCannotRunWritesNoReport)
 {
     const fs::path folder = *folder_ / "study_check";
@@ -354,7 +355,8 @@ TEST_F(CharacterisedCells, StudyCheckThatCannotRunWritesNoReport)
     std::stringstream printed;
     printed << errors.rdbuf();
     EXPECT_NE(printed.str().find("failed: ngspice exited with status 1"), std::string::npos) << printed.str();
-    EXPECT_NE(printed.str().find((folder / "runs" / "case_1_hot").string()), std::string::npos) << printed.str();
+    EXPECT_NE(printed.str().find((folder / "runs" / "sg13g2_dfrbp_1_D_held_low_sg13g2_buf_8_store").string()), std::string::npos)
+        << printed.str();
     EXPECT_FALSE(fs::exists(folder / "table4.md"));
     std::ifstream output(folder / "stdout.txt");
     std::stringstream figures;
@@ -785,13 +787,13 @@ namespace {
 spice::Outcome finished_run(const Config& config, const fs::path& folder, Polarity polarity)
 {
     const double vdd = config.kit.vdd;
-    const double event = config.validation.reference_event_ns * 1e-9;
+    const double event = reference_lead_s(config);
     const double rail = polarity == Polarity::held_low ? 0.0 : vdd;
     const double sense = polarity == Polarity::held_low ? 1.0 : -1.0;
     fs::create_directories(folder);
     std::ofstream wave(folder / "glitch.txt");
     double highest = -1, lowest = 2;
-    for (double t = 0; t <= config.validation.reference_stop_ns * 1e-9; t += 2e-12) {
+    for (double t = 0; t <= reference_stop_s(config); t += 2e-12) {
         const double v = rail + sense * 0.3 * std::exp(-std::pow((t - event - 300e-12) / 80e-12, 2));
         wave << t << " " << v << "\n";
         if (t >= event) {
@@ -877,9 +879,23 @@ std::string line_of(const std::string& deck, const std::string& start)
     return deck.substr(at + 1, deck.find('\n', at + 1) - at - 1);
 }
 
+// A stored state as a store run of the point's group would leave it, every state node at a value of its own
+std::map<std::string, StoredState> stores_of(const Config& config, const ReferenceSources& sources, const Point& point)
+{
+    const spice::Run store = store_run(config, sources, "decks", point, "unused_store");
+    StoredState state;
+    state.group = store_group(config, point);
+    state.folder = "unused_store";
+    double volts = 0;
+    for (const std::string& node : store.expected)
+        state.nodes[node] = volts += 1e-3;
+    return {{state.group, state}};
 }
 
-// Every port of every instance gets a net, and the receiver's pulses follow the receiving pin
+}
+
+// Every port of every instance gets a net. The store run keeps today's history at ambient, and the point's deck holds
+// each of those sources at its level at the event.
 TEST(Reference, DeckOfEveryCellPinAndPolarity)
 {
     const Config config = load_config("config/aglitch.toml");
@@ -888,25 +904,37 @@ TEST(Reference, DeckOfEveryCellPinAndPolarity)
         for (const std::string& pin : config.cells.receiver_pins)
             for (const std::string& polarity : config.cells.polarities) {
                 const Point point{cell, pin, polarity_from(polarity), 100.0, 900.0, 600.0, 125.0};
-                const spice::Run run = reference_run(config, sources, "decks", point, "unused");
+                const spice::Run store = store_run(config, sources, "decks", point, "unused");
+                EXPECT_EQ(store.deck.find("{{"), std::string::npos);
+                EXPECT_NE(line_of(store.deck, "xvictim ").find(cell + "_heated trise=0"), std::string::npos);
+                EXPECT_NE(line_of(store.deck, "xreceiver_victim ").find("sg13g2_dfrbp_1_heated trise=0"), std::string::npos);
+                EXPECT_NE(store.deck.find("\ntran 2.5e-12 2.49e-09 2.4899975e-09 5e-12\n"), std::string::npos);
+
+                const spice::Run run = reference_run(config, sources, "decks", point, stores_of(config, sources, point), "unused");
                 EXPECT_EQ(run.deck.find("{{"), std::string::npos);
                 EXPECT_NE(line_of(run.deck, "xvictim ").find(cell + "_heated trise=100"), std::string::npos);
-                const std::string receiver = line_of(run.deck, "xreceiver_victim ");
-                EXPECT_NE(receiver.find("sg13g2_dfrbp_1_heated trise=100"), std::string::npos);
-                const std::string clock = line_of(run.deck, "vreceiver_clock ");
-                const std::string reset = line_of(run.deck, "vreceiver_reset ");
+                EXPECT_NE(line_of(run.deck, "xreceiver_victim ").find("sg13g2_dfrbp_1_heated trise=100"), std::string::npos);
+                EXPECT_NE(run.deck.find("\ntran 2.5e-12 1.7e-09 0 5e-12\n"), std::string::npos);
+                EXPECT_NE(run.deck.find("find v(victim_receiver_q) at=1.9e-10\n"), std::string::npos);
+                EXPECT_NE(run.deck.find("max v(victim_receiver_q) from=2e-10 to=1.7e-09\n"), std::string::npos);
                 if (pin == "CLK") {
-                    EXPECT_EQ(clock, "");
-                    EXPECT_EQ(reset, "vreceiver_reset receiver_reset 0 pwl(0 0 1e-10 0 1.3e-10 1.2)");
+                    EXPECT_EQ(line_of(store.deck, "vreceiver_clock "), "");
+                    EXPECT_EQ(line_of(store.deck, "vreceiver_reset "), "vreceiver_reset receiver_reset 0 pwl(0 0 1e-10 0 1.3e-10 1.2)");
+                    EXPECT_EQ(line_of(run.deck, "vreceiver_reset "), "vreceiver_reset receiver_reset 0 {vdd}");
                 } else {
-                    EXPECT_EQ(reset, "");
-                    EXPECT_EQ(clock, "vreceiver_clock receiver_clock 0 pwl(0 0 1.6e-09 0 1.63e-09 1.2 1.9e-09 1.2 1.93e-09 0)");
+                    EXPECT_EQ(line_of(store.deck, "vreceiver_reset "), "");
+                    EXPECT_EQ(line_of(store.deck, "vreceiver_clock "),
+                              "vreceiver_clock receiver_clock 0 pwl(0 0 1.6e-09 0 1.63e-09 1.2 1.9e-09 1.2 1.93e-09 0)");
+                    EXPECT_EQ(line_of(run.deck, "vreceiver_clock "), "vreceiver_clock receiver_clock 0 0");
                 }
             }
 
     const Point latch{"sg13g2_dllrq_1", "RESET_B", Polarity::held_high, 100.0, 900.0, 600.0, 50.0};
-    const std::string deck = reference_run(config, sources, "decks", latch, "unused").deck;
-    EXPECT_EQ(line_of(deck, "vvictim_clock "), "vvictim_clock victim_clock 0 pwl(0 1.2 1e-10 1.2 1.3e-10 0 6e-10 0 6.3e-10 1.2)");
+    const std::string store = store_run(config, sources, "decks", latch, "unused").deck;
+    EXPECT_EQ(line_of(store, "vvictim_clock "), "vvictim_clock victim_clock 0 pwl(0 1.2 1e-10 1.2 1.3e-10 0 6e-10 0 6.3e-10 1.2)");
+    EXPECT_EQ(line_of(store, "vvictim_data "), "vvictim_data victim_data 0 {vdd}");
+    const std::string deck = reference_run(config, sources, "decks", latch, stores_of(config, sources, latch), "unused").deck;
+    EXPECT_EQ(line_of(deck, "vvictim_clock "), "vvictim_clock victim_clock 0 {vdd}");
     EXPECT_EQ(line_of(deck, "vvictim_data "), "vvictim_data victim_data 0 {vdd}");
     EXPECT_EQ(line_of(deck, "xvictim "), "xvictim v0 victim_data victim_clock vdd vdd 0 sg13g2_dllrq_1_heated trise=25");
     EXPECT_EQ(line_of(deck, "xreceiver_victim "),
@@ -923,49 +951,215 @@ TEST(Reference, PortWithoutARoleOrARoleWithoutAPortFails)
 
     Config config = base;
     config.victim_states["sg13g2_sdfbbp_1"].inputs.erase("SCE");
-    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("no net for its port SCE"),
-              std::string::npos);
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", point, "unused"); }).find("no net for its port SCE"), std::string::npos);
 
     config = base;
     config.victim_states["sg13g2_sdfbbp_1"].open.push_back("QX");
-    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("QX, which is no port"),
-              std::string::npos);
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", point, "unused"); }).find("QX, which is no port"), std::string::npos);
 
     config = base;
     config.victim_states["sg13g2_sdfbbp_1"].open.push_back("SCD");
-    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("SCD of xvictim"), std::string::npos);
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", point, "unused"); }).find("SCD of xvictim"), std::string::npos);
 
     config = base;
     config.receiver_state.open = {"Q_N"};
-    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("port Q"), std::string::npos);
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", point, "unused"); }).find("port Q"), std::string::npos);
 
     config = base;
     config.validation.reference_event_ns = 1.4;
-    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", point, "unused"); }).find("no time after the victim's pulse"),
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", point, "unused"); }).find("no time after the victim's pulse"),
               std::string::npos);
+}
+
+// STORED STATE
+
+TEST(StoredState, SourcesHoldTheirLevelAtTheEventAndTheEdgeMovesToTheLead)
+{
+    const Timeline history{2.5e-9, std::nullopt};
+    const Timeline stored{2.5e-9, 200e-12};
+    const Wave rising{{0, 2.5e-9, 2.75e-9}, {0, 0, 1.2}};
+    const Wave falling{{0, 2.5e-9, 2.75e-9}, {1.2, 1.2, 0}};
+
+    auto expect_times = [](const Wave& wave, const std::vector<double>& times) {
+        ASSERT_EQ(wave.time.size(), times.size());
+        for (std::size_t k = 0; k < times.size(); ++k)
+            EXPECT_NEAR(wave.time[k], times[k], 1e-21) << k;
+    };
+    const Wave held_low = stored.placed(rising);
+    expect_times(held_low, {0, 200e-12, 450e-12});
+    EXPECT_EQ(held_low.volts, (std::vector<double>{0, 0, 1.2}));
+    const Wave held_high = stored.placed(falling);
+    expect_times(held_high, {0, 200e-12, 450e-12});
+    EXPECT_EQ(held_high.volts, (std::vector<double>{1.2, 1.2, 0}));
+    EXPECT_EQ(history.placed(falling).time, falling.time);
+    EXPECT_DOUBLE_EQ(stored.deck_event_s(), 200e-12);
+    EXPECT_DOUBLE_EQ(history.deck_event_s(), 2.5e-9);
+
+    // pulses over before the event leave their idle level, on either rail
+    const Wave clock = pulse_wave(Level::low, {{1.6e-9, 1.9e-9, 30e-12}}, 1.2);
+    EXPECT_EQ(source_value(stored.placed(clock), 1.2), "0");
+    const Wave reset = pulse_wave(Level::high, {{0, 100e-12, 30e-12}}, 1.2);
+    EXPECT_EQ(source_value(stored.placed(reset), 1.2), "{vdd}");
+    EXPECT_EQ(source_value(history.placed(reset), 1.2), "pwl(0 0 1e-10 0 1.3e-10 1.2)");
+
+    // a level met halfway up an edge is held there, and a step after the event keeps its place behind the edge
+    const Wave steps{{0, 2.4e-9, 2.6e-9, 3e-9, 3.03e-9}, {0, 0, 1.2, 1.2, 0}};
+    const Wave placed = stored.placed(steps);
+    expect_times(placed, {0, 200e-12, 300e-12, 700e-12, 730e-12});
+    ASSERT_EQ(placed.volts.size(), 5u);
+    for (std::size_t k = 0; k < 5; ++k)
+        EXPECT_NEAR(placed.volts[k], (std::vector<double>{0.6, 0.6, 1.2, 1.2, 0})[k], 1e-12) << k;
+
+    EXPECT_THROW(level_at(Wave{{0, 1e-9}, {0}}, 0), std::invalid_argument);
+}
+
+// The aggressor's edge of each polarity starts at the lead in the point's deck, and at the event in its store
+TEST(StoredState, AggressorEdgeOfBothPolaritiesAtTheLead)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    for (Polarity polarity : {Polarity::held_low, Polarity::held_high}) {
+        const Point point{"sg13g2_dfrbp_1", "D", polarity, 150.0, 900.0, 600.0, 125.0};
+        const std::string store = store_run(config, sources, "decks", point, "unused").deck;
+        const std::string deck = reference_run(config, sources, "decks", point, stores_of(config, sources, point), "unused").deck;
+        if (polarity == Polarity::held_low) {
+            EXPECT_EQ(line_of(store, "vaggressor "), "vaggressor aggressor_input 0 pwl(0 0 2.5e-09 0 2.75e-09 1.2)");
+            EXPECT_EQ(line_of(deck, "vaggressor "), "vaggressor aggressor_input 0 pwl(0 0 2e-10 0 4.5e-10 1.2)");
+            EXPECT_EQ(line_of(deck, "vvictim_data "), "vvictim_data victim_data 0 0");
+        } else {
+            EXPECT_EQ(line_of(store, "vaggressor "), "vaggressor aggressor_input 0 pwl(0 1.2 2.5e-09 1.2 2.75e-09 0)");
+            EXPECT_EQ(line_of(deck, "vaggressor "), "vaggressor aggressor_input 0 pwl(0 1.2 2e-10 1.2 4.5e-10 0)");
+            EXPECT_EQ(line_of(deck, "vvictim_data "), "vvictim_data victim_data 0 {vdd}");
+        }
+        EXPECT_EQ(line_of(deck, "vvictim_clock "), "vvictim_clock victim_clock 0 0");
+    }
+}
+
+TEST(StoredState, NodesetKeepsInstanceNodesAndNamedNetsAndDropsSegmentNodes)
+{
+    for (const char* kept : {"xvictim.net3", "xreceiver_victim.clkpos", "xaggressor.net1", "victim_receiver_q", "victim_q_n",
+                             "receiver_reset", "receiver_clock", "aggressor_receiver_q_n"})
+        EXPECT_TRUE(state_node(kept)) << kept;
+    for (const char* dropped : {"v0", "v6", "v12", "a0", "a12", "vdd", "0", "aggressor_input", "time", "vsupply#branch",
+                                "n.xvictim.xn0.nsg13_lv_nmos#GP"})
+        EXPECT_FALSE(state_node(dropped)) << dropped;
+
+    // the deck's .nodeset lines of a point whose wire has another count of segments than its store's
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    const Point first{"sg13g2_dfrbp_1", "CLK", Polarity::held_high, 150.0, 900.0, 600.0, 25.0};
+    const Point equal{"sg13g2_dfrbp_1", "CLK", Polarity::held_high, 150.0, 700.0, 700.0, 125.0};
+    const std::string deck = reference_run(config, sources, "decks", equal, stores_of(config, sources, first), "unused").deck;
+    EXPECT_NE(deck.find("\n.nodeset v(xvictim.net3)="), std::string::npos);
+    EXPECT_NE(deck.find("\n.nodeset v(xreceiver_victim.net3)="), std::string::npos);
+    EXPECT_NE(deck.find("\n.nodeset v(xreceiver_aggressor.net3)="), std::string::npos);
+    EXPECT_NE(deck.find("\n.nodeset v(xaggressor.net1)="), std::string::npos);
+    EXPECT_NE(deck.find("\n.nodeset v(victim_receiver_q)="), std::string::npos);
+    EXPECT_NE(deck.find("\n.nodeset v(receiver_reset)="), std::string::npos);
+    for (const char* segment : {"v0", "v6", "a6", "vdd", "aggressor_input"})
+        EXPECT_EQ(deck.find(".nodeset v(" + std::string(segment) + ")="), std::string::npos) << segment;
+}
+
+TEST(StoredState, StoreMissingANodeOrOutOfRangeFails)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    const Point point{"sg13g2_dfrbp_1", "D", Polarity::held_low, 150.0, 900.0, 600.0, 125.0};
+    const spice::Run store = store_run(config, sources, "decks", point, "unused");
+    spice::Outcome outcome;
+    outcome.folder = "runs/store";
+    for (const std::string& node : store.expected)
+        outcome.values[node] = 0.6;
+    outcome.values["v3"] = 0.0;
+    EXPECT_EQ(stored_state(config, sources, point, outcome).nodes.size(), store.expected.size());
+    EXPECT_EQ(stored_state(config, sources, point, outcome).nodes.count("v3"), 0u);
+
+    spice::Outcome missing = outcome;
+    missing.values.erase("xvictim.net3");
+    EXPECT_NE(failure_of([&] { stored_state(config, sources, point, missing); }).find("runs/store of sg13g2_dfrbp_1 D held_low, aggressor "
+                                                                                      "sg13g2_buf_8 prints no voltage of xvictim.net3"),
+              std::string::npos);
+
+    // just past either end of -VDD/2 to 3 VDD/2, and just inside
+    spice::Outcome beyond = outcome;
+    beyond.values["victim_receiver_q"] = 1.8001;
+    EXPECT_NE(failure_of([&] { stored_state(config, sources, point, beyond); }).find("victim_receiver_q at 1.8001 V"), std::string::npos);
+    beyond.values["victim_receiver_q"] = -0.6001;
+    EXPECT_NE(failure_of([&] { stored_state(config, sources, point, beyond); }).find("victim_receiver_q at -0.6001 V"), std::string::npos);
+    beyond.values["victim_receiver_q"] = -0.5999;
+    EXPECT_NO_THROW(stored_state(config, sources, point, beyond));
+
+    // a state that lost a node after it was read
+    StoredState state = stored_state(config, sources, point, outcome);
+    state.nodes.erase("xreceiver_victim.net3");
+    EXPECT_NE(failure_of([&] { nodeset_lines(state, store.expected); }).find("holds no voltage of xreceiver_victim.net3"), std::string::npos);
+}
+
+TEST(StoredState, PointWithoutTheStoreOfItsGroupFailsBeforeAnyRun)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    const Point low{"sg13g2_dfrbp_1", "D", Polarity::held_low, 150.0, 900.0, 600.0, 125.0};
+    const Point high{"sg13g2_dfrbp_1", "D", Polarity::held_high, 150.0, 900.0, 600.0, 125.0};
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", high, {}, "unused"); }).find("no store run holds the state of "
+                                                                                                    "sg13g2_dfrbp_1 D held_high"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { reference_run(config, sources, "decks", high, stores_of(config, sources, low), "unused"); })
+                  .find("no store run holds the state of sg13g2_dfrbp_1 D held_high"),
+              std::string::npos);
+
+    // another aggressor is another group
+    Config other = config;
+    other.cells.aggressor = "sg13g2_buf_4";
+    EXPECT_NE(failure_of([&] { reference_run(other, sources, "decks", low, stores_of(config, sources, low), "unused"); })
+                  .find("aggressor sg13g2_buf_4"),
+              std::string::npos);
+}
+
+// A store run whose output is garbled or lacks its nodes stops the step before any point's deck is written
+TEST(StoredState, GarbledOrEmptyStoreStopsTheStep)
+{
+    const Config config = load_config("config/aglitch.toml");
+    const ReferenceSources sources = kit_sources(config);
+    const Point point{"sg13g2_dfrbp_1", "D", Polarity::held_low, 150.0, 900.0, 600.0, 125.0};
+    for (const char* stand_in : {"tests/cases/ngspice_store_garbled.sh", "tests/cases/ngspice_prints_nothing.sh"}) {
+        const fs::path step = fs::temp_directory_path() / ("aglitch_store_test_" + std::to_string(getpid()));
+        fs::remove_all(step);
+        setenv("AGLITCH_NGSPICE", stand_in, 1);
+        const std::string message = failure_of([&] { run_references(sources, "decks", {{&config, point, step / "point_hot"}}, step, 1); });
+        unsetenv("AGLITCH_NGSPICE");
+        EXPECT_NE(message.find("sg13g2_dfrbp_1_D_held_low_sg13g2_buf_8_store failed"), std::string::npos) << message;
+        EXPECT_NE(message.find(std::string(stand_in).find("garbled") != std::string::npos ? "no number" : "prints no value"),
+                  std::string::npos)
+            << message;
+        EXPECT_FALSE(fs::exists(step / "point_hot")) << stand_in;
+        fs::remove_all(step);
+    }
 }
 
 // REFERENCE RUNS IN NGSPICE
 
-// One short net each: the receiver stores Q equal to its D on every receiving pin and the victim settles before the event
+// One short net each: the receiver stores Q equal to its D on every receiving pin and the victim settles before the
+// event, from the state of each pin's store run
 TEST(Reference, ReceiverHoldsItsStoredStateOnEveryPin)
 {
     const Config config = load_config("config/aglitch.toml");
     const ReferenceSources sources = kit_sources(config);
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
     const fs::path folder = fs::temp_directory_path() / ("aglitch_receiver_state_" + std::to_string(getpid()));
     fs::remove_all(folder);
     std::vector<Point> points;
-    std::vector<spice::Run> runs;
-    for (const std::string& pin : config.cells.receiver_pins) {
+    std::vector<ReferencePoint> references;
+    for (const std::string& pin : config.cells.receiver_pins)
         points.push_back({"sg13g2_dlhq_1", pin, Polarity::held_high, 300.0, 1000.0, 300.0, 125.0});
-        runs.push_back(reference_run(config, sources, "decks", points.back(), folder / pin));
-    }
-    const std::vector<spice::Outcome> outcomes = spice::execute(kit, folder, runs, 2);
+    for (const Point& point : points)
+        references.push_back({&config, point, folder / point.pin});
+    const ReferenceOutcomes done = run_references(sources, "decks", references, folder, 2);
+    EXPECT_EQ(done.store_runs, 3);
+    EXPECT_EQ(done.reference_runs, 3);
     for (std::size_t k = 0; k < points.size(); ++k) {
         const double stored = points[k].pin == config.receiver_state.data ? config.kit.vdd : 0.0;
-        EXPECT_NEAR(outcomes[k].values.at("stored_before"), stored, 1e-3) << points[k].pin;
-        const Glitch glitch = reference_glitch(config, points[k], outcomes[k]);
+        EXPECT_NEAR(done.outcomes[k].values.at("stored_before"), stored, 1e-3) << points[k].pin;
+        const Glitch glitch = reference_glitch(config, points[k], done.outcomes[k]);
         EXPECT_GT(glitch.peak, 0.1) << points[k].pin;
     }
     fs::remove_all(folder);

@@ -217,6 +217,8 @@ struct CheckResult {
     double peak_bound_mv = 0;
     double vticn_bound_mv = 0;
     std::vector<glitch::Comparison> comparisons;
+    int store_runs = 0;
+    int reference_runs = 0;
     std::string limits;
     std::string sources;
 
@@ -261,7 +263,8 @@ std::string check_rows(const Config& config, const study::PaperTable& paper, con
                 missed.push_back(std::to_string(config.study.check_cases[k]));
         text << "\nCase " << listed(missed) << " misses a bound.\n\n";
     }
-    text << "The reference decks take " << check.sources << ".\n\n";
+    text << "The reference decks take " << check.sources << ". ngspice ran " << check.store_runs << (check.store_runs == 1 ? " store run" : " store runs")
+         << " and " << check.reference_runs << " reference runs.\n\n";
     return text.str();
 }
 
@@ -318,7 +321,10 @@ int run_study(const std::vector<std::string>& arguments)
         request.sources = corner_sources(config, values);
         request.jobs = jobs;
         check.sources = request.sources.described;
-        check.comparisons = study::check_cases(config, paper, cases, predictions, request);
+        const glitch::ComparisonRuns compared = study::check_cases(config, paper, cases, predictions, request);
+        check.comparisons = compared.comparisons;
+        check.store_runs = compared.store_runs;
+        check.reference_runs = compared.reference_runs;
         check.run = true;
     }
 

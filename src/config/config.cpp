@@ -573,8 +573,12 @@ Config load_config(const std::filesystem::path& file)
     config.validation.reference_event_ns = validation.positive("reference_event_ns");
     config.validation.reference_stop_ns = validation.positive("reference_stop_ns");
     config.validation.reference_step_ps = validation.positive("reference_step_ps");
+    config.validation.reference_lead_ps = validation.positive("reference_lead_ps");
     if (!(config.validation.reference_stop_ns > config.validation.reference_event_ns))
         validation.fail("reference_stop_ns must come after reference_event_ns");
+    if (!(config.validation.reference_lead_ps > reference_before_ps))
+        validation.fail("reference_lead_ps must leave more than " + std::to_string(static_cast<int>(reference_before_ps)) +
+                        " ps before the aggressor's edge, where the settled levels are measured");
     const toml::array* fixed = validation.node("fixed_points").as_array();
     if (!fixed || fixed->empty())
         validation.fail("needs fixed_points as a list of [slew, L, Lc]");

@@ -101,6 +101,9 @@ struct HeatingPoint {
     double temperature_c = 0;
 };
 
+// Reference decks measure the settled levels this long before the event
+constexpr double reference_before_ps = 10.0;
+
 struct ValidationSettings {
     unsigned seed = 0;
     int points_per_group = 0;
@@ -108,6 +111,7 @@ struct ValidationSettings {
     double reference_event_ns = 0;
     double reference_stop_ns = 0;
     double reference_step_ps = 0;
+    double reference_lead_ps = 0;
     std::vector<std::array<double, 3>> fixed_points;
     std::optional<HeatingPoint> heating_point;
 };

@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include "spice/deck.hpp"
@@ -86,26 +88,86 @@ std::string pwl(const std::vector<double>& time, const std::vector<double>& volt
     return text.str();
 }
 
-std::string pulse_pwl(Level idle, const std::vector<Pulse>& pulses, double vdd)
+namespace {
+
+void require_corners(const Wave& wave)
+{
+    if (wave.time.empty() || wave.time.size() != wave.volts.size())
+        throw std::invalid_argument("a source wave gives " + std::to_string(wave.time.size()) + " times and " +
+                                    std::to_string(wave.volts.size()) + " levels");
+}
+
+}
+
+double level_at(const Wave& wave, double time_s)
+{
+    require_corners(wave);
+    if (time_s <= wave.time.front())
+        return wave.volts.front();
+    for (std::size_t k = 1; k < wave.time.size(); ++k) {
+        if (time_s > wave.time[k])
+            continue;
+        const double span = wave.time[k] - wave.time[k - 1];
+        if (!(span > 0))
+            return wave.volts[k];
+        return wave.volts[k - 1] + (wave.volts[k] - wave.volts[k - 1]) * (time_s - wave.time[k - 1]) / span;
+    }
+    return wave.volts.back();
+}
+
+Wave pulse_wave(Level idle, const std::vector<Pulse>& pulses, double vdd)
 {
     if (pulses.empty())
         throw std::invalid_argument("a pulsed source holds no pulse");
     const double rest = level_volts(idle, vdd);
     const double away = level_volts(other(idle), vdd);
-    std::vector<double> time = {0};
-    std::vector<double> volts = {pulses.front().start <= 0 ? away : rest};
+    Wave wave;
+    wave.time = {0};
+    wave.volts = {pulses.front().start <= 0 ? away : rest};
     for (std::size_t k = 0; k < pulses.size(); ++k) {
         const Pulse& pulse = pulses[k];
         if (k > 0 && !(pulse.start > pulses[k - 1].stop + pulses[k - 1].edge))
             throw std::invalid_argument("a pulse starts before the one before it has ended");
         if (k > 0 || pulse.start > 0) {
-            time.insert(time.end(), {pulse.start, pulse.start + pulse.edge});
-            volts.insert(volts.end(), {rest, away});
+            wave.time.insert(wave.time.end(), {pulse.start, pulse.start + pulse.edge});
+            wave.volts.insert(wave.volts.end(), {rest, away});
         }
-        time.insert(time.end(), {pulse.stop, pulse.stop + pulse.edge});
-        volts.insert(volts.end(), {away, rest});
+        wave.time.insert(wave.time.end(), {pulse.stop, pulse.stop + pulse.edge});
+        wave.volts.insert(wave.volts.end(), {away, rest});
     }
-    return pwl(time, volts);
+    return wave;
+}
+
+std::string source_value(const Wave& wave, double vdd)
+{
+    require_corners(wave);
+    const bool still = std::all_of(wave.volts.begin(), wave.volts.end(), [&](double volts) { return volts == wave.volts.front(); });
+    if (!still)
+        return "pwl(" + pwl(wave.time, wave.volts) + ")";
+    if (wave.volts.front() == vdd)
+        return "{vdd}";
+    return spice::number(wave.volts.front());
+}
+
+Wave Timeline::placed(const Wave& history) const
+{
+    if (!lead_s)
+        return history;
+    const double held = level_at(history, event_s);
+    Wave wave;
+    wave.time = {0};
+    wave.volts = {held};
+    for (std::size_t k = 0; k < history.time.size(); ++k) {
+        if (!(history.time[k] > event_s))
+            continue;
+        if (wave.time.size() == 1) {
+            wave.time.push_back(*lead_s);
+            wave.volts.push_back(held);
+        }
+        wave.time.push_back(history.time[k] - event_s + *lead_s);
+        wave.volts.push_back(history.volts[k]);
+    }
+    return wave;
 }
 
 std::string source(const std::string& net, const std::string& value) { return "v" + net + " " + net + " 0 " + value; }
@@ -163,7 +225,7 @@ std::string describe_receiver(const Config& config, const std::string& pin)
 // THE NET, ITS DRIVERS AND THE AGGRESSOR'S RECEIVER
 
 NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Point& point, const VictimSequence& victim,
-                 double event_s)
+                 const Timeline& timeline)
 {
     const double vdd = config.kit.vdd;
     const double trise = point.temperature_c - config.kit.ambient_c;
@@ -190,21 +252,18 @@ NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Po
     Wiring driver("xvictim", point.cell);
     driver.connect(victim_state.output, net.victim.driver(), "output");
     driver.connect(victim_state.data, "victim_data", "data");
-    if (victim.levels.size() == 1) {
-        victim_sources.push_back(source("victim_data", held_low ? "0" : "{vdd}"));
-    } else {
-        std::vector<double> time = {0};
-        std::vector<double> volts = {level_volts(victim.levels.front(), vdd)};
-        for (std::size_t k = 1; k < victim.levels.size(); ++k) {
-            const Pulse& before = victim.pulses[k - 1];
-            const double change = (before.stop + before.edge + victim.pulses[k].start) / 2;
-            time.insert(time.end(), {change, change + before.edge});
-            volts.insert(volts.end(), {volts.back(), level_volts(victim.levels[k], vdd)});
-        }
-        victim_sources.push_back(source("victim_data", "pwl(" + pwl(time, volts) + ")"));
+    Wave data;
+    data.time = {0};
+    data.volts = {level_volts(victim.levels.front(), vdd)};
+    for (std::size_t k = 1; k < victim.levels.size(); ++k) {
+        const Pulse& before = victim.pulses[k - 1];
+        const double change = (before.stop + before.edge + victim.pulses[k].start) / 2;
+        data.time.insert(data.time.end(), {change, change + before.edge});
+        data.volts.insert(data.volts.end(), {data.volts.back(), level_volts(victim.levels[k], vdd)});
     }
+    victim_sources.push_back(source("victim_data", source_value(timeline.placed(data), vdd)));
     driver.connect(victim_state.clock, "victim_clock", "clock");
-    victim_sources.push_back(source("victim_clock", "pwl(" + pulse_pwl(victim_state.clock_idle, victim.pulses, vdd) + ")"));
+    victim_sources.push_back(source("victim_clock", source_value(timeline.placed(pulse_wave(victim_state.clock_idle, victim.pulses, vdd)), vdd)));
     for (const auto& [port, level] : victim_state.inputs)
         driver.connect(port, level_net(level), "input held " + name_of(level));
     for (const std::string& port : victim_state.open)
@@ -228,8 +287,10 @@ NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Po
 
     // The aggressor edge is written here for each polarity, apart from the solver's own ramp.
     const double edge = point.slew_ps * 1e-12 / 0.6;
-    const std::vector<double> aggressor_time = {0, event_s, event_s + edge};
-    const std::vector<double> aggressor_volts = held_low ? std::vector<double>{0, 0, vdd} : std::vector<double>{vdd, vdd, 0};
+    Wave aggressor_input;
+    aggressor_input.time = {0, timeline.event_s, timeline.event_s + edge};
+    aggressor_input.volts = held_low ? std::vector<double>{0, 0, vdd} : std::vector<double>{vdd, vdd, 0};
+    aggressor_input = timeline.placed(aggressor_input);
 
     std::string joined_sources;
     for (const std::string& line : victim_sources)
@@ -241,21 +302,81 @@ NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Po
     fields["cells"] = spice::heated_netlist(sources.netlist, {point.cell, config.cells.receiver, config.cells.aggressor});
     fields["victim_sources"] = joined_sources;
     fields["victim"] = driver.line(victim_text, point.cell + "_heated", "trise=" + spice::number(trise));
-    fields["aggressor_input"] = pwl(aggressor_time, aggressor_volts);
+    fields["aggressor_input"] = pwl(aggressor_input.time, aggressor_input.volts);
     fields["aggressor"] = aggressor.line(aggressor_text, config.cells.aggressor, "");
     fields["aggressor_receiver"] = aggressor_receiver.line(receiver_text, config.cells.receiver, "");
     fields["tnom"] = spice::number(config.metal3.reference_temperature_k - 273.15);
     fields["network"] = wire::spice_elements(net, config.metal3.alpha_per_k, config.kit.ambient_c, "rwire");
+
+    add_state_nodes(deck.state_nodes, driver, victim_text);
+    add_state_nodes(deck.state_nodes, aggressor, aggressor_text);
+    add_state_nodes(deck.state_nodes, aggressor_receiver, receiver_text);
     return deck;
 }
 
-spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
-                         const std::filesystem::path& folder)
+// STORED STATE
+
+bool state_node(const std::string& name)
+{
+    if (name.find('#') != std::string::npos)
+        return false;
+    if (name.find('.') != std::string::npos)
+        return true;
+    for (const char* prefix : {"victim_", "receiver_", "aggressor_receiver_"})
+        if (name.rfind(prefix, 0) == 0)
+            return true;
+    return false;
+}
+
+void add_state_nodes(std::vector<std::string>& nodes, const Wiring& wiring, const std::string& subcircuit_text)
+{
+    for (const std::string& node : spice::internal_nodes(subcircuit_text))
+        nodes.push_back(spice::lower(wiring.name() + "." + node));
+    for (const auto& [port, net] : wiring.nets())
+        if (state_node(net) && std::find(nodes.begin(), nodes.end(), net) == nodes.end())
+            nodes.push_back(net);
+}
+
+std::string store_group(const Config& config, const Point& point)
+{
+    return point.cell + " " + point.pin + " " + name_of(point.polarity) + ", aggressor " + config.cells.aggressor;
+}
+
+std::string store_name(const Config& config, const Point& point)
+{
+    return point.cell + "_" + point.pin + "_" + name_of(point.polarity) + "_" + config.cells.aggressor + "_store";
+}
+
+std::string nodeset_lines(const StoredState& state, const std::vector<std::string>& nodes)
+{
+    if (nodes.empty())
+        throw std::invalid_argument("a deck from the stored state of " + state.group + " sets no node");
+    std::string text;
+    for (const std::string& node : nodes) {
+        auto found = state.nodes.find(node);
+        if (found == state.nodes.end())
+            throw std::runtime_error("the store run " + state.folder.string() + " of " + state.group + " holds no voltage of " + node);
+        char value[40];
+        std::snprintf(value, sizeof value, "%.17g", found->second);
+        text += (text.empty() ? "" : "\n") + std::string(".nodeset v(") + node + ")=" + value;
+    }
+    return text;
+}
+
+namespace {
+
+struct ReferenceDeck {
+    wire::CoupledNet net;
+    std::map<std::string, std::string> fields;
+    std::vector<std::string> state_nodes;
+};
+
+// Every field of the point's reference deck but its analysis, with each source placed on the timeline
+ReferenceDeck reference_deck(const Config& config, const ReferenceSources& sources, const Point& point, const Timeline& timeline)
 {
     const double vdd = config.kit.vdd;
     const double trise = point.temperature_c - config.kit.ambient_c;
     const double event = config.validation.reference_event_ns * 1e-9;
-    const double stop = config.validation.reference_stop_ns * 1e-9;
     const bool held_low = point.polarity == Polarity::held_low;
     const ReceiverState& receiver_state = config.receiver_state;
 
@@ -271,7 +392,7 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
         throw std::invalid_argument(text.str());
     }
 
-    NetDeck deck = net_deck(config, sources, point, {{held_low ? Level::low : Level::high}, {victim_pulse}}, event);
+    NetDeck deck = net_deck(config, sources, point, {{held_low ? Level::low : Level::high}, {victim_pulse}}, timeline);
     const wire::CoupledNet& net = deck.net;
     const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
 
@@ -281,12 +402,12 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     receiver.connect(point.pin, net.victim.receiver(), "receiving pin");
     if (point.pin == receiver_state.clock) {
         receiver.connect(receiver_state.reset, "receiver_reset", "reset pulsed at the start");
-        receiver_sources.push_back(
-            source("receiver_reset", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.reset), {reset_pulse}, vdd) + ")"));
+        const Wave reset = pulse_wave(receiver_state.level(receiver_state.reset), {reset_pulse}, vdd);
+        receiver_sources.push_back(source("receiver_reset", source_value(timeline.placed(reset), vdd)));
     } else {
         receiver.connect(receiver_state.clock, "receiver_clock", "clock pulsed after the victim settles");
-        receiver_sources.push_back(
-            source("receiver_clock", "pwl(" + pulse_pwl(receiver_state.level(receiver_state.clock), {clock_pulse}, vdd) + ")"));
+        const Wave clock = pulse_wave(receiver_state.level(receiver_state.clock), {clock_pulse}, vdd);
+        receiver_sources.push_back(source("receiver_clock", source_value(timeline.placed(clock), vdd)));
     }
     for (const auto& [port, level] : receiver_state.levels)
         if (!receiver.has(port))
@@ -294,12 +415,17 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     for (const std::string& port : receiver_state.open)
         receiver.connect(port, "victim_receiver_" + spice::lower(port), "open output");
     receiver.supplies();
+    add_state_nodes(deck.state_nodes, receiver, receiver_text);
 
     std::string joined_sources;
     for (const std::string& line : receiver_sources)
         joined_sources += (joined_sources.empty() ? "" : "\n") + line;
 
-    std::map<std::string, std::string> fields = deck.fields;
+    ReferenceDeck result;
+    result.net = deck.net;
+    result.state_nodes = deck.state_nodes;
+    std::map<std::string, std::string>& fields = result.fields;
+    fields = deck.fields;
     fields["receiver_sources"] = joined_sources;
     fields["receivers"] = receiver.line(receiver_text, config.cells.receiver + "_heated", "trise=" + spice::number(trise)) + "\n" +
                           fields["aggressor_receiver"];
@@ -310,17 +436,123 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
         throw std::invalid_argument("the receiver's output " + stored_port + " is not among the open outputs of [receiver_state]");
     fields["step"] = spice::number(config.validation.reference_step_ps * 1e-12 / 2);
     fields["max_step"] = spice::number(config.validation.reference_step_ps * 1e-12);
-    fields["stop"] = spice::number(stop);
-    fields["probe"] = net.victim.receiver();
-    fields["stored"] = "victim_receiver_" + spice::lower(stored_port);
-    fields["before"] = spice::number(event - 10e-12);
-    fields["from"] = spice::number(event);
+    return result;
+}
+
+Point at_ambient(const Config& config, Point point)
+{
+    point.temperature_c = config.kit.ambient_c;
+    return point;
+}
+
+}
+
+double reference_lead_s(const Config& config) { return config.validation.reference_lead_ps * 1e-12; }
+
+double reference_stop_s(const Config& config)
+{
+    return reference_lead_s(config) + (config.validation.reference_stop_ns - config.validation.reference_event_ns) * 1e-9;
+}
+
+spice::Run store_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
+                     const std::filesystem::path& folder)
+{
+    const double event = config.validation.reference_event_ns * 1e-9;
+    const double stop = event - reference_before_ps * 1e-12;
+    ReferenceDeck deck = reference_deck(config, sources, at_ambient(config, point), {event, std::nullopt});
+
+    // A tran that keeps only its last time point prints each node as one "name = value" line.
+    const double step = config.validation.reference_step_ps * 1e-12 / 2;
+    deck.fields["stop"] = spice::number(stop);
+    deck.fields["kept_from"] = spice::number(stop - step * 1e-3);
+    deck.fields["group"] = store_group(config, point);
+
+    spice::Run run;
+    run.folder = folder;
+    run.deck = spice::fill(spice::read_template(decks_folder, "coupled_net_store.sp"), deck.fields);
+    run.expected = deck.state_nodes;
+    return run;
+}
+
+StoredState stored_state(const Config& config, const ReferenceSources& sources, const Point& point, const spice::Outcome& outcome)
+{
+    const ReferenceDeck deck = reference_deck(config, sources, at_ambient(config, point), {config.validation.reference_event_ns * 1e-9, std::nullopt});
+    StoredState state;
+    state.group = store_group(config, point);
+    state.folder = outcome.folder;
+    const double vdd = config.kit.vdd;
+    for (const std::string& node : deck.state_nodes) {
+        auto found = outcome.values.find(node);
+        if (found == outcome.values.end())
+            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + state.group + " prints no voltage of " + node);
+        // a node of a cell at rest lies within its rails, and half a supply beyond them is no state at all
+        if (!(std::abs(found->second - vdd / 2) <= vdd))
+            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + state.group + " prints " + node + " at " +
+                                     spice::number(found->second) + " V, outside -VDD/2 to 3 VDD/2");
+        state.nodes[node] = found->second;
+    }
+    return state;
+}
+
+spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,
+                         const std::map<std::string, StoredState>& stores, const std::filesystem::path& folder)
+{
+    const std::string group = store_group(config, point);
+    auto store = stores.find(group);
+    if (store == stores.end())
+        throw std::invalid_argument("no store run holds the state of " + group + " for the deck of " + describe(point));
+
+    const double lead = reference_lead_s(config);
+    ReferenceDeck deck = reference_deck(config, sources, point, {config.validation.reference_event_ns * 1e-9, lead});
+    std::map<std::string, std::string>& fields = deck.fields;
+    fields["nodeset"] = nodeset_lines(store->second, deck.state_nodes);
+    fields["stop"] = spice::number(reference_stop_s(config));
+    fields["probe"] = deck.net.victim.receiver();
+    fields["stored"] = "victim_receiver_" + spice::lower(config.receiver_state.output);
+    fields["before"] = spice::number(lead - reference_before_ps * 1e-12);
+    fields["from"] = spice::number(lead);
 
     spice::Run run;
     run.folder = folder;
     run.deck = spice::fill(spice::read_template(decks_folder, "coupled_net.sp"), fields);
     run.expected = {"receiver_before", "receiver_highest", "receiver_lowest", "stored_before", "stored_highest", "stored_lowest"};
     return run;
+}
+
+ReferenceOutcomes run_references(const ReferenceSources& sources, const std::string& decks_folder, const std::vector<ReferencePoint>& points,
+                                 const std::filesystem::path& step_folder, int jobs)
+{
+    if (points.empty())
+        throw std::invalid_argument("a step of reference runs holds no point");
+    for (const ReferencePoint& entry : points)
+        if (!entry.config)
+            throw std::invalid_argument("the reference point " + describe(entry.point) + " has no configuration");
+    const spice::Kit kit = spice::Kit::from_environment(points.front().config->kit.name);
+
+    // STORE RUNS
+    std::vector<spice::Run> stores;
+    std::vector<const ReferencePoint*> firsts;
+    std::set<std::string> groups;
+    for (const ReferencePoint& entry : points) {
+        if (!groups.insert(store_group(*entry.config, entry.point)).second)
+            continue;
+        firsts.push_back(&entry);
+        stores.push_back(store_run(*entry.config, sources, decks_folder, entry.point, step_folder / store_name(*entry.config, entry.point)));
+    }
+    const std::vector<spice::Outcome> stored = spice::execute(kit, step_folder, stores, jobs);
+    std::map<std::string, StoredState> states;
+    for (std::size_t k = 0; k < firsts.size(); ++k)
+        states[store_group(*firsts[k]->config, firsts[k]->point)] = stored_state(*firsts[k]->config, sources, firsts[k]->point, stored[k]);
+
+    // REFERENCE RUNS
+    std::vector<spice::Run> runs;
+    for (const ReferencePoint& entry : points)
+        runs.push_back(reference_run(*entry.config, sources, decks_folder, entry.point, states, entry.folder));
+    ReferenceOutcomes result;
+    result.outcomes = spice::execute(kit, step_folder, runs, jobs);
+    result.store_runs = static_cast<int>(stores.size());
+    result.reference_runs = static_cast<int>(runs.size());
+    return result;
 }
 
 Waveform read_waveform(const std::filesystem::path& file)
@@ -389,7 +621,7 @@ Glitch reference_glitch(const Config& config, const Point& point, const spice::O
     const Waveform waveform = read_waveform(outcome.folder / "glitch.txt");
     Glitch glitch;
     try {
-        glitch = measure(waveform.time, waveform.volts, point.polarity, vdd, config.validation.reference_event_ns * 1e-9);
+        glitch = measure(waveform.time, waveform.volts, point.polarity, vdd, reference_lead_s(config));
     } catch (const MetricError& error) {
         throw MetricError(error.what() + where);
     }

@@ -363,11 +363,12 @@ std::vector<Point> requested_points(const ValidationRequest& request)
     return points;
 }
 
-std::vector<Comparison> compare(const ValidationRequest& request)
+ComparisonRuns compare(const ValidationRequest& request)
 {
     const Config& config = request.config;
     const std::vector<Point> points = requested_points(request);
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+    // the kit is found before the model runs, as it is for every run of ngspice
+    spice::Kit::from_environment(config.kit.name);
     require_tables(config, request.tables);
     const CellLibrary library(config, request.tables);
 
@@ -390,7 +391,7 @@ std::vector<Comparison> compare(const ValidationRequest& request)
     });
 
     // reference runs, hot and at ambient
-    std::vector<spice::Run> runs;
+    std::vector<ReferencePoint> references;
     std::map<std::string, int> counts;
     for (const Comparison& comparison : comparisons) {
         const Point& point = comparison.point;
@@ -398,17 +399,17 @@ std::vector<Comparison> compare(const ValidationRequest& request)
         for (bool hot : {true, false}) {
             std::ostringstream name;
             name << point.cell << "_" << point.pin << "_" << name_of(point.polarity) << "_" << k << "_" << (hot ? "hot" : "ambient");
-            runs.push_back(reference_run(config, request.sources, request.decks.string(), hot ? point : ambient(point), request.runs / name.str()));
+            references.push_back({&config, hot ? point : ambient(point), request.runs / name.str()});
         }
     }
-    const std::vector<spice::Outcome> outcomes = spice::execute(kit, request.runs, runs, request.jobs);
+    const ReferenceOutcomes done = run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
 
     for (std::size_t k = 0; k < comparisons.size(); ++k) {
         Comparison& comparison = comparisons[k];
-        comparison.reference_hot = reference_glitch(config, comparison.point, outcomes[2 * k]);
-        comparison.reference_cold = reference_glitch(config, ambient(comparison.point), outcomes[2 * k + 1]);
+        comparison.reference_hot = reference_glitch(config, comparison.point, done.outcomes[2 * k]);
+        comparison.reference_cold = reference_glitch(config, ambient(comparison.point), done.outcomes[2 * k + 1]);
     }
-    return comparisons;
+    return {comparisons, done.store_runs, done.reference_runs};
 }
 
 }

@@ -126,7 +126,14 @@ struct ValidationRequest {
 // pin, or the heating point, which the configuration must hold
 std::vector<Point> requested_points(const ValidationRequest& request);
 
-// The model predicts every point first, at T and at ambient, and ngspice then runs both
-std::vector<Comparison> compare(const ValidationRequest& request);
+struct ComparisonRuns {
+    std::vector<Comparison> comparisons;
+    int store_runs = 0;
+    int reference_runs = 0;
+};
+
+// The model predicts every point first, at T and at ambient, and ngspice then runs both from the stored state of the
+// point's group
+ComparisonRuns compare(const ValidationRequest& request);
 
 }

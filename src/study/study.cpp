@@ -424,7 +424,7 @@ bool misses(const glitch::Comparison& comparison, double peak_bound_mv, double v
     return peak_mv > peak_bound_mv || vticn_mv > vticn_bound_mv;
 }
 
-std::vector<glitch::Comparison> check_cases(const Config& config, const PaperTable& paper, const std::vector<StudyCase>& cases,
+glitch::ComparisonRuns check_cases(const Config& config, const PaperTable& paper, const std::vector<StudyCase>& cases,
                                             const std::map<int, Prediction>& predictions, const CheckRequest& request)
 {
     check_temperatures(config, paper);
@@ -438,18 +438,20 @@ std::vector<glitch::Comparison> check_cases(const Config& config, const PaperTab
         checked.push_back(&item);
     }
 
-    std::vector<spice::Run> runs;
     std::vector<Config> configs;
-    for (const StudyCase* item : checked) {
+    for (const StudyCase* item : checked)
         configs.push_back(config_for(config, item->aggressor_cell));
+    std::vector<glitch::ReferencePoint> references;
+    for (std::size_t k = 0; k < checked.size(); ++k) {
+        const StudyCase& item = *checked[k];
         for (bool hot : {true, false}) {
-            const glitch::Point point = case_point(config, *item, hot ? paper.hot_c : paper.cool_c);
-            const fs::path folder = request.runs / ("case_" + std::to_string(item->paper.number) + (hot ? "_hot" : "_cool"));
-            runs.push_back(glitch::reference_run(configs.back(), request.sources, request.decks.string(), point, folder));
+            const glitch::Point point = case_point(config, item, hot ? paper.hot_c : paper.cool_c);
+            const fs::path folder = request.runs / ("case_" + std::to_string(item.paper.number) + (hot ? "_hot" : "_cool"));
+            references.push_back({&configs[k], point, folder});
         }
     }
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
-    const std::vector<spice::Outcome> outcomes = spice::execute(kit, request.runs, runs, request.jobs);
+    const glitch::ReferenceOutcomes done = glitch::run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
+    const std::vector<spice::Outcome>& outcomes = done.outcomes;
 
     std::vector<glitch::Comparison> comparisons;
     for (std::size_t k = 0; k < checked.size(); ++k) {
@@ -463,7 +465,7 @@ std::vector<glitch::Comparison> check_cases(const Config& config, const PaperTab
         comparison.reference_cold = glitch::reference_glitch(configs[k], case_point(config, item, paper.cool_c), outcomes[2 * k + 1]);
         comparisons.push_back(comparison);
     }
-    return comparisons;
+    return {comparisons, done.store_runs, done.reference_runs};
 }
 
 }

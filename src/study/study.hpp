@@ -152,7 +152,7 @@ struct CheckRequest {
 };
 
 // The configured check cases in ngspice at the paper's cool and hot temperature, beside their predictions
-std::vector<glitch::Comparison> check_cases(const Config& config, const PaperTable& paper, const std::vector<StudyCase>& cases,
+glitch::ComparisonRuns check_cases(const Config& config, const PaperTable& paper, const std::vector<StudyCase>& cases,
                                             const std::map<int, Prediction>& predictions, const CheckRequest& request);
 
 }

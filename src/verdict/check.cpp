@@ -265,7 +265,7 @@ spice::Run check_run(const Config& config, const glitch::ReferenceSources& sourc
     const ReceiverState& receiver_state = config.receiver_state;
     const Preparation prepared = preparation(config, setup);
     const Timing times = timing(config, point, setup, prepared);
-    glitch::NetDeck deck = glitch::net_deck(config, sources, point, prepared.victim, prepared.event_s);
+    glitch::NetDeck deck = glitch::net_deck(config, sources, point, prepared.victim, {prepared.event_s, std::nullopt});
 
     // receiver, heated with the victim
     std::vector<std::string> receiver_sources;
