@@ -30,6 +30,9 @@ bexcursion excursion 0 v = abs(v({{stored}}) - {{rail}})
 .model rwire r tnom={{tnom}}
 {{network}}
 
+* STATE STORED BY THE STORE RUN OF THE POINT'S HISTORY
+{{nodeset}}
+
 * ANALYSIS
 .control
 set numdgt=17

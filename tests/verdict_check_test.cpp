@@ -205,6 +205,20 @@ double event_of(const std::string& deck)
     return event;
 }
 
+// A stored state as the store run of the point's history would leave it, every state node at a value of its own
+std::map<std::string, glitch::StoredState> stores_of(const Config& config, const glitch::ReferenceSources& sources, const glitch::Point& point,
+                                                     const ReceiverSetup& setup)
+{
+    const spice::Run store = store_run(config, sources, "decks", point, setup, "unused_store");
+    glitch::StoredState state;
+    state.group = store_group(config, point, setup);
+    state.folder = "unused_store";
+    double volts = 0;
+    for (const std::string& node : store.expected)
+        state.nodes[node] = volts += 1e-3;
+    return {{state.group, state}};
+}
+
 // Every state of every row of the receiver, not only those of [verdict_check.states]
 Config every_state(Config config, const immunity::CellPlan& plan, const immunity::ImmunityLibrary& curves)
 {
@@ -225,8 +239,9 @@ Config every_state(Config config, const immunity::CellPlan& plan, const immunity
 
 // THE DECK
 
-// The receiver holds the state that the row asks for at the event, for every pin, polarity and stored value, through
-// a flop and a latch as the victim, and whatever the net's delay between 100 and 400 ps
+// The store run's history leaves the receiver in the state that the row asks for at the event, for every pin, polarity
+// and stored value, through a flop and a latch as the victim, and whatever the net's delay between 100 and 400 ps. The
+// point's deck holds every source at its level at the event.
 TEST(VerdictCheck, DeckHoldsTheReceiverInItsStateForEachPinAndPolarity)
 {
     const Config base = project_config();
@@ -245,14 +260,31 @@ TEST(VerdictCheck, DeckHoldsTheReceiverInItsStateForEachPinAndPolarity)
                 }
                 const glitch::Point point{victim, pin, group.polarity, 100.0, 900.0, 600.0, 125.0};
                 for (const ReceiverSetup& setup : check_states(config, plan, group, curves)) {
-                    const std::string deck = check_run(config, sources, "decks", point, setup, "unused").deck;
+                    const std::string store = store_run(config, sources, "decks", point, setup, "unused").deck;
+                    const std::string deck =
+                        check_run(config, sources, "decks", point, setup, stores_of(config, sources, point, setup), "unused").deck;
                     const std::string where = victim + " " + setup.row.name() + " " + setup.state.name;
                     ++decks;
+                    EXPECT_EQ(store.find("{{"), std::string::npos) << where;
                     EXPECT_EQ(deck.find("{{"), std::string::npos) << where;
-                    const double event = event_of(deck);
+                    const double event = event_of(store);
+                    EXPECT_DOUBLE_EQ(event_of(deck), 200e-12) << where;
+                    for (const std::string net : {"victim_clock", "victim_data", "receiver_clock", "receiver_data", "receiver_reset"}) {
+                        if (line_of(store, "v" + net + " ").empty()) {
+                            EXPECT_EQ(line_of(deck, "v" + net + " "), "") << where << " " << net;
+                            continue;
+                        }
+                        const double level = source_wave(store, net, config.kit.vdd).at(event);
+                        const Wave held = source_wave(deck, net, config.kit.vdd);
+                        for (const double time : {0.0, 100e-12, 199e-12, 1e-9})
+                            EXPECT_DOUBLE_EQ(held.at(time), level) << where << " " << net << " at " << time;
+                    }
+                    EXPECT_NE(deck.find("\n.nodeset v(xreceiver_victim.net3)="), std::string::npos) << where;
+                    EXPECT_EQ(deck.find(".nodeset v(v6)="), std::string::npos) << where;
+                    EXPECT_NE(store.find("\nprint all\n"), std::string::npos) << where;
                     const Level held = group.polarity == glitch::Polarity::held_low ? Level::low : Level::high;
                     for (const double delay : {100e-12, 400e-12}) {
-                        const Logic logic = logic_at_event(config, deck, victim, pin, event, delay);
+                        const Logic logic = logic_at_event(config, store, victim, pin, event, delay);
                         EXPECT_EQ(logic.net, bit(held)) << where << ", net delay " << delay;
                         EXPECT_EQ(logic.q, bit(setup.state.stored)) << where << ", net delay " << delay;
                         if (pin == "CLK") {
@@ -272,8 +304,12 @@ TEST(VerdictCheck, DeckHoldsTheReceiverInItsStateForEachPinAndPolarity)
                         EXPECT_NE(deck.find("alter @vreceiver_clock[pwl] = capture_pwl"), std::string::npos) << where;
                         EXPECT_NE(deck.find("let capture = glitch_end + " + spice::number(setup.state.alignment_s)), std::string::npos)
                             << where;
+                        // the clock held low from 0, and then the capturing edge
                         const std::vector<std::string> points = lines_starting(deck, "let capture_pwl[");
-                        ASSERT_GE(points.size(), 4u) << where;
+                        ASSERT_EQ(points.size(), 6u) << where;
+                        EXPECT_EQ(points[0], "let capture_pwl[0] = 0") << where;
+                        EXPECT_EQ(points[1], "let capture_pwl[1] = 0") << where;
+                        EXPECT_EQ(line_of(deck, "vreceiver_clock "), "vreceiver_clock receiver_clock 0 pwl(0 0)") << where;
                         EXPECT_NE(points[points.size() - 4].find("= capture - 5e-12"), std::string::npos) << where;
                         EXPECT_NE(points[points.size() - 3].find("= 0"), std::string::npos) << where;
                         EXPECT_NE(points[points.size() - 2].find("= capture + 5e-12"), std::string::npos) << where;
@@ -302,7 +338,7 @@ TEST(VerdictCheck, DeckHeatsTheVictimSideOnly)
             const Group group{"sg13g2_dfrbp_2", pin, glitch::Polarity::held_high};
             const glitch::Point point{group.cell, pin, group.polarity, 50.0, 800.0, 500.0, temperature};
             const ReceiverSetup setup = check_states(config, plan, group, curves).front();
-            const std::string deck = check_run(config, sources, "decks", point, setup, "unused").deck;
+            const std::string deck = check_run(config, sources, "decks", point, setup, stores_of(config, sources, point, setup), "unused").deck;
             const std::string where = std::string(pin) + " at " + std::to_string(temperature);
             const std::string trise = temperature == 125.0 ? "trise=100" : "trise=0";
             const std::string dtemp = temperature == 125.0 ? "dtemp=100" : "dtemp=0";
@@ -324,6 +360,90 @@ TEST(VerdictCheck, DeckHeatsTheVictimSideOnly)
             EXPECT_NE(deck.find(".temp 25"), std::string::npos) << where;
         }
     }
+}
+
+// STORED STATE
+
+// Points share a store run where their history before the event is the same, whatever the temperature, the wire or the
+// capturing edge's alignment after the event
+TEST(VerdictCheck, StoreRunsFollowTheHistory)
+{
+    const Config base = project_config();
+    const glitch::ReferenceSources sources = kit_sources(base);
+    const immunity::CellPlan plan = receiver_plan(base, sources);
+    const immunity::ImmunityLibrary cold_curves = committed_curves(base, 25.0);
+    const immunity::ImmunityLibrary hot_curves = committed_curves(base, 125.0);
+    const Config config = every_state(base, plan, hot_curves);
+    const Group data{"sg13g2_dfrbp_1", "D", glitch::Polarity::held_low};
+    const glitch::Point hot{data.cell, data.pin, data.polarity, 50.0, 800.0, 500.0, 125.0};
+    const glitch::Point cold{data.cell, data.pin, data.polarity, 200.0, 1000.0, 300.0, 25.0};
+    const std::vector<ReceiverSetup> setups = check_states(config, plan, data, hot_curves);
+    auto setup_named = [&](const std::vector<ReceiverSetup>& list, const std::string& name) {
+        for (const ReceiverSetup& setup : list)
+            if (setup.state.name == name)
+                return setup;
+        throw std::runtime_error("no state " + name);
+    };
+    const ReceiverSetup low_0 = setup_named(setups, "q_low_end_0");
+    const ReceiverSetup low_4 = setup_named(setups, "q_low_end_4");
+    const ReceiverSetup high_0 = setup_named(setups, "q_high_end_0");
+    EXPECT_NE(low_0.state.alignment_s, low_4.state.alignment_s);
+    EXPECT_EQ(store_group(config, hot, low_0), store_group(config, hot, low_4));
+    const ReceiverSetup cold_low_0 = setup_named(check_states(config, plan, data, cold_curves), "q_low_end_0");
+    EXPECT_EQ(store_group(config, hot, low_0), store_group(config, cold, cold_low_0));
+    EXPECT_NE(store_group(config, hot, low_0), store_group(config, hot, high_0));
+    const glitch::Point latch{"sg13g2_dlhq_1", data.pin, data.polarity, 50.0, 800.0, 500.0, 125.0};
+    EXPECT_NE(store_group(config, hot, low_0), store_group(config, latch, low_0));
+    Config other = config;
+    other.cells.aggressor = "sg13g2_buf_4";
+    EXPECT_NE(store_group(config, hot, low_0), store_group(other, hot, low_0));
+
+    // the store runs at ambient to just before the event, and the point's deck from the lead
+    const std::string store = store_run(config, sources, "decks", hot, low_0, "unused").deck;
+    EXPECT_NE(line_of(store, "xvictim ").find("trise=0"), std::string::npos);
+    EXPECT_NE(store.find("\n.control\nset numdgt=17\nset wr_singlescale\n"), std::string::npos);
+    EXPECT_NE(store.find("\n* found by this run\n"), std::string::npos);
+    EXPECT_EQ(store.find(".nodeset"), std::string::npos);
+    const std::string deck = check_run(config, sources, "decks", hot, low_4, stores_of(config, sources, hot, low_0), "unused").deck;
+    EXPECT_NE(line_of(deck, "xvictim ").find("trise=100"), std::string::npos);
+    EXPECT_NE(deck.find("find v(victim_receiver_q) at=1.9e-10\n"), std::string::npos);
+    EXPECT_NE(deck.find("let after = time ge 2e-10\n"), std::string::npos);
+
+    // the setup of another point is an error
+    const glitch::Point clock{data.cell, "CLK", data.polarity, 50.0, 800.0, 500.0, 125.0};
+    EXPECT_NE(failure_of([&] { store_run(config, sources, "decks", clock, low_0, "unused"); }).find("belongs to no point of CLK"),
+              std::string::npos);
+}
+
+TEST(VerdictCheck, CheckRunWithoutTheStoreOfItsHistoryFails)
+{
+    const Config config = project_config();
+    const glitch::ReferenceSources sources = kit_sources(config);
+    const immunity::CellPlan plan = receiver_plan(config, sources);
+    const immunity::ImmunityLibrary curves = committed_curves(config, 125.0);
+    const Group data{"sg13g2_dfrbp_1", "D", glitch::Polarity::held_high};
+    const glitch::Point point{data.cell, data.pin, data.polarity, 50.0, 800.0, 500.0, 125.0};
+    const std::vector<ReceiverSetup> setups = check_states(config, plan, data, curves);
+    ASSERT_EQ(setups.size(), 2u);
+    EXPECT_NE(failure_of([&] { check_run(config, sources, "decks", point, setups[0], {}, "unused"); }).find("no store run holds the state of"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { check_run(config, sources, "decks", point, setups[0], stores_of(config, sources, point, setups[1]), "unused"); })
+                  .find("no store run holds the state of"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { check_run(config, sources, "decks", point, setups[1], stores_of(config, sources, point, setups[0]), "unused"); })
+                  .find("no store run holds the state of"),
+              std::string::npos);
+
+    // a store that lacks a node of the deck
+    const spice::Run store = store_run(config, sources, "decks", point, setups[0], "unused");
+    spice::Outcome outcome;
+    outcome.folder = "runs/store";
+    for (const std::string& node : store.expected)
+        outcome.values[node] = 0.6;
+    EXPECT_EQ(stored_state(config, sources, point, setups[0], outcome).nodes.size(), store.expected.size());
+    outcome.values.erase("xreceiver_victim.net3");
+    EXPECT_NE(failure_of([&] { stored_state(config, sources, point, setups[0], outcome); }).find("prints no voltage of xreceiver_victim.net3"),
+              std::string::npos);
 }
 
 // STATES
@@ -512,12 +632,14 @@ TEST(VerdictCheck, DisagreementPrintedWithBothPeaks)
     EXPECT_NE(line.find("DISAGREES"), std::string::npos) << line;
     EXPECT_NE(point_line(checked(true, true, true, true), 1).find("agrees"), std::string::npos);
 
-    const std::string report = check_report(project_config(), {checked(false, false, false, false), point}, "a test", 8, 1.0);
+    const std::string report = check_report(project_config(), {checked(false, false, false, false), point}, "a test", 3, 8, 1.0);
     EXPECT_NE(report.find("| 2 | 0 | 0 | 1 | 0 | 1 |"), std::string::npos) << report;
     EXPECT_EQ(report.find("No point of the list lies above a curve"), std::string::npos) << report;
-    const std::string safe = check_report(project_config(), {checked(false, false, false, false)}, "a test", 2, 1.0);
+    const std::string safe = check_report(project_config(), {checked(false, false, false, false)}, "a test", 1, 2, 1.0);
     EXPECT_NE(safe.find("No point of the list lies above a curve"), std::string::npos) << safe;
     EXPECT_NE(report.find("- " + point_line(point, 2)), std::string::npos) << report;
+    EXPECT_NE(report.find("3 store runs and 8 check runs of ngspice took 1.0 s"), std::string::npos) << report;
+    EXPECT_NE(safe.find("1 store run and 2 check runs"), std::string::npos) << safe;
 }
 
 // RUNS
@@ -540,7 +662,8 @@ StandInRun stand_in_run(const Config& config, const std::string& pin, const fs::
     // a slew of 20 ps gives stop times of many digits, which the batch must read back as the deck writes them
     result.point = {group.cell, pin, group.polarity, 20.0, 900.0, 600.0, 125.0};
     result.setup = check_states(config, plan, group, committed_curves(config, 125.0)).front();
-    result.run = check_run(config, sources, "decks", result.point, result.setup, step / ("point_" + pin));
+    result.run = check_run(config, sources, "decks", result.point, result.setup, stores_of(config, sources, result.point, result.setup),
+                           step / ("point_" + pin));
     return result;
 }
 

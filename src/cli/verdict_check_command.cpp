@@ -89,7 +89,7 @@ int run_verdict_check(const std::vector<std::string>& arguments)
     // VERDICT OF EACH POINT AFRESH, AND ITS RUNS
     std::vector<verdict::CheckedPoint> checked;
     std::vector<std::array<Planned, 2>> planned;
-    std::vector<spice::Run> decks_to_run;
+    std::vector<verdict::PlannedRun> runs_to_check;
     for (std::size_t k = 0; k < chosen.size(); ++k) {
         const verdict::ChosenPoint& point = chosen[k];
         verdict::CheckedPoint entry;
@@ -112,11 +112,11 @@ int run_verdict_check(const std::vector<std::string>& arguments)
                           temperature};
             verdict::require_width(config, point.group, hot ? entry.judged.hot.width : entry.judged.cold.width, temperature);
             plan.setups = verdict::check_states(config, receiver, point.group, hot ? inputs.hot_curves : inputs.cold_curves);
-            plan.first = decks_to_run.size();
+            plan.first = runs_to_check.size();
             for (const verdict::ReceiverSetup& setup : plan.setups) {
                 const std::string name = folder_number(k + 1) + "_" + point.group.cell + "_" + point.group.pin + "_" +
                                          glitch::name_of(point.group.polarity) + "_" + degrees(temperature) + "_" + setup.state.name;
-                decks_to_run.push_back(verdict::check_run(config, sources, decks, plan.point, setup, runs / name));
+                runs_to_check.push_back({plan.point, setup, runs / name});
             }
         }
         checked.push_back(entry);
@@ -124,7 +124,8 @@ int run_verdict_check(const std::vector<std::string>& arguments)
     }
 
     // NGSPICE
-    const std::vector<spice::Outcome> outcomes = spice::execute(kit, runs, decks_to_run, values["jobs"].as<int>());
+    const verdict::CheckOutcomes done = verdict::run_checks(config, sources, decks, runs_to_check, runs, values["jobs"].as<int>());
+    const std::vector<spice::Outcome>& outcomes = done.outcomes;
     for (std::size_t k = 0; k < checked.size(); ++k) {
         for (int side = 0; side < 2; ++side) {
             const Planned& plan = planned[k][side];
@@ -141,12 +142,13 @@ int run_verdict_check(const std::vector<std::string>& arguments)
     if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && *corner)
         run += ", as a signoff bench at the corner " + std::string(corner);
     write_atomically(values["report"].as<std::string>(),
-                     verdict::check_report(config, checked, run, static_cast<int>(decks_to_run.size()), seconds));
+                     verdict::check_report(config, checked, run, done.store_runs, done.check_runs, seconds));
     std::cout << "verdict_disagreements = " << verdict::disagreements(checked) << "\n";
     std::cout << "verdict_check_points = " << checked.size() << "\n";
     for (std::size_t k = 0; k < checked.size(); ++k)
         std::cout << verdict::point_line(checked[k], k + 1) << "\n";
-    std::cerr << "aglitch verdict --check: " << decks_to_run.size() << " ngspice runs in " << fixed(seconds, 1) << " s, wrote "
+    std::cerr << "aglitch verdict --check: " << done.store_runs << " store runs and " << done.check_runs << " check runs of ngspice in "
+              << fixed(seconds, 1) << " s, wrote "
               << values["report"].as<std::string>() << "\n";
     return 0;
 }

@@ -263,7 +263,8 @@ NetDeck net_deck(const Config& config, const ReferenceSources& sources, const Po
     }
     victim_sources.push_back(source("victim_data", source_value(timeline.placed(data), vdd)));
     driver.connect(victim_state.clock, "victim_clock", "clock");
-    victim_sources.push_back(source("victim_clock", source_value(timeline.placed(pulse_wave(victim_state.clock_idle, victim.pulses, vdd)), vdd)));
+    const Wave clock = pulse_wave(victim_state.clock_idle, victim.pulses, vdd);
+    victim_sources.push_back(source("victim_clock", source_value(timeline.placed(clock), vdd)));
     for (const auto& [port, level] : victim_state.inputs)
         driver.connect(port, level_net(level), "input held " + name_of(level));
     for (const std::string& port : victim_state.open)
@@ -474,24 +475,30 @@ spice::Run store_run(const Config& config, const ReferenceSources& sources, cons
     return run;
 }
 
-StoredState stored_state(const Config& config, const ReferenceSources& sources, const Point& point, const spice::Outcome& outcome)
+StoredState read_state(const Config& config, const std::string& group, const std::vector<std::string>& nodes, const spice::Outcome& outcome)
 {
-    const ReferenceDeck deck = reference_deck(config, sources, at_ambient(config, point), {config.validation.reference_event_ns * 1e-9, std::nullopt});
     StoredState state;
-    state.group = store_group(config, point);
+    state.group = group;
     state.folder = outcome.folder;
     const double vdd = config.kit.vdd;
-    for (const std::string& node : deck.state_nodes) {
+    for (const std::string& node : nodes) {
         auto found = outcome.values.find(node);
         if (found == outcome.values.end())
-            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + state.group + " prints no voltage of " + node);
+            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + group + " prints no voltage of " + node);
         // a node of a cell at rest lies within its rails, and half a supply beyond them is no state at all
         if (!(std::abs(found->second - vdd / 2) <= vdd))
-            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + state.group + " prints " + node + " at " +
+            throw std::runtime_error("the store run " + outcome.folder.string() + " of " + group + " prints " + node + " at " +
                                      spice::number(found->second) + " V, outside -VDD/2 to 3 VDD/2");
         state.nodes[node] = found->second;
     }
     return state;
+}
+
+StoredState stored_state(const Config& config, const ReferenceSources& sources, const Point& point, const spice::Outcome& outcome)
+{
+    const Timeline history{config.validation.reference_event_ns * 1e-9, std::nullopt};
+    const ReferenceDeck deck = reference_deck(config, sources, at_ambient(config, point), history);
+    return read_state(config, store_group(config, point), deck.state_nodes, outcome);
 }
 
 spice::Run reference_run(const Config& config, const ReferenceSources& sources, const std::string& decks_folder, const Point& point,

@@ -127,6 +127,9 @@ struct StoredState {
 std::string store_group(const Config& config, const Point& point);
 std::string store_name(const Config& config, const Point& point);
 
+// The nodes of a finished store run. A node missing, or one more than VDD/2 beyond the rails, fails.
+StoredState read_state(const Config& config, const std::string& group, const std::vector<std::string>& nodes, const spice::Outcome& outcome);
+
 // .nodeset lines of the nodes, each from the stored state, which must hold every one
 std::string nodeset_lines(const StoredState& state, const std::vector<std::string>& nodes);
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -62,11 +63,12 @@ struct Timing {
     double stop_s = 0;
 };
 
-Timing timing(const Config& config, const glitch::Point& point, const ReceiverSetup& setup, const Preparation& preparation)
+// The times of a deck whose event, where the aggressor's edge starts, is at event_s
+Timing timing(const Config& config, const glitch::Point& point, const ReceiverSetup& setup, double event_s)
 {
     const double settle = config.immunity.settle_ns * 1e-9;
     Timing result;
-    result.event_s = preparation.event_s;
+    result.event_s = event_s;
     result.ramp_s = point.slew_ps * 1e-12 / 0.6;
     if (setup.row.kind == immunity::RowKind::data) {
         result.glitch_stop_s = result.event_s + result.ramp_s + glitch_tail_s;
@@ -79,27 +81,18 @@ Timing timing(const Config& config, const glitch::Point& point, const ReceiverSe
     return result;
 }
 
-void points_of(const Steps& steps, double vdd, std::vector<double>& time, std::vector<double>& volts)
+glitch::Wave wave_of(const Steps& steps, double vdd)
 {
-    time = {0};
-    volts = {glitch::level_volts(steps.start, vdd)};
+    glitch::Wave wave;
+    wave.time = {0};
+    wave.volts = {glitch::level_volts(steps.start, vdd)};
     for (const auto& [at, level] : steps.steps) {
-        if (!(at > time.back()))
+        if (!(at > wave.time.back()))
             throw std::logic_error("the steps of a receiver source do not rise in time");
-        time.insert(time.end(), {at, at + source_edge_s});
-        volts.insert(volts.end(), {volts.back(), glitch::level_volts(level, vdd)});
+        wave.time.insert(wave.time.end(), {at, at + source_edge_s});
+        wave.volts.insert(wave.volts.end(), {wave.volts.back(), glitch::level_volts(level, vdd)});
     }
-}
-
-// A source that never steps is a level, unless it is to gain a step by alter
-std::string source_value(const Steps& steps, double vdd, bool altered = false)
-{
-    if (steps.steps.empty() && !altered)
-        return steps.start == Level::high ? "{vdd}" : "0";
-    std::vector<double> time;
-    std::vector<double> volts;
-    points_of(steps, vdd, time, volts);
-    return "pwl(" + glitch::pwl(time, volts) + ")";
+    return wave;
 }
 
 std::string joined(const std::vector<std::string>& lines)
@@ -255,34 +248,51 @@ Preparation preparation(const Config& config, const ReceiverSetup& setup)
 
 // DECK
 
-spice::Run check_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
-                     const glitch::Point& point, const ReceiverSetup& setup, const std::filesystem::path& folder)
+namespace {
+
+struct CheckDeck {
+    glitch::NetDeck net;
+    std::map<std::string, std::string> fields;
+    // the receiver's clock as the deck runs it, which a data pin's capturing edge extends
+    glitch::Wave clock;
+};
+
+void require_point(const glitch::Point& point, const ReceiverSetup& setup)
 {
     if (setup.row.pin != point.pin || setup.row.held != held_level(point.polarity))
         throw std::logic_error("the receiver state " + setup_name(setup) + " belongs to no point of " + point.pin + " " +
                                glitch::name_of(point.polarity));
+}
+
+// Every field of the point's deck but its analysis and stored state, with each source placed on the timeline
+CheckDeck check_deck(const Config& config, const glitch::ReferenceSources& sources, const glitch::Point& point, const ReceiverSetup& setup,
+                     const Preparation& prepared, const glitch::Timeline& timeline)
+{
+    require_point(point, setup);
     const double vdd = config.kit.vdd;
     const ReceiverState& receiver_state = config.receiver_state;
-    const Preparation prepared = preparation(config, setup);
-    const Timing times = timing(config, point, setup, prepared);
-    glitch::NetDeck deck = glitch::net_deck(config, sources, point, prepared.victim, {prepared.event_s, std::nullopt});
+    CheckDeck result;
+    result.net = glitch::net_deck(config, sources, point, prepared.victim, timeline);
+    const glitch::NetDeck& deck = result.net;
 
-    // receiver, heated with the victim
+    // receiver, heated with the victim. A data pin's clock stays a pwl, so that it can gain the capturing edge by alter.
     std::vector<std::string> receiver_sources;
     glitch::Wiring receiver("xreceiver_victim", config.cells.receiver);
     receiver.connect(point.pin, deck.net.victim.receiver(), "receiving pin");
+    result.clock = timeline.placed(wave_of(prepared.clock, vdd));
     if (point.pin != receiver_state.clock) {
         receiver.connect(receiver_state.clock, "receiver_clock", "clock");
-        receiver_sources.push_back(
-            glitch::source("receiver_clock", source_value(prepared.clock, vdd, setup.row.kind == immunity::RowKind::data)));
+        const std::string value = setup.row.kind == immunity::RowKind::data ? "pwl(" + glitch::pwl(result.clock.time, result.clock.volts) + ")"
+                                                                           : glitch::source_value(result.clock, vdd);
+        receiver_sources.push_back(glitch::source("receiver_clock", value));
     }
     if (point.pin != receiver_state.data) {
         receiver.connect(receiver_state.data, "receiver_data", "data");
-        receiver_sources.push_back(glitch::source("receiver_data", source_value(prepared.data, vdd)));
+        receiver_sources.push_back(glitch::source("receiver_data", glitch::source_value(timeline.placed(wave_of(prepared.data, vdd)), vdd)));
     }
     if (point.pin != receiver_state.reset && !prepared.reset.steps.empty()) {
         receiver.connect(receiver_state.reset, "receiver_reset", "reset pulsed at the start");
-        receiver_sources.push_back(glitch::source("receiver_reset", source_value(prepared.reset, vdd)));
+        receiver_sources.push_back(glitch::source("receiver_reset", glitch::source_value(timeline.placed(wave_of(prepared.reset, vdd)), vdd)));
     }
     for (const auto& [port, level] : receiver_state.levels)
         if (!receiver.has(port))
@@ -295,22 +305,118 @@ spice::Run check_run(const Config& config, const glitch::ReferenceSources& sourc
         throw std::invalid_argument("the receiver's output " + stored_port + " is not among the open outputs of [receiver_state]");
 
     const std::string receiver_text = spice::subcircuit(sources.netlist, config.cells.receiver);
+    glitch::add_state_nodes(result.net.state_nodes, receiver, receiver_text);
     const double trise = point.temperature_c - config.kit.ambient_c;
-    std::map<std::string, std::string> fields = deck.fields;
+    std::map<std::string, std::string>& fields = result.fields;
+    fields = deck.fields;
     fields["title"] = glitch::describe(point) + ", " + setup_name(setup);
     fields["described"] = prepared.described;
     fields["receiver_sources"] = joined(receiver_sources);
     fields["receiver"] = receiver.line(receiver_text, config.cells.receiver + "_heated", "trise=" + spice::number(trise));
     fields["stored"] = "victim_receiver_" + spice::lower(stored_port);
     fields["rail"] = spice::number(glitch::level_volts(setup.state.stored, vdd));
+    return result;
+}
 
-    const std::string probe = deck.net.victim.receiver();
+glitch::Point at_ambient(const Config& config, glitch::Point point)
+{
+    point.temperature_c = config.kit.ambient_c;
+    return point;
+}
+
+std::string steps_text(const Steps& steps)
+{
+    std::ostringstream text;
+    text << name_of(steps.start);
+    for (const auto& [at, level] : steps.steps)
+        text << " " << spice::number(at) << " " << name_of(level);
+    return text.str();
+}
+
+// Everything that sets the state at the event
+std::string history_text(const Preparation& prepared)
+{
+    std::ostringstream text;
+    text << "victim";
+    for (const Level level : prepared.victim.levels)
+        text << " " << name_of(level);
+    text << ", clock " << steps_text(prepared.clock) << ", data " << steps_text(prepared.data) << ", reset " << steps_text(prepared.reset)
+         << ", event " << spice::number(prepared.event_s);
+    return text.str();
+}
+
+}
+
+std::string store_group(const Config& config, const glitch::Point& point, const ReceiverSetup& setup)
+{
+    require_point(point, setup);
+    return describe(Group{point.cell, point.pin, point.polarity}) + ", aggressor " + config.cells.aggressor + ", " +
+           history_text(preparation(config, setup));
+}
+
+std::string store_name(const Config& config, const glitch::Point& point, const ReceiverSetup& setup)
+{
+    require_point(point, setup);
+    return point.cell + "_" + point.pin + "_" + glitch::name_of(point.polarity) + "_" + setup.state.name + "_" + config.cells.aggressor +
+           "_store";
+}
+
+spice::Run store_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                     const glitch::Point& point, const ReceiverSetup& setup, const std::filesystem::path& folder)
+{
+    const Preparation prepared = preparation(config, setup);
+    CheckDeck deck = check_deck(config, sources, at_ambient(config, point), setup, prepared, {prepared.event_s, std::nullopt});
+    const double step = config.validation.reference_step_ps * 1e-12 / 2;
+    const double stop = prepared.event_s - reference_before_ps * 1e-12;
+    std::map<std::string, std::string>& fields = deck.fields;
+    fields["title"] = "stored state of " + fields["title"];
+    fields["nodeset"] = "* found by this run";
+    fields["analysis"] = spice::fill(spice::read_template(decks_folder, "verdict_point_store.sp"),
+                                     {{"step", spice::number(step)},
+                                      {"max_step", spice::number(config.validation.reference_step_ps * 1e-12)},
+                                      {"stop", spice::number(stop)},
+                                      {"kept_from", spice::number(stop - step * 1e-3)}});
+
+    spice::Run run;
+    run.folder = folder;
+    run.deck = spice::fill(spice::read_template(decks_folder, "verdict_point.sp"), fields);
+    run.expected = deck.net.state_nodes;
+    return run;
+}
+
+glitch::StoredState stored_state(const Config& config, const glitch::ReferenceSources& sources, const glitch::Point& point,
+                                 const ReceiverSetup& setup, const spice::Outcome& outcome)
+{
+    const Preparation prepared = preparation(config, setup);
+    const CheckDeck deck = check_deck(config, sources, at_ambient(config, point), setup, prepared, {prepared.event_s, std::nullopt});
+    return glitch::read_state(config, store_group(config, point, setup), deck.net.state_nodes, outcome);
+}
+
+spice::Run check_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                     const glitch::Point& point, const ReceiverSetup& setup, const std::map<std::string, glitch::StoredState>& stores,
+                     const std::filesystem::path& folder)
+{
+    const std::string group = store_group(config, point, setup);
+    const auto store = stores.find(group);
+    if (store == stores.end())
+        throw std::invalid_argument("no store run holds the state of " + group + " for the deck of " + glitch::describe(point) + ", " +
+                                    setup_name(setup));
+
+    const double vdd = config.kit.vdd;
+    const double lead = glitch::reference_lead_s(config);
+    const Preparation prepared = preparation(config, setup);
+    const Timing times = timing(config, point, setup, lead);
+    CheckDeck deck = check_deck(config, sources, point, setup, prepared, {prepared.event_s, lead});
+    std::map<std::string, std::string>& fields = deck.fields;
+    fields["nodeset"] = glitch::nodeset_lines(store->second, deck.net.state_nodes);
+
+    const std::string probe = deck.net.net.victim.receiver();
     std::map<std::string, std::string> analysis = {{"step", spice::number(config.validation.reference_step_ps * 1e-12 / 2)},
                                                    {"max_step", spice::number(config.validation.reference_step_ps * 1e-12)},
                                                    {"stop", spice::number(times.stop_s)},
                                                    {"probe", probe},
                                                    {"stored", fields["stored"]},
-                                                   {"before", spice::number(times.event_s - 10e-12)},
+                                                   {"before", spice::number(times.event_s - reference_before_ps * 1e-12)},
                                                    {"from", spice::number(times.event_s)}};
 
     spice::Run run;
@@ -321,22 +427,19 @@ spice::Run check_run(const Config& config, const glitch::ReferenceSources& sourc
         fields["analysis"] = spice::fill(spice::read_template(decks_folder, "verdict_point_one.sp"), analysis);
     } else {
         // The capturing edge is placed by its half-height crossing, as the immunity decks place it, and stays high
-        std::vector<double> time;
-        std::vector<double> volts;
-        points_of(prepared.clock, vdd, time, volts);
+        const glitch::Wave& clock = deck.clock;
         const double half_edge = config.immunity.edge_ps * 1e-12 / 2;
         const Level idle = prepared.clock.steps.empty() ? prepared.clock.start : prepared.clock.steps.back().second;
         std::string points;
         std::size_t index = 0;
-        for (std::size_t k = 0; k < time.size(); ++k) {
-            points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(time[k]) + "\n";
-            points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(volts[k]) + "\n";
+        for (std::size_t k = 0; k < clock.time.size(); ++k) {
+            points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(clock.time[k]) + "\n";
+            points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(clock.volts[k]) + "\n";
         }
         points += "let capture_pwl[" + std::to_string(index++) + "] = capture - " + spice::number(half_edge) + "\n";
         points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(glitch::level_volts(idle, vdd)) + "\n";
         points += "let capture_pwl[" + std::to_string(index++) + "] = capture + " + spice::number(half_edge) + "\n";
         points += "let capture_pwl[" + std::to_string(index++) + "] = " + spice::number(glitch::level_volts(other(idle), vdd)) + "\n";
-
         const std::string glitch_words = "glitch_alone";
         const std::string capture_words = "capture_after_glitch_end_ps=" + spice::number(times.alignment_s * 1e12);
         analysis["glitch_stop"] = spice::number(times.glitch_stop_s);
@@ -360,6 +463,42 @@ spice::Run check_run(const Config& config, const glitch::ReferenceSources& sourc
     return run;
 }
 
+CheckOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                         const std::vector<PlannedRun>& runs, const std::filesystem::path& step_folder, int jobs)
+{
+    if (runs.empty())
+        throw std::invalid_argument("the verdict check holds no run");
+    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
+
+    // STORE RUNS
+    std::vector<spice::Run> stores;
+    std::vector<const PlannedRun*> firsts;
+    std::set<std::string> groups;
+    for (const PlannedRun& planned : runs) {
+        if (!groups.insert(store_group(config, planned.point, planned.setup)).second)
+            continue;
+        firsts.push_back(&planned);
+        stores.push_back(store_run(config, sources, decks_folder, planned.point, planned.setup,
+                                   step_folder / store_name(config, planned.point, planned.setup)));
+    }
+    const std::vector<spice::Outcome> stored = spice::execute(kit, step_folder, stores, jobs);
+    std::map<std::string, glitch::StoredState> states;
+    for (std::size_t k = 0; k < firsts.size(); ++k) {
+        const PlannedRun& first = *firsts[k];
+        states[store_group(config, first.point, first.setup)] = stored_state(config, sources, first.point, first.setup, stored[k]);
+    }
+
+    // CHECK RUNS
+    std::vector<spice::Run> decks;
+    for (const PlannedRun& planned : runs)
+        decks.push_back(check_run(config, sources, decks_folder, planned.point, planned.setup, states, planned.folder));
+    CheckOutcomes result;
+    result.outcomes = spice::execute(kit, step_folder, decks, jobs);
+    result.store_runs = static_cast<int>(stores.size());
+    result.check_runs = static_cast<int>(decks.size());
+    return result;
+}
+
 // RESULT OF A RUN
 
 StateResult check_result(const Config& config, const glitch::Point& point, const ReceiverSetup& setup, const spice::Outcome& outcome)
@@ -372,8 +511,7 @@ StateResult check_result(const Config& config, const glitch::Point& point, const
             throw spice::SpiceError("ngspice printed no " + name + where);
         return found->second;
     };
-    const Preparation prepared = preparation(config, setup);
-    const Timing times = timing(config, point, setup, prepared);
+    const Timing times = timing(config, point, setup, glitch::reference_lead_s(config));
 
     // PREPARED STATE
     const double held_rail = glitch::level_volts(setup.row.held, vdd);
@@ -478,7 +616,8 @@ std::string point_line(const CheckedPoint& point, std::size_t number)
 
 // REPORT
 
-std::string check_report(const Config& config, const std::vector<CheckedPoint>& points, const std::string& run, int runs, double seconds)
+std::string check_report(const Config& config, const std::vector<CheckedPoint>& points, const std::string& run, int store_runs,
+                         int check_runs, double seconds)
 {
     const int missed = disagreements(points);
     std::ostringstream text;
@@ -490,9 +629,14 @@ std::string check_report(const Config& config, const std::vector<CheckedPoint>& 
             "by the resistors' dtemp, and the aggressor side stays at 25 C.\n\n"
          << "The receiver runs in the states of its noise immunity row that set the lowest height of the curve, as "
             "[verdict_check.states] lists them, each prepared before the event by the victim's own levels and the receiver's clock, data "
-            "or reset. A data pin's capturing edge follows the end of the glitch at half height by the alignment of its state, as the "
-            "immunity decks place it. A point upsets at a temperature where any of its states upsets, by the rule of the curves: Q leaves "
-            "its rail by more than "
+            "or reset. A store run of each such history runs it at "
+         << text_of(config.kit.ambient_c)
+         << " C to just before the event and prints every node voltage. Each point's deck then starts from the operating point at "
+            "that state, with every source held at its level at the event, and the aggressor's edge starts "
+         << text_of(config.validation.reference_lead_ps)
+         << " ps after time 0. A data pin's capturing edge follows the end of the glitch at half height by the alignment of its "
+            "state, as the immunity decks place it. A point upsets at a temperature where any of its states upsets, by the rule of "
+            "the curves: Q leaves its rail by more than "
          << fixed_text(config.immunity.upset_share * 100, 0) << " % of VDD in the window, or lies on the far side of VDD/2 "
          << text_of(config.immunity.settle_ns) << " ns after the glitch or the capturing edge. A point disagrees where ngspice's upset at "
             "either temperature differs from the verdict's place above or below the curve.\n\n";
@@ -553,7 +697,8 @@ std::string check_report(const Config& config, const std::vector<CheckedPoint>& 
                 text << "- " << point_line(points[k], k + 1) << "\n";
     }
 
-    text << "\n## Run\n\nGenerated by " << run << ". " << runs << " ngspice runs took " << fixed_text(seconds, 1) << " s.\n";
+    text << "\n## Run\n\nGenerated by " << run << ". " << store_runs << (store_runs == 1 ? " store run" : " store runs") << " and "
+         << check_runs << " check runs of ngspice took " << fixed_text(seconds, 1) << " s.\n";
     return text.str();
 }
 

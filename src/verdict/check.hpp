@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -47,10 +48,46 @@ struct Preparation {
 
 Preparation preparation(const Config& config, const ReceiverSetup& setup);
 
-// One ngspice run of decks/verdict_point.sp: the point at its temperature with the receiver in one state. A data pin
-// runs twice in the process, the glitch alone and then with the capturing edge placed after its end.
-spice::Run check_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+// STORED STATE
+
+// The points whose decks share one history before the event, and so one store run: the same victim cell, pin,
+// polarity, aggressor and receiver history
+std::string store_group(const Config& config, const glitch::Point& point, const ReceiverSetup& setup);
+std::string store_name(const Config& config, const glitch::Point& point, const ReceiverSetup& setup);
+
+// One run of decks/verdict_point.sp that plays the point's history at ambient to just before the event and prints
+// every node voltage
+spice::Run store_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
                      const glitch::Point& point, const ReceiverSetup& setup, const std::filesystem::path& folder);
+
+// The stored state of a finished store run, with every state node of the point's deck
+glitch::StoredState stored_state(const Config& config, const glitch::ReferenceSources& sources, const glitch::Point& point,
+                                 const ReceiverSetup& setup, const spice::Outcome& outcome);
+
+// One ngspice run of decks/verdict_point.sp: the point at its temperature with the receiver in one state, from the
+// stored state of its history, which the stores must hold. A data pin runs twice in the process, the glitch alone and
+// then with the capturing edge placed after its end.
+spice::Run check_run(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                     const glitch::Point& point, const ReceiverSetup& setup, const std::map<std::string, glitch::StoredState>& stores,
+                     const std::filesystem::path& folder);
+
+// A check run of one point at one temperature in one receiver state, and its folder
+struct PlannedRun {
+    glitch::Point point;
+    ReceiverSetup setup;
+    std::filesystem::path folder;
+};
+
+struct CheckOutcomes {
+    std::vector<spice::Outcome> outcomes;
+    int store_runs = 0;
+    int check_runs = 0;
+};
+
+// The store run of each history first, named by the first run that shares it, and then every check run from its
+// stored state, each deck written before any check runs. Outcomes are in the order of the runs.
+CheckOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                         const std::vector<PlannedRun>& runs, const std::filesystem::path& step_folder, int jobs);
 
 struct StateResult {
     std::string state;
@@ -90,7 +127,7 @@ int disagreements(const std::vector<CheckedPoint>& points);
 std::string point_line(const CheckedPoint& point, std::size_t number);
 
 // reports/verdict_check.md; run names the command, the commit and the sources
-std::string check_report(const Config& config, const std::vector<CheckedPoint>& points, const std::string& run, int runs,
-                         double seconds);
+std::string check_report(const Config& config, const std::vector<CheckedPoint>& points, const std::string& run, int store_runs,
+                         int check_runs, double seconds);
 
 }
