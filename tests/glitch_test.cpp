@@ -894,7 +894,7 @@ std::map<std::string, StoredState> stores_of(const Config& config, const Referen
 
 }
 
-// Every port of every instance gets a net. The store run keeps today's history at ambient, and the point's deck holds
+// Every port of every instance gets a net. The store run keeps the whole history at ambient, and the point's deck holds
 // each of those sources at its level at the event.
 TEST(Reference, DeckOfEveryCellPinAndPolarity)
 {
@@ -992,8 +992,6 @@ TEST(StoredState, SourcesHoldTheirLevelAtTheEventAndTheEdgeMovesToTheLead)
     expect_times(held_high, {0, 200e-12, 450e-12});
     EXPECT_EQ(held_high.volts, (std::vector<double>{1.2, 1.2, 0}));
     EXPECT_EQ(history.placed(falling).time, falling.time);
-    EXPECT_DOUBLE_EQ(stored.deck_event_s(), 200e-12);
-    EXPECT_DOUBLE_EQ(history.deck_event_s(), 2.5e-9);
 
     // pulses over before the event leave their idle level, on either rail
     const Wave clock = pulse_wave(Level::low, {{1.6e-9, 1.9e-9, 30e-12}}, 1.2);

@@ -81,7 +81,6 @@ struct Timeline {
     double event_s = 0;
     std::optional<double> lead_s;
 
-    double deck_event_s() const { return lead_s ? *lead_s : event_s; }
     Wave placed(const Wave& history) const;
 };
 
