@@ -102,15 +102,19 @@ The glitch is measured at the victim's receiver pin from the aggressor's edge on
 
 `aglitch validate` draws 4 points for each victim cell, receiver pin and polarity with seed 1481, 240 points in all, from the continuous ranges of slew, L, Lc and T. A coordinate within 2 % of a grid value is drawn again, and Lc never exceeds L. The first four points of each group lie in the last interval of slew, L, Lc and T in turn, so every cell reaches the last interval of each axis. Each point runs in ngspice at its T and at 25 °C from coupled_net.sp, on the transistor netlists of all four cells and the same RC network. The deck writes the aggressor edge for each polarity itself, and the victim resistors take their temperature through ngspice's own tc1 and dtemp with tnom = 26.85 °C.
 
-The reference deck sets the victim's state as the held-output deck does, and the receiver's state as the table above gives it. For D and RESET_B the receiver's clock pulses from 1600 to 1930 ps, after the victim has settled, and for CLK its reset is low until 130 ps. A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves, the receiver's Q sits within 1 mV of its stored level and stays within 10 % of VDD of it through the glitch, and ngspice's own extremes agree with the written waveform within 0.1 mV. A held-high victim on 1000 µm reaches 1 mV of its rail only at about 2.0 ns, so the event stays at 2.5 ns.
+The reference deck sets the victim's state as the held-output deck does, and the receiver's state as the table above gives it. A store run of each victim cell, receiving pin, polarity and aggressor plays this history at 25 °C on the group's first point. For D and RESET_B the receiver's clock pulses from 1600 to 1930 ps, after the victim has settled, and for CLK its reset is low until 130 ps. A held-high victim on 1000 µm reaches 1 mV of its rail only at about 2.0 ns, so the store run goes on to 2.49 ns and prints every node voltage there to 17 digits.
 
-The reference transient takes at most 5 ps a step. The circuit holds three cells and sg13g2_buf_8, and at 2 ps a run of 4.5 ns took 6.7 s on one core, almost all in the device evaluation of its 2,277 time points, so the 240 runs of the glitch bench came to 27 minutes of one core. We ran the 240 decks of one glitch bench again at 2, 5 and 10 ps. Against 2 ps, 5 ps moved no peak by more than 0.84 mV and no V_TICN by more than 0.77 mV, in 3.3 s a run, while 10 ps moved a peak by 3.2 mV and a V_TICN by 2.1 mV. The table above is from 5 ps, and against the same run at 2 ps its worst peak error moved from −15.21 to −15.03 mV and its worst V_TICN error from −3.19 to −2.94 mV. The reference stops at 4.0 ns, 1.5 ns after its event, which is the window that the solver's 3000 steps give after its own event, and every figure of reports/accuracy.md came out the same as with a stop at 4.5 ns.
+Each point's deck, at its own temperature, then starts from the operating point at that state. Every source holds its level at the event from time 0, and .nodeset sets the nodes inside the four instances and the named nets of the cells from the group's store. The wire's segment nodes are left to the operating point, since their count follows the line. The aggressor's edge starts 200 ps after time 0 (reference_lead_ps), and the run stops 1.5 ns after it. The operating point is the state that a net held for long reaches, which is also the state of the held-output and receiver-pin tables. A reference run counts only when the victim sits within 1 mV of its held rail before the aggressor moves, the receiver's Q sits within 1 mV of its stored level and stays within 10 % of VDD of it through the glitch, and ngspice's own extremes agree with the written waveform within 0.1 mV. An operating point in the wrong state therefore fails the run.
+
+Against the decks that played the whole history before each event, on the same three cores one after the other, the glitch bench's 30 store runs and 240 point runs took 167 s against 245 s, and on two cores 232 s against 313 s. No peak moved by more than 0.01 mV and no V_TICN by more than 0.005 mV, except in sg13g2_sdfbbp_1 RESET_B held low. That victim starts with its output high, and the falling net left the receiver's off stack nodes at −0.15 V at the event, where the operating point puts them at +0.046 V. There the peaks moved by up to 1.46 mV and V_TICN by up to 0.59 mV, and the group's worst peak error went from −1.70 to −1.67 mV and its worst V_TICN error from −0.63 to +1.10 mV. The fixed points moved by at most 0.025 mV.
+
+The reference transient takes at most 5 ps a step. The circuit holds three cells and sg13g2_buf_8, and at 2 ps a run of 4.5 ns took 6.7 s on one core, almost all in the device evaluation of its 2,277 time points, so the 240 runs of the glitch bench came to 27 minutes of one core. With the decks that played the whole history, we ran the 240 decks of one glitch bench again at 2, 5 and 10 ps. Against 2 ps, 5 ps moved no peak by more than 0.84 mV and no V_TICN by more than 0.77 mV, in 3.3 s a run, while 10 ps moved a peak by 3.2 mV and a V_TICN by 2.1 mV. In that run at 5 ps the worst peak error was −15.03 mV against −15.21 mV at 2 ps, and the worst V_TICN error −2.94 mV against −3.19 mV. The reference stops 1.5 ns after its event, which is the window that the solver's 3000 steps give after its own event, and with those decks every figure of reports/accuracy.md came out the same as with a stop 2 ns after the event.
 
 The worst point of each figure is held to the bounds of the design. The bench stops before any run when a configured cell, receiver pin or polarity has no tables.
 
 | figure | bound | worst, run `aglitch validate --jobs 6` | where |
 |---|---|---|---|
-| glitch peak | 20 mV | −15.03 mV | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
+| glitch peak | 20 mV | −15.02 mV | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
 | V_TICN | 15 mV | −2.94 mV | sg13g2_dfrbp_1, CLK, held low, 117 °C |
 | width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.510 | sg13g2_sdfbbp_1, CLK, held high, 117 °C |
 | V_TICN error over 40 % of the largest ngspice V_TICN of a group | 1 | 0.344 | sg13g2_sdfbbp_1, CLK, held high |
@@ -174,19 +178,27 @@ On 23 of the 24 rows heating moves w0 out, so a narrow glitch near w0 needs more
 
 `aglitch playback` reads the written files back, plans the rows of each cell again from the configuration and the netlist it is given, and fails when a row has neither a curve, an immune statement nor a left-out statement in its file. It plays each curve at every grid width and at the middle of every interval, 5 % below in every state and 5 % above in one alignment after another until a state upsets. On the kit's netlist it played 720 widths of the 48 curves with no miss below or above, in about 4 minutes on eight cores (`aglitch playback`, split over two runs of one and four cells).
 
-Playback runs its glitches in batches, so that an ngspice process loads the models once for many glitches. A circuit is the states of one row, alignment group and temperature. Every glitch begins at 1 ns, after the operating point, so all glitches of a circuit share it, and the alignment groups of a data row share the first group's with each state's nodes renamed. A first run finds that operating point and prints every node voltage in full. Each circuit's batch takes those voltages as .nodeset, and in a .control loop each glitch alters every source that moves, runs the transient with the single deck's step and stop, measures each state, prints its tag and destroys its plot. Control-mode meas rounds its times and its result to seven digits, so each glitch measures with vector expressions that take the same time points as .meas MAX and FIND AT.
+Playback runs its glitches in batches, so that an ngspice process loads the models once for many glitches. A circuit is the states of one row, alignment group and temperature. Every glitch of a circuit has the same sources up to its start at 1 ns, so all start from one stored state, and the alignment groups of a data row share the first group's with each state's nodes renamed. A store run plays the first glitch's sources from 0 to the glitch's start at the immunity step and prints every node voltage at its end in full. It keeps only the last femtosecond of its transient, so that print all gives one value for each node. Each circuit's batch takes those voltages as .ic lines. Each source holds from time 0 the level that it has at the glitch's start, and every later point moves earlier by the start less a lead of 100 ps, as do the excursion window, the judged time and the stop time. In a .control loop each glitch alters every source that moves, runs the transient with the single deck's step, measures each state, prints its tag and destroys its plot. Control-mode meas rounds its times and its result to seven digits, so each glitch measures with vector expressions that take the same time points as .meas MAX and FIND AT.
+
+The batch holds the stored state by .ic and not by .nodeset. A .nodeset only guides the operating point, which then settles to DC, and the nodes inside transistor stacks that no gate drives lose the charge that the last edges left them. The curves are found 0.4 ns after those edges, and with .nodeset 8 of 1290 state glitches above the curve changed verdict. The stored state must also be at rest and on its rail.
+
+- Every source must hold still over the 300 ps before the glitch in every state, or the deck builder stops and names the cell, row, state and source. The latest edge, D at 0.6 ns, ends 395 ps before the glitch.
+- The store run must leave Q of each state within the upset share of VDD (120 mV) from the rail that the state holds before the glitch.
+- Each glitch prints Q of every state at time 0, and the reader rejects the whole batch, naming the folder, the iteration and the state, when Q lies more than 1 µV from the level that the store left.
 
 Each iteration of a batch prints batch_begin on standard output and on standard error and ends with a tag of its stimulus and the last time point of its plot. The reader (src/spice/batch.cpp) rejects the whole batch, naming the folder and the iteration, when a tag is missing or holds another stimulus, a transient stops short of its stop time, or an error falls inside an iteration on either stream. A tran that stops short with "Timestep too small" leaves the loop running and ngspice still exits with 0, so without this check the next measures would read a stale plot. The held-output, receiver pin and aggressor stage decks tag every iteration of their loops in the same way, and their 67 tables came out the same to the byte.
 
-On the five cells at 25 and 125 °C the batched playback gave the same verdict as the single decks at all 720 played widths. Its 9006 measures of Q lay within 5.8 µV of theirs where an excursion is judged, and within 16 µV elsewhere. Bench by bench on the same two cores beside other work, the batches took 837 s where the single decks took 2151 s.
+On the five cells at 25 and 125 °C the batched playback gave the same verdict as the single decks at all 720 played widths. Its 9006 measures of Q lay within 5.8 µV of theirs where an excursion is judged, and within 16 µV elsewhere. Bench by bench on the same two cores beside other work, the batches took 837 s where the single decks took 2151 s. Those batches still played the whole history before each glitch.
 
-| bench | single decks (s) | batches (s) |
-|---|---|---|
-| playback_dfrbp_1 | 525 | 229 |
-| playback_dfrbp_2 | 517 | 221 |
-| playback_sdfbbp_1 | 673 | 253 |
-| playback_dlhq_1 | 178 | 55 |
-| playback_dllrq_1 | 258 | 79 |
+Starting from the stored state, the five benches kept the verdict of those batches at all 720 widths and in every one of their 4503 state glitches, with the same 177 runs and 2643 glitches. Where an excursion is judged it moved by at most 0.44 mV below the curve and 0.77 mV above it, and Q at the judged time by at most 0.011 mV. ImmunityBatch.OnePlayedWidthAgreesWithItsSingleDecks still holds the batch to its single decks within 10 µV, and it now misses by 105 µV on the excursion of a state that upsets above the curve, so it is a listed miss (tests/misses.txt and signoff/pending). On three cores, one bench after the other, the benches took these times.
+
+| bench | single decks (s, two cores) | batches through the history (s, two cores) | batches through the history (s, three cores) | from the stored state (s, three cores) |
+|---|---|---|---|---|
+| playback_dfrbp_1 | 525 | 229 | 121 | 80 |
+| playback_dfrbp_2 | 517 | 221 | 141 | 76 |
+| playback_sdfbbp_1 | 673 | 253 | 179 | 100 |
+| playback_dlhq_1 | 178 | 55 | 36 | 27 |
+| playback_dllrq_1 | 258 | 79 | 58 | 42 |
 
 We also tried playing each width 5 % above first in the one state that came nearest to upset below the curve, in a circuit of its own, and in the groups only where that state held. The verdicts came out the same at all 720 widths, but the nearest state often held, and the groups then played again. Bench by bench on two cores, the five benches took 746 s against 754 s for the plan above, with 2,916 glitches played against 2,643, so we kept the plan above.
 
@@ -359,6 +371,8 @@ No receiver pin and polarity has a hot-only point anywhere in the tables' ranges
 
 `aglitch verdict --check`, the bench verdict of signoff/aglitch.toml, judges each listed point afresh and runs it in ngspice at 25 °C and at 125 °C. The deck holds the victim cell, the coupled net and the aggressor stage as the glitch reference deck builds them, with the receiver sg13g2_dfrbp_1 on the victim's net. At 125 °C the victim and the receiver are heated by trise = 100 and the victim's wire by dtemp, and the aggressor side stays at 25 °C. The receiver runs in the states that set the lowest height of its curve ([verdict_check.states]), prepared before the event by its own clock, data or reset.
 
+A store run of each such history plays it at 25 °C to 10 ps before the event and prints every node. Each check run starts from the operating point at that state, set by .nodeset as in the glitch reference decks, with every source at its level at the event, and the aggressor's edge and a D row's capturing edge follow a lead of 200 ps. Against the decks that played the whole history, the peaks moved by at most 0.034 mV and the excursion of Q by at most 3.3 µV, and no upset changed. The 35 store runs and 70 check runs took 72 s on three cores against 114 s. The receiver thus starts from its DC state, where the curves were found 0.4 ns after the edges that stored it, as playback's batches still are. Near a curve that can move a state's verdict, as it did for 8 of 1290 glitches above the curves in playback with .nodeset, but every listed point lies 27 mV or more below its curve.
+
 - On CLK, D holds the opposite of Q.
 - On RESET_B held high, Q stores 1.
 - On D, the capturing edge meets the glitch's end at half height, as the immunity decks place it, with Q once holding the value that the glitch would bring in, which sets the curve, and once the opposite value. A first analysis of the glitch alone finds its end, and a second in the same ngspice process adds the edge, under the batch rule.
@@ -368,7 +382,7 @@ A point upsets at a temperature where any of its states upsets, by the rule of t
 
 | points | above a curve at 25 / 125 °C | upset at 25 / 125 °C | disagreements | runs |
 |---|---|---|---|---|
-| 25 | 0 / 0 | 0 / 0 | 0 | 70 |
+| 25 | 0 / 0 | 0 / 0 | 0 | 35 store and 70 check |
 
 The ngspice peaks lie within 1 to 14 mV of the predicted ones, and the nearest approach is 704.6 mV against a curve of 732.1 mV, CLK held high at 125 °C. Every listed point is safe, so the check shows that the receiver holds where the verdict calls a net safe, and cannot yet show an upset where the verdict puts a glitch above a curve. In an exploratory deck outside the tables, with the coupling capacitance doubled, a D held-high glitch of 835 mV and 448 ps at 125 °C, above the curve's 690 mV, did not upset, even with the capturing edge moved 50 to 200 ps earlier. The real glitch's slow trailing edge makes the width at half height a conservative bridge on D there. CLK held low at 1.6 times the coupling did upset.
 

@@ -6,7 +6,7 @@ The points are drawn with seed 1481, 4 for each victim cell, receiver pin and po
 
 ## Receiver state
 
-The victim's receiver is sg13g2_dfrbp_1, heated with the victim, and it stores Q equal to its D before the aggressor moves. A reference run counts only when the victim sits within 1 mV of its held rail and the receiver's Q within 1 mV of its stored level before the event, and Q stays within 10 % of VDD of that level through the glitch.
+The victim's receiver is sg13g2_dfrbp_1, heated with the victim, and it stores Q equal to its D before the aggressor moves. A store run of each victim cell, receiving pin and polarity clocks these states in at 25 C as the table below gives them and prints every node voltage just before the event. Each reference run of the group then starts from the operating point at that state, with every source held at its level at the event, and the aggressor's edge starts 200 ps after time 0. A reference run counts only when the victim sits within 1 mV of its held rail and the receiver's Q within 1 mV of its stored level before the event, and Q stays within 10 % of VDD of that level through the glitch.
 
 | receiving pin | state of sg13g2_dfrbp_1 before the event |
 |---|---|
@@ -18,7 +18,7 @@ The victim's receiver is sg13g2_dfrbp_1, heated with the victim, and it stores Q
 
 | figure | bound | worst | point |
 |---|---|---|---|
-| glitch peak error | 20 mV | -15.03 mV | sg13g2_sdfbbp_1 CLK held_high, slew 236.2 ps, L 765.7 um, Lc 739.0 um, 117.1 C |
+| glitch peak error | 20 mV | -15.02 mV | sg13g2_sdfbbp_1 CLK held_high, slew 236.2 ps, L 765.7 um, Lc 739.0 um, 117.1 C |
 | V_TICN error | 15 mV | -2.94 mV | sg13g2_dfrbp_1 CLK held_low, slew 341.2 ps, L 845.5 um, Lc 760.4 um, 117.1 C |
 | width error over max(5 % of the ngspice width, 2 ps) | 1 | 0.510 | sg13g2_sdfbbp_1 CLK held_high, slew 236.2 ps, L 765.7 um, Lc 739.0 um, 117.1 C |
 
@@ -43,21 +43,21 @@ The V_TICN ratio is the V_TICN error over 40 % of the ngspice V_TICN, at the gro
 | sg13g2_sdfbbp_1 | D | held_low | 4 | -1.34 | -0.63 | 0.089 | 29.79 | 30.02 | 0.019 |
 | sg13g2_sdfbbp_1 | D | held_high | 4 | -6.56 | -0.39 | 0.256 | 10.55 | 10.22 | 0.079 |
 | sg13g2_sdfbbp_1 | CLK | held_low | 4 | -1.00 | -0.60 | 0.111 | 26.70 | 26.96 | 0.025 |
-| sg13g2_sdfbbp_1 | CLK | held_high | 4 | -15.03 | 1.33 | 0.510 | 9.70 | 11.03 | 0.344 |
-| sg13g2_sdfbbp_1 | RESET_B | held_low | 4 | -1.70 | -0.63 | 0.148 | 26.46 | 26.12 | 0.032 |
+| sg13g2_sdfbbp_1 | CLK | held_high | 4 | -15.02 | 1.34 | 0.510 | 9.70 | 11.03 | 0.344 |
+| sg13g2_sdfbbp_1 | RESET_B | held_low | 4 | -1.67 | 1.10 | 0.156 | 26.37 | 26.12 | 0.023 |
 | sg13g2_sdfbbp_1 | RESET_B | held_high | 4 | 0.54 | 0.17 | 0.023 | 11.84 | 12.01 | 0.036 |
 | sg13g2_dlhq_1 | D | held_low | 4 | -2.77 | -1.60 | 0.131 | 22.78 | 22.42 | 0.039 |
-| sg13g2_dlhq_1 | D | held_high | 4 | -5.66 | -0.10 | 0.203 | 12.67 | 12.59 | 0.015 |
+| sg13g2_dlhq_1 | D | held_high | 4 | -5.66 | -0.10 | 0.204 | 12.67 | 12.59 | 0.015 |
 | sg13g2_dlhq_1 | CLK | held_low | 4 | -7.30 | -2.03 | 0.279 | 27.01 | 26.66 | 0.033 |
-| sg13g2_dlhq_1 | CLK | held_high | 4 | -10.73 | -0.30 | 0.374 | 13.16 | 13.07 | 0.018 |
+| sg13g2_dlhq_1 | CLK | held_high | 4 | -10.72 | -0.30 | 0.374 | 13.16 | 13.07 | 0.018 |
 | sg13g2_dlhq_1 | RESET_B | held_low | 4 | -1.63 | 1.23 | 0.162 | 25.06 | 25.02 | 0.003 |
 | sg13g2_dlhq_1 | RESET_B | held_high | 4 | 0.74 | 0.11 | 0.029 | 12.21 | 12.11 | 0.021 |
 | sg13g2_dllrq_1 | D | held_low | 4 | -4.05 | -1.29 | 0.201 | 26.12 | 24.83 | 0.124 |
-| sg13g2_dllrq_1 | D | held_high | 4 | -6.45 | 0.40 | 0.256 | 11.76 | 11.41 | 0.076 |
+| sg13g2_dllrq_1 | D | held_high | 4 | -6.44 | 0.40 | 0.256 | 11.76 | 11.41 | 0.076 |
 | sg13g2_dllrq_1 | CLK | held_low | 4 | -5.58 | -2.81 | 0.236 | 24.02 | 21.21 | 0.292 |
-| sg13g2_dllrq_1 | CLK | held_high | 4 | -13.12 | -1.04 | 0.484 | 10.87 | 9.83 | 0.239 |
+| sg13g2_dllrq_1 | CLK | held_high | 4 | -13.11 | -1.04 | 0.484 | 10.86 | 9.83 | 0.239 |
 | sg13g2_dllrq_1 | RESET_B | held_low | 4 | -1.42 | 1.10 | 0.125 | 26.97 | 28.07 | 0.102 |
-| sg13g2_dllrq_1 | RESET_B | held_high | 4 | 0.68 | 0.04 | 0.023 | 11.75 | 11.73 | 0.003 |
+| sg13g2_dllrq_1 | RESET_B | held_high | 4 | 0.68 | 0.05 | 0.023 | 11.75 | 11.73 | 0.003 |
 
 Every group lies within every bound.
 
@@ -103,7 +103,7 @@ Every group lies within every bound.
 | sg13g2_dfrbp_2 | CLK | held_low | 72.0 | 866.2 | 446.1 | 104.3 | 370.6 / 368.8 | 339.5 / 338.0 | 31.18 / 30.78 | 99.4 / 100.7 | 0.28 |
 | sg13g2_dfrbp_2 | CLK | held_high | 250.3 | 748.0 | 313.0 | 88.8 | 354.1 / 353.6 | 339.4 / 338.9 | 14.68 / 14.68 | 93.2 / 93.8 | 0.14 |
 | sg13g2_dfrbp_2 | CLK | held_high | 189.9 | 937.0 | 734.9 | 57.9 | 529.3 / 528.6 | 520.8 / 520.4 | 8.50 / 8.14 | 147.5 / 147.9 | 0.05 |
-| sg13g2_dfrbp_2 | CLK | held_high | 325.0 | 759.5 | 758.6 | 59.2 | 555.1 / 553.2 | 547.1 / 546.0 | 8.08 / 7.20 | 140.3 / 140.9 | 0.09 |
+| sg13g2_dfrbp_2 | CLK | held_high | 325.0 | 759.5 | 758.6 | 59.2 | 555.2 / 553.2 | 547.1 / 546.0 | 8.08 / 7.20 | 140.3 / 140.9 | 0.09 |
 | sg13g2_dfrbp_2 | CLK | held_high | 126.4 | 954.3 | 655.3 | 114.8 | 517.1 / 516.2 | 496.2 / 495.8 | 20.93 / 20.40 | 143.9 / 144.3 | 0.06 |
 | sg13g2_dfrbp_2 | RESET_B | held_low | 375.5 | 951.1 | 677.9 | 80.2 | 395.5 / 394.3 | 371.7 / 370.2 | 23.84 / 24.06 | 132.0 / 132.9 | 0.18 |
 | sg13g2_dfrbp_2 | RESET_B | held_low | 305.9 | 949.1 | 625.8 | 51.2 | 374.9 / 373.3 | 363.9 / 362.2 | 10.98 / 11.06 | 121.9 / 123.1 | 0.21 |
@@ -125,19 +125,19 @@ Every group lies within every bound.
 | sg13g2_sdfbbp_1 | CLK | held_low | 175.4 | 969.1 | 313.4 | 27.5 | 326.5 / 326.0 | 325.8 / 325.3 | 0.69 / 0.69 | 119.3 / 120.0 | 0.11 |
 | sg13g2_sdfbbp_1 | CLK | held_low | 328.8 | 974.9 | 779.6 | 61.8 | 546.0 / 545.0 | 535.3 / 534.9 | 10.75 / 10.15 | 205.5 / 206.3 | 0.08 |
 | sg13g2_sdfbbp_1 | CLK | held_low | 282.9 | 865.8 | 512.2 | 115.4 | 474.6 / 474.4 | 447.9 / 447.4 | 26.70 / 26.96 | 162.0 / 162.4 | 0.07 |
-| sg13g2_sdfbbp_1 | CLK | held_high | 225.6 | 938.8 | 737.0 | 72.6 | 625.2 / 615.4 | 618.7 / 609.2 | 6.51 / 6.17 | 241.5 / 245.8 | 0.35 |
+| sg13g2_sdfbbp_1 | CLK | held_high | 225.6 | 938.8 | 737.0 | 72.6 | 625.2 / 615.4 | 618.7 / 609.2 | 6.50 / 6.17 | 241.5 / 245.8 | 0.35 |
 | sg13g2_sdfbbp_1 | CLK | held_high | 158.9 | 958.0 | 553.7 | 72.2 | 545.6 / 544.2 | 538.8 / 537.8 | 6.88 / 6.41 | 203.1 / 203.7 | 0.06 |
 | sg13g2_sdfbbp_1 | CLK | held_high | 369.6 | 952.1 | 769.8 | 65.7 | 622.7 / 613.3 | 616.7 / 607.7 | 6.01 / 5.62 | 251.2 / 255.4 | 0.33 |
 | sg13g2_sdfbbp_1 | CLK | held_high | 236.2 | 765.7 | 739.0 | 117.1 | 675.7 / 662.0 | 666.0 / 651.0 | 9.70 / 11.03 | 231.1 / 236.4 | 0.51 |
-| sg13g2_sdfbbp_1 | RESET_B | held_low | 223.8 | 719.7 | 684.5 | 85.8 | 583.9 / 583.2 | 568.1 / 567.1 | 15.76 / 16.14 | 174.8 / 175.3 | 0.08 |
-| sg13g2_sdfbbp_1 | RESET_B | held_low | 186.7 | 942.5 | 444.5 | 116.7 | 429.9 / 428.2 | 403.6 / 402.5 | 26.31 / 25.68 | 155.1 / 155.9 | 0.12 |
-| sg13g2_sdfbbp_1 | RESET_B | held_low | 75.2 | 826.1 | 765.1 | 97.4 | 605.3 / 604.9 | 587.6 / 586.8 | 17.62 / 18.13 | 197.9 / 198.3 | 0.08 |
-| sg13g2_sdfbbp_1 | RESET_B | held_low | 297.6 | 748.8 | 327.4 | 117.3 | 379.3 / 377.6 | 352.9 / 351.5 | 26.46 / 26.12 | 122.1 / 122.8 | 0.15 |
+| sg13g2_sdfbbp_1 | RESET_B | held_low | 223.8 | 719.7 | 684.5 | 85.8 | 582.8 / 583.2 | 567.5 / 567.1 | 15.30 / 16.14 | 174.6 / 175.3 | 0.11 |
+| sg13g2_sdfbbp_1 | RESET_B | held_low | 186.7 | 942.5 | 444.5 | 116.7 | 429.8 / 428.2 | 403.6 / 402.5 | 26.14 / 25.68 | 155.0 / 155.9 | 0.12 |
+| sg13g2_sdfbbp_1 | RESET_B | held_low | 75.2 | 826.1 | 765.1 | 97.4 | 603.8 / 604.9 | 586.8 / 586.8 | 17.03 / 18.13 | 197.8 / 198.3 | 0.11 |
+| sg13g2_sdfbbp_1 | RESET_B | held_low | 297.6 | 748.8 | 327.4 | 117.3 | 379.3 / 377.6 | 352.9 / 351.5 | 26.37 / 26.12 | 122.0 / 122.8 | 0.16 |
 | sg13g2_sdfbbp_1 | RESET_B | held_high | 383.2 | 964.8 | 465.2 | 77.0 | 471.4 / 472.0 | 463.1 / 463.5 | 8.33 / 8.45 | 192.4 / 192.2 | 0.02 |
 | sg13g2_sdfbbp_1 | RESET_B | held_high | 230.9 | 922.6 | 657.4 | 72.3 | 587.9 / 588.3 | 581.2 / 581.5 | 6.75 / 6.83 | 224.9 / 224.8 | 0.01 |
 | sg13g2_sdfbbp_1 | RESET_B | held_high | 70.0 | 772.5 | 737.7 | 82.7 | 676.3 / 676.5 | 669.9 / 669.9 | 6.46 / 6.60 | 226.8 / 226.8 | 0.01 |
 | sg13g2_sdfbbp_1 | RESET_B | held_high | 356.4 | 831.2 | 730.9 | 122.1 | 636.7 / 637.2 | 624.9 / 625.2 | 11.84 / 12.01 | 239.2 / 239.0 | 0.01 |
-| sg13g2_dlhq_1 | D | held_low | 279.1 | 862.8 | 308.2 | 58.3 | 344.2 / 343.9 | 334.7 / 334.2 | 9.45 / 9.73 | 115.8 / 116.2 | 0.10 |
+| sg13g2_dlhq_1 | D | held_low | 279.1 | 862.8 | 308.2 | 58.3 | 344.2 / 343.9 | 334.7 / 334.2 | 9.46 / 9.73 | 115.8 / 116.2 | 0.10 |
 | sg13g2_dlhq_1 | D | held_low | 167.0 | 966.8 | 676.8 | 103.8 | 546.2 / 545.2 | 523.4 / 522.8 | 22.78 / 22.42 | 192.4 / 193.2 | 0.08 |
 | sg13g2_dlhq_1 | D | held_low | 351.0 | 831.0 | 716.2 | 93.5 | 573.6 / 570.8 | 552.7 / 551.5 | 20.90 / 19.30 | 188.7 / 190.0 | 0.13 |
 | sg13g2_dlhq_1 | D | held_low | 126.8 | 726.0 | 409.2 | 103.3 | 475.8 / 474.9 | 453.5 / 452.9 | 22.33 / 21.97 | 125.9 / 126.6 | 0.11 |
@@ -151,8 +151,8 @@ Every group lies within every bound.
 | sg13g2_dlhq_1 | CLK | held_low | 371.1 | 876.8 | 584.8 | 112.3 | 499.0 / 498.5 | 472.0 / 471.8 | 27.01 / 26.66 | 176.4 / 176.9 | 0.06 |
 | sg13g2_dlhq_1 | CLK | held_high | 288.8 | 866.1 | 345.7 | 116.1 | 435.3 / 435.2 | 422.1 / 422.2 | 13.16 / 13.07 | 156.8 / 156.8 | 0.00 |
 | sg13g2_dlhq_1 | CLK | held_high | 258.3 | 934.2 | 553.3 | 35.1 | 537.4 / 536.4 | 535.7 / 534.8 | 1.66 / 1.54 | 198.0 / 198.3 | 0.03 |
-| sg13g2_dlhq_1 | CLK | held_high | 178.7 | 952.7 | 754.8 | 61.6 | 632.0 / 621.2 | 626.9 / 616.5 | 5.10 / 4.79 | 243.8 / 248.4 | 0.37 |
-| sg13g2_dlhq_1 | CLK | held_high | 223.7 | 839.0 | 389.3 | 115.9 | 477.8 / 477.6 | 465.4 / 465.4 | 12.43 / 12.20 | 162.4 / 162.5 | 0.01 |
+| sg13g2_dlhq_1 | CLK | held_high | 178.7 | 952.7 | 754.8 | 61.6 | 632.0 / 621.2 | 626.9 / 616.5 | 5.09 / 4.79 | 243.8 / 248.4 | 0.37 |
+| sg13g2_dlhq_1 | CLK | held_high | 223.7 | 839.0 | 389.3 | 115.9 | 477.8 / 477.6 | 465.4 / 465.4 | 12.42 / 12.20 | 162.4 / 162.5 | 0.01 |
 | sg13g2_dlhq_1 | RESET_B | held_low | 301.6 | 958.8 | 765.2 | 109.8 | 556.4 / 556.7 | 532.5 / 532.2 | 23.87 / 24.59 | 213.2 / 213.8 | 0.08 |
 | sg13g2_dlhq_1 | RESET_B | held_low | 232.0 | 923.3 | 368.5 | 93.7 | 378.5 / 377.2 | 359.5 / 358.1 | 19.05 / 19.09 | 136.8 / 137.5 | 0.14 |
 | sg13g2_dlhq_1 | RESET_B | held_low | 227.8 | 829.0 | 726.3 | 109.7 | 578.5 / 579.1 | 556.5 / 555.9 | 21.93 / 23.16 | 194.9 / 195.3 | 0.10 |
@@ -176,7 +176,7 @@ Every group lies within every bound.
 | sg13g2_dllrq_1 | CLK | held_high | 285.7 | 963.9 | 463.8 | 28.4 | 477.8 / 478.0 | 477.2 / 477.4 | 0.61 / 0.57 | 181.8 / 181.9 | 0.02 |
 | sg13g2_dllrq_1 | CLK | held_high | 177.3 | 929.3 | 624.8 | 85.0 | 585.3 / 579.3 | 577.1 / 572.2 | 8.20 / 7.17 | 217.5 / 220.3 | 0.26 |
 | sg13g2_dllrq_1 | CLK | held_high | 225.4 | 837.3 | 741.7 | 89.6 | 654.7 / 641.6 | 646.8 / 633.7 | 7.90 / 7.90 | 235.1 / 240.7 | 0.48 |
-| sg13g2_dllrq_1 | CLK | held_high | 62.7 | 926.3 | 528.8 | 108.7 | 549.3 / 547.3 | 538.5 / 537.5 | 10.87 / 9.83 | 197.9 / 199.0 | 0.12 |
+| sg13g2_dllrq_1 | CLK | held_high | 62.7 | 926.3 | 528.8 | 108.7 | 549.3 / 547.3 | 538.5 / 537.5 | 10.86 / 9.83 | 197.9 / 199.0 | 0.12 |
 | sg13g2_dllrq_1 | RESET_B | held_low | 265.5 | 951.8 | 512.5 | 26.5 | 430.1 / 428.7 | 429.7 / 428.3 | 0.42 / 0.43 | 153.5 / 154.5 | 0.12 |
 | sg13g2_dllrq_1 | RESET_B | held_low | 374.8 | 936.9 | 453.8 | 71.7 | 405.5 / 404.0 | 391.3 / 390.1 | 14.12 / 13.92 | 152.2 / 153.1 | 0.12 |
 | sg13g2_dllrq_1 | RESET_B | held_low | 225.8 | 964.2 | 759.4 | 58.5 | 545.0 / 544.8 | 536.2 / 535.6 | 8.88 / 9.24 | 199.5 / 200.5 | 0.10 |
@@ -346,8 +346,8 @@ sg13g2_sdfbbp_1 peak error, model less ngspice (mV), 48 values, bins of 2.0
   -8.0 to -6.0         2  ##
   -6.0 to -4.0         2  ##
   -4.0 to -2.0         0  
-  -2.0 to 0.0         29  #############################
-  0.0 to 2.0           9  #########
+  -2.0 to 0.0         27  ###########################
+  0.0 to 2.0          11  ###########
   2.0 to 4.0           0  
   4.0 to 6.0           0  
   6.0 to 8.0           0  
@@ -395,8 +395,8 @@ sg13g2_sdfbbp_1 width error over max(5 % of the ngspice width, 2 ps), model less
   -0.3 to -0.2         0  
   -0.2 to -0.1         0  
   -0.1 to 0.0          7  #######
-  0.0 to 0.1          25  #########################
-  0.1 to 0.2           6  ######
+  0.0 to 0.1          23  #######################
+  0.1 to 0.2           8  ########
   0.2 to 0.3           4  ####
   0.3 to 0.4           4  ####
   0.4 to 0.5           1  #
@@ -555,4 +555,4 @@ sg13g2_dllrq_1 width error over max(5 % of the ngspice width, 2 ps), model less 
 
 ## Run
 
-Generated by `aglitch validate` in the run `aglitch validate --jobs 6`, with the kit's mos_tt section of cornerMOSlv.lib and the kit's SPICE netlist of the cells.
+Generated by `aglitch validate` in the run `aglitch validate --jobs 6`, with the kit's mos_tt section of cornerMOSlv.lib and the kit's SPICE netlist of the cells. ngspice ran 30 store runs and 240 reference runs.
