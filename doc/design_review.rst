@@ -46,7 +46,7 @@ The first review was held on the plan, before any design work. Its ten findings 
      - The whole Liberty slice costs about 6,600 runs of a second, close to an hour on two cores.
      - high
      - CI rebuilds a fixed sample held by [[rebuilt]], and signoff judges the committed slice whole.
-     - Built. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and the [[rebuilt]] check of `signoff run signoff/slice.toml` holds them to liberty/sample, whose cells the unit test liberty_sample_matches_slice holds to the committed slice. Constraint searches of a grid row start from the neighbouring row's result. .ci/run prints the time of each stage, and doc/method.md gives them for a run on two cores. In the CI run of e7a747f on two cores the sample took 1026 s and came out equal to liberty/sample to the byte, against the plan's 15 minutes for the sample and the slice's checks together. CI on two cores now passes 60 minutes, which plan:ci:two_cores holds.
+     - Built. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and the [[rebuilt]] check of `signoff run signoff/slice.toml` holds them to liberty/sample, whose cells the unit test liberty_sample_matches_slice holds to the committed slice. Constraint searches of a grid row start from the neighbouring row's result. .ci/run prints the time of each stage, and doc/method.md gives them for a run on two cores. In the CI run of e7a747f on two cores the sample took 1026 s and came out equal to liberty/sample to the byte, against the plan's 15 minutes for the sample and the slice's checks together. CI on two cores then took more than 60 minutes, and plan:ci:two_cores held it open until the run of acbf7b6 passed in 31.2 minutes (row T1).
    * - R7
      - A flop's CLK held high has no immunity curve, yet a falling glitch opens the master and its rising end captures D.
      - medium
@@ -126,7 +126,7 @@ The third review read the plan after the Liberty slice was built and looked for 
      - The CI budget counted only ngspice and compiler time, so the unit tests, the solver points and signoff's own work fell outside it, batching could not cut the Liberty sample, and the victim-left-unheated fault reran all 240 runs of the glitch bench for one row.
      - high
      - The budget is wall time under ``taskset -c 0,1`` on a fresh clone, every process counted, 50 minutes in all. A fault's row reads a bench of its own points where the whole bench is too slow. plan:ci:two_cores stays until a two-core run passes.
-     - Partly met. .ci/run prints each stage's wall time, and the fresh run of 81a4f8a under ``taskset -c 0,1`` with an empty HOME passed in 36.5 minutes against the 50 of the budget, with every row met, the signoff benches and the verdict check at 17.9 minutes against their 20 (doc/method.md gives the table). A run of the commit before it, just before on the same machine, took 44.4 minutes, with those benches at 21.7 minutes, and a later run of 669892e gave 25.3 minutes, so that row is met only on the faster runs and plan:ci:two_cores stays in signoff/pending. The unheated-victim fault reads the bench vticn_point of its own point, two ngspice runs instead of 240.
+     - Built. .ci/run prints each stage's wall time, and the fresh run of acbf7b6 under ``taskset -c 0,1`` with an empty HOME passed in 31.2 minutes against the 50 of the budget, with every row met and the signoff benches and the verdict check at 14.1 minutes against their 20 (doc/method.md gives the table). Four earlier runs had given that row 17.9 to 25.3 minutes. The reference runs of the glitch, edge and verdict benches and the playback batches now start from a state that one store run clocks in for many runs, which halved the benches' time, and plan:ci:two_cores has left signoff/pending. The unheated-victim fault reads the bench vticn_point of its own point, one store run and two reference runs instead of 240.
    * - T2
      - The verdict's 5 % marginal band hid every hot-only point, so the check of the class that the user asks about could not fail.
      - high

@@ -83,7 +83,7 @@ The solver is our own modified nodal analysis of the coupled net with the tables
 - Newton starts each step from the quadratic through the last three solutions since the last breakpoint, and from the last solution where that guess leaves a table.
 - The step loop allocates nothing.
 
-reports/performance.md times one point at 4.38 ms on one core, against 62.4 ms before this design and 2.54 s for one ngspice run of the same net, so the solver is 580 times faster than ngspice. The goal of 1000 times is not met, and it stands in signoff/pending as plan:solver:speed_ratio. The whole table set of 17,250 points took 20 s on four cores (`aglitch predict --jobs 4`). The peaks and widths at the fixed points are the same as before to 0.1 µV and 0.1 fs.
+reports/performance.md times one point at 4.38 ms on one core, against 62.4 ms before this design and 2.54 s for one ngspice run of the same net, so the solver was 580 times faster than ngspice. Since the reference decks start from a stored state, one ngspice run of the benchmark's point takes 1.24 s, and in the same benchmark run of acbf7b6 the solver took 7.33 ms a point, 169 times less. The goal of 1000 times is not met, and it stands in signoff/pending as plan:solver:speed_ratio. The whole table set of 17,250 points took 20 s on four cores (`aglitch predict --jobs 4`). The peaks and widths at the fixed points are the same as before to 0.1 µV and 0.1 fs.
 
 ## Glitch metrics and tables
 
@@ -455,24 +455,26 @@ The edge fault is caught at fixed points, where ngspice gives held-low and held-
 
 .ci/run installs the packages it uses, checks ngspice 45, sta, yosys, Icarus Verilog, signoff and the kit, builds, characterises all five victim cells afresh, runs the unit tests by the README's command, predicts the 30 tables, rebuilds the noise immunity sample and the Liberty sample, and runs `signoff run signoff/aglitch.toml` and `signoff run signoff/slice.toml` whole. The unit tests of the glitch model read the tables that the characterisation stage has just written (AGLITCH_CHARACTERISED), where a run of the README's command alone characterises them itself. CI fails when signoff fails or when signoff/pending holds a row of a spec gate, and it prints signoff/pending and the time of each stage.
 
-A run of .ci/run on a fresh clone of 81a4f8a with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise quiet machine, passed in 36.5 minutes, with SIGNOFF PASS from both configurations. Its stage times stand below beside the budget of the architecture's CI table. The noise immunity and Liberty samples ran at once, so their times share one row, and signoff runs the verdict check among the other benches, so the two share one row too.
+A run of .ci/run on a fresh clone of acbf7b6 with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise quiet machine, passed in 31.2 minutes, with SIGNOFF PASS from both configurations. Its stage times stand below beside the budget of the architecture's CI table. The noise immunity and Liberty samples ran at once, so their times share one row, and signoff runs the verdict check among the other benches, so the two share one row too.
 
 | stage | time | budget |
 |---|---|---|
-| packages, tool checks and build, ccache empty | 327 s | |
-| unit tests, 507, on the tables of the characterisation stage | 86 s | |
-| packages, build and unit tests together | 6.9 min | 8 min |
-| glitch characterisation, 151 runs | 76 s | |
-| glitch tables, 17,250 points | 56 s | |
-| glitch characterisation and tables together | 2.2 min | 3 min |
-| noise immunity sample (one row) and Liberty sample (sg13g2_dfrbp_1 and sg13g2_buf_8) | 3.8 min | 7 min |
-| signoff benches of signoff/aglitch.toml with the verdict check (52 spec items) | 17.9 min | 17 min and 3 min |
-| planted faults of signoff/aglitch.toml (6 of 6) | 3.5 min | 8 min, with the slice's fault |
-| `signoff run signoff/slice.toml` with the timed path, its fault included (34 s) | 2.2 min | 4 min |
-| whole run | 36.5 min | 50 min |
+| packages, tool checks and build, ccache empty | 260 s | |
+| unit tests, 523, on the tables of the characterisation stage, and the listed miss run apart | 83 s | |
+| packages, build and unit tests together | 5.7 min | 8 min |
+| glitch characterisation, 151 runs | 66 s | |
+| glitch tables, 17,250 points | 59 s | |
+| glitch characterisation and tables together | 2.1 min | 3 min |
+| noise immunity sample (one row) and Liberty sample (sg13g2_dfrbp_1 and sg13g2_buf_8) | 3.5 min | 7 min |
+| signoff benches of signoff/aglitch.toml with the verdict check (52 spec items) | 14.1 min | 17 min and 3 min |
+| planted faults of signoff/aglitch.toml (6 of 6) | 3.0 min | 8 min, with the slice's fault |
+| `signoff run signoff/slice.toml` with the timed path, its fault included (44 s) | 2.7 min | 4 min |
+| whole run | 31.2 min | 50 min |
 
-The margin of the benches is thin, and two later runs of notes-only commits gave 19.2 minutes (7bac536) and 25.3 minutes (669892e) for the same row, so plan:ci:two_cores stays in signoff/pending. The same code one commit earlier, 092fcff, whose commit after it changed only these notes, took 44.4 minutes in the run of the same kind just before it, with the benches and the verdict check at 21.7 minutes, the planted faults at 5.0 and the samples at 5.3. The machine's speed moves that much between runs. In that run the five playback benches reported 23.3 minutes between them, each on its two workers beside another bench, and the verdict check's 70 ngspice runs 204.8 s, against 180.2 s in the run above.
+Inside the benches row, signoff ran two benches at a time. The glitch bench took 402 s, the five playback benches 969 s between them, the edge bench 65 s and the verdict check 57 s, each beside another bench.
 
-Earlier runs of .ci/run on two cores took 34 minutes before the Liberty slice and 90 minutes with it (the run of 55463f3: build 372 s, Liberty sample 340 s, signoff benches 54 minutes with single-deck playback and the reference runs at a 2 ps step, planted faults 700 s). The changes between that run and the one above were playback in batches, the reference step of 5 ps and a stop 1.5 ns after the event, 3000 solver steps, tests and the command line compiled at -O1, the samples run at once, and planted builds at the depth of build/, whose compiles ccache now serves.
+The benches row was the one that two-core runs had missed before the reference runs and the playback batches started from a stored state. Four fresh runs of the same kind, of commits between 092fcff and 669892e, gave 21.7, 17.9, 19.2 and 25.3 minutes for it, since the machine's speed moves that much between runs. In the run of 669892e the same benches took 2,880 s between them against 1,506 s here, so the row now has room for a run about 40 % slower than this one.
+
+Earlier runs of .ci/run on two cores took 34 minutes before the Liberty slice and 90 minutes with it (the run of 55463f3: build 372 s, Liberty sample 340 s, signoff benches 54 minutes with single-deck playback and the reference runs at a 2 ps step, planted faults 700 s). The changes between that run and the one above were playback in batches, the reference step of 5 ps and a stop 1.5 ns after the event, 3000 solver steps, tests and the command line compiled at -O1, the samples run at once, planted builds at the depth of build/, whose compiles ccache now serves, and reference runs and playback batches that start from a stored state.
 
 

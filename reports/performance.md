@@ -26,6 +26,17 @@ The point is the benchmark's own, sg13g2_dfrbp_1 held low driving its D pin at s
 
 The solver is 14 times faster than before and 580 times faster than the ngspice run. This machine is shared, and over the day's runs the medians of this benchmark ranged from 4.4 to 4.8 ms and those of the previous solver from 62 to 74 ms. The goal of 5 ms a point is met. The goal of 1000 times ngspice is not, since the reference run takes 2.5 s here and 1000 times would need 2.5 ms a point. Most of what remains is the two table evaluations and the two linear products of each step, and one product with the 22 by 22 interior inverse.
 
+## After the reference decks started from a stored state
+
+The glitch reference decks now start from the operating point at a state that a store run of their group clocks in once, so an ngspice run of the benchmark's point no longer plays the history before its event (doc/method.md, "Validation against ngspice"). The benchmark runs the store once outside its timed runs. In the run below, on a machine that gave slower times than the run above for the same solver, one point took these times.
+
+| run | time | Newton iterations | peak at the receiver |
+|---|---|---|---|
+| solver, config/aglitch.toml and build/characterise | 7.33 ms | 3260 | 537.611 mV |
+| ngspice from the stored state, store run not counted | 1.239 s | | 538.554 mV |
+
+The solver is 169 times faster than that ngspice run, and the table set of 17,250 points took 112.9 s on one core, 189 times less than one such run a point. The goal of 1000 times is further off than before, since the reference run became cheaper than the solver did.
+
 ## The table set
 
 CI predicts 30 tables (five victim cells, three receiver pins, two polarities). Each holds 5 slews by 23 pairs of L and Lc with Lc ≤ L, at 5 temperatures, so 575 points, and the set holds 17,250 points. We time every point of the two baseline tables (1150 points) on one thread and scale by the count.
@@ -49,6 +60,7 @@ Over the whole grid of both baseline tables, all 1150 peaks and widths are the s
 | numbers | command |
 |---|---|
 | one point, table set per point, ngspice, ratios | `taskset -c 7 build/solver/bin/aglitch_benchmark --config=build/baseline/config.toml --tables=build/baseline/tables --set=config/aglitch.toml --benchmark_repetitions=5` |
+| the same from the stored state, at acbf7b6 | `taskset -c 7 build/bin/aglitch_benchmark --benchmark_repetitions=5`, with config/aglitch.toml and build/characterise |
 | solver of commit f7a5e99 | its own bench/solver_benchmark.cpp built from that commit, `taskset -c 7 aglitch_benchmark --benchmark_repetitions=5 --benchmark_filter=solver_point`, with the baseline configuration and tables in place of config/aglitch.toml and build/characterise |
 | table set per point, before and now | `taskset -c 7 aglitch predict --config build/baseline/config.toml --tables build/baseline/tables --jobs 1`, the previous binary (87.0 s) and this one (4.92 s), one run each |
 | fixed points | build/baseline/src/peaks.cpp linked against each core library, on the same configuration and tables |
