@@ -1151,9 +1151,9 @@ TEST(Reference, ReceiverHoldsItsStoredStateOnEveryPin)
         points.push_back({"sg13g2_dlhq_1", pin, Polarity::held_high, 300.0, 1000.0, 300.0, 125.0});
     for (const Point& point : points)
         references.push_back({&config, point, folder / point.pin});
-    const ReferenceOutcomes done = run_references(sources, "decks", references, folder, 2);
+    const StoredRunOutcomes done = run_references(sources, "decks", references, folder, 2);
     EXPECT_EQ(done.store_runs, 3);
-    EXPECT_EQ(done.reference_runs, 3);
+    EXPECT_EQ(done.runs, 3);
     for (std::size_t k = 0; k < points.size(); ++k) {
         const double stored = points[k].pin == config.receiver_state.data ? config.kit.vdd : 0.0;
         EXPECT_NEAR(done.outcomes[k].values.at("stored_before"), stored, 1e-3) << points[k].pin;

@@ -124,7 +124,7 @@ int run_verdict_check(const std::vector<std::string>& arguments)
     }
 
     // NGSPICE
-    const verdict::CheckOutcomes done = verdict::run_checks(config, sources, decks, runs_to_check, runs, values["jobs"].as<int>());
+    const glitch::StoredRunOutcomes done = verdict::run_checks(config, sources, decks, runs_to_check, runs, values["jobs"].as<int>());
     const std::vector<spice::Outcome>& outcomes = done.outcomes;
     for (std::size_t k = 0; k < checked.size(); ++k) {
         for (int side = 0; side < 2; ++side) {
@@ -142,12 +142,12 @@ int run_verdict_check(const std::vector<std::string>& arguments)
     if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && *corner)
         run += ", as a signoff bench at the corner " + std::string(corner);
     write_atomically(values["report"].as<std::string>(),
-                     verdict::check_report(config, checked, run, done.store_runs, done.check_runs, seconds));
+                     verdict::check_report(config, checked, run, done.store_runs, done.runs, seconds));
     std::cout << "verdict_disagreements = " << verdict::disagreements(checked) << "\n";
     std::cout << "verdict_check_points = " << checked.size() << "\n";
     for (std::size_t k = 0; k < checked.size(); ++k)
         std::cout << verdict::point_line(checked[k], k + 1) << "\n";
-    std::cerr << "aglitch verdict --check: " << done.store_runs << " store runs and " << done.check_runs << " check runs of ngspice in "
+    std::cerr << "aglitch verdict --check: " << done.store_runs << " store runs and " << done.runs << " check runs of ngspice in "
               << fixed(seconds, 1) << " s, wrote "
               << values["report"].as<std::string>() << "\n";
     return 0;

@@ -526,7 +526,38 @@ spice::Run reference_run(const Config& config, const ReferenceSources& sources, 
     return run;
 }
 
-ReferenceOutcomes run_references(const ReferenceSources& sources, const std::string& decks_folder, const std::vector<ReferencePoint>& points,
+StoredRunOutcomes run_from_stores(const spice::Kit& kit, const StoredRunSteps& steps, const std::filesystem::path& step_folder, int jobs)
+{
+    if (steps.groups.empty())
+        throw std::invalid_argument("a step of runs from stored states holds no run");
+
+    // STORE RUNS
+    std::vector<spice::Run> stores;
+    std::vector<std::size_t> firsts;
+    std::set<std::string> seen;
+    for (std::size_t k = 0; k < steps.groups.size(); ++k) {
+        if (!seen.insert(steps.groups[k]).second)
+            continue;
+        firsts.push_back(k);
+        stores.push_back(steps.store(k));
+    }
+    const std::vector<spice::Outcome> stored = spice::execute(kit, step_folder, stores, jobs);
+    std::map<std::string, StoredState> states;
+    for (std::size_t n = 0; n < firsts.size(); ++n)
+        states[steps.groups[firsts[n]]] = steps.state(firsts[n], stored[n]);
+
+    // RUNS FROM THE STORED STATES
+    std::vector<spice::Run> runs;
+    for (std::size_t k = 0; k < steps.groups.size(); ++k)
+        runs.push_back(steps.run(k, states));
+    StoredRunOutcomes result;
+    result.outcomes = spice::execute(kit, step_folder, runs, jobs);
+    result.store_runs = static_cast<int>(stores.size());
+    result.runs = static_cast<int>(runs.size());
+    return result;
+}
+
+StoredRunOutcomes run_references(const ReferenceSources& sources, const std::string& decks_folder, const std::vector<ReferencePoint>& points,
                                  const std::filesystem::path& step_folder, int jobs)
 {
     if (points.empty())
@@ -534,32 +565,19 @@ ReferenceOutcomes run_references(const ReferenceSources& sources, const std::str
     for (const ReferencePoint& entry : points)
         if (!entry.config)
             throw std::invalid_argument("the reference point " + describe(entry.point) + " has no configuration");
-    const spice::Kit kit = spice::Kit::from_environment(points.front().config->kit.name);
 
-    // STORE RUNS
-    std::vector<spice::Run> stores;
-    std::vector<const ReferencePoint*> firsts;
-    std::set<std::string> groups;
-    for (const ReferencePoint& entry : points) {
-        if (!groups.insert(store_group(*entry.config, entry.point)).second)
-            continue;
-        firsts.push_back(&entry);
-        stores.push_back(store_run(*entry.config, sources, decks_folder, entry.point, step_folder / store_name(*entry.config, entry.point)));
-    }
-    const std::vector<spice::Outcome> stored = spice::execute(kit, step_folder, stores, jobs);
-    std::map<std::string, StoredState> states;
-    for (std::size_t k = 0; k < firsts.size(); ++k)
-        states[store_group(*firsts[k]->config, firsts[k]->point)] = stored_state(*firsts[k]->config, sources, firsts[k]->point, stored[k]);
-
-    // REFERENCE RUNS
-    std::vector<spice::Run> runs;
+    StoredRunSteps steps;
     for (const ReferencePoint& entry : points)
-        runs.push_back(reference_run(*entry.config, sources, decks_folder, entry.point, states, entry.folder));
-    ReferenceOutcomes result;
-    result.outcomes = spice::execute(kit, step_folder, runs, jobs);
-    result.store_runs = static_cast<int>(stores.size());
-    result.reference_runs = static_cast<int>(runs.size());
-    return result;
+        steps.groups.push_back(store_group(*entry.config, entry.point));
+    steps.store = [&](std::size_t k) {
+        const ReferencePoint& entry = points[k];
+        return store_run(*entry.config, sources, decks_folder, entry.point, step_folder / store_name(*entry.config, entry.point));
+    };
+    steps.state = [&](std::size_t k, const spice::Outcome& outcome) { return stored_state(*points[k].config, sources, points[k].point, outcome); };
+    steps.run = [&](std::size_t k, const std::map<std::string, StoredState>& states) {
+        return reference_run(*points[k].config, sources, decks_folder, points[k].point, states, points[k].folder);
+    };
+    return run_from_stores(spice::Kit::from_environment(points.front().config->kit.name), steps, step_folder, jobs);
 }
 
 Waveform read_waveform(const std::filesystem::path& file)

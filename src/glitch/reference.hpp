@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -8,6 +9,7 @@
 
 #include "config/config.hpp"
 #include "glitch/model.hpp"
+#include "spice/kit.hpp"
 #include "spice/run.hpp"
 #include "wire/network.hpp"
 
@@ -170,15 +172,29 @@ struct ReferencePoint {
     std::filesystem::path folder;
 };
 
-struct ReferenceOutcomes {
+// Runs that start from stored states, with the outcomes in the order of the runs
+struct StoredRunOutcomes {
     std::vector<spice::Outcome> outcomes;
     int store_runs = 0;
-    int reference_runs = 0;
+    int runs = 0;
 };
 
-// The store run of each group first, then every point's deck from its group's stored state, each deck written before
-// any point runs. Outcomes are in the order of the points.
-ReferenceOutcomes run_references(const ReferenceSources& sources, const std::string& decks_folder, const std::vector<ReferencePoint>& points,
+// The runs of a step that share stored states: the group of each run, the store run of the group whose first run is k,
+// the state that a finished store leaves, and run k from the states of every group
+struct StoredRunSteps {
+    std::vector<std::string> groups;
+    std::function<spice::Run(std::size_t)> store;
+    std::function<StoredState(std::size_t, const spice::Outcome&)> state;
+    std::function<spice::Run(std::size_t, const std::map<std::string, StoredState>&)> run;
+};
+
+// The store run of each group first, named by the group's first run, then every run from its group's stored state,
+// each deck written before any run starts
+StoredRunOutcomes run_from_stores(const spice::Kit& kit, const StoredRunSteps& steps, const std::filesystem::path& step_folder, int jobs);
+
+// The store run of each group first, then every point's deck from its group's stored state. Outcomes are in the order
+// of the points.
+StoredRunOutcomes run_references(const ReferenceSources& sources, const std::string& decks_folder, const std::vector<ReferencePoint>& points,
                                  const std::filesystem::path& step_folder, int jobs);
 
 struct Waveform {

@@ -402,14 +402,14 @@ ComparisonRuns compare(const ValidationRequest& request)
             references.push_back({&config, hot ? point : ambient(point), request.runs / name.str()});
         }
     }
-    const ReferenceOutcomes done = run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
+    const StoredRunOutcomes done = run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
 
     for (std::size_t k = 0; k < comparisons.size(); ++k) {
         Comparison& comparison = comparisons[k];
         comparison.reference_hot = reference_glitch(config, comparison.point, done.outcomes[2 * k]);
         comparison.reference_cold = reference_glitch(config, ambient(comparison.point), done.outcomes[2 * k + 1]);
     }
-    return {comparisons, done.store_runs, done.reference_runs};
+    return {comparisons, done.store_runs, done.runs};
 }
 
 }

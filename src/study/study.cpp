@@ -450,7 +450,7 @@ glitch::ComparisonRuns check_cases(const Config& config, const PaperTable& paper
             references.push_back({&configs[k], point, folder});
         }
     }
-    const glitch::ReferenceOutcomes done = glitch::run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
+    const glitch::StoredRunOutcomes done = glitch::run_references(request.sources, request.decks.string(), references, request.runs, request.jobs);
     const std::vector<spice::Outcome>& outcomes = done.outcomes;
 
     std::vector<glitch::Comparison> comparisons;
@@ -465,7 +465,7 @@ glitch::ComparisonRuns check_cases(const Config& config, const PaperTable& paper
         comparison.reference_cold = glitch::reference_glitch(configs[k], case_point(config, item, paper.cool_c), outcomes[2 * k + 1]);
         comparisons.push_back(comparison);
     }
-    return {comparisons, done.store_runs, done.reference_runs};
+    return {comparisons, done.store_runs, done.runs};
 }
 
 }

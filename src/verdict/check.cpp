@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -463,40 +462,24 @@ spice::Run check_run(const Config& config, const glitch::ReferenceSources& sourc
     return run;
 }
 
-CheckOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
-                         const std::vector<PlannedRun>& runs, const std::filesystem::path& step_folder, int jobs)
+glitch::StoredRunOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+                                     const std::vector<PlannedRun>& runs, const std::filesystem::path& step_folder, int jobs)
 {
     if (runs.empty())
         throw std::invalid_argument("the verdict check holds no run");
-    const spice::Kit kit = spice::Kit::from_environment(config.kit.name);
 
-    // STORE RUNS
-    std::vector<spice::Run> stores;
-    std::vector<const PlannedRun*> firsts;
-    std::set<std::string> groups;
-    for (const PlannedRun& planned : runs) {
-        if (!groups.insert(store_group(config, planned.point, planned.setup)).second)
-            continue;
-        firsts.push_back(&planned);
-        stores.push_back(store_run(config, sources, decks_folder, planned.point, planned.setup,
-                                   step_folder / store_name(config, planned.point, planned.setup)));
-    }
-    const std::vector<spice::Outcome> stored = spice::execute(kit, step_folder, stores, jobs);
-    std::map<std::string, glitch::StoredState> states;
-    for (std::size_t k = 0; k < firsts.size(); ++k) {
-        const PlannedRun& first = *firsts[k];
-        states[store_group(config, first.point, first.setup)] = stored_state(config, sources, first.point, first.setup, stored[k]);
-    }
-
-    // CHECK RUNS
-    std::vector<spice::Run> decks;
+    glitch::StoredRunSteps steps;
     for (const PlannedRun& planned : runs)
-        decks.push_back(check_run(config, sources, decks_folder, planned.point, planned.setup, states, planned.folder));
-    CheckOutcomes result;
-    result.outcomes = spice::execute(kit, step_folder, decks, jobs);
-    result.store_runs = static_cast<int>(stores.size());
-    result.check_runs = static_cast<int>(decks.size());
-    return result;
+        steps.groups.push_back(store_group(config, planned.point, planned.setup));
+    steps.store = [&](std::size_t k) {
+        const PlannedRun& planned = runs[k];
+        return store_run(config, sources, decks_folder, planned.point, planned.setup, step_folder / store_name(config, planned.point, planned.setup));
+    };
+    steps.state = [&](std::size_t k, const spice::Outcome& outcome) { return stored_state(config, sources, runs[k].point, runs[k].setup, outcome); };
+    steps.run = [&](std::size_t k, const std::map<std::string, glitch::StoredState>& states) {
+        return check_run(config, sources, decks_folder, runs[k].point, runs[k].setup, states, runs[k].folder);
+    };
+    return glitch::run_from_stores(spice::Kit::from_environment(config.kit.name), steps, step_folder, jobs);
 }
 
 // RESULT OF A RUN

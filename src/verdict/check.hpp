@@ -78,15 +78,7 @@ struct PlannedRun {
     std::filesystem::path folder;
 };
 
-struct CheckOutcomes {
-    std::vector<spice::Outcome> outcomes;
-    int store_runs = 0;
-    int check_runs = 0;
-};
-
-// The store run of each history first, named by the first run that shares it, and then every check run from its
-// stored state, each deck written before any check runs. Outcomes are in the order of the runs.
-CheckOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
+glitch::StoredRunOutcomes run_checks(const Config& config, const glitch::ReferenceSources& sources, const std::string& decks_folder,
                          const std::vector<PlannedRun>& runs, const std::filesystem::path& step_folder, int jobs);
 
 struct StateResult {
