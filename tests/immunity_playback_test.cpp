@@ -296,13 +296,16 @@ TEST(ImmunityStore, SourcesHoldTheirLevelAtTheStartAndLaterPointsMoveByTheLead)
     EXPECT_NEAR(moved.excursion_to_s, 2.5e-9 - shift, 1e-21);
     EXPECT_NEAR(moved.judged_s, 3.08e-9 - shift, 1e-21);
 
-    // a level between two points of an edge that spans the start
+    // an edge that spans the start holds its level there until the lead, and the rest of the edge follows
     Stimulus spanning = drive;
     spanning.sources["D"] = {{0, 0}, {0.95e-9, 0}, {1.05e-9, 1.2}};
     const Points data = from_stored_state(spanning, 100e-12).sources.at("D");
-    ASSERT_EQ(data.size(), 2u);
+    ASSERT_EQ(data.size(), 3u);
     EXPECT_NEAR(data[0].second, 0.6, 1e-12);
-    EXPECT_NEAR(data[1].first, 150e-12, 1e-21);
+    EXPECT_NEAR(data[1].first, 100e-12, 1e-21);
+    EXPECT_NEAR(data[1].second, 0.6, 1e-12);
+    EXPECT_NEAR(data[2].first, 150e-12, 1e-21);
+    EXPECT_EQ(data[2].second, 1.2);
 }
 
 TEST(ImmunityStore, BatchStopsMoveWithTheGlitch)

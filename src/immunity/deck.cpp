@@ -97,20 +97,25 @@ std::string pwl_vector(const Points& points)
 
 std::string suffixed(const std::string& name, std::size_t glitch) { return name + "_" + std::to_string(glitch); }
 
-double level_at(const Points& points, double time)
+glitch::Wave wave_of(const Points& points)
 {
-    if (time <= points.front().first)
-        return points.front().second;
-    for (std::size_t k = 1; k < points.size(); ++k) {
-        const auto& [from, low] = points[k - 1];
-        const auto& [to, high] = points[k];
-        if (time == to)
-            return high;
-        if (time < to)
-            return low + (high - low) * (time - from) / (to - from);
+    glitch::Wave wave;
+    for (const auto& [time, volts] : points) {
+        wave.time.push_back(time);
+        wave.volts.push_back(volts);
     }
-    return points.back().second;
+    return wave;
 }
+
+Points points_of(const glitch::Wave& wave)
+{
+    Points points;
+    for (std::size_t k = 0; k < wave.time.size(); ++k)
+        points.push_back({wave.time[k], wave.volts[k]});
+    return points;
+}
+
+double level_at(const Points& points, double time) { return glitch::level_at(wave_of(points), time); }
 
 // The points that the store run plays, up to the glitch's start
 Points history(const Points& points, double start)
@@ -332,13 +337,9 @@ Stimulus from_stored_state(const Stimulus& stimulus, double lead_s)
         throw std::logic_error("a lead of " + spice::number(lead_s * 1e12) + " ps does not fit before a glitch at " +
                                spice::number(start * 1e12) + " ps");
     Stimulus result = stimulus;
-    for (auto& [pin, points] : result.sources) {
-        Points moved = {{0, level_at(points, start)}};
-        for (const auto& [time, volts] : points)
-            if (time >= start)
-                moved.push_back({time - shift, volts});
-        points = moved;
-    }
+    const glitch::Timeline timeline{start, lead_s};
+    for (auto& [pin, points] : result.sources)
+        points = points_of(timeline.placed(wave_of(points)));
     result.glitch_start_s -= shift;
     result.excursion_from_s -= shift;
     result.excursion_to_s -= shift;
