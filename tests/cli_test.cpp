@@ -144,6 +144,17 @@ TEST(Jobs, LibertyRefusesBelowOne)
     expect_jobs_refused("liberty", "liberty --cells sg13g2_buf_8 --out WRITTEN/slice.lib --summary WRITTEN/summary.md --runs WRITTEN/runs");
 }
 
+TEST(LibertyPoints, MissingSliceFailsBeforeAnyRun)
+{
+    const fs::path folder = scratch("liberty_points_missing");
+    const Command command = aglitch_command(folder, "liberty --points --out WRITTEN/missing.lib --report WRITTEN/points.md --runs WRITTEN/runs");
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("missing.lib"), std::string::npos) << command.errors;
+    EXPECT_EQ(command.output, "");
+    EXPECT_FALSE(fs::exists(folder / "ngspice_ran"));
+    EXPECT_FALSE(fs::exists(folder / "written/points.md"));
+}
+
 TEST(Jobs, StudyRefusesBelowOne)
 {
     for (const std::string mode : {"", "--check "})

@@ -280,6 +280,35 @@ TEST(Config, LibertySliceOfTheProjectConfiguration)
     EXPECT_THROW(slice.loads_pf("sg13g2_inv_2"), ConfigError);
 }
 
+TEST(Config, LibertyPointsOfTheProjectConfiguration)
+{
+    const LibertySettings& slice = load_config("config/aglitch.toml").liberty;
+    ASSERT_EQ(slice.points.size(), 3u);
+    const LibertyPoint& point = slice.points.at("dlhq_1_gate_to_q_rise");
+    EXPECT_EQ(point.cell, "sg13g2_dlhq_1");
+    EXPECT_EQ(point.related_pin, "GATE");
+    EXPECT_EQ(point.pin, "Q");
+    EXPECT_TRUE(point.rises);
+    EXPECT_TRUE(point.when.empty());
+    EXPECT_DOUBLE_EQ(point.slew_ps, 80.0);
+    EXPECT_DOUBLE_EQ(point.load_ff, 4.7375);
+    EXPECT_DOUBLE_EQ(slice.point_step_ps, 1.0);
+    EXPECT_DOUBLE_EQ(slice.point_converged_ps, 0.05);
+}
+
+TEST(Config, LibertyPointOfACellOutsideTheSliceFails)
+{
+    EXPECT_EQ(failure(changed("point_cell", "cell = \"sg13g2_buf_8\"", "cell = \"sg13g2_buf_16\"")),
+              "configuration [liberty.point.buf_8_a_to_x_rise] names the cell sg13g2_buf_16, which is not in [liberty] cells");
+}
+
+TEST(Config, LibertyPointEdgeOtherThanRiseOrFallFails)
+{
+    const std::string table = "[liberty.point.buf_8_a_to_x_rise]\ncell = \"sg13g2_buf_8\"\nrelated_pin = \"A\"\npin = \"X\"";
+    EXPECT_EQ(failure(changed("point_edge", table + "\nedge = \"rise\"", table + "\nedge = \"rising\"")),
+              "configuration [liberty.point.buf_8_a_to_x_rise] edge must be \"rise\" or \"fall\", the output's edge");
+}
+
 TEST(Config, LoadSharesNotStartingAtZeroFail)
 {
     EXPECT_EQ(failure(changed("shares_start", "load_shares = [0.0, 0.05, 0.15, 0.35, 0.65, 1.0]",

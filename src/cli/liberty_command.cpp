@@ -1,4 +1,7 @@
 #include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
 #include <iostream>
 #include <mutex>
 #include <sstream>
@@ -12,7 +15,9 @@
 #include "glitch/parallel.hpp"
 #include "liberty/characterise.hpp"
 #include "liberty/header.hpp"
+#include "liberty/points.hpp"
 #include "liberty/reader.hpp"
+#include "liberty/timed_path.hpp"
 #include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "spice/kit.hpp"
@@ -24,6 +29,105 @@ namespace {
 
 namespace options = boost::program_options;
 namespace fs = std::filesystem;
+
+std::string full(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+// POINTS AGAINST THE SLICE
+// Each point runs at point_step_ps and at half of it, and the finer run is judged
+int check_points(const Config& config, const liberty::SliceRequest& request, const liberty::Grids& grids, const fs::path& library_file,
+                 const fs::path& report, const std::string& command)
+{
+    const LibertySettings& settings = config.liberty;
+    if (settings.points.empty())
+        throw ConfigError("the configuration has no [liberty.point]");
+    const liberty::Library library = liberty::read_library_file(library_file);
+    const double step_s = settings.point_step_ps * 1e-12;
+    const auto started = std::chrono::steady_clock::now();
+
+    // NGSPICE
+    std::map<std::string, std::vector<std::string>> names_of_cell;
+    for (const auto& [name, point] : settings.points)
+        names_of_cell[point.cell].push_back(name);
+    std::map<std::string, std::pair<liberty::PointSample, liberty::PointSample>> samples;
+    std::map<std::string, liberty::ArcPoint> arc_points;
+    int runs = 0;
+    for (const auto& [cell, names] : names_of_cell) {
+        const auto grid = grids.find(cell);
+        if (grid == grids.end())
+            throw ConfigError("the grid file " + settings.grid + " has no " + cell);
+        std::vector<liberty::ArcPoint> points;
+        for (const std::string& name : names) {
+            const LibertyPoint& point = settings.points.at(name);
+            liberty::ArcPoint arc{point.related_pin, point.pin, point.rises, point.when, point.slew_ps * 1e-12, point.load_ff * 1e-15, step_s};
+            arc_points[name] = arc;
+            points.push_back(arc);
+            arc.max_step_s = step_s / 2;
+            points.push_back(arc);
+        }
+        liberty::SliceRequest cell_request = request;
+        cell_request.grid = &grid->second;
+        const std::vector<liberty::PointSample> found = liberty::run_points(cell_request, cell, points);
+        runs += static_cast<int>(found.size());
+        for (std::size_t k = 0; k < names.size(); ++k)
+            samples[names[k]] = {found[2 * k], found[2 * k + 1]};
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+    // JUDGED AGAINST THE TABLES
+    std::ostringstream table;
+    std::ostringstream figures;
+    for (const auto& [name, pair] : samples) {
+        const LibertyPoint& point = settings.points.at(name);
+        const liberty::ArcPoint& arc = arc_points.at(name);
+        const auto& [coarse, fine] = pair;
+        for (bool slew : {false, true}) {
+            const std::string what = slew ? "slew" : "delay";
+            const double coarse_s = slew ? coarse.slew_s : coarse.delay_s;
+            const double fine_s = slew ? fine.slew_s : fine.delay_s;
+            liberty::check_converged("the " + what + " of the point " + name, coarse_s, fine_s, settings.point_converged_ps * 1e-12);
+            const double table_s = liberty::table_value(library, point.cell, arc, slew);
+            const double ratio = liberty::error_to_bound(table_s, fine_s, settings.refinement_share, settings.refinement_floor_ps * 1e-12);
+            const double bound_s = std::max(settings.refinement_share * fine_s, settings.refinement_floor_ps * 1e-12);
+            table << "| " << point.cell << " | " << point.related_pin << " to " << point.pin << (point.rises ? " rise" : " fall")
+                  << (point.when.empty() ? "" : " when " + point.when) << " | " << what << " | " << full(point.slew_ps) << " | "
+                  << full(point.load_ff) << " | " << fixed(coarse_s * 1e12, 3) << " | " << fixed(fine_s * 1e12, 3) << " | "
+                  << fixed(table_s * 1e12, 3) << " | " << fixed((table_s - fine_s) * 1e12, 3) << " | " << fixed(bound_s * 1e12, 3) << " | "
+                  << fixed(ratio, 3) << " |\n";
+            figures << what << "_error_to_bound_" << name << " = " << fixed(ratio, 4) << "\n"
+                    << "ngspice_" << what << "_ps_" << name << " = " << fixed(fine_s * 1e12, 4) << "\n"
+                    << "table_" << what << "_ps_" << name << " = " << fixed(table_s * 1e12, 4) << "\n"
+                    << "step_change_" << what << "_ps_" << name << " = " << fixed(std::abs(coarse_s - fine_s) * 1e12, 4) << "\n";
+        }
+    }
+
+    // REPORT
+    std::ostringstream text;
+    text << "# Slice arcs between grid points\n\n"
+         << "ngspice runs each arc of [liberty.point] with the stimulus, load and measures of the slice's own arc decks, at a largest "
+            "time step of " << full(settings.point_step_ps) << " ps and of " << full(settings.point_step_ps / 2)
+         << " ps. The run stops where halving the step moves a delay or slew by " << full(settings.point_converged_ps)
+         << " ps or more. The slice's value is its table read bilinearly between grid points, and the error is judged against the "
+            "larger of " << full(100 * settings.refinement_share) << " % of the finer ngspice value and " << full(settings.refinement_floor_ps)
+         << " ps.\n\n"
+         << "| cell | arc | figure | slew (ps) | load (fF) | ngspice at " << full(settings.point_step_ps) << " ps (ps) | ngspice at "
+         << full(settings.point_step_ps / 2) << " ps (ps) | slice (ps) | slice less ngspice (ps) | bound (ps) | error over bound |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|---|\n"
+         << table.str()
+         << "\nGenerated by `" << command << "` " << checkout_commit() << " against " << library_file.string() << ".";
+    if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && *corner)
+        text << " It ran as a signoff bench at the corner " << corner << ".";
+    text << " " << runs << " ngspice runs took " << fixed(seconds, 1) << " s.\n";
+    fs::create_directories(report.parent_path().empty() ? fs::path(".") : report.parent_path());
+    write_atomically(report, text.str());
+    std::cout << figures.str();
+    std::cerr << "aglitch liberty: wrote " << report.string() << "\n";
+    return 0;
+}
 
 }
 
@@ -38,10 +142,12 @@ int run_liberty(const std::vector<std::string>& arguments)
         ("header", options::value<std::string>(), "models header of the slow corner (default: the kit's, built here)")
         ("netlist", options::value<std::string>(), "SPICE netlist of the cells (default: the kit's)")
         ("kit-liberty", options::value<std::string>(), "the kit's Liberty whose header we take (default: [liberty] kit_liberty)")
-        ("out", options::value<std::string>(), "Liberty file to write (default: [liberty] output)")
+        ("out", options::value<std::string>(), "Liberty file to write, or to read with --rewrite and --points (default: [liberty] output)")
         ("summary", options::value<std::string>()->default_value("build/liberty/summary.md"), "run summary to write")
         ("rewrite", "rewrite --out from its own tables, running nothing")
         ("refine", "choose side states and refine the grid afresh, and write them to [liberty] grid")
+        ("points", "run each arc of [liberty.point] in ngspice and judge the slice --out against it, running nothing else")
+        ("report", options::value<std::string>()->default_value("reports/liberty_points.md"), "report of --points")
         ("jobs", options::value<int>()->default_value(spice::default_jobs()), "ngspice runs at once");
     options::variables_map values;
     if (!parse_options(arguments, described, values))
@@ -103,6 +209,15 @@ int run_liberty(const std::vector<std::string>& arguments)
         if (values.count(option) && !values[option].defaulted())
             command += std::string(" --") + option + " " + values[option].as<std::string>();
     const fs::path out = values.count("out") ? fs::path(values["out"].as<std::string>()) : fs::path(settings.output);
+    if (values.count("points")) {
+        if (refine)
+            throw std::invalid_argument("--points judges the written slice and refines nothing");
+        if (values.count("header"))
+            liberty::check_corner_header(request.header, config);
+        return check_points(config, request, grids, out, values["report"].as<std::string>(), command + " --points");
+    }
+    if (!values["report"].defaulted())
+        throw std::invalid_argument("--report goes with --points");
 
     // CELLS
     const auto started = std::chrono::steady_clock::now();

@@ -745,6 +745,8 @@ Config load_config(const std::filesystem::path& file)
     if (!(slice.leakage_window_ns < slice.leakage_settle_ns))
         liberty.fail("leakage_window_ns must lie inside leakage_settle_ns");
     slice.probes_per_deck = static_cast<int>(liberty.count("probes_per_deck"));
+    slice.point_step_ps = liberty.positive("point_step_ps");
+    slice.point_converged_ps = liberty.positive("point_converged_ps");
     Section slice_cells = liberty.section("cell");
     for (const std::string& cell : slice_cells.keys()) {
         if (std::find(slice.cells.begin(), slice.cells.end(), cell) == slice.cells.end())
@@ -797,6 +799,27 @@ Config load_config(const std::filesystem::path& file)
         table.finish();
     }
     slice_cells.finish();
+    if (liberty.has("point")) {
+        Section points = liberty.section("point");
+        for (const std::string& name : points.keys()) {
+            Section table = points.section(name);
+            LibertyPoint& point = slice.points[name];
+            point.cell = table.text("cell");
+            if (std::find(slice.cells.begin(), slice.cells.end(), point.cell) == slice.cells.end())
+                table.fail("names the cell " + point.cell + ", which is not in [liberty] cells");
+            point.related_pin = table.text("related_pin");
+            point.pin = table.text("pin");
+            const std::string edge = table.text("edge");
+            if (edge != "rise" && edge != "fall")
+                table.fail("edge must be \"rise\" or \"fall\", the output's edge");
+            point.rises = edge == "rise";
+            point.when = table.has("when") ? table.text("when") : std::string();
+            point.slew_ps = table.positive("slew_ps");
+            point.load_ff = table.positive("load_ff");
+            table.finish();
+        }
+        points.finish();
+    }
     if (liberty.has("left_out")) {
         Section left_out = liberty.section("left_out");
         for (const std::string& key : left_out.keys())

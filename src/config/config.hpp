@@ -189,6 +189,18 @@ struct LibertyCellSettings {
     double largest_load_pf = 0;
 };
 
+// One arc at one slew and load that `aglitch liberty --points` runs in ngspice against the written slice. when
+// names the timing group where an arc has several.
+struct LibertyPoint {
+    std::string cell;
+    std::string related_pin;
+    std::string pin;
+    bool rises = false;
+    std::string when;
+    double slew_ps = 0;
+    double load_ff = 0;
+};
+
 struct LibertySettings {
     std::string library;
     std::string output;
@@ -228,6 +240,9 @@ struct LibertySettings {
     double leakage_window_ns = 0;
     double leakage_step_ns = 0;
     int probes_per_deck = 0;
+    double point_step_ps = 0;
+    double point_converged_ps = 0;
+    std::map<std::string, LibertyPoint> points;
     std::map<std::string, LibertyCellSettings> cell_settings;
     std::map<std::string, std::string> left_out;
 

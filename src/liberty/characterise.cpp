@@ -1242,6 +1242,86 @@ std::vector<Sequence> quiet_states(const CellModel& model, const std::string& pi
     return found;
 }
 
+Context cell_context(const SliceRequest& request, const std::string& cell, const std::string& subcircuit)
+{
+    const LibertySettings& settings = request.config.liberty;
+    return {request,
+            settings,
+            request.kit_header,
+            CellModel(cell, spice::ports(subcircuit), settings.cell_settings.at(cell)),
+            {cell, subcircuit, request.header, subcircuit, request.decks, settings.vdd},
+            spice::Kit::from_environment(request.config.kit.name),
+            0,
+            0,
+            {},
+            {}};
+}
+
+// One row for each output, related pin, timing type and output edge, with every transition that gives it
+std::vector<ArcRow> arc_rows(const CellModel& model)
+{
+    std::vector<ArcRow> rows;
+    for (const Transition& transition : model.transitions()) {
+        const std::string type = timing_type_of(model, transition);
+        auto found = std::find_if(rows.begin(), rows.end(), [&](const ArcRow& row) {
+            return row.output == transition.output && row.related == transition.related_pin && row.timing_type == type &&
+                   row.output_rises == transition.output_rises;
+        });
+        if (found == rows.end()) {
+            rows.push_back({transition.output, transition.related_pin, type, transition.output_rises, {}, {}, {}, {}});
+            found = rows.end() - 1;
+        }
+        found->candidates.push_back(transition);
+    }
+    return rows;
+}
+
+}
+
+std::vector<PointSample> run_points(const SliceRequest& request, const std::string& cell, const std::vector<ArcPoint>& points)
+{
+    if (!request.grid)
+        throw std::invalid_argument("the points of " + cell + " need the side states of the grid file");
+    const std::string subcircuit = spice::subcircuit(request.netlist, cell);
+    Context context = cell_context(request, cell, subcircuit);
+    std::vector<ArcRow> rows = arc_rows(context.model);
+    side_states_of_grid(rows, *request.grid, cell);
+    rows = split_by_side(context.model, rows);
+
+    // Probes of each kept side state
+    std::vector<Probe> probes;
+    std::vector<std::pair<std::size_t, const ArcRow*>> keys;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const ArcPoint& point = points[k];
+        std::vector<const ArcRow*> found;
+        for (const ArcRow& row : rows)
+            if (row.output == point.pin && row.related == point.related_pin && row.output_rises == point.rises && row.when == point.when)
+                found.push_back(&row);
+        const std::string named = cell + " " + point.related_pin + " to " + point.pin + (point.rises ? " rising" : " falling") +
+                                  (point.when.empty() ? "" : " when " + point.when);
+        if (found.empty())
+            throw std::invalid_argument(named + " is no arc of the slice");
+        if (found.size() > 1)
+            throw std::invalid_argument(named + " is " + std::to_string(found.size()) + " timing groups, and a point names one by its when");
+        for (const Transition& transition : found.front()->chosen) {
+            probes.push_back(arc_probe(context, *found.front(), transition, point.slew_s, point.load_f, probe_name("p", probes.size())));
+            probes.back().max_step_s = point.max_step_s;
+            keys.emplace_back(k, found.front());
+        }
+    }
+    context.run_probes(request.runs / cell, cell + " points", probes, 0);
+
+    // The slowest kept state of each point
+    std::vector<PointSample> samples(points.size());
+    std::vector<bool> filled(points.size(), false);
+    for (std::size_t p = 0; p < probes.size(); ++p) {
+        const auto& [k, row] = keys[p];
+        const Sample sample = arc_sample(context, probes[p], context.outcome_of(p), row->output_rises, points[k].load_f);
+        if (!filled[k] || sample.delay_s > samples[k].delay_s)
+            samples[k] = {sample.delay_s, sample.slew_s};
+        filled[k] = true;
+    }
+    return samples;
 }
 
 CellResult characterise_cell(const SliceRequest& request, const std::string& cell)
@@ -1249,16 +1329,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     const LibertySettings& settings = request.config.liberty;
     const LibertyCellSettings& cell_settings = settings.cell_settings.at(cell);
     const std::string subcircuit = spice::subcircuit(request.netlist, cell);
-    Context context{request,
-                    settings,
-                    request.kit_header,
-                    CellModel(cell, spice::ports(subcircuit), cell_settings),
-                    {cell, subcircuit, request.header, subcircuit, request.decks, settings.vdd},
-                    spice::Kit::from_environment(request.config.kit.name),
-                    0,
-                    0,
-                    {},
-                    {}};
+    Context context = cell_context(request, cell, subcircuit);
     const CellModel& model = context.model;
     CellResult result;
     Cell& out = result.cell;
@@ -1301,19 +1372,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
     }
 
     // ARCS
-    std::vector<ArcRow> rows;
-    for (const Transition& transition : model.transitions()) {
-        const std::string type = timing_type_of(model, transition);
-        auto found = std::find_if(rows.begin(), rows.end(), [&](const ArcRow& row) {
-            return row.output == transition.output && row.related == transition.related_pin && row.timing_type == type &&
-                   row.output_rises == transition.output_rises;
-        });
-        if (found == rows.end()) {
-            rows.push_back({transition.output, transition.related_pin, type, transition.output_rises, {}, {}, {}, {}});
-            found = rows.end() - 1;
-        }
-        found->candidates.push_back(transition);
-    }
+    std::vector<ArcRow> rows = arc_rows(model);
     std::vector<double> slews;
     std::vector<double> loads;
     if (request.grid) {

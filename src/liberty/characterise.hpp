@@ -83,6 +83,26 @@ double lef_area_um2(const std::string& lef, const std::string& cell);
 
 CellResult characterise_cell(const SliceRequest& request, const std::string& cell);
 
+// One arc at one slew and load, run at a largest time step of its own
+struct ArcPoint {
+    std::string related_pin;
+    std::string pin;
+    bool rises = false;
+    std::string when;
+    double slew_s = 0;
+    double load_f = 0;
+    double max_step_s = 0;
+};
+
+struct PointSample {
+    double delay_s = 0;
+    double slew_s = 0;
+};
+
+// Delay and slew of each point from the slowest of the side states that the request's grid keeps for its arc, with
+// the stimulus and measures of the slice's own arcs
+std::vector<PointSample> run_points(const SliceRequest& request, const std::string& cell, const std::vector<ArcPoint>& points);
+
 // Takes out of the library each table that [liberty.left_out] names, as CELL/PIN/TIMING_TYPE/rise or fall for a
 // constraint and CELL/PIN/internal_power for a pin's own energy. Unless the library was read from a file that is
 // already without them, a key of a cell in the library that matches no table is an error. Returns the keys it applied.

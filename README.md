@@ -26,6 +26,7 @@ The main job runs `aglitch wire`, `characterise`, `predict`, `validate`, `study`
 | `aglitch playback` | the written curves played back in ngspice 5 % below and above, at every grid width and between each pair |
 | `aglitch liberty` | the hot-corner Liberty slice of the five victims, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2b_1 at the kit's slow corner, 1.08 V and 125 °C, on the index grid of config/liberty_grid.toml, written as liberty/sg13g2_aglitch_slow_1p08V_125C.lib |
 | `aglitch liberty --refine` | the same, choosing the side states and refining the index grid afresh, and writing them to config/liberty_grid.toml |
+| `aglitch liberty --points` | each arc of [liberty.point] run in ngspice at a converged step and compared with the slice between its grid points, printing figures for signoff's bench arc_points, with reports/liberty_points.md |
 | `aglitch spef` | the coupled net of a given L and Lc as SPEF for OpenSTA, every resistor at 125 °C by default, as sta/coupled_net_1000_600.spef |
 | `aglitch spef --timed-path` | the timed path of each net of [timed_path] in OpenSTA and in ngspice at the slice's corner, with reports/timed_path.md |
 | `aglitch verdict` | every point of the 30 glitch tables judged safe, hot only, both or immune against the receiver's noise immunity curves at 25 and 125 °C, with the marginal band, in reports/verdict.md |

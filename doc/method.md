@@ -252,6 +252,8 @@ Each input now has one internal_power group for each state in which its edges mo
 
 The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. In the refining form each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error. The grid that results is written to config/liberty_grid.toml.
 
+`aglitch liberty --points` runs the arcs of [liberty.point] in ngspice with the stimulus, load and measures of the arc decks, at a largest step of 1 ps and again at 0.5 ps, and stops when halving the step moves a delay or slew by 0.05 ps or more. It compares the finer run with the slice's bilinear value at each point against 5 % or 2 ps, whichever is larger. The three points lie at the 80 ps slew and a light load, 4.7375 fF on sg13g2_dlhq_1 (D and GATE rising to Q rising) and 30.9875 fF on sg13g2_buf_8 (A rising to X rising), where the output edge lasts 20 to 40 ps. The bench arc_points of signoff/slice.toml runs the command from signoff's header and netlist and holds each figure, the error over that bound, to at most 1.
+
 ### Constraints
 
 Each constraint has a definition and a bound of our own.
@@ -431,7 +433,7 @@ The victim-left-unheated fault is caught by a bench of its own, vticn_point, whi
 | victim left unheated | vticn_point_dfrbp_1_d_held_low | 2.5 against 1 |
 | noise immunity heights written 10 % high | playback_misses_below_dfrbp_1 | 150 of 150 played widths against 0 |
 
-The slice has a configuration of its own, signoff/slice.toml with the locked signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
+The slice has a configuration of its own, signoff/slice.toml with the locked signoff/slice.limits.toml, because [library] cells are judged at every corner of a configuration and the locked typ corner carries no Liberty file. Its slow_hot corner (process ss, 1.08 V, 125 °C) names the committed slice, which signoff's logic, liberty, arcs and reference checks judge against ngspice and the kit's tables of that corner. The reference check holds the median error of plain netlists to 25 %. The configuration's own benches are the timed path and arc_points, which checks the slice between grid points at light loads (see Index grid). CI rebuilds sg13g2_dfrbp_1 and sg13g2_buf_8 into build/liberty_sample with `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8`, and [[rebuilt]] holds them to liberty/sample, which the same command wrote. The unit test liberty_sample_matches_slice holds each cell of liberty/sample to the same cell of the slice, so the rebuilt sample also holds the slice.
 
 | fault | caught by | value with the fault |
 |---|---|---|
