@@ -147,3 +147,23 @@ The third review read the plan after the Liberty slice was built and looked for 
      - high
      - Each iteration destroys the previous plot and prints a tag with its stimulus and the last time point reached, and the reader rejects the batch, naming the folder and the iteration, when any iteration lacks them or logs an error.
      - Built. src/spice/batch.cpp checks every batched ngspice process: each iteration prints batch_begin on both streams and ends with a tag of its stimulus and last time point, and the reader rejects the whole batch, naming the folder and the iteration, when a tag is missing or another's, a transient stops short, or an error falls inside an iteration. The tests of tests/batch_test.cpp reject a stand-in batch whose third iteration stops short, one whose third iteration lacks its tag and one that logs an error in one iteration, and a real ngspice batch whose third iteration stops short, each with the iteration named. Playback runs in such batches, with the same verdict as single decks at all 720 played widths, and the held-output, receiver pin and aggressor stage loops are tagged the same way.
+
+Later findings
+--------------
+
+Findings from runs after the third review stand here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it here
+   * - L1
+     - Light-load slews read up to 1.9 ps high at the 10 ps arc step, shared by the refining check, and three missed the bound.
+     - high
+     - 2 ps step, first load interval checked at every slew.
+     - Bench arc_points.

@@ -268,6 +268,8 @@ TEST(Config, LibertySliceOfTheProjectConfiguration)
     EXPECT_EQ(slice.cell_settings.at("sg13g2_dfrbp_1").storage, "ff");
     EXPECT_EQ(slice.cell_settings.at("sg13g2_dlhq_1").enable, "GATE");
     EXPECT_TRUE(slice.cell_settings.at("sg13g2_buf_8").storage.empty());
+    EXPECT_DOUBLE_EQ(slice.arc_step_ps, 2.0);
+    EXPECT_DOUBLE_EQ(slice.pin_step_ps, 10.0);
 
     // The share 0.35 of the way from 0.001 pF to 0.3 pF
     const std::vector<double> loads = slice.loads_pf("sg13g2_dfrbp_1");

@@ -138,6 +138,20 @@ TEST(LibertyPoints, GarbledOrMissingLibraryFails)
     EXPECT_ANY_THROW(read_library_file(scratch("missing") / "slice.lib"));
 }
 
+// SLOWEST SIDE STATE
+
+TEST(LibertyPoints, SlowestSideStateInEitherOrderKeepsItsOwnSlew)
+{
+    const PointSample faster{100e-12, 30e-12};
+    const PointSample slower{120e-12, 20e-12};
+    for (const std::vector<PointSample>& samples : {std::vector<PointSample>{faster, slower}, std::vector<PointSample>{slower, faster}}) {
+        const PointSample chosen = slowest_sample(samples);
+        EXPECT_DOUBLE_EQ(chosen.delay_s, 120e-12);
+        EXPECT_DOUBLE_EQ(chosen.slew_s, 20e-12);
+    }
+    EXPECT_NE(failure_of([] { slowest_sample({}); }).find("no side state"), std::string::npos);
+}
+
 // ERROR OVER THE BOUND
 
 TEST(LibertyPoints, FivePercentBoundAboveTheFloor)

@@ -400,6 +400,41 @@ TEST(LibertyRefinement, NearMissInOneLoadIntervalAddsNothing)
     EXPECT_TRUE(found.misses.empty());
 }
 
+TEST(LibertyRefinement, FirstLoadIntervalIsCheckedAtEverySlew)
+{
+    // Six slews, as the slice's first grid has, so that the second and fifth are neither first, middle nor last
+    const std::vector<double> slews = {18.6e-12, 80e-12, 250e-12, 600e-12, 1300e-12, 2507.4e-12};
+    const std::vector<double> loads = {1e-15, 15.95e-15, 45.85e-15, 105.65e-15, 195.35e-15, 300e-15};
+    const std::set<std::pair<double, double>> points = check_points(slews, loads);
+    const double first_middle = (loads[0] + loads[1]) / 2;
+    for (double slew : slews)
+        EXPECT_TRUE(points.count({slew, first_middle})) << "slew " << slew * 1e12 << " ps";
+    const double second_middle = (loads[1] + loads[2]) / 2;
+    EXPECT_FALSE(points.count({slews[1], second_middle}));
+    EXPECT_FALSE(points.count({slews[4], second_middle}));
+
+    // A light-load slew, linear in both, that ngspice gives 2.01 ps below the table at the 80 ps slew in the first
+    // load interval, adds that load's middle
+    auto light = [](double slew_s, double load_f) { return 15e-12 + 0.02 * slew_s + 1.5e3 * load_f; };
+    std::map<std::pair<double, double>, double> samples;
+    for (double slew : slews)
+        for (double load : loads)
+            samples[{slew, load}] = light(slew, load);
+    for (const auto& point : points)
+        samples[point] = light(point.first, point.second);
+    const double sample = samples.at({slews[1], first_middle});
+    ASSERT_LT(sample, 40e-12);
+    samples[{slews[1], first_middle}] = sample - 2.01e-12;
+    const Refinement found = refinement(slews, loads, samples, 0.05, 2e-12, "sg13g2_dlhq_1", "slew of D to Q rising");
+    EXPECT_TRUE(found.slews.empty());
+    EXPECT_EQ(found.loads, std::vector<double>{first_middle});
+    ASSERT_EQ(found.misses.size(), 1u);
+    EXPECT_EQ(found.misses[0].where, "slew 80 ps, load 8.475 fF");
+
+    samples[{slews[1], first_middle}] = sample - 1.99e-12;
+    EXPECT_TRUE(refinement(slews, loads, samples, 0.05, 2e-12, "sg13g2_dlhq_1", "slew of D to Q rising").misses.empty());
+}
+
 TEST(LibertyRefinement, MissingSampleFails)
 {
     const double middle = (grid_slews[0] + grid_slews[1]) / 2;

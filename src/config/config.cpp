@@ -719,6 +719,7 @@ Config load_config(const std::filesystem::path& file)
     slice.settle_at_largest_load_ns = liberty.positive("settle_at_largest_load_ns");
     slice.arc_step_ps = liberty.positive("arc_step_ps");
     slice.arc_step_at_largest_load_ps = liberty.positive("arc_step_at_largest_load_ps");
+    slice.pin_step_ps = liberty.positive("pin_step_ps");
     slice.constraint_step_ps = liberty.positive("constraint_step_ps");
     slice.refinement_share = liberty.positive("refinement_share");
     slice.refinement_floor_ps = liberty.positive("refinement_floor_ps");

@@ -220,6 +220,7 @@ struct LibertySettings {
     double settle_at_largest_load_ns = 0;
     double arc_step_ps = 0;
     double arc_step_at_largest_load_ps = 0;
+    double pin_step_ps = 0;
     double constraint_step_ps = 0;
     double refinement_share = 0;
     double refinement_floor_ps = 0;

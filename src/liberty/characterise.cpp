@@ -63,8 +63,9 @@ bool misses_bound(double table_value_s, double ngspice_value_s, double share, do
 }
 
 // Points between grid points where a table is checked against ngspice: the middle of every slew interval on the
-// first, middle and last load, the middle of every load interval on the first, middle and last slew, and the
-// middle of the last cell of the table
+// first, middle and last load, the middle of every load interval on the first, middle and last slew, the middle of
+// the first load interval on every slew, and the middle of the last cell of the table. The first load interval
+// bends most, since a light load leaves the cell's own output edge.
 std::set<std::pair<double, double>> check_points(const std::vector<double>& slews, const std::vector<double>& loads)
 {
     std::set<std::pair<double, double>> points;
@@ -75,6 +76,8 @@ std::set<std::pair<double, double>> check_points(const std::vector<double>& slew
     for (std::size_t j = 1; j < loads.size(); ++j)
         for (std::size_t i : {std::size_t{0}, slews.size() / 2, slews.size() - 1})
             points.insert({slews[i], middle(loads, j)});
+    for (double slew : slews)
+        points.insert({slew, middle(loads, 1)});
     points.insert({middle(slews, slews.size() - 1), middle(loads, loads.size() - 1)});
     return points;
 }
@@ -1278,6 +1281,14 @@ std::vector<ArcRow> arc_rows(const CellModel& model)
 
 }
 
+PointSample slowest_sample(const std::vector<PointSample>& samples)
+{
+    if (samples.empty())
+        throw std::invalid_argument("a point has no side state to choose from");
+    return *std::max_element(samples.begin(), samples.end(),
+                             [](const PointSample& a, const PointSample& b) { return a.delay_s < b.delay_s; });
+}
+
 std::vector<PointSample> run_points(const SliceRequest& request, const std::string& cell, const std::vector<ArcPoint>& points)
 {
     if (!request.grid)
@@ -1311,16 +1322,15 @@ std::vector<PointSample> run_points(const SliceRequest& request, const std::stri
     }
     context.run_probes(request.runs / cell, cell + " points", probes, 0);
 
-    // The slowest kept state of each point
-    std::vector<PointSample> samples(points.size());
-    std::vector<bool> filled(points.size(), false);
+    std::vector<std::vector<PointSample>> states(points.size());
     for (std::size_t p = 0; p < probes.size(); ++p) {
         const auto& [k, row] = keys[p];
         const Sample sample = arc_sample(context, probes[p], context.outcome_of(p), row->output_rises, points[k].load_f);
-        if (!filled[k] || sample.delay_s > samples[k].delay_s)
-            samples[k] = {sample.delay_s, sample.slew_s};
-        filled[k] = true;
+        states[k].push_back({sample.delay_s, sample.slew_s});
     }
+    std::vector<PointSample> samples;
+    for (const std::vector<PointSample>& each : states)
+        samples.push_back(slowest_sample(each));
     return samples;
 }
 
@@ -1607,7 +1617,7 @@ CellResult characterise_cell(const SliceRequest& request, const std::string& cel
             }
     }
 
-    context.run_probes(request.runs / cell / "pins", cell + " pins", probes, settings.arc_step_ps * 1e-12);
+    context.run_probes(request.runs / cell / "pins", cell + " pins", probes, settings.pin_step_ps * 1e-12);
     std::map<std::pair<std::string, std::string>, std::map<double, std::pair<double, double>>> input_energy;
     for (std::size_t p = 0; p < input_keys.size(); ++p) {
         const auto& [pin, slew] = input_keys[p];

@@ -99,6 +99,9 @@ struct PointSample {
     double slew_s = 0;
 };
 
+// The sample of the side state with the longest delay, whose slew goes with it
+PointSample slowest_sample(const std::vector<PointSample>& samples);
+
 // Delay and slew of each point from the slowest of the side states that the request's grid keeps for its arc, with
 // the stimulus and measures of the slice's own arcs
 std::vector<PointSample> run_points(const SliceRequest& request, const std::string& cell, const std::vector<ArcPoint>& points);

@@ -227,7 +227,7 @@ Each cell is described in config/aglitch.toml by its output functions and its ff
 
 A clear or preset pin's arc is written as clear where the output falls and as preset where it rises, as the kit does, so RESET_B of sg13g2_dllrq_1 released while the latch is open is a preset arc.
 
-Where several side vectors give the same arc, each is run at the four corners and the middle of the grid. Where one is the slowest at all five, the arc has a single timing group. Where the slowest changes across the grid, every state that is the slowest at one of the five points gets a timing group of its own, with the other inputs of that state as its when and the same levels as its sdf_cond, and each table follows its one state. signoff compares a delay with the slowest side state that its when allows, and with one state to a when each table stays smooth between points. The earlier form kept one table with the slowest state at each point, and the clear and preset arcs of RESET_B of both dfrbp flops missed between points by up to 14.1 ps in the slew of Q_N, because the slowest of their two states changed between grid points. In the last refining run these arcs split into two groups each, the clear arc of sg13g2_dllrq_1 into two, and nine arcs of sg13g2_sdfbbp_1 into two or three, and every table met the bound between points.
+Where several side vectors give the same arc, each is run at the four corners and the middle of the grid. Where one is the slowest at all five, the arc has a single timing group. Where the slowest changes across the grid, every state that is the slowest at one of the five points gets a timing group of its own, with the other inputs of that state as its when and the same levels as its sdf_cond, and each table follows its one state. signoff compares a delay with the slowest side state that its when allows, and with one state to a when each table stays smooth between points. The earlier form kept one table with the slowest state at each point, and the clear and preset arcs of RESET_B of both dfrbp flops missed between points by up to 14.1 ps in the slew of Q_N, because the slowest of their two states changed between grid points. In the last refining run these arcs split into two groups each, the clear arc of sg13g2_dllrq_1 into two, and seven arcs of sg13g2_sdfbbp_1 into two to four, and every table met the bound between points.
 
 ### Decks and drive
 
@@ -236,9 +236,18 @@ Five block templates under decks/ fill the frame decks/liberty.sp. liberty_arc.s
 - The input is a straight ramp, the waveform signoff uses when [models] waveform is not set, and we leave it unset. Its 20 % to 80 % time is the table's slew, so the full ramp is the slew over 0.6.
 - Delays run from the input's 50 % crossing to the output's, and slews from 20 % to 80 % of the output, by the header's thresholds. The slew derate is 1.
 - A state is stored by edges with a 100 ps slew. A step that moves a loaded output waits for it to settle, 0.5 ns plus 5 ns at the cell's largest load, and any other step waits 0.5 ns.
-- The time step is at most 10 ps at the smallest load, rising in proportion to 50 ps at the largest. A larger step lets a fast event inside the cell fall between two time points. At 400 ps the delay of D to Q of sg13g2_dlhq_1 at 750 ps slew and 300 fF read 149 ps short of a 20 ps run. Constraint probes load every output with the smallest load of the grid, 1 fF, and take at most 20 ps.
+- The time step is at most 2 ps at the smallest load, rising in proportion to 50 ps at the largest. At light loads the output edge lasts 18 to 30 ps from 20 % to 80 %, and ngspice interpolates the slew's two crossings between time points. A larger step also lets a fast event inside the cell fall between two time points. At 400 ps the delay of D to Q of sg13g2_dlhq_1 at 750 ps slew and 300 fF read 149 ps short of a 20 ps run. Constraint probes load every output with the smallest load of the grid, 1 fF, and take at most 20 ps.
 - Internal energy is the supply's energy over the launch window less the leakage of the starting state over that window, and less C·VDD² of the load when the output rises. The leakage is the state's own, from the leakage probes below.
 - Leakage is the mean supply current over the last 50 ns of a state held for 1 µs. The inner nodes of a stored state settle through leakage itself, and a probe of sg13g2_dfrbp_1 with RESET_B held low read 15 nA after 10 ns, 2.31 nA after 500 ns and 2.21 nA after 1 µs.
+
+We ran the arc decks of four grid points at 1 fF, as `aglitch liberty --cells sg13g2_buf_8,sg13g2_dlhq_1` wrote them with a 10 ps step, again at five largest steps. The slews are below, and 2 ps reads within 0.08 ps of 0.25 ps. The deck of D of sg13g2_dlhq_1 took 0.50 s at 10 ps, 0.78 s at 2 ps and 1.72 s at 1 ps on one core.
+
+| arc at 1 fF | 10 ps | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
+|---|---|---|---|---|---|
+| sg13g2_buf_8 A rise to X rise, 18.6 ps | 19.72 ps | 17.83 ps | 17.77 ps | 17.76 ps | 17.76 ps |
+| sg13g2_buf_8 A rise to X rise, 80 ps | 19.48 ps | 17.83 ps | 17.82 ps | 17.80 ps | 17.80 ps |
+| sg13g2_dlhq_1 D rise to Q rise, 80 ps | 26.80 ps | 25.64 ps | 25.61 ps | 25.60 ps | 25.60 ps |
+| sg13g2_dlhq_1 GATE rise to Q rise, 80 ps | 26.95 ps | 25.68 ps | 25.63 ps | 25.61 ps | 25.61 ps |
 
 Copies of a cell in one deck share the simulator's time points, so every edge of one probe shortens the steps of all. A deck of twelve copies of sg13g2_dfrbp_1 from the side-state step took 34.1 s on one core, and one of those probes alone 1.98 s with the same delay to six digits. One probe to a run costs two thirds as much, and each probe's result no longer depends on which probes share its deck, so the CI sample repeats the committed cells probe for probe.
 
@@ -250,7 +259,7 @@ Each input now has one internal_power group for each state in which its edges mo
 
 ### Index grid
 
-The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. In the refining form each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, and at the middle of the last cell. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error. The grid that results is written to config/liberty_grid.toml.
+The slews run from 18.6 ps to 2507.4 ps and the loads from 1 fF to each cell's largest, 0.3 pF (0.6 pF for sg13g2_dfrbp_2 and 2.4 pF for sg13g2_buf_8), which span the kit's ranges. The first grid has six points on each axis. In the refining form each delay and slew table is then checked against ngspice between points, at the middle of every slew interval on the first, middle and last load, at the middle of every load interval on the first, middle and last slew, at the middle of the first load interval on every slew, and at the middle of the last cell. The first load interval bends most, since at light loads the cell's own output edge sets the slew. Where the bilinear table misses ngspice there by more than 5 % and more than 2 ps, the middle is added to that axis of the cell's grid and the new points are checked again, up to three rounds. An arc that still misses is left out of the slice and listed with its error. The grid that results is written to config/liberty_grid.toml.
 
 `aglitch liberty --points` runs the arcs of [liberty.point] in ngspice with the stimulus, load and measures of the arc decks, at a largest step of 1 ps and again at 0.5 ps, and stops when halving the step moves a delay or slew by 0.05 ps or more. It compares the finer run with the slice's bilinear value at each point against 5 % or 2 ps, whichever is larger. The three points lie at the 80 ps slew and a light load, 4.7375 fF on sg13g2_dlhq_1 (D and GATE rising to Q rising) and 30.9875 fF on sg13g2_buf_8 (A rising to X rising), where the output edge lasts 20 to 40 ps. The bench arc_points of signoff/slice.toml runs the command from signoff's header and netlist and holds each figure, the error over that bound, to at most 1.
 
@@ -280,20 +289,22 @@ Our own bound on a constraint is 3 ps. The test LibertySecondRun runs a deck of 
 
 ### Results
 
-`aglitch liberty --refine --jobs 5` chose the side states, refined the grids and searched every constraint in 10,609 ngspice runs of one probe each, in 42 minutes on five workers beside other work. It added one grid point to five of the eight cells and left no arc out. `aglitch liberty --jobs 6` then wrote the committed slice from config/liberty_grid.toml in 4,167 runs and 9.9 minutes, and `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8 --jobs 4` wrote liberty/sample, which equals the slice cell by cell. `signoff run signoff/slice.toml` on this slice ended SIGNOFF PASS, with 331 of 331 arcs items, 11 of 11 logic items and the planted fault caught. reports/liberty.md gives each cell's kit median and its worst arc against ngspice from that run.
+`aglitch liberty --refine --jobs 7` chose the side states, refined the grids and searched every constraint in 10,892 ngspice runs of one probe each, in 32 minutes on seven workers beside other work. It left no arc out. Against the grids of the refining run before it, at the 10 ps step, it added one load to sg13g2_buf_8, 60.975 fF in the middle of the first load interval, and two side states of sg13g2_sdfbbp_1 changed, while every constraint kept its value. `aglitch liberty --jobs 6` then wrote the committed slice from config/liberty_grid.toml in 4,221 runs and 17.3 minutes, while `aglitch liberty --cells sg13g2_dfrbp_1,sg13g2_buf_8 --jobs 2` wrote the sample that liberty/sample holds, which equals the slice cell by cell. `signoff run signoff/slice.toml` on this slice ended SIGNOFF PASS, with 335 of 335 arcs items, 11 of 11 logic items, 10 of 10 spec items and the planted fault caught. reports/liberty.md gives each cell's kit median and its worst arc against ngspice from that run.
 
 | cell | probes (refining run) | probes (grid run) | kit median (%) | worst arc against ngspice |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 1274 | 517 | 1.65 | RESET_B to Q falling delay when !CLK&!D, 2.73 % |
-| sg13g2_dfrbp_2 | 1281 | 516 | 2.42 | RESET_B to Q falling delay when !CLK&!D, 3.67 % |
-| sg13g2_sdfbbp_1 | 5632 | 2054 | 2.13 | RESET_B to Q falling delay between points, 1.93 % |
-| sg13g2_dlhq_1 | 589 | 233 | 1.13 | D to Q falling delay, 1.11 % |
-| sg13g2_dllrq_1 | 1089 | 441 | 1.35 | RESET_B to Q rising slew, 1.41 ps |
-| sg13g2_buf_8 | 137 | 75 | 4.50 | A to X rising slew between points, 1.51 % |
-| sg13g2_inv_1 | 211 | 115 | 4.14 | A to Y falling delay between points, 3.07 % |
-| sg13g2_nand2b_1 | 396 | 216 | 1.17 | A_N to Y rising delay between points, 1.45 % |
+| sg13g2_dfrbp_1 | 1298 | 517 | 1.77 | CLK to Q rising slew, 1.08 ps |
+| sg13g2_dfrbp_2 | 1305 | 516 | 2.54 | RESET_B to Q falling delay when !CLK&!D, 3.65 % |
+| sg13g2_sdfbbp_1 | 5776 | 2096 | 2.35 | RESET_B to Q falling delay between points, 1.90 % |
+| sg13g2_dlhq_1 | 601 | 233 | 1.43 | D to Q falling delay, 1.17 % |
+| sg13g2_dllrq_1 | 1110 | 441 | 1.39 | RESET_B to Q falling slew when D&!GATE_N between points, 3.82 % |
+| sg13g2_buf_8 | 171 | 87 | 5.20 | A to X rising slew, 0.72 % |
+| sg13g2_inv_1 | 219 | 115 | 4.25 | A to Y falling slew between points, 3.15 % |
+| sg13g2_nand2b_1 | 412 | 216 | 1.19 | A_N to Y rising delay between points, 1.45 % |
 
-Over the whole slice the kit median is 1.95 %, against signoff's bound of 25 % for plain netlists. The minimum pulse widths against signoff's check at 18.6 ps, from the same run, are below. Each cell worked at signoff's wider pulse and was disturbed at its 30 % narrower one.
+The bench arc_points of that run met its six rows. reports/liberty_points.md gives its figures from `aglitch liberty --points`, where the slews at the three points lie 1.61, 1.58 and 0.55 ps above ngspice, 0.70, 0.69 and 0.28 of the bound, and halving the step moved no figure by more than 0.006 ps.
+
+Over the whole slice the kit median is 2.13 %, against signoff's bound of 25 % for plain netlists. The minimum pulse widths against signoff's check at 18.6 ps, from the same run, are below. Each cell worked at signoff's wider pulse and was disturbed at its 30 % narrower one.
 
 | pulse | our table | signoff works at | signoff disturbed at | earlier table |
 |---|---|---|---|---|

@@ -11,14 +11,14 @@ The command `aglitch liberty` with 6 jobs.
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | 517 | 517 | 0 | 0 |
 | sg13g2_dfrbp_2 | 516 | 516 | 0 | 0 |
-| sg13g2_sdfbbp_1 | 2054 | 2054 | 0 | 0 |
+| sg13g2_sdfbbp_1 | 2096 | 2096 | 0 | 0 |
 | sg13g2_dlhq_1 | 233 | 233 | 0 | 0 |
 | sg13g2_dllrq_1 | 441 | 441 | 0 | 0 |
-| sg13g2_buf_8 | 75 | 75 | 0 | 0 |
+| sg13g2_buf_8 | 87 | 87 | 0 | 0 |
 | sg13g2_inv_1 | 115 | 115 | 0 | 0 |
 | sg13g2_nand2b_1 | 216 | 216 | 0 | 0 |
 
-The slice took 4167 ngspice runs of 4167 probes in 591 s.
+The slice took 4221 ngspice runs of 4221 probes in 1035 s.
 
 Each input has an internal power group for each state in which it toggles alone. At the fastest slew:
 
@@ -154,16 +154,16 @@ entries that signoff compares. The worst arc is the arcs item of signoff with th
 
 | cell | kit median (%) | entries | worst arc against ngspice | table (ps) | ngspice (ps) | error |
 |---|---|---|---|---|---|---|
-| sg13g2_buf_8 | 4.50 | 144 | slew/A-X/rise/between | 210.19 | 207.06 | 3.12 ps, 1.51 % |
-| sg13g2_dfrbp_1 | 1.65 | 672 | delay/RESET_B-Q@!CLK&!D/fall | 521.42 | 507.55 | 13.87 ps, 2.73 % |
-| sg13g2_dfrbp_2 | 2.42 | 672 | delay/RESET_B-Q@!CLK&!D/fall | 985.75 | 950.89 | 34.85 ps, 3.67 % |
-| sg13g2_dlhq_1 | 1.13 | 288 | delay/D-Q/fall | 539.05 | 545.10 | 6.06 ps, 1.11 % |
-| sg13g2_dllrq_1 | 1.35 | 588 | slew/RESET_B-Q/rise | 32.88 | 31.46 | 1.41 ps, 4.49 % |
-| sg13g2_inv_1 | 4.14 | 224 | delay/A-Y/fall/between | 172.71 | 178.17 | 5.46 ps, 3.07 % |
-| sg13g2_nand2b_1 | 1.17 | 392 | delay/A_N-Y/rise/between | 477.62 | 484.63 | 7.01 ps, 1.45 % |
-| sg13g2_sdfbbp_1 | 2.13 | 1680 | delay/RESET_B-Q/fall/between | 486.28 | 477.08 | 9.20 ps, 1.93 % |
+| sg13g2_buf_8 | 5.20 | 168 | slew/A-X/rise | 102.50 | 103.25 | 0.74 ps, 0.72 % |
+| sg13g2_dfrbp_1 | 1.77 | 672 | slew/CLK-Q/rise | 28.63 | 29.71 | 1.08 ps, 3.64 % |
+| sg13g2_dfrbp_2 | 2.54 | 672 | delay/RESET_B-Q@!CLK&!D/fall | 985.55 | 950.88 | 34.67 ps, 3.65 % |
+| sg13g2_dlhq_1 | 1.43 | 288 | delay/D-Q/fall | 538.75 | 545.10 | 6.35 ps, 1.17 % |
+| sg13g2_dllrq_1 | 1.39 | 588 | slew/RESET_B-Q@D&!GATE_N/fall/between | 87.99 | 91.48 | 3.49 ps, 3.82 % |
+| sg13g2_inv_1 | 4.25 | 224 | slew/A-Y/fall/between | 115.88 | 119.64 | 3.77 ps, 3.15 % |
+| sg13g2_nand2b_1 | 1.19 | 392 | delay/A_N-Y/rise/between | 477.59 | 484.63 | 7.04 ps, 1.45 % |
+| sg13g2_sdfbbp_1 | 2.35 | 1764 | delay/RESET_B-Q/fall/between | 486.15 | 477.08 | 9.06 ps, 1.90 % |
 
-signoff's kit median over the whole slice is 1.95 % (at most 25 %).
+signoff's kit median over the whole slice is 2.13 % (at most 25 %).
 
 ## Minimum pulse widths against signoff
 
@@ -172,7 +172,7 @@ signoff's arcs check runs each cell at a pulse wider than the table's value, whe
 
 | pulse | status | signoff |
 |---|---|---|
-| sg13g2_dfrbp_1/slow_hot/pulse/CLK-CLK/fall | pass | the table gives 201.2 ps at slews CLK 18.6 ps; the cell works at 212.7 ps and is disturbed at 140.8 ps |
+| sg13g2_dfrbp_1/slow_hot/pulse/CLK-CLK/fall | pass | the table gives 201.2 ps at slews CLK 18.6 ps; the cell works at 212.8 ps and is disturbed at 140.8 ps |
 | sg13g2_dfrbp_1/slow_hot/pulse/CLK-CLK/rise | pass | the table gives 172.6 ps at slews CLK 18.6 ps; the cell works at 184.2 ps and is disturbed at 120.8 ps |
 | sg13g2_dfrbp_1/slow_hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 138.9 ps at slews RESET_B 18.6 ps; the cell works at 150.5 ps and is disturbed at 97.25 ps |
 | sg13g2_dfrbp_2/slow_hot/pulse/CLK-CLK/fall | pass | the table gives 204.1 ps at slews CLK 18.6 ps; the cell works at 217.8 ps and is disturbed at 142.9 ps |
@@ -183,8 +183,8 @@ signoff's arcs check runs each cell at a pulse wider than the table's value, whe
 | sg13g2_dllrq_1/slow_hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 117 ps at slews RESET_B 18.6 ps; the cell works at 126.2 ps and is disturbed at 81.87 ps |
 | sg13g2_sdfbbp_1/slow_hot/pulse/CLK-CLK/fall | pass | the table gives 199 ps at slews CLK 18.6 ps; the cell works at 212.3 ps and is disturbed at 139.3 ps |
 | sg13g2_sdfbbp_1/slow_hot/pulse/CLK-CLK/rise | pass | the table gives 149.9 ps at slews CLK 18.6 ps; the cell works at 163.2 ps and is disturbed at 104.9 ps |
-| sg13g2_sdfbbp_1/slow_hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 234.1 ps at slews RESET_B 18.6 ps; the cell works at 247.4 ps and is disturbed at 163.9 ps |
-| sg13g2_sdfbbp_1/slow_hot/pulse/SET_B-SET_B/fall | pass | the table gives 143.3 ps at slews SET_B 18.6 ps; the cell works at 156.6 ps and is disturbed at 98.99 ps |
+| sg13g2_sdfbbp_1/slow_hot/pulse/RESET_B-RESET_B/fall | pass | the table gives 234.1 ps at slews RESET_B 18.6 ps; the cell works at 247.5 ps and is disturbed at 163.9 ps |
+| sg13g2_sdfbbp_1/slow_hot/pulse/SET_B-SET_B/fall | pass | the table gives 143.3 ps at slews SET_B 18.6 ps; the cell works at 156.6 ps and is disturbed at 98.96 ps |
 
 ## Tables left out
 
