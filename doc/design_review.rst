@@ -136,7 +136,7 @@ The third review read the plan after the Liberty slice was built and looked for 
      - The timed path was listed with the typ benches, while the slice is at ss, 1.08 V and 125 °C, and the same deck code at slow_hot would add trise and dtemp on top of .temp 125.
      - high
      - The timed path is a bench of signoff/slice.toml with no trise, no dtemp and the SPEF's 125 °C resistors as plain values. Data arrival of both edges is judged, and slack is not.
-     - Built. The timed path is the bench timed_path of signoff/slice.toml at slow_hot, whose header sets mos_ss, 1.08 V and .temp 125. TimedPathDeck.ThousandMicronsOfMetal3ReadFiveHundredNinetyOneOhms reads 591.2 Ω from the resistors of the written deck and finds no tc1, dtemp or trise in it, and TimedPathDeck.HeaderOfAnotherCornerFails refuses a header of another corner. Four [[spec]] rows hold the arrival error of each edge of both nets to 10 %, and slack is printed only. The run of reports/timed_path.md met them at 2.51, 2.83, 1.52 and 1.63 %.
+     - Built. The timed path is the bench timed_path of signoff/slice.toml at slow_hot, whose header sets mos_ss, 1.08 V and .temp 125. TimedPathDeck.ThousandMicronsOfMetal3ReadFiveHundredNinetyOneOhms reads 591.2 Ω from the resistors of the written deck and finds no tc1, dtemp or trise in it, and TimedPathDeck.HeaderOfAnotherCornerFails refuses a header of another corner. Four [[spec]] rows hold the arrival error of each edge of both nets to 10 %, and slack is printed only. The run of reports/timed_path.md met them at 2.47, 2.76, 1.52 and 1.60 %.
    * - T4
      - Yosys's flop with clear and preset stores 0 when both are active, and sg13g2_sdfbbp_1 stores 1, so a techmap that only ties SCE low gives a netlist that differs from its RTL, which a check that the cell is present would pass.
      - high

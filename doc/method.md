@@ -347,12 +347,12 @@ The error of an edge is 100 |OpenSTA − ngspice| / ngspice of the arrival, and 
 
 | L / Lc (µm) | edge | OpenSTA arrival (ns) | ngspice arrival (ns) | error |
 |---|---|---|---|---|
-| 1000 / 600 | rise | 0.6324 | 0.6169 | 2.51 % |
-| 1000 / 600 | fall | 0.5565 | 0.5412 | 2.83 % |
+| 1000 / 600 | rise | 0.6321 | 0.6169 | 2.47 % |
+| 1000 / 600 | fall | 0.5561 | 0.5412 | 2.76 % |
 | 700 / 300 | rise | 0.4911 | 0.4838 | 1.52 % |
-| 700 / 300 | fall | 0.4364 | 0.4294 | 1.63 % |
+| 700 / 300 | fall | 0.4363 | 0.4294 | 1.60 % |
 
-These come from the run that reports/timed_path.md names, the command on the kit's slow corner, and the bench in signoff's run of 7bac536 printed the same four errors. With OpenSTA's rise judged against ngspice's fall the errors would be 16.9 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
+These come from the run that reports/timed_path.md names, the command on the kit's slow corner, and the bench in signoff's run of the slice of a025469 printed the same four errors. With OpenSTA's rise judged against ngspice's fall the errors would be 16.8 % and 14.4 %, so a swapped edge fails its row (ArrivalError.SwappedEdgesAreFlagged). OpenSTA's report of the first path is committed as sta/timed_path_1000_600.txt, and the test timed_path_sample_written_afresh writes it again from the committed slice and SPEF and compares.
 
 ## Hot-corner verdict
 
