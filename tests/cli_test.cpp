@@ -155,6 +155,17 @@ TEST(LibertyPoints, MissingSliceFailsBeforeAnyRun)
     EXPECT_FALSE(fs::exists(folder / "written/points.md"));
 }
 
+TEST(LibertyPoints, CellsOptionIsRefused)
+{
+    const fs::path folder = scratch("liberty_points_cells");
+    const Command command =
+        aglitch_command(folder, "liberty --points --cells sg13g2_buf_8 --report WRITTEN/points.md --runs WRITTEN/runs");
+    EXPECT_EQ(command.status, 1);
+    EXPECT_NE(command.errors.find("--cells has no use with --points"), std::string::npos) << command.errors;
+    EXPECT_FALSE(fs::exists(folder / "ngspice_ran"));
+    EXPECT_FALSE(fs::exists(folder / "written"));
+}
+
 TEST(Jobs, StudyRefusesBelowOne)
 {
     for (const std::string mode : {"", "--check "})

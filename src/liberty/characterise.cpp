@@ -65,7 +65,7 @@ bool misses_bound(double table_value_s, double ngspice_value_s, double share, do
 // Points between grid points where a table is checked against ngspice: the middle of every slew interval on the
 // first, middle and last load, the middle of every load interval on the first, middle and last slew, the middle of
 // the first load interval on every slew, and the middle of the last cell of the table. The first load interval
-// bends most, since a light load leaves the cell's own output edge.
+// bends most, since at light loads the cell's own output edge sets the slew.
 std::set<std::pair<double, double>> check_points(const std::vector<double>& slews, const std::vector<double>& loads)
 {
     std::set<std::pair<double, double>> points;
@@ -1320,7 +1320,7 @@ std::vector<PointSample> run_points(const SliceRequest& request, const std::stri
             keys.emplace_back(k, found.front());
         }
     }
-    context.run_probes(request.runs / cell, cell + " points", probes, 0);
+    context.run_probes(request.runs / cell / "points", cell + " points", probes, 0);
 
     std::vector<std::vector<PointSample>> states(points.size());
     for (std::size_t p = 0; p < probes.size(); ++p) {
