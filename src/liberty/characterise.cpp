@@ -57,9 +57,20 @@ double bilinear(const std::vector<double>& xs, const std::vector<double>& ys, co
            u * v * values[i + 1][j + 1];
 }
 
+double refining_bound(double ngspice_value_s, double share, double floor_s)
+{
+    return std::max(share * std::abs(ngspice_value_s), floor_s);
+}
+
 bool misses_bound(double table_value_s, double ngspice_value_s, double share, double floor_s)
 {
-    return std::abs(table_value_s - ngspice_value_s) > std::max(share * std::abs(ngspice_value_s), floor_s);
+    return std::abs(table_value_s - ngspice_value_s) > refining_bound(ngspice_value_s, share, floor_s);
+}
+
+std::string point_name(const std::string& cell, const ArcPoint& point)
+{
+    return cell + " " + point.related_pin + " to " + point.pin + (point.rises ? " rising" : " falling") +
+           (point.when.empty() ? "" : " when " + point.when);
 }
 
 // Points between grid points where a table is checked against ngspice: the middle of every slew interval on the
@@ -1308,8 +1319,7 @@ std::vector<PointSample> run_points(const SliceRequest& request, const std::stri
         for (const ArcRow& row : rows)
             if (row.output == point.pin && row.related == point.related_pin && row.output_rises == point.rises && row.when == point.when)
                 found.push_back(&row);
-        const std::string named = cell + " " + point.related_pin + " to " + point.pin + (point.rises ? " rising" : " falling") +
-                                  (point.when.empty() ? "" : " when " + point.when);
+        const std::string named = point_name(cell, point);
         if (found.empty())
             throw std::invalid_argument(named + " is no arc of the slice");
         if (found.size() > 1)

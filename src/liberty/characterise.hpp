@@ -94,6 +94,9 @@ struct ArcPoint {
     double max_step_s = 0;
 };
 
+// The point's cell, pins, output edge and when, as messages name it
+std::string point_name(const std::string& cell, const ArcPoint& point);
+
 struct PointSample {
     double delay_s = 0;
     double slew_s = 0;
@@ -114,6 +117,9 @@ std::vector<std::string> leave_out(Library& library, const std::map<std::string,
 // Bilinear value of a table at x, y inside its index
 double bilinear(const std::vector<double>& xs, const std::vector<double>& ys, const std::vector<std::vector<double>>& values, double x,
                 double y);
+
+// The refining bound on a table value, the larger of share of the ngspice value and floor_s
+double refining_bound(double ngspice_value_s, double share, double floor_s);
 
 // True where a table value is further from ngspice than share of the ngspice value and further than floor_s
 bool misses_bound(double table_value_s, double ngspice_value_s, double share, double floor_s);

@@ -24,8 +24,7 @@ std::string picoseconds(double value_s)
 double table_value(const Library& library, const std::string& cell, const ArcPoint& point, bool slew)
 {
     const auto found_cell = std::find_if(library.cells.begin(), library.cells.end(), [&](const Cell& each) { return each.name == cell; });
-    const std::string named = cell + " " + point.related_pin + " to " + point.pin + (point.rises ? " rising" : " falling") +
-                              (point.when.empty() ? "" : " when " + point.when);
+    const std::string named = point_name(cell, point);
     if (found_cell == library.cells.end())
         throw std::invalid_argument("the library " + library.name + " has no cell " + cell);
 
@@ -59,7 +58,7 @@ double error_to_bound(double table_s, double ngspice_s, double share, double flo
     if (!std::isfinite(table_s) || !std::isfinite(ngspice_s) || !(ngspice_s > 0))
         throw std::invalid_argument("a table value of " + picoseconds(table_s) + " against ngspice's " + picoseconds(ngspice_s) +
                                     " has no error to judge");
-    return std::abs(table_s - ngspice_s) / std::max(share * ngspice_s, floor_s);
+    return std::abs(table_s - ngspice_s) / refining_bound(ngspice_s, share, floor_s);
 }
 
 void check_converged(const std::string& what, double coarse_s, double fine_s, double converged_s)
